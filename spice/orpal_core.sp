@@ -2,9 +2,11 @@
 * orpal_core.sp    ORPAL synthesizer core, analog top level
 * ----------------------------------------------------------------------------
 
-* Logic-side inputs are the raw outputs of the loop logic, each entering the
-* analog blocks through a kit buffer.
-.subckt orpal_core vdd vss ref en rst preset
+* Logic-side inputs (l*) are the raw outputs of the loop logic, each entering
+* the analog blocks through a kit buffer. The divider and the PFDs have their
+* own resets, so that the PFDs can be released while both phases are low and
+* the divider after them.
+.subckt orpal_core vdd vss ref en rst_div rst_pfd preset
 + lsel15 lsel14 lsel13 lsel12 lsel11 lsel10 lsel9 lsel8 lsel7 lsel6 lsel5 lsel4 lsel3 lsel2 lsel1 lsel0
 + lcarry lswap lnint3 lnint2 lnint1 lnint0
 + lband5 lband4 lband3 lband2 lband1 lband0
@@ -82,14 +84,14 @@ Cw_refb   refb   vss {cwire}
 Xbias    vdd vss en vbn vbp vmid vlo vhi                    bias
 Xvco     vdd vss en vctrl band5 band4 band3 band2 band1 band0 osc vco
 Xclkbuf  vdd vss osc ck_div ck_out                           clkbuf
-Xdivider vdd vss ck_div rst nint3 nint2 nint1 nint0 carry div divider
+Xdivider vdd vss ck_div rst_div nint3 nint2 nint1 nint0 carry div divider
 Xdelay   vdd vss ck_div div dly                              delay_cell
 
 * ----------------------------------------------------------------------------
 * PFD/DAC, filter and monitor
 * ----------------------------------------------------------------------------
 
-Xpfd_dac vdd vss ck_div div dly swap ref rst vbn vbp en
+Xpfd_dac vdd vss ck_div div dly swap ref rst_pfd vbn vbp en
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + vctrl pa pb pfd_dac
 Xfilter  vdd vss vctrl preset vmid                           loop_filter

@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# loop.py    closed-loop transistor bench, N = 15.6
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from orpal.loop_bench import BenchError, LoopSetup, corner_from_env, run_loop  # noqa: E402
+
+
+def main():
+    try:
+        corner = corner_from_env()
+        if corner.name != "tt":
+            # The corners' lock rows need the two-run form (a behavioural
+            # settling run and ten cycles on transistors), which is not built.
+            raise BenchError(f"no lock run is built for corner {corner.name} yet")
+        figures = run_loop(corner, LoopSetup(), corner.run_dir,
+                           log=lambda text: print(f"# {text}", flush=True))
+    except BenchError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
