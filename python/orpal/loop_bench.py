@@ -429,7 +429,10 @@ def loop_figures(corner, setup, wave, closed_at, stop, seconds, points, band, vc
     smooth_time = ref[SETTLE_AVERAGE - 1:]
     window_start = stop - FINAL_CYCLES * TREF
     final = float(np.mean(error[ref >= window_start]))
-    settled = measure.settle_time(smooth_time, smooth - final, SETTLE_TOLERANCE)
+    try:
+        settled = measure.settle_time(smooth_time, smooth - final, SETTLE_TOLERANCE)
+    except measure.MeasureError as error:
+        raise BenchError(f"the phase error never settled: {error}") from error
     if settled > window_start:
         raise BenchError(f"settled at {settled * 1e9:.0f} ns, less than {FINAL_CYCLES} "
                          "reference cycles before the end of the run")
