@@ -5,8 +5,11 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
+CONFIG  := signoff/orpal.toml
+LOOPRUN := $(BUILD)/signoff/orpal.sim.loop/spec/loop/tt
+SWAPRUN := $(BUILD)/signoff/orpal.sim.loop_swap/spec/loop_swap/tt
 
-.PHONY: all test pytest signoff loop clean
+.PHONY: all test pytest signoff loop loop-swap clean
 
 all: test
 
@@ -17,19 +20,35 @@ all: test
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: pytest signoff
+test: cosim pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: cosim
 	@mkdir -p $(BUILD)
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    $(SIGNOFF) run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
+	    log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
+	    $(SIGNOFF) run $$config > $$log 2>&1 || true; \
+	    cat $$log; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
-	@echo "Pending rows (signoff/pending):"; cat signoff/pending
+	@echo "Pending rows (signoff/pending):"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Closed loop on transistors
+# ----------------------------------------------------------------------------
+
+loop: cosim
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) python/orpal/plot_loop.py $(LOOPRUN) doc/plots/lock_transient.png
+
+loop-swap: cosim
+	$(SIGNOFF) sim $(CONFIG) loop_swap --corner tt
+	$(PYTHON) python/orpal/plot_loop.py $(SWAPRUN) $(BUILD)/lock_transient_swap.png \
+	    --title "ORPAL lock transient, N = 9.6 with swap, transistor loop at tt"
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,7 @@
 # loop.py    closed-loop transistor bench, N = 15.6
 # ----------------------------------------------------------------------------
 
+import argparse
 import pathlib
 import sys
 
@@ -12,13 +13,20 @@ from orpal.loop_bench import BenchError, LoopSetup, corner_from_env, run_loop  #
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--nint", type=int, default=15)
+    parser.add_argument("--frac", type=float, default=0.6)
+    parser.add_argument("--swap", action="store_true")
+    args = parser.parse_args()
+    setup = LoopSetup(nint=args.nint, frac_word=round(args.frac * 2**20), swap=args.swap)
+
     try:
         corner = corner_from_env()
         if corner.name != "tt":
             # The corners' lock rows need the two-run form (a behavioural
             # settling run and ten cycles on transistors), which is not built.
             raise BenchError(f"no lock run is built for corner {corner.name} yet")
-        figures = run_loop(corner, LoopSetup(), corner.run_dir,
+        figures = run_loop(corner, setup, corner.run_dir,
                            log=lambda text: print(f"# {text}", flush=True))
     except BenchError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
