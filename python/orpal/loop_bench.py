@@ -87,6 +87,9 @@ T_PFD = 21.0
 T_DIVIDER = 24.0
 PRE_CYCLES = 8
 
+# Largest time step: 50 steps in a cycle at 3.9 GHz
+STEP_PS = 5
+
 
 # ----------------------------------------------------------------------------
 # ngspice
@@ -182,7 +185,8 @@ def oscillator_deck(corner, band, vctrl, stop_ns=8.0):
         "Xretime  vdd 0 ck_div div dly pa pb retimer",
         "Xload    0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "",
-        f".tran 2p {stop_ns}n",
+        ".options method=trap",
+        f".tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
         ".control",
         "run",
         "set wr_singlescale",
@@ -258,7 +262,8 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "Xckload 0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "",
         f".ic v(vctrl)={vctrl:.6f} v(xcore.xfilter.nc1)={vctrl:.6f}",
-        f".tran 2p {stop_ns:.3f}n",
+        ".options method=trap",
+        f".tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p",
         ".control",
         "run",
         "rusage all",
