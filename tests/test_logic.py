@@ -381,9 +381,9 @@ def test_lfsr_leaves_all_zero(simulate):
 # ----------------------------------------------------------------------------
 
 def smoke_run(deck_text, folder):
-    if not COSIM_LIB.exists():
-        subprocess.run(["make", "-C", str(ROOT), "cosim"], check=True, capture_output=True,
-                       timeout=600)
+    # Rebuilds the library only when a source is newer
+    subprocess.run(["make", "-C", str(ROOT), "cosim"], check=True, capture_output=True, timeout=600)
+    assert COSIM_LIB.exists()
     deck = folder / "cosim_smoke.sp"
     deck.write_text(deck_text.replace("$ROOT", str(ROOT)))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
