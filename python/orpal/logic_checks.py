@@ -158,13 +158,13 @@ def divider_edge_lead(carry, frac):
 
 
 def check_code_latency(carry, mcode, frac, tolerance=1.25):
-    """Each code must be 4 + 8 times the lead of the edge it is applied at.
+    """Each code must be 4 + 8 times its own divider edge's lead.
 
     A first-order Sigma-Delta keeps the code within one step of its input,
     and the gain LUT adds at most 0.11 step, so with the constant removed
     every row must lie within `tolerance` steps. A code one cycle early or
     late misses by 8*frac, and a code of the wrong sign or gain drifts with
-    the lead. Returns the worst deviation in code steps.
+    the edge's lead. Returns the worst deviation in code steps.
     """
     if len(carry) != len(mcode) or len(carry) < 32:
         raise LogicCheckError(f"{len(carry)} carries and {len(mcode)} codes, need 32 of each")
@@ -286,14 +286,14 @@ def check_gain_lut(address, step, table):
         raise LogicCheckError("gain LUT check needs equal, non-empty address and step columns")
     previous = 0
     largest = 0
-    for row, (bin_, raw) in enumerate(zip(address, step)):
-        if not 0 <= bin_ < len(table) or not 0 <= raw < 32:
-            raise LogicCheckError(f"row {row}: address {bin_}, step {raw}")
+    for row, (entry_address, raw) in enumerate(zip(address, step)):
+        if not 0 <= entry_address < len(table) or not 0 <= raw < 32:
+            raise LogicCheckError(f"row {row}: address {entry_address}, step {raw}")
         value = raw - 32 if raw >= 16 else raw
-        expected = table[bin_] - previous
+        expected = table[entry_address] - previous
         if value != expected:
             raise LogicCheckError(f"row {row}: step {value}, expected {expected}")
-        previous = table[bin_]
+        previous = table[entry_address]
         largest = max(largest, abs(value))
     return largest
 
