@@ -242,7 +242,7 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         ".model   tie_low  d_pulldown",
         "Alogic   [" + " ".join(f"d_din{index}" for index in range(29, -1, -1)) + "]",
         "+        [" + " ".join(f"d_dout{index}" for index in range(25, -1, -1)) + "] logic",
-        f'.model   logic d_cosim simulation="{COSIM}"',
+        f'.model   logic d_cosim(simulation="{COSIM}" delay=10p)',
         "Adac     [" + " ".join(f"d_dout{index}" for index in range(25, -1, -1)) + "]",
         "+        [" + " ".join(
             [f"lnint{bit}" for bit in range(3, -1, -1)]
