@@ -43,6 +43,8 @@ TMAX        = 20e-12
 TSTEP       = 20e-12
 WINDOW      = 100          # reference cycles of every figure
 SETTLE_PS   = 1.0
+SETTLE_MEAN = 20           # reference cycles averaged for the settling time
+LOCK_PPM    = 20.0         # the specification's lock row
 
 COLUMNS = ["v(ck_v)", "v(ref_v)", "v(pa_v)", "v(pb_v)", "v(div_v)", "v(dly_v)",
            "v(swap_v)", "v(vctrl)", "v(xfilter.mid)"]
@@ -61,7 +63,10 @@ CASES = {
                           logic="latency_minus"),
     "swap":          dict(nint=9,  frac=0.6, cancel=1, swap=1, deck="loop.sp",
                           logic="product"),
+    "lut_off":       dict(nint=15, frac=0.6, cancel=1, swap=0, deck="loop.sp",
+                          logic="product", lut=0),
 }
+DEFAULT = ["lock", "cancel_off", "latency_plus", "latency_minus", "swap"]
 
 # ----------------------------------------------------------------------------
 # Logic libraries
@@ -139,7 +144,8 @@ def write_run(folder, case, logic_library):
         ".model tie_high d_pullup",
         ".model tie_low  d_pulldown",
     ]
-    bits = {"cancel_en": case["cancel"], "swap_en": case["swap"], "lut_en": 1, "dwa_en": 1}
+    bits = {"cancel_en": case["cancel"], "swap_en": case["swap"], "lut_en": case.get("lut", 1),
+            "dwa_en": 1}
     bits.update({f"nint{index}": (case["nint"] >> index) & 1 for index in range(4)})
     bits.update({f"frac{index}": (frac_word >> index) & 1 for index in range(20)})
     for name, value in bits.items():
@@ -205,8 +211,11 @@ def figures(folder, values, swap_active):
         "vctrl_mv": 1e3 * float(data["v(vctrl)"][time > ref_rises[-WINDOW - 1]].mean()),
         "vctrl_lock_mv": 1e3 * values["vlock"],
     }
+    # A sliding mean takes out the quantization pattern, so that the cancelled
+    # and uncancelled runs settle against the same 1 ps band
+    smooth = np.convolve(output, np.ones(SETTLE_MEAN) / SETTLE_MEAN, "valid")
     try:
-        settled = measure.settle_time(ref_rises, 1e12 * output, SETTLE_PS)
+        settled = measure.settle_time(ref_rises[SETTLE_MEAN - 1:], 1e12 * smooth, SETTLE_PS)
         result["settle_ns"] = 1e9 * (settled - ref_rises[0])
     except MeasureError:
         result["settle_ns"] = math.nan
@@ -233,7 +242,7 @@ def figures(folder, values, swap_active):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("cases", nargs="*", default=list(CASES), choices=list(CASES),
+    parser.add_argument("cases", nargs="*", default=DEFAULT, choices=list(CASES),
                         metavar="case", help=f"one or more of {', '.join(CASES)}")
     parser.add_argument("--build", default=str(ROOT / "build" / "behavioural"))
     arguments = parser.parse_args()
@@ -275,7 +284,7 @@ def checks(results):
     rows = []
     lock = results.get("lock")
     if lock:
-        rows.append(("lock frequency within 1 ppm", abs(lock["freq_error_ppm"]) < 1.0))
+        rows.append(("lock frequency within 20 ppm", abs(lock["freq_error_ppm"]) < LOCK_PPM))
         rows.append(("lock settled within the run", not math.isnan(lock["settle_ns"])))
     if lock and "cancel_off" in results:
         ratio = results["cancel_off"]["phase_wander_ps"] / lock["phase_wander_ps"]
@@ -287,7 +296,8 @@ def checks(results):
                          results[name]["phase_wander_ps"] > 2.0 * lock["phase_wander_ps"]))
     swap = results.get("swap")
     if swap:
-        rows.append(("swap run locked within 1 ppm", abs(swap["freq_error_ppm"]) < 1.0))
+        rows.append(("swap run frequency within 20 ppm", abs(swap["freq_error_ppm"]) < LOCK_PPM))
+        rows.append(("swap run settled within the run", not math.isnan(swap["settle_ns"])))
         rows.append(("swap changes only with both phases low",
                      swap.get("swap_changes", 0) > 0 and swap.get("swap_unsafe", 1) == 0))
     for text, passed in rows:
