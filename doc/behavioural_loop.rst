@@ -150,81 +150,83 @@ machine's load.
      - cpu_s
    * - lock
      - N = 15.6
-     - -0.46
+     - -0.45
      - 10.5
-     - 0.227
+     - 0.236
      - 428
-     - 49.8
+     - 48.8
      - 383.7
-     - 35
+     - 41
    * - cancel_off
      - N = 15.6, cancel_en low
-     - -0.26
+     - -0.29
      - 73.5
      - 1.085
-     - 348
-     - 24.2
-     - 383.7
-     - 36
-   * - latency_plus
-     - N = 15.6, codes one cycle late
-     - -0.26
-     - 126.1
-     - 1.492
-     - 424
-     - 49.6
-     - 383.7
-     - 39
-   * - latency_minus
-     - N = 15.6, codes one cycle early
-     - -0.78
-     - 128.5
-     - 1.596
-     - 432
-     - 49.7
-     - 383.7
-     - 34
-   * - swap
-     - N = 9.6, swap_en high
-     - -1.03
-     - 16.4
-     - 0.361
-     - 428
-     - 49.5
-     - 383.7
-     - 29
-   * - lut_off
-     - N = 15.6, lut_en low
-     - -0.18
-     - 10.9
-     - 0.232
-     - 432
-     - 49.8
+     - 344
+     - 23.2
      - 383.7
      - 38
+   * - latency_plus
+     - N = 15.6, codes one cycle late
+     - -0.31
+     - 126.1
+     - 1.490
+     - 420
+     - 48.6
+     - 383.7
+     - 37
+   * - latency_minus
+     - N = 15.6, codes one cycle early
+     - -0.72
+     - 128.5
+     - 1.595
+     - 428
+     - 48.7
+     - 383.7
+     - 27
+   * - swap
+     - N = 9.6, swap_en high
+     - -1.06
+     - 16.4
+     - 0.359
+     - 424
+     - 48.5
+     - 383.7
+     - 27
+   * - lut_off
+     - N = 15.6, lut_en low
+     - -0.16
+     - 10.9
+     - 0.228
+     - 428
+     - 48.8
+     - 383.7
+     - 37
 
-The loop locks at N = 15.6 (3.9 GHz) within 0.5 ppm and settles from a 50 ps
-start in 428 ns. With cancellation off the phase wander is 7.0 times larger
-(73.5 ps against 10.5 ps), close to the Tvco/sqrt(12) of an uncancelled
-residue, and the output wander 4.8 times larger. The cancelled figure is the
-first-order Sigma-Delta's residue of Tvco/8 steps. The cancellation_off run
-starts 24 ps from its own lock, because with m held at 8 its locked phase lies
-0.1 Tvco away from that of the cancelled loop.
+The loop locks at N = 15.6 (3.9 GHz) within 0.5 ppm and settles from a
+48.8 ps start in 428 ns. With cancellation off the phase wander is 7.0 times
+larger (73.5 ps against 10.5 ps), close to the Tvco/sqrt(12) of an
+uncancelled residue, and the output wander is 4.6 times larger. The cancelled
+figure is the residue of the first-order Sigma-Delta, whose steps are Tvco/8.
+The cancel_off run starts 23 ps from its own lock, because with m held at 8
+its locked phase lies 0.1 Tvco away from that of the cancelled loop.
 
 A code applied one reference cycle late or early raises the phase wander to
 126 ps and 128 ps, 12 times the cancelled figure and more than the
 uncancelled one, because the code then follows the residue of the wrong edge.
-This holds the latency of "ORPAL loop logic", Section 2: the code made from
-the residue of falling edge k must reach the cells at rising edge k+2, and the
-logic does so.
+This confirms the latency given in "ORPAL loop logic", Section 2. The code
+made from the residue of falling edge k must reach the cells at rising edge
+k+2, and the logic does so.
 
 At N = 9.6 with swapping active the loop locks and settles, and every one of
 205 swap changes came while div, dly, pa and pb were all low, with at least
-0.55 ns to the nearest edge of any of them. This is the case of design review
-finding R1. The phase wander of 16.4 ps scales with Tvco from the lock run.
+0.55 ns to the nearest edge of any of them. This is the case of finding R1 in
+"ORPAL design review table", Section 2. The phase wander of 16.4 ps scales
+with Tvco from the lock run.
 
-With the gain LUT off the figures move by less than 5 %, because at this word
-the Sigma-Delta's residue sets both wanders.
+With the gain LUT off the figures move by less than 5 %. At this word the
+Sigma-Delta's residue sets both wanders, and the LUT's correction of at most
+8/1024 Tvco a cycle is lost under it.
 
 5. Latency variants
 ===================

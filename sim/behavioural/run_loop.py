@@ -37,6 +37,7 @@ C2          = 3.3e-12
 LOGIC_DELAY = 20e-12
 PATH_DELAY  = 10e-12       # phase_path clock to output
 EDGE_DELAY  = 1.1e-12      # oscillator ramp and bridge
+REF_DELAY   = 1e-12        # reference d_osc output
 START_ERROR = 50e-12       # oscillator ahead of its locked phase
 TSTOP       = 1.6e-6
 TMAX        = 20e-12
@@ -116,7 +117,7 @@ def start_values(nint, frac_word, ratio):
     lead = period * (0.5 + frac_word / 2**20) + START_ERROR
     edge = math.ceil((3 * tref - PATH_DELAY - lead - EDGE_DELAY) * fvco - 0.5)
     rise_3 = (edge + 0.5) / fvco + EDGE_DELAY + PATH_DELAY + lead
-    rise_0 = rise_3 - 3 * tref
+    rise_0 = rise_3 - REF_DELAY - 3 * tref
     load = edge - nint - 1
     return dict(
         ref_phase=((0.5 - rise_0 / tref) % 1.0) * 360.0,
