@@ -51,10 +51,11 @@ The blocks and their models are listed below.
 
 The oscillator's square model takes the frequency at the end of each time step
 into its phase, so the time step is capped at 20 ps. The error this adds for
-each pump pulse is half the pulse's frequency step times the time step, below
-0.01 ps here. Its edges fall on breakpoints, so the clock
-carries none of the adc_bridge's time-step jitter. The band frequency sits 1 %
-below the target so that vctrl locks at 383.7 mV and not at the band centre.
+each pump pulse is half the pulse's frequency step times the time step, about
+0.01 ps for the few MHz that a pulse moves the oscillator. Its edges fall on
+breakpoints, so the clock carries none of the adc_bridge's time-step jitter.
+The band frequency sits 1 % below the target so that vctrl locks at 383.7 mV
+and not at the band centre.
 
 2. Start and run
 ================

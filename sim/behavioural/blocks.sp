@@ -22,7 +22,7 @@ aedge [wave] [ck] vco_edge
 * Phase detector
 * ----------------------------------------------------------------------------
 
-* Reset path from the later output to both outputs low: 34 + 1 + 5 = 40 ps
+* Reset delay of 40 ps from the later output (34 + 1 + 5 ps)
 .subckt pfd ref fb rst up dn
 ahigh  high pfd_high
 aup    high ref null clear up null pfd_flop
