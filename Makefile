@@ -9,7 +9,7 @@ CONFIG  := signoff/orpal.toml
 LOOPRUN := $(BUILD)/signoff/orpal.sim.loop/spec/loop/tt
 SWAPRUN := $(BUILD)/signoff/orpal.sim.loop_swap/spec/loop_swap/tt
 
-.PHONY: all test pytest signoff loop loop-swap clean
+.PHONY: all test pytest signoff loop loop-swap behavioural clean
 
 all: test
 
@@ -49,6 +49,13 @@ loop-swap: cosim
 	$(SIGNOFF) sim $(CONFIG) loop_swap --corner tt
 	$(PYTHON) python/orpal/plot_loop.py $(SWAPRUN) $(BUILD)/lock_transient_swap.png \
 	    --title "ORPAL lock transient, N = 9.6 with swap, transistor loop at tt"
+
+# ----------------------------------------------------------------------------
+# Behavioural loop with the real logic
+# ----------------------------------------------------------------------------
+
+behavioural: cosim
+	$(PYTHON) sim/behavioural/run_loop.py
 
 clean:
 	rm -rf $(BUILD)
