@@ -1,0 +1,123 @@
+ORPAL retimer bench
+* ----------------------------------------------------------------------------
+* retimer.sp    clock-to-Q and skew of the retiming flops
+* ----------------------------------------------------------------------------
+
+* This bench answers design review R7. Both flops share one clock net and
+* carry identical loads (a PFD fb input and a lock-window tap each), so any
+* skew printed here comes from the flops alone.
+
+.param tvco=256.41p
+.param tref={16*tvco}
+
+Vdd vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* ck runs at 3.9 GHz. da rises 60 ps after ck edge 1 of every 16, as the
+* divider and mux deliver it, and stays high two cycles; db is the same two
+* cycles later. ref sits between pa and pb, 4 cycles after pa, as in lock at
+* m = 8. The sources are inverted because each drives a kit inverter.
+
+Vck  ck_n  0 PULSE({vdd} 0 {tvco-9p} 18p 18p {tvco/2-18p} {tvco})
+Vda  da_n  0 PULSE({vdd} 0 {tvco+51p} 18p 18p {2*tvco-18p} {tref})
+Vdb  db_n  0 PULSE({vdd} 0 {3*tvco+51p} 18p 18p {2*tvco-18p} {tref})
+Vref ref_n 0 PULSE({vdd} 0 {6*tvco-9p} 18p 18p {tref/2-18p} {tref})
+
+Xdrive_ck  0 vdd ck_n  ck  INVx1_ASAP7_75t_R
+Xdrive_da  0 vdd da_n  da  INVx1_ASAP7_75t_R
+Xdrive_db  0 vdd db_n  db  INVx1_ASAP7_75t_R
+Xdrive_ref 0 vdd ref_n ref INVx1_ASAP7_75t_R
+
+* ----------------------------------------------------------------------------
+* Device and loads
+* ----------------------------------------------------------------------------
+* The lock-window tap is taken as one kit inverter input on each output. Each
+* PFD drives the pump load of its own bench.
+
+Xdut vdd 0 ck da db pa pb retimer
+
+Xpfd_a vdd 0 ref pa 0 up_a dn_a pfd
+Xpfd_b vdd 0 ref pb 0 up_b dn_b pfd
+Cup_a up_a 0 {16*(0.2f+cwire)}
+Cdn_a dn_a 0 {16*(0.2f+cwire)}
+Cup_b up_b 0 {16*(0.2f+cwire)}
+Cdn_b dn_b 0 {16*(0.2f+cwire)}
+
+Xtap_a 0 vdd pa tap_a INVx1_ASAP7_75t_R
+Xtap_b 0 vdd pb tap_b INVx1_ASAP7_75t_R
+
+* Branch currents of these models carry noise near the default abstol of
+* 1 pA, which stalls the time step at source edges, so abstol is 100 pA.
+
+.options abstol=1e-10
+
+.control
+* The DC operating point can diverge to NaN on these models at ff and -40 C,
+* so the run starts from zero with uic.
+tran 0.5p 8.2n 0 1p uic
+
+* ----------------------------------------------------------------------------
+* Clock to Q
+* ----------------------------------------------------------------------------
+* The second data period is measured. The capturing clock edge is the one in
+* the 150 ps before each output edge.
+
+let half = 0.5*v(vdd)[0]
+let failures = 0
+let tcq_rise_a = -1
+let tcq_rise_b = -1
+let tcq_fall_a = -1
+let tcq_fall_b = -1
+let period = 16*256.41e-12
+foreach flop a b
+  let t_rise = -1
+  let t_fall = -1
+  let ck_rise = -1
+  let ck_fall = -1
+  meas tran t_rise WHEN v(p$flop)=$&half RISE=1 TD=$&period
+  meas tran t_fall WHEN v(p$flop)=$&half FALL=1 TD=$&period
+  let search = t_rise - 150p
+  meas tran ck_rise WHEN v(ck)=$&half RISE=1 TD=$&search
+  let search = t_fall - 150p
+  meas tran ck_fall WHEN v(ck)=$&half RISE=1 TD=$&search
+  if (t_rise < 0) | (t_fall < 0) | (ck_rise < 0) | (ck_fall < 0)
+    let failures = failures + 1
+  end
+  let tcq_rise_$flop = (t_rise - ck_rise)*1e12
+  let tcq_fall_$flop = (t_fall - ck_fall)*1e12
+end
+let skew = tcq_rise_b - tcq_rise_a
+let skew_fall = tcq_fall_b - tcq_fall_a
+echo "tcq_rise_a_ps = $&tcq_rise_a"
+echo "tcq_rise_b_ps = $&tcq_rise_b"
+echo "tcq_fall_a_ps = $&tcq_fall_a"
+echo "tcq_fall_b_ps = $&tcq_fall_b"
+echo "skew_ps = $&skew"
+echo "skew_fall_ps = $&skew_fall"
+
+* ----------------------------------------------------------------------------
+* Outputs while the inputs stay low
+* ----------------------------------------------------------------------------
+* From 8 to 15 cycles into the second period both inputs are low and the
+* flops are clocked seven times, so any clock feedthrough shows here.
+
+let quiet_a = -1
+let quiet_b = -1
+let from = period + 8*256.41e-12
+let to = period + 15*256.41e-12
+meas tran quiet_a MAX v(pa) FROM=$&from TO=$&to
+meas tran quiet_b MAX v(pb) FROM=$&from TO=$&to
+if (quiet_a < 0) | (quiet_b < 0)
+  let failures = failures + 1
+end
+let quiet = 1000*quiet_a
+if quiet_b > quiet_a
+  let quiet = 1000*quiet_b
+end
+echo "quiet_output_max_mv = $&quiet"
+echo "measure_failures = $&failures"
+.endc
+
+.end
