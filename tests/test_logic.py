@@ -183,8 +183,15 @@ def test_cancel_off_holds_eight(simulate):
 # Sigma-Delta modulator
 # ----------------------------------------------------------------------------
 
+# Listed miss: a constant correction that asks for a code below 4 cannot be
+# followed by the clipped modulator. The loop only ever feeds it a first
+# difference, so this case fails by design and stays as a record.
+MODULATOR_MISS = pytest.param(1000, -13, marks=pytest.mark.xfail(
+    strict=True, reason="clipped modulator cannot follow a constant input below code 4"))
+
+
 @pytest.mark.parametrize("residue, correction", [(314573, 0), (314573, 13), (314573, -13),
-                                                 (1000, 0), (1047000, -5)])
+                                                 (1000, 0), (1047000, -5), MODULATOR_MISS])
 def test_modulator_mean(simulate, tmp_path, residue, correction):
     path = simulate("tb_modulator", f"mod_{residue}_{correction}", residue=residue,
                     correction=correction & 0x1F, cycles=1024)
