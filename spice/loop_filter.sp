@@ -14,18 +14,23 @@ R1  vctrl c1  {3.5k*rfac}
 C1  c1    vss {43p*cfac}
 C2  vctrl vss {3.3p*cfac}
 
+* reference hold
+* The pair gates pull about 60 fC from vmid when the tails close. This cap
+* holds vmid within 15 mV so the pull-up side keeps its drive.
+CM  vmid  vss {4p*cfac}
+
 * vctrl driver
 NAT ta  preset vss vss nmos_rvt  l=20n nfin=48 $ tail switch, triode at 0.5 mA
-NA1 da  vmid   ta  vss nmos_slvt l=80n nfin=160 $ 80 nm for gain, 0.5 mA at the slow corner
-NA2 vctrl vctrl ta vss nmos_slvt l=80n nfin=148 $ 8 % narrower, cancels the mirror's systematic offset
+NA1 da  vmid   ta  vss nmos_lvt  l=80n nfin=160 $ 80 nm for gain, 0.5 mA at the slow corner
+NA2 vctrl vctrl ta vss nmos_lvt  l=80n nfin=148 $ 8 % narrower, cancels the mirror's systematic offset
 NA3 da  da     vdd vdd pmos_rvt  l=80n nfin=160 $ rvt keeps the off leakage low
 NA4 vctrl da   vdd vdd pmos_rvt  l=80n nfin=160 $ matched to NA3
 NAH da  preset vdd vdd pmos_rvt  l=20n nfin=2  $ parks the mirror gate at vdd
 
 * c1 driver
 NBT tb  preset vss vss nmos_rvt  l=20n nfin=48 $ tail switch, triode at 0.5 mA
-NB1 db  vmid   tb  vss nmos_slvt l=80n nfin=160 $ 80 nm for gain, 0.5 mA at the slow corner
-NB2 c1  c1     tb  vss nmos_slvt l=80n nfin=148 $ 8 % narrower, cancels the mirror's systematic offset
+NB1 db  vmid   tb  vss nmos_lvt  l=80n nfin=160 $ 80 nm for gain, 0.5 mA at the slow corner
+NB2 c1  c1     tb  vss nmos_lvt  l=80n nfin=148 $ 8 % narrower, cancels the mirror's systematic offset
 NB3 db  db     vdd vdd pmos_rvt  l=80n nfin=160 $ rvt keeps the off leakage low
 NB4 c1  db     vdd vdd pmos_rvt  l=80n nfin=160 $ matched to NB3
 NBH db  preset vdd vdd pmos_rvt  l=20n nfin=2  $ parks the mirror gate at vdd
