@@ -16,6 +16,10 @@ NC3 c   c   vdd vdd pmos_rvt  l=100n nfin=8    $ 100 nm for mirror accuracy
 NC4 b   c   vdd vdd pmos_rvt  l=100n nfin=8    $ matched to NC3
 R0  a   r   {42.7k*rfac}
 NEN r   en  vss vss nmos_rvt  l=20n  nfin=4    $ opens the core when disabled
+* b is a high-impedance node that the cells kick through vbn and c. CB and CC
+* slow the core below those kicks and keep it stable.
+CB  b   vss {200f*cfac}
+CC  c   vdd {500f*cfac}
 
 * start-up, kicks c low while a is at ground
 NS1 s   a   en  vdd pmos_rvt  l=200n nfin=1    $ weak pull-up, loses to NS2 once a is up

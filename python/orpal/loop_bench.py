@@ -261,7 +261,7 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "+ ck_out vctrl hi lo pa pb orpal_core",
         "Xckload 0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "",
-        f".ic v(vctrl)={vctrl:.6f} v(xcore.xfilter.nc1)={vctrl:.6f}",
+        f".ic v(vctrl)={vctrl:.6f} v(xcore.xfilter.c1)={vctrl:.6f}",
         ".options method=trap",
         f".tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p",
         ".control",
