@@ -1,0 +1,185 @@
+ORPAL vctrl_monitor bench
+* ----------------------------------------------------------------------------
+* vctrl_monitor.sp    monitor trip points, their error and kickback
+* ----------------------------------------------------------------------------
+
+Vdd vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* ck is the inverted reference at 250 MHz, so the comparators decide on the
+* falling edge of the reference. vctrl sits at 0.35 V for 20 ns, then ramps at
+* 1 mV a clock cycle down and back up through 0.25 V, and up and back down
+* through 0.45 V. It is fed through the loop filter's resistor onto C2, and
+* vlo and vhi come through 100 kOhm as from the bias block.
+
+Vck ck_n 0 PULSE({vdd} 0 991p 18p 18p 1982p 4n)
+Xdrive_ck 0 vdd ck_n ck INVx1_ASAP7_75t_R
+
+Vramp ramp 0 PWL(0 0.35 20n 0.35 30n 0.258 60n 0.258 124n 0.242 188n 0.258
++ 198n 0.442 230n 0.442 294n 0.458 358n 0.442)
+Rvctrl ramp vctrl {3.5k*rfac}
+Cvctrl vctrl 0 {3.3p*cfac}
+
+Vlo lo_src 0 0.25
+Vhi hi_src 0 0.45
+Rlo lo_src vlo 100k
+Rhi hi_src vhi 100k
+
+* ----------------------------------------------------------------------------
+* Device and loads
+* ----------------------------------------------------------------------------
+* Each output drives one kit inverter input, as the logic's first stage.
+
+Xdut vdd 0 ck vctrl vlo vhi hi lo vctrl_monitor
+Xtap_hi 0 vdd hi tap_hi INVx1_ASAP7_75t_R
+Xtap_lo 0 vdd lo tap_lo INVx1_ASAP7_75t_R
+
+* Branch currents of these models carry noise near the default abstol of
+* 1 pA, which stalls the time step at source edges, so abstol is 100 pA. A
+* tight chgtol keeps the steps short at each decision, because a long step
+* into the latch's regeneration fails to converge and the step then collapses.
+
+.options abstol=1e-10 chgtol=1e-18
+.ic v(vctrl)=0.35 v(vlo)=0.25 v(vhi)=0.45
+
+.control
+* The DC operating point can diverge to NaN on these models at ff and -40 C,
+* so the run starts with uic from the initial conditions above.
+tran 1p 362n 0 40p uic
+
+* ----------------------------------------------------------------------------
+* Kickback
+* ----------------------------------------------------------------------------
+* vctrl is flat from 8 to 20 ns and the comparators fire three times.
+
+let failures = 0
+let top = -1
+let bottom = -1
+meas tran top    MAX v(vctrl) FROM=8n TO=20n
+meas tran bottom MIN v(vctrl) FROM=8n TO=20n
+if (top < 0) | (bottom < 0)
+  let failures = failures + 1
+end
+let kick = 1e6*(top - bottom)
+echo "kickback_uv = $&kick"
+
+* ----------------------------------------------------------------------------
+* Trip points
+* ----------------------------------------------------------------------------
+* The decision that flips an output is taken at the last ck rising edge
+* before the flip. The trip point is taken halfway between vctrl at that edge
+* and at the edge before, which read on opposite sides, so it is good to
+* 0.5 mV.
+
+let half = 0.5*v(vdd)[0]
+let worst = 0
+let latest = 0
+
+let flip = -1
+let edge = -1
+let now = -1
+let before = -1
+meas tran flip WHEN v(lo)=$&half RISE=1 TD=60n
+let search = flip - 1.5n
+meas tran edge WHEN v(ck)=$&half RISE=1 TD=$&search
+let earlier = edge - 4n
+meas tran now    FIND v(vctrl) AT=$&edge
+meas tran before FIND v(vctrl) AT=$&earlier
+if (flip < 0) | (edge < 0) | (edge > flip) | (now < 0) | (before < 0)
+  let failures = failures + 1
+end
+let trip_lo_falling = 0.5*(now + before)
+let error = abs(1000*(trip_lo_falling - 0.25))
+if error > worst
+  let worst = error
+end
+if flip - edge > latest
+  let latest = flip - edge
+end
+echo "trip_lo_falling_v = $&trip_lo_falling"
+
+let flip = -1
+let edge = -1
+let now = -1
+let before = -1
+meas tran flip WHEN v(lo)=$&half FALL=1 TD=124n
+let search = flip - 1.5n
+meas tran edge WHEN v(ck)=$&half RISE=1 TD=$&search
+let earlier = edge - 4n
+meas tran now    FIND v(vctrl) AT=$&edge
+meas tran before FIND v(vctrl) AT=$&earlier
+if (flip < 0) | (edge < 0) | (edge > flip) | (now < 0) | (before < 0)
+  let failures = failures + 1
+end
+let trip_lo_rising = 0.5*(now + before)
+let error = abs(1000*(trip_lo_rising - 0.25))
+if error > worst
+  let worst = error
+end
+if flip - edge > latest
+  let latest = flip - edge
+end
+echo "trip_lo_rising_v = $&trip_lo_rising"
+
+let flip = -1
+let edge = -1
+let now = -1
+let before = -1
+meas tran flip WHEN v(hi)=$&half RISE=1 TD=230n
+let search = flip - 1.5n
+meas tran edge WHEN v(ck)=$&half RISE=1 TD=$&search
+let earlier = edge - 4n
+meas tran now    FIND v(vctrl) AT=$&edge
+meas tran before FIND v(vctrl) AT=$&earlier
+if (flip < 0) | (edge < 0) | (edge > flip) | (now < 0) | (before < 0)
+  let failures = failures + 1
+end
+let trip_hi_rising = 0.5*(now + before)
+let error = abs(1000*(trip_hi_rising - 0.45))
+if error > worst
+  let worst = error
+end
+if flip - edge > latest
+  let latest = flip - edge
+end
+echo "trip_hi_rising_v = $&trip_hi_rising"
+
+let flip = -1
+let edge = -1
+let now = -1
+let before = -1
+meas tran flip WHEN v(hi)=$&half FALL=1 TD=294n
+let search = flip - 1.5n
+meas tran edge WHEN v(ck)=$&half RISE=1 TD=$&search
+let earlier = edge - 4n
+meas tran now    FIND v(vctrl) AT=$&edge
+meas tran before FIND v(vctrl) AT=$&earlier
+if (flip < 0) | (edge < 0) | (edge > flip) | (now < 0) | (before < 0)
+  let failures = failures + 1
+end
+let trip_hi_falling = 0.5*(now + before)
+let error = abs(1000*(trip_hi_falling - 0.45))
+if error > worst
+  let worst = error
+end
+if flip - edge > latest
+  let latest = flip - edge
+end
+echo "trip_hi_falling_v = $&trip_hi_falling"
+let trip_lo = 0.5*(trip_lo_falling + trip_lo_rising)
+let trip_hi = 0.5*(trip_hi_rising + trip_hi_falling)
+let hysteresis_lo = 1000*(trip_lo_rising - trip_lo_falling)
+let hysteresis_hi = 1000*(trip_hi_rising - trip_hi_falling)
+echo "trip_lo_v = $&trip_lo"
+echo "trip_hi_v = $&trip_hi"
+echo "hysteresis_lo_mv = $&hysteresis_lo"
+echo "hysteresis_hi_mv = $&hysteresis_hi"
+echo "threshold_error_mv = $&worst"
+let latest = 1e12*latest
+echo "clock_to_output_ps = $&latest"
+echo "measure_failures = $&failures"
+.endc
+
+.end
