@@ -36,6 +36,8 @@ Xdut vdd 0 div dly swap da db swap_mux
 Xretimer vdd 0 ck da db pa pb retimer
 Xtap_a 0 vdd pa tap_a INVx1_ASAP7_75t_R
 Xtap_b 0 vdd pb tap_b INVx1_ASAP7_75t_R
+Cwtap_a tap_a 0 {cwire}
+Cwtap_b tap_b 0 {cwire}
 
 * Branch currents of these models carry noise near the default abstol of
 * 1 pA, which stalls the time step at source edges, so abstol is 100 pA.

@@ -35,6 +35,8 @@ Rhi hi_src vhi 100k
 Xdut vdd 0 ck vctrl vlo vhi hi lo vctrl_monitor
 Xtap_hi 0 vdd hi tap_hi INVx1_ASAP7_75t_R
 Xtap_lo 0 vdd lo tap_lo INVx1_ASAP7_75t_R
+Cwtap_hi tap_hi 0 {cwire}
+Cwtap_lo tap_lo 0 {cwire}
 
 * Branch currents of these models carry noise near the default abstol of
 * 1 pA, which stalls the time step at source edges, so abstol is 100 pA. A

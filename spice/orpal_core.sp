@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 
 * Logic-side inputs (l*) are the raw outputs of the loop logic, each entering
-* the analog blocks through a kit buffer. The divider and the PFDs have their
+* the analog blocks through a kit buffer. HB1xp67 is the kit's buffer with the
+* fewest devices, four, because 28 of them sit in the closed-loop transient. The divider and the PFDs have their
 * own resets, so that the PFDs can be released while both phases are low and
 * the divider after them.
 .subckt orpal_core vdd vss ref en rst_div rst_pfd preset
@@ -16,34 +17,34 @@
 * Logic interface buffers
 * ----------------------------------------------------------------------------
 
-Xbuf_sel15 vss vdd lsel15 sel15 BUFx2_ASAP7_75t_R
-Xbuf_sel14 vss vdd lsel14 sel14 BUFx2_ASAP7_75t_R
-Xbuf_sel13 vss vdd lsel13 sel13 BUFx2_ASAP7_75t_R
-Xbuf_sel12 vss vdd lsel12 sel12 BUFx2_ASAP7_75t_R
-Xbuf_sel11 vss vdd lsel11 sel11 BUFx2_ASAP7_75t_R
-Xbuf_sel10 vss vdd lsel10 sel10 BUFx2_ASAP7_75t_R
-Xbuf_sel9  vss vdd lsel9  sel9  BUFx2_ASAP7_75t_R
-Xbuf_sel8  vss vdd lsel8  sel8  BUFx2_ASAP7_75t_R
-Xbuf_sel7  vss vdd lsel7  sel7  BUFx2_ASAP7_75t_R
-Xbuf_sel6  vss vdd lsel6  sel6  BUFx2_ASAP7_75t_R
-Xbuf_sel5  vss vdd lsel5  sel5  BUFx2_ASAP7_75t_R
-Xbuf_sel4  vss vdd lsel4  sel4  BUFx2_ASAP7_75t_R
-Xbuf_sel3  vss vdd lsel3  sel3  BUFx2_ASAP7_75t_R
-Xbuf_sel2  vss vdd lsel2  sel2  BUFx2_ASAP7_75t_R
-Xbuf_sel1  vss vdd lsel1  sel1  BUFx2_ASAP7_75t_R
-Xbuf_sel0  vss vdd lsel0  sel0  BUFx2_ASAP7_75t_R
-Xbuf_carry  vss vdd lcarry carry BUFx2_ASAP7_75t_R
-Xbuf_swap   vss vdd lswap  swap  BUFx2_ASAP7_75t_R
-Xbuf_nint3  vss vdd lnint3 nint3 BUFx2_ASAP7_75t_R
-Xbuf_nint2  vss vdd lnint2 nint2 BUFx2_ASAP7_75t_R
-Xbuf_nint1  vss vdd lnint1 nint1 BUFx2_ASAP7_75t_R
-Xbuf_nint0  vss vdd lnint0 nint0 BUFx2_ASAP7_75t_R
-Xbuf_band5  vss vdd lband5 band5 BUFx2_ASAP7_75t_R
-Xbuf_band4  vss vdd lband4 band4 BUFx2_ASAP7_75t_R
-Xbuf_band3  vss vdd lband3 band3 BUFx2_ASAP7_75t_R
-Xbuf_band2  vss vdd lband2 band2 BUFx2_ASAP7_75t_R
-Xbuf_band1  vss vdd lband1 band1 BUFx2_ASAP7_75t_R
-Xbuf_band0  vss vdd lband0 band0 BUFx2_ASAP7_75t_R
+Xbuf_sel15 vss vdd lsel15 sel15 HB1xp67_ASAP7_75t_R
+Xbuf_sel14 vss vdd lsel14 sel14 HB1xp67_ASAP7_75t_R
+Xbuf_sel13 vss vdd lsel13 sel13 HB1xp67_ASAP7_75t_R
+Xbuf_sel12 vss vdd lsel12 sel12 HB1xp67_ASAP7_75t_R
+Xbuf_sel11 vss vdd lsel11 sel11 HB1xp67_ASAP7_75t_R
+Xbuf_sel10 vss vdd lsel10 sel10 HB1xp67_ASAP7_75t_R
+Xbuf_sel9  vss vdd lsel9  sel9  HB1xp67_ASAP7_75t_R
+Xbuf_sel8  vss vdd lsel8  sel8  HB1xp67_ASAP7_75t_R
+Xbuf_sel7  vss vdd lsel7  sel7  HB1xp67_ASAP7_75t_R
+Xbuf_sel6  vss vdd lsel6  sel6  HB1xp67_ASAP7_75t_R
+Xbuf_sel5  vss vdd lsel5  sel5  HB1xp67_ASAP7_75t_R
+Xbuf_sel4  vss vdd lsel4  sel4  HB1xp67_ASAP7_75t_R
+Xbuf_sel3  vss vdd lsel3  sel3  HB1xp67_ASAP7_75t_R
+Xbuf_sel2  vss vdd lsel2  sel2  HB1xp67_ASAP7_75t_R
+Xbuf_sel1  vss vdd lsel1  sel1  HB1xp67_ASAP7_75t_R
+Xbuf_sel0  vss vdd lsel0  sel0  HB1xp67_ASAP7_75t_R
+Xbuf_carry  vss vdd lcarry carry HB1xp67_ASAP7_75t_R
+Xbuf_swap   vss vdd lswap  swap  HB1xp67_ASAP7_75t_R
+Xbuf_nint3  vss vdd lnint3 nint3 HB1xp67_ASAP7_75t_R
+Xbuf_nint2  vss vdd lnint2 nint2 HB1xp67_ASAP7_75t_R
+Xbuf_nint1  vss vdd lnint1 nint1 HB1xp67_ASAP7_75t_R
+Xbuf_nint0  vss vdd lnint0 nint0 HB1xp67_ASAP7_75t_R
+Xbuf_band5  vss vdd lband5 band5 HB1xp67_ASAP7_75t_R
+Xbuf_band4  vss vdd lband4 band4 HB1xp67_ASAP7_75t_R
+Xbuf_band3  vss vdd lband3 band3 HB1xp67_ASAP7_75t_R
+Xbuf_band2  vss vdd lband2 band2 HB1xp67_ASAP7_75t_R
+Xbuf_band1  vss vdd lband1 band1 HB1xp67_ASAP7_75t_R
+Xbuf_band0  vss vdd lband0 band0 HB1xp67_ASAP7_75t_R
 Xbuf_refb   vss vdd ref    refb  INVx1_ASAP7_75t_R
 
 * Interface wiring

@@ -90,6 +90,12 @@ PRE_CYCLES = 8
 # Largest time step: 50 steps in a cycle at 3.9 GHz
 STEP_PS = 5
 
+# The supplies ramp from zero in 50 ps, because the operating point of the
+# kit cells' extracted netlists does not converge at full supply. An absolute
+# current tolerance of 0.1 nA cuts the Newton iterations of the dynamic flops'
+# floating nodes from about 11 a step to 4, and KLU factors faster than Sparse.
+SPICE_OPTIONS = "method=trap abstol=1e-10 klu"
+
 
 # ----------------------------------------------------------------------------
 # ngspice
@@ -147,8 +153,8 @@ def _header(corner, title):
         f".include {ROOT / 'spice' / 'pfd_dac.sp'}",
         f".include {ROOT / 'spice' / 'orpal_core.sp'}",
         "",
-        "Vdd       vdd       0 {vdd}",
-        "Vbench    vdd_bench 0 {vdd}",
+        "Vdd       vdd       0 PWL(0 0 50p {vdd})",
+        "Vbench    vdd_bench 0 PWL(0 0 50p {vdd})",
     ]
 
 
@@ -166,18 +172,18 @@ def oscillator_deck(corner, band, vctrl, stop_ns=8.0):
         f".include {corner.header}",
         f".include {corner.netlist}",
         "",
-        "Vdd      vdd       0 {vdd}",
-        "Vbench   vdd_bench 0 {vdd}",
+        "Vdd      vdd       0 PWL(0 0 50p {vdd})",
+        "Vbench   vdd_bench 0 PWL(0 0 50p {vdd})",
         f"Vctrl    vctrl_src 0 {vctrl}",
         "Rctrl    vctrl_src vctrl 1k",
         "Cctrl    vctrl 0 3.3p",
         "Ven      en_src 0 PWL(0 0 0.1n 0 0.12n {vdd})",
-        "Xen      0 vdd_bench en_src en BUFx2_ASAP7_75t_R",
+        "Xen      0 vdd_bench en_src en HB1xp67_ASAP7_75t_R",
         "Vrst     rst_src 0 {vdd}",
-        "Xrst     0 vdd_bench rst_src rst BUFx2_ASAP7_75t_R",
+        "Xrst     0 vdd_bench rst_src rst HB1xp67_ASAP7_75t_R",
         "Vzero    zero 0 0",
         *_band_sources(band),
-        *[f"Xbband{bit} 0 vdd lband{bit} band{bit} BUFx2_ASAP7_75t_R" for bit in range(5, -1, -1)],
+        *[f"Xbband{bit} 0 vdd lband{bit} band{bit} HB1xp67_ASAP7_75t_R" for bit in range(5, -1, -1)],
         "Xvco     vdd 0 en vctrl band5 band4 band3 band2 band1 band0 osc vco",
         "Xclkbuf  vdd 0 osc ck_div ck_out clkbuf",
         "Xdivider vdd 0 ck_div rst zero zero zero zero zero div divider",
@@ -185,7 +191,7 @@ def oscillator_deck(corner, band, vctrl, stop_ns=8.0):
         "Xretime  vdd 0 ck_div div dly pa pb retimer",
         "Xload    0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "",
-        ".options method=trap",
+        f".options {SPICE_OPTIONS}",
         f".tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
         ".control",
         "run",
@@ -221,13 +227,13 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         f"Vref     ref_src 0 PULSE(0 {{vdd}} {ref_delay_ns:.6f}n 20p 20p 1.98n 4n)",
         "Xref     0 vdd_bench ref_src ref BUFx2_ASAP7_75t_R",
         f"Ven      en_src 0 PWL(0 0 {T_ENABLE}n 0 {T_ENABLE + 0.02}n {{vdd}})",
-        "Xen      0 vdd_bench en_src en BUFx2_ASAP7_75t_R",
+        "Xen      0 vdd_bench en_src en HB1xp67_ASAP7_75t_R",
         f"Vrstd    rstd_src 0 PWL(0 {{vdd}} {divider_ns:.6f}n {{vdd}} {divider_ns + 0.02:.6f}n 0)",
-        "Xrstd    0 vdd_bench rstd_src rst_div BUFx2_ASAP7_75t_R",
+        "Xrstd    0 vdd_bench rstd_src rst_div HB1xp67_ASAP7_75t_R",
         f"Vrstp    rstp_src 0 PWL(0 {{vdd}} {pfd_release:.6f}n {{vdd}} {pfd_release + 0.02:.6f}n 0)",
-        "Xrstp    0 vdd_bench rstp_src rst_pfd BUFx2_ASAP7_75t_R",
+        "Xrstp    0 vdd_bench rstp_src rst_pfd HB1xp67_ASAP7_75t_R",
         "Vpreset  preset_src 0 0",
-        "Xpreset  0 vdd_bench preset_src preset BUFx2_ASAP7_75t_R",
+        "Xpreset  0 vdd_bench preset_src preset HB1xp67_ASAP7_75t_R",
         f"Vrstn    rstn_src 0 PWL(0 0 {T_LOGIC}n 0 {T_LOGIC + 0.02}n {{vdd}})",
         "Vcload   ck_out_load 0 0",
         "",
@@ -262,7 +268,7 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "Xckload 0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "",
         f".ic v(vctrl)={vctrl:.6f} v(xcore.xfilter.c1)={vctrl:.6f}",
-        ".options method=trap",
+        f".options {SPICE_OPTIONS}",
         f".tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p",
         ".control",
         "run",
