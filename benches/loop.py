@@ -17,8 +17,10 @@ def main():
     parser.add_argument("--nint", type=int, default=15)
     parser.add_argument("--frac", type=float, default=0.6)
     parser.add_argument("--swap", action="store_true")
+    parser.add_argument("--closed-ns", type=float, default=LoopSetup.closed_ns)
     args = parser.parse_args()
-    setup = LoopSetup(nint=args.nint, frac_word=round(args.frac * 2**20), swap=args.swap)
+    setup = LoopSetup(nint=args.nint, frac_word=round(args.frac * 2**20), swap=args.swap,
+                      closed_ns=args.closed_ns)
 
     try:
         corner = corner_from_env()
