@@ -17,13 +17,13 @@ Vdd vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 * ck runs at 3.9 GHz. da rises 60 ps after ck edge 1 of every 16, as the
 * divider and mux deliver it, and stays high two cycles; db is the same two
-* cycles later. ref sits between pa and pb, 4 cycles after pa, as in lock at
+* cycles later. ref rises one cycle after pa and one before pb, as in lock at
 * m = 8. The sources are inverted because each drives a kit inverter.
 
 Vck  ck_n  0 PULSE({vdd} 0 {tvco-9p} 18p 18p {tvco/2-18p} {tvco})
 Vda  da_n  0 PULSE({vdd} 0 {tvco+51p} 18p 18p {2*tvco-18p} {tref})
 Vdb  db_n  0 PULSE({vdd} 0 {3*tvco+51p} 18p 18p {2*tvco-18p} {tref})
-Vref ref_n 0 PULSE({vdd} 0 {6*tvco-9p} 18p 18p {tref/2-18p} {tref})
+Vref ref_n 0 PULSE({vdd} 0 {3*tvco-9p} 18p 18p {tref/2-18p} {tref})
 
 Xdrive_ck  0 vdd ck_n  ck  INVx1_ASAP7_75t_R
 Xdrive_da  0 vdd da_n  da  INVx1_ASAP7_75t_R
