@@ -16,7 +16,7 @@ Vdd vdd 0 {vdd}
 * Stimulus
 * ----------------------------------------------------------------------------
 * ck runs at 3.9 GHz. da rises 60 ps after ck edge 1 of every 16, as the
-* divider and mux deliver it, and stays high two cycles; db is the same two
+* divider and mux deliver it, and stays high two cycles. db is the same two
 * cycles later. ref rises one cycle after pa and one before pb, as in lock at
 * m = 8. The sources are inverted because each drives a kit inverter.
 

@@ -2,12 +2,13 @@
 * pfd.sp    tri-state phase-frequency detector
 * ----------------------------------------------------------------------------
 
-* Each side is a dynamic D=1 flop. x is armed while its clock is low and
-* pulled low by clear; y falls on the clock's rising edge while x is high and
-* holds low until clear, so the output keeps its state across the clock's low
-* half. The reset waits for both outputs to rise, which sets the reset delay
-* with the pump load on up and dn, and only slvt devices that hold no dynamic
-* node carry it, to narrow its spread over corners.
+* Each side is a dynamic flop with its input tied high. x is armed while the
+* clock is low and pulled low by clear. y falls on the clock's rising edge
+* while x is high and stays low until clear, so the output holds across the
+* clock's low half. y has no clock precharge, because one would end the pulse
+* when the clock falls and lose the frequency memory. The reset waits for both
+* outputs to rise into the pump load, and its static gates are slvt to narrow
+* the spread of the reset delay over corners.
 
 .subckt pfd vdd vss ref fb rst up dn
 
