@@ -225,7 +225,7 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "",
         "* Reference and controls through kit buffers",
         f"Vref     ref_src 0 PULSE(0 {{vdd}} {ref_delay_ns:.6f}n 20p 20p 1.98n 4n)",
-        "Xref     0 vdd_bench ref_src ref BUFx2_ASAP7_75t_R",
+        "Xref     0 vdd_bench ref_src ref HB1xp67_ASAP7_75t_R",
         f"Ven      en_src 0 PWL(0 0 {T_ENABLE}n 0 {T_ENABLE + 0.02}n {{vdd}})",
         "Xen      0 vdd_bench en_src en HB1xp67_ASAP7_75t_R",
         f"Vrstd    rstd_src 0 PWL(0 {{vdd}} {divider_ns:.6f}n {{vdd}} {divider_ns + 0.02:.6f}n 0)",
