@@ -1,0 +1,193 @@
+* ----------------------------------------------------------------------------
+* divider.sp    TSPC divide-by-(nint + carry) counter
+* ----------------------------------------------------------------------------
+* Every flop is a nine-device TSPC flop with an inverting output (x stage-1
+* latch, y precharged node, then the output). The count q3..q0 runs up, bit 0
+* on ck and bits 1 to 3 as a ripple, and is held as its complement q_n. The
+* terminal count tc is the first state that covers every set bit of nint.
+* During ck high after that edge, load_n pulls the count to {0, 0, 0, ~carry},
+* so the next cycle runs from ~carry up to nint (nint + carry states). The
+* pulse ends at the ck fall, well before the next edge, so no toggle races its
+* release. nint3 is high for every legal nint (9 to 15) and is not decoded.
+
+.subckt divider vdd vss ck rst nint3 nint2 nint1 nint0 carry div
+
+* ----------------------------------------------------------------------------
+* Count bit 0, toggles on every ck edge
+* ----------------------------------------------------------------------------
+* 2-fin stage-1 PMOS stack: rise into x matches the 1-fin NMOS fall
+NP01 a0    q0_n vdd  vdd pmos_rvt l=20n nfin=2
+NP02 x0    ck   a0   vdd pmos_rvt l=20n nfin=2
+NN01 x0    q0_n vss  vss nmos_rvt l=20n nfin=1
+* 1-fin precharge, 2-fin series evaluate
+NP03 y0    ck   vdd  vdd pmos_rvt l=20n nfin=1
+NN02 y0    x0   b0   vss nmos_rvt l=20n nfin=2
+NN03 b0    ck   vss  vss nmos_rvt l=20n nfin=2
+* 2-fin output stage drives bit 1's clock and the tc gate
+NP04 q0_n  y0   vdd  vdd pmos_rvt l=20n nfin=2
+NN04 q0_n  ck   c0   vss nmos_rvt l=20n nfin=2
+NN05 c0    y0   vss  vss nmos_rvt l=20n nfin=2
+
+* Load ~carry: pull y0 low for q0 = 0, or high for q0 = 1. The 1-fin pull-up
+* outlasts the evaluate path only because x0 falls as soon as q0_n rises.
+NN06 y0    load ld0n vss nmos_rvt l=20n nfin=1   $ 1 fin: y0 has no keeper in ck high
+NN07 ld0n  carry vss vss nmos_rvt l=20n nfin=1   $ 1 fin: series with NN06
+NP05 ld0p  load_n vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: brief fight with NN02 only
+NP06 y0    carry ld0p vdd pmos_rvt l=20n nfin=1  $ 1 fin: series with NP05
+
+* ----------------------------------------------------------------------------
+* Count bits 1 to 3, each toggles on the rising edge of the q_n below
+* ----------------------------------------------------------------------------
+* Same sizes as bit 0. Bit 1's clock (q0_n = carry) may be low at the end of
+* the load, so its output is also pulled up directly.
+NP11 a1    q1_n vdd  vdd pmos_rvt l=20n nfin=2
+NP12 x1    q0_n a1   vdd pmos_rvt l=20n nfin=2
+NN11 x1    q1_n vss  vss nmos_rvt l=20n nfin=1
+NP13 y1    q0_n vdd  vdd pmos_rvt l=20n nfin=1
+NN12 y1    x1   b1   vss nmos_rvt l=20n nfin=2
+NN13 b1    q0_n vss  vss nmos_rvt l=20n nfin=2
+NP14 q1_n  y1   vdd  vdd pmos_rvt l=20n nfin=2
+NN14 q1_n  q0_n c1   vss nmos_rvt l=20n nfin=2
+NN15 c1    y1   vss  vss nmos_rvt l=20n nfin=2
+NN16 y1    load vss  vss nmos_rvt l=20n nfin=1   $ 1 fin: outruns the 1-fin precharge
+NP15 q1_n  load_n vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: output floats while clock low
+
+NP21 a2    q2_n vdd  vdd pmos_rvt l=20n nfin=2
+NP22 x2    q1_n a2   vdd pmos_rvt l=20n nfin=2
+NN21 x2    q2_n vss  vss nmos_rvt l=20n nfin=1
+NP23 y2    q1_n vdd  vdd pmos_rvt l=20n nfin=1
+NN22 y2    x2   b2   vss nmos_rvt l=20n nfin=2
+NN23 b2    q1_n vss  vss nmos_rvt l=20n nfin=2
+NP24 q2_n  y2   vdd  vdd pmos_rvt l=20n nfin=2
+NN24 q2_n  q1_n c2   vss nmos_rvt l=20n nfin=2
+NN25 c2    y2   vss  vss nmos_rvt l=20n nfin=2
+NN26 y2    load vss  vss nmos_rvt l=20n nfin=1   $ 1 fin: clock q1_n is high once bit 1 loads
+
+NP31 a3    q3_n vdd  vdd pmos_rvt l=20n nfin=2
+NP32 x3    q2_n a3   vdd pmos_rvt l=20n nfin=2
+NN31 x3    q3_n vss  vss nmos_rvt l=20n nfin=1
+NP33 y3    q2_n vdd  vdd pmos_rvt l=20n nfin=1
+NN32 y3    x3   b3   vss nmos_rvt l=20n nfin=2
+NN33 b3    q2_n vss  vss nmos_rvt l=20n nfin=2
+NP34 q3_n  y3   vdd  vdd pmos_rvt l=20n nfin=2
+NN34 q3_n  q2_n c3   vss nmos_rvt l=20n nfin=2
+NN35 c3    y3   vss  vss nmos_rvt l=20n nfin=2
+NN36 y3    load vss  vss nmos_rvt l=20n nfin=1   $ 1 fin: clock q2_n is high once bit 2 loads
+
+* ----------------------------------------------------------------------------
+* Terminal count flop
+* ----------------------------------------------------------------------------
+* Stage 1 is the tc gate, tc = q3 & (q2 | ~nint2) & (q1 | ~nint1) & (q0 | ~nint0).
+* While counting up from the load, no ripple state covers nint early. nint
+* sits next to tc in each branch so that a 0 isolates the branch node.
+NNT1 tc    q3_n  vss vss nmos_rvt l=20n nfin=1   $ 1 fin: pull-down has a full half cycle
+NNT2 tc    nint2 g2  vss nmos_rvt l=20n nfin=1
+NNT3 g2    q2_n  vss vss nmos_rvt l=20n nfin=1
+NNT4 tc    nint1 g1  vss nmos_rvt l=20n nfin=1
+NNT5 g1    q1_n  vss vss nmos_rvt l=20n nfin=1
+NNT6 tc    nint0 g0  vss nmos_rvt l=20n nfin=1
+NNT7 g0    q0_n  vss vss nmos_rvt l=20n nfin=1
+* 2-fin PMOS: five in series must raise tc within the ck-low half
+NPT1 h3    q3_n  vdd vdd pmos_rvt l=20n nfin=2
+NPT2 h2    q2_n  h3  vdd pmos_rvt l=20n nfin=2
+NPT3 h2    nint2 h3  vdd pmos_rvt l=20n nfin=2
+NPT4 h1    q1_n  h2  vdd pmos_rvt l=20n nfin=2
+NPT5 h1    nint1 h2  vdd pmos_rvt l=20n nfin=2
+NPT6 h0    q0_n  h1  vdd pmos_rvt l=20n nfin=2
+NPT7 h0    nint0 h1  vdd pmos_rvt l=20n nfin=2
+* clocked device next to tc, so the stack cannot share charge onto it in ck high
+NPT8 tc    ck    h0  vdd pmos_rvt l=20n nfin=2
+
+* load_n is low for the ck-high half after a terminal count. rst discharges it
+* on every ck high, which holds the count loaded and div high.
+NPT9 load_n ck   vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin: precharge has the ck-low half
+NNT8 load_n tc   bt  vss nmos_rvt l=20n nfin=2   $ 2 fins: falls before the load can cut tc
+NNT9 load_n rst  bt  vss nmos_rvt l=20n nfin=1   $ 1 fin: reset only
+NNTA bt    ck    vss vss nmos_rvt l=20n nfin=2   $ 2 fins: series with NNT8
+NPTA loaded load_n vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: drives the output flop's stage 1
+NNTB loaded ck   ct  vss nmos_rvt l=20n nfin=2
+NNTC ct    load_n vss vss nmos_rvt l=20n nfin=2
+
+* 2-fin inverter: load drives seven 1-fin gates within a few ps
+NPTB load  load_n vdd vdd pmos_rvt l=20n nfin=2
+NNTD load  load_n vss vss nmos_rvt l=20n nfin=2
+
+* ----------------------------------------------------------------------------
+* Output flop, div = tc | loaded one cycle later
+* ----------------------------------------------------------------------------
+* Stage 1 is NOR(tc, loaded), stages 2 and 3 and the inverter match one flop
+* of the delay cell so that dly trails div by exactly two cycles.
+NPD1 ad1   tc     vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: three PMOS in series
+NPD2 ad2   loaded ad1 vdd pmos_rvt l=20n nfin=2
+NPD3 xd    ck     ad2 vdd pmos_rvt l=20n nfin=2
+NND1 xd    tc     vss vss nmos_rvt l=20n nfin=1
+NND2 xd    loaded vss vss nmos_rvt l=20n nfin=1
+NPD4 yd    ck     vdd vdd pmos_rvt l=20n nfin=1
+NND3 yd    xd     bd  vss nmos_rvt l=20n nfin=2
+NND4 bd    ck     vss vss nmos_rvt l=20n nfin=2
+NPD5 div_n yd     vdd vdd pmos_rvt l=20n nfin=2
+NND5 div_n ck     cd  vss nmos_rvt l=20n nfin=2
+NND6 cd    yd     vss vss nmos_rvt l=20n nfin=2
+* 2-fin inverter drives the delay cell and two mux inputs
+NPD6 div   div_n  vdd vdd pmos_rvt l=20n nfin=2
+NND7 div   div_n  vss vss nmos_rvt l=20n nfin=2
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+Cwck     ck     vss {cwire}
+Cwrst    rst    vss {cwire}
+Cwnint3  nint3  vss {cwire}
+Cwnint2  nint2  vss {cwire}
+Cwnint1  nint1  vss {cwire}
+Cwnint0  nint0  vss {cwire}
+Cwcarry  carry  vss {cwire}
+Cwdiv    div    vss {cwire}
+Cwa0     a0     vss {cwire}
+Cwx0     x0     vss {cwire}
+Cwy0     y0     vss {cwire}
+Cwb0     b0     vss {cwire}
+Cwc0     c0     vss {cwire}
+Cwq0_n   q0_n   vss {cwire}
+Cwld0n   ld0n   vss {cwire}
+Cwld0p   ld0p   vss {cwire}
+Cwa1     a1     vss {cwire}
+Cwx1     x1     vss {cwire}
+Cwy1     y1     vss {cwire}
+Cwb1     b1     vss {cwire}
+Cwc1     c1     vss {cwire}
+Cwq1_n   q1_n   vss {cwire}
+Cwa2     a2     vss {cwire}
+Cwx2     x2     vss {cwire}
+Cwy2     y2     vss {cwire}
+Cwb2     b2     vss {cwire}
+Cwc2     c2     vss {cwire}
+Cwq2_n   q2_n   vss {cwire}
+Cwa3     a3     vss {cwire}
+Cwx3     x3     vss {cwire}
+Cwy3     y3     vss {cwire}
+Cwb3     b3     vss {cwire}
+Cwc3     c3     vss {cwire}
+Cwq3_n   q3_n   vss {cwire}
+Cwtc     tc     vss {cwire}
+Cwg2     g2     vss {cwire}
+Cwg1     g1     vss {cwire}
+Cwg0     g0     vss {cwire}
+Cwh3     h3     vss {cwire}
+Cwh2     h2     vss {cwire}
+Cwh1     h1     vss {cwire}
+Cwh0     h0     vss {cwire}
+Cwload_n load_n vss {cwire}
+Cwbt     bt     vss {cwire}
+Cwloaded loaded vss {cwire}
+Cwct     ct     vss {cwire}
+Cwload   load   vss {cwire}
+Cwad1    ad1    vss {cwire}
+Cwad2    ad2    vss {cwire}
+Cwxd     xd     vss {cwire}
+Cwyd     yd     vss {cwire}
+Cwbd     bd     vss {cwire}
+Cwcd     cd     vss {cwire}
+Cwdiv_n  div_n  vss {cwire}
+
+.ends divider
