@@ -91,12 +91,9 @@ PRE_CYCLES = 8
 STEP_PS = 5
 
 # The supplies ramp from zero in 50 ps, because the operating point of the
-# kit cells' extracted netlists does not converge at full supply. An absolute
-# current tolerance of 0.1 nA cuts the Newton iterations of the dynamic flops'
-# floating nodes from about 11 a step to 4. The charge tolerance must come
-# down with it, or the step collapses on the first edges. KLU factors faster
-# than Sparse.
-SPICE_OPTIONS = "method=trap abstol=1e-10 chgtol=1e-16 klu"
+# kit cells' extracted netlists does not converge at full supply. KLU
+# factors faster than Sparse.
+SPICE_OPTIONS = "method=trap klu"
 
 
 # ----------------------------------------------------------------------------
