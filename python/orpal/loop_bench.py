@@ -91,9 +91,11 @@ PRE_CYCLES = 8
 STEP_PS = 5
 
 # The supplies ramp from zero in 50 ps, because the operating point of the
-# kit cells' extracted netlists does not converge at full supply. KLU
-# factors faster than Sparse.
-SPICE_OPTIONS = "method=trap klu"
+# kit cells' extracted netlists does not converge at full supply. Gear
+# integration, because trap rang on the dynamic flops' floating nodes: it took
+# 7.4 Newton iterations a step against 3.8 and stopped on a collapsed step in
+# the open-loop alignment run. KLU factors faster than Sparse.
+SPICE_OPTIONS = "method=gear klu"
 
 
 # ----------------------------------------------------------------------------
