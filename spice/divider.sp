@@ -15,25 +15,31 @@
 * ----------------------------------------------------------------------------
 * Count bit 0, toggles on every ck edge
 * ----------------------------------------------------------------------------
-* 2-fin stage-1 PMOS stack: rise into x matches the 1-fin NMOS fall
-NP01 a0    q0_n vdd  vdd pmos_rvt l=20n nfin=2
-NP02 x0    ck   a0   vdd pmos_rvt l=20n nfin=2
-NN01 x0    q0_n vss  vss nmos_rvt l=20n nfin=1
+* Stage 1 loads q0 = 1 at a terminal count with carry low. With carry high the
+* load pulse pulls y0 down instead, which only ever agrees with the precharge
+* being off, so neither load fights the evaluate path.
+NP01 a0    q0_n    vdd  vdd pmos_rvt l=20n nfin=2   $ 2 fins: three PMOS in series
+NP07 e0    tc      a0   vdd pmos_rvt l=20n nfin=2
+NP08 e0    carry_n a0   vdd pmos_rvt l=20n nfin=2
+NP02 x0    ck      e0   vdd pmos_rvt l=20n nfin=2
+NN01 x0    q0_n    vss  vss nmos_rvt l=20n nfin=1   $ 1 fin: x0 has the ck-low half
+NN08 x0    tc      f0   vss nmos_rvt l=20n nfin=1
+NN09 f0    carry_n vss  vss nmos_rvt l=20n nfin=1
 * 1-fin precharge, 2-fin series evaluate
-NP03 y0    ck   vdd  vdd pmos_rvt l=20n nfin=1
-NN02 y0    x0   b0   vss nmos_rvt l=20n nfin=2
-NN03 b0    ck   vss  vss nmos_rvt l=20n nfin=2
+NP03 y0    ck      vdd  vdd pmos_rvt l=20n nfin=1
+NN02 y0    x0      b0   vss nmos_rvt l=20n nfin=2
+NN03 b0    ck      vss  vss nmos_rvt l=20n nfin=2
 * 2-fin output stage drives bit 1's clock and the tc gate
-NP04 q0_n  y0   vdd  vdd pmos_rvt l=20n nfin=2
-NN04 q0_n  ck   c0   vss nmos_rvt l=20n nfin=2
-NN05 c0    y0   vss  vss nmos_rvt l=20n nfin=2
-
-* Load ~carry: pull y0 low for q0 = 0, or high for q0 = 1. The 1-fin pull-up
-* outlasts the evaluate path only because x0 falls as soon as q0_n rises.
-NN06 y0    load ld0n vss nmos_rvt l=20n nfin=1   $ 1 fin: y0 has no keeper in ck high
-NN07 ld0n  carry vss vss nmos_rvt l=20n nfin=1   $ 1 fin: series with NN06
-NP05 ld0p  load_n vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: brief fight with NN02 only
-NP06 y0    carry ld0p vdd pmos_rvt l=20n nfin=1  $ 1 fin: series with NP05
+NP04 q0_n  y0      vdd  vdd pmos_rvt l=20n nfin=2
+NN04 q0_n  ck      c0   vss nmos_rvt l=20n nfin=2
+NN05 c0    y0      vss  vss nmos_rvt l=20n nfin=2
+* load q0 = 0 when carry or rst is high
+NN06 y0    load    ld0  vss nmos_rvt l=20n nfin=1   $ 1 fin: y0 has no pull-up in ck high
+NN07 ld0   carry   vss  vss nmos_rvt l=20n nfin=1
+NN0A ld0   rst     vss  vss nmos_rvt l=20n nfin=1
+* 1-fin inverter: carry_n is static for nanoseconds
+NP05 carry_n carry vdd  vdd pmos_rvt l=20n nfin=1
+NN0B carry_n carry vss  vss nmos_rvt l=20n nfin=1
 
 * ----------------------------------------------------------------------------
 * Count bits 1 to 3, each toggles on the rising edge of the q_n below
@@ -49,7 +55,7 @@ NN13 b1    q0_n vss  vss nmos_rvt l=20n nfin=2
 NP14 q1_n  y1   vdd  vdd pmos_rvt l=20n nfin=2
 NN14 q1_n  q0_n c1   vss nmos_rvt l=20n nfin=2
 NN15 c1    y1   vss  vss nmos_rvt l=20n nfin=2
-NN16 y1    load vss  vss nmos_rvt l=20n nfin=1   $ 1 fin: outruns the 1-fin precharge
+NN16 y1    load b1   vss nmos_rvt l=20n nfin=1   $ 1 fin: series with the clocked NN13
 NP15 q1_n  load_n vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: output floats while clock low
 
 NP21 a2    q2_n vdd  vdd pmos_rvt l=20n nfin=2
@@ -61,7 +67,7 @@ NN23 b2    q1_n vss  vss nmos_rvt l=20n nfin=2
 NP24 q2_n  y2   vdd  vdd pmos_rvt l=20n nfin=2
 NN24 q2_n  q1_n c2   vss nmos_rvt l=20n nfin=2
 NN25 c2    y2   vss  vss nmos_rvt l=20n nfin=2
-NN26 y2    load vss  vss nmos_rvt l=20n nfin=1   $ 1 fin: clock q1_n is high once bit 1 loads
+NN26 y2    load b2   vss nmos_rvt l=20n nfin=1   $ 1 fin: series with the clocked NN23
 
 NP31 a3    q3_n vdd  vdd pmos_rvt l=20n nfin=2
 NP32 x3    q2_n a3   vdd pmos_rvt l=20n nfin=2
@@ -72,7 +78,7 @@ NN33 b3    q2_n vss  vss nmos_rvt l=20n nfin=2
 NP34 q3_n  y3   vdd  vdd pmos_rvt l=20n nfin=2
 NN34 q3_n  q2_n c3   vss nmos_rvt l=20n nfin=2
 NN35 c3    y3   vss  vss nmos_rvt l=20n nfin=2
-NN36 y3    load vss  vss nmos_rvt l=20n nfin=1   $ 1 fin: clock q2_n is high once bit 2 loads
+NN36 y3    load b3   vss nmos_rvt l=20n nfin=1   $ 1 fin: series with the clocked NN33
 
 * ----------------------------------------------------------------------------
 * Terminal count flop
@@ -99,14 +105,17 @@ NPT7 h0    nint0 h1  vdd pmos_rvt l=20n nfin=2
 NPT8 tc    ck    h0  vdd pmos_rvt l=20n nfin=2
 
 * load_n is low for the ck-high half after a terminal count. rst discharges it
-* on every ck high, which holds the count loaded and div high.
+* on every ck high, which holds the count loaded, and holds loaded low so that
+* div stays low and no stray pulse follows the release.
 NPT9 load_n ck   vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin: precharge has the ck-low half
 NNT8 load_n tc   bt  vss nmos_rvt l=20n nfin=2   $ 2 fins: falls before the load can cut tc
 NNT9 load_n rst  bt  vss nmos_rvt l=20n nfin=1   $ 1 fin: reset only
 NNTA bt    ck    vss vss nmos_rvt l=20n nfin=2   $ 2 fins: series with NNT8
-NPTA loaded load_n vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: drives the output flop's stage 1
+NPTR lr    rst   vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins: series with NPTA
+NPTA loaded load_n lr vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the output flop's stage 1
 NNTB loaded ck   ct  vss nmos_rvt l=20n nfin=2
 NNTC ct    load_n vss vss nmos_rvt l=20n nfin=2
+NNTR loaded rst  vss vss nmos_rvt l=20n nfin=1   $ 1 fin: reset only
 
 * 2-fin inverter: load drives seven 1-fin gates within a few ps
 NPTB load  load_n vdd vdd pmos_rvt l=20n nfin=2
@@ -149,8 +158,10 @@ Cwy0     y0     vss {cwire}
 Cwb0     b0     vss {cwire}
 Cwc0     c0     vss {cwire}
 Cwq0_n   q0_n   vss {cwire}
-Cwld0n   ld0n   vss {cwire}
-Cwld0p   ld0p   vss {cwire}
+Cwe0      e0      vss {cwire}
+Cwf0      f0      vss {cwire}
+Cwld0     ld0     vss {cwire}
+Cwcarry_n carry_n vss {cwire}
 Cwa1     a1     vss {cwire}
 Cwx1     x1     vss {cwire}
 Cwy1     y1     vss {cwire}
@@ -181,6 +192,7 @@ Cwload_n load_n vss {cwire}
 Cwbt     bt     vss {cwire}
 Cwloaded loaded vss {cwire}
 Cwct     ct     vss {cwire}
+Cwlr     lr     vss {cwire}
 Cwload   load   vss {cwire}
 Cwad1    ad1    vss {cwire}
 Cwad2    ad2    vss {cwire}
