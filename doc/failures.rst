@@ -78,3 +78,79 @@ few lines each, grouped by block. A failure that is still open says so.
 3.8 Start phase missed the reference delay
    The reference source's own 1 ps delay was left out of the start phase, and
    was added.
+
+4. Charge pump, bias and loop filter
+====================================
+
+4.1 Sources switched at the drain
+   A long source whose drain collapsed each cycle gave 12 fC of offset and a
+   charge that was not linear in pulse width. The current was steered into a
+   dump between pulses.
+
+4.2 Self-cascode too slow at pulse speed
+   With a 2 to 3 um bottom device the internal node settled in about 10 ns,
+   so only the top device's output conductance counted during a pulse (+-5 %
+   over the window, -15 % at ss with out at 0.5 V). A 40 nm, 1800-fin bottom
+   device brought this to +-3.5 %.
+
+4.3 Dump to the rail
+   Parking the down node at vdd added 0.6 fC a pulse. An NMOS follower now
+   parks it near 0.4 V.
+
+4.4 Diode replicas in the bias
+   Plain replicas put up 3 to 10 % above down, because their drains sat away
+   from a cell's. A follower holds the replicas' meeting node, and 2.7 %
+   remains at ss.
+
+4.5 Preset amplifier offset
+   The five-transistor preset amplifier had -6 mV of systematic offset at ss.
+   The feedback device was made 8 % narrower.
+
+4.6 Preset driver leakage
+   An slvt pair leaked 63 nA at tt, and lvt brought it to 6.3 nA.
+
+4.7 Preset edge kick
+   The preset edge kicked vmid by 0.15 V and broke convergence. A 4 pF hold
+   capacitor on vmid limits the kick, and the bench uses a 5 ps step.
+
+5. Phase detectors, muxes, retimers and monitor
+===============================================
+
+5.1 PFD with a clock-precharged node
+   The pulse ended when the clock fell, so the detector lost its frequency
+   memory. The precharge device was removed, so the node holds until clear.
+
+5.2 PFD outputs too weak
+   Two-fin output inverters into 5.6 fF gave a reset delay of 93 ps and a gain
+   near zero of 1.18 to 1.30. Six-fin slvt inverters fixed both.
+
+5.3 PFD reset from internal nodes
+   A three-stage reset path from the internal nodes gave runt pulses of 3 to
+   9 ps. The reset is taken from the outputs again.
+
+5.4 PFD reset delay spread
+   With rvt devices the slow-to-fast ratio of the reset delay was 2.0, which
+   leaves no room in a 30 to 60 ps window. Faster thresholds in the reset gates
+   and trimmed lengths brought it to about 1.8.
+
+5.5 Monitor hysteresis
+   A NAND latch loaded the comparator outputs unequally, which gave 5 to 12 mV
+   of hysteresis and up to 6.9 mV of trip error. An inverter on each output
+   ahead of a NOR latch brought the error under 0.7 mV.
+
+6. Closed-loop bench
+====================
+
+6.1 Kit buffer with 10 uOhm resistors
+   The extracted BUFx2 and DFF cells hold 1e-5 Ohm resistors, which made the
+   operating point fail and the transient crawl at about 10 Newton iterations
+   a step. The loop uses HB1xp67 buffers and resistive bench drivers.
+
+6.2 Operating point of the extracted kit cells
+   The DC operating point did not converge with the supplies at full value.
+   The supplies ramp from zero in 50 ps.
+
+6.3 Trap integration stalled the core
+   With trap, the open-loop alignment run of the whole core took 7.4 Newton
+   iterations a step and stopped on a collapsed step at the same time in every
+   run. Gear took 3.8 a step and finished, so the loop runs with Gear.
