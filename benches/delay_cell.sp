@@ -38,12 +38,13 @@ Rcarry 0 carry 2k
 * Divider, delay cell and mux loads
 * ----------------------------------------------------------------------------
 * Each output drives one input of each swap mux, taken as 0.36 fF per input,
-* the charge an AO22x1 input draws over a full swing.
+* the charge an AO22x1 input draws over a full swing, plus the mux's own wire
+* load.
 
 Xdiv   vdd 0 ck rst nint3 nint2 nint1 nint0 carry div divider
 Xdut   vdd_dly 0 ck_dly div dly delay_cell
-Cmux_div div 0 0.73f
-Cmux_dly dly 0 0.73f
+Cmux_div div 0 {0.73f+cwire}
+Cmux_dly dly 0 {0.73f+cwire}
 
 * Branch currents of the kit cells' extracted netlists carry noise near the
 * default abstol of 1 pA, which stalls the time step, so abstol is 100 pA.
@@ -105,7 +106,7 @@ echo "measure_failures_3g9 = $&failures"
 
 alterparam tck=416.67p
 reset
-tran 8p 18n 0 8p uic
+tran 5p 18n 0 5p uic
 
 let half = 0.5*v(vdd)[0]
 let failures = 0

@@ -51,8 +51,8 @@ Rnint0 nint0_src nint0 2k
 
 Xdut   vdd_div 0 ck_div rst nint3 nint2 nint1 nint0 carry div divider
 Xdelay vdd 0 ck div dly delay_cell
-Cmux_div div 0 0.73f
-Cmux_dly dly 0 0.73f
+Cmux_div div 0 {0.73f+cwire}
+Cmux_dly dly 0 {0.73f+cwire}
 
 * Corrupt start: the count reads 10, which covers no bit pattern of 12, while
 * tc, the load pulse, loaded and div all claim a terminal count, and every
