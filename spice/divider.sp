@@ -1,28 +1,24 @@
 * ----------------------------------------------------------------------------
 * divider.sp    TSPC divide-by-(nint + carry) counter
 * ----------------------------------------------------------------------------
-* Every flop is a nine-device TSPC flop with an inverting output (x stage-1
-* latch, y precharged node, then the output). The count q3..q0 runs up, bit 0
-* on ck and bits 1 to 3 as a ripple, and is held as its complement q_n. The
-* terminal count tc is the first state that covers every set bit of nint.
-* During ck high after that edge, load_n pulls the count to {0, 0, 0, ~carry},
-* so the next cycle runs from ~carry up to nint (nint + carry states). The
-* pulse ends at the ck fall, well before the next edge, so no toggle races its
-* release. nint3 is high for every legal nint (9 to 15) and is not decoded.
 
 .subckt divider vdd vss ck rst nint3 nint2 nint1 nint0 carry div
 
 * ----------------------------------------------------------------------------
 * Count bit 0, toggles on every ck edge
 * ----------------------------------------------------------------------------
-* Stage 1 loads q0 = 1 at a terminal count with carry low. With carry high the
-* load pulse pulls y0 down instead, which only ever agrees with the precharge
-* being off, so neither load fights the evaluate path.
-NP01 a0    q0_n    vdd  vdd pmos_rvt l=20n nfin=2   $ 2 fins: three PMOS in series
+* Each flop is a nine-device TSPC flop (stage-1 latch x, precharged node y,
+* output) with an inverting output, so each count bit is held as q_n. Stage 1
+* of bit 0 loads q0 = 1 at a terminal count when carry is low. With carry or
+* rst high, load pulls y0 low after the edge instead. y0 has no pull-up while
+* ck is high, so neither load fights the evaluate path.
+* 2-fin stage-1 PMOS: three in series against one 1-fin NMOS
+NP01 a0    q0_n    vdd  vdd pmos_rvt l=20n nfin=2
 NP07 e0    tc      a0   vdd pmos_rvt l=20n nfin=2
 NP08 e0    carry_n a0   vdd pmos_rvt l=20n nfin=2
 NP02 x0    ck      e0   vdd pmos_rvt l=20n nfin=2
-NN01 x0    q0_n    vss  vss nmos_rvt l=20n nfin=1   $ 1 fin: x0 has the ck-low half
+* 1-fin stage-1 NMOS: x0 has the whole ck-low half to settle
+NN01 x0    q0_n    vss  vss nmos_rvt l=20n nfin=1
 NN08 x0    tc      f0   vss nmos_rvt l=20n nfin=1
 NN09 f0    carry_n vss  vss nmos_rvt l=20n nfin=1
 * 1-fin precharge, 2-fin series evaluate
@@ -33,8 +29,8 @@ NN03 b0    ck      vss  vss nmos_rvt l=20n nfin=2
 NP04 q0_n  y0      vdd  vdd pmos_rvt l=20n nfin=2
 NN04 q0_n  ck      c0   vss nmos_rvt l=20n nfin=2
 NN05 c0    y0      vss  vss nmos_rvt l=20n nfin=2
-* load q0 = 0 when carry or rst is high
-NN06 y0    load    ld0  vss nmos_rvt l=20n nfin=1   $ 1 fin: y0 has no pull-up in ck high
+* load q0 = 0, 1 fin each: y0 has no pull-up in ck high
+NN06 y0    load    ld0  vss nmos_rvt l=20n nfin=1
 NN07 ld0   carry   vss  vss nmos_rvt l=20n nfin=1
 NN0A ld0   rst     vss  vss nmos_rvt l=20n nfin=1
 * 1-fin inverter: carry_n is static for nanoseconds
@@ -44,8 +40,9 @@ NN0B carry_n carry vss  vss nmos_rvt l=20n nfin=1
 * ----------------------------------------------------------------------------
 * Count bits 1 to 3, each toggles on the rising edge of the q_n below
 * ----------------------------------------------------------------------------
-* Same sizes as bit 0. Bit 1's clock (q0_n = carry) may be low at the end of
-* the load, so its output is also pulled up directly.
+* Same sizes as bit 0. load pulls y low only through the clocked half of
+* stage 2, so it never fights the precharge. Bit 1's clock (q0_n = carry) ends
+* the load low when carry is low, so its output is also pulled up directly.
 NP11 a1    q1_n vdd  vdd pmos_rvt l=20n nfin=2
 NP12 x1    q0_n a1   vdd pmos_rvt l=20n nfin=2
 NN11 x1    q1_n vss  vss nmos_rvt l=20n nfin=1
@@ -83,10 +80,13 @@ NN36 y3    load b3   vss nmos_rvt l=20n nfin=1   $ 1 fin: series with the clocke
 * ----------------------------------------------------------------------------
 * Terminal count flop
 * ----------------------------------------------------------------------------
-* Stage 1 is the tc gate, tc = q3 & (q2 | ~nint2) & (q1 | ~nint1) & (q0 | ~nint0).
-* While counting up from the load, no ripple state covers nint early. nint
-* sits next to tc in each branch so that a 0 isolates the branch node.
-NNT1 tc    q3_n  vss vss nmos_rvt l=20n nfin=1   $ 1 fin: pull-down has a full half cycle
+* Stage 1 is tc = q3 & (q2 | ~nint2) & (q1 | ~nint1) & (q0 | ~nint0), true at
+* the first state that covers every set bit of nint. Counting up from the
+* load, no ripple state covers nint early. nint3 is high for every legal nint
+* (9 to 15) and is not decoded. nint sits next to tc in each branch, so a low
+* nint bit isolates its branch node.
+* 1-fin NMOS: tc may fall through the whole ck-high half
+NNT1 tc    q3_n  vss vss nmos_rvt l=20n nfin=1
 NNT2 tc    nint2 g2  vss nmos_rvt l=20n nfin=1
 NNT3 g2    q2_n  vss vss nmos_rvt l=20n nfin=1
 NNT4 tc    nint1 g1  vss nmos_rvt l=20n nfin=1
@@ -104,16 +104,19 @@ NPT7 h0    nint0 h1  vdd pmos_rvt l=20n nfin=2
 * clocked device next to tc, so the stack cannot share charge onto it in ck high
 NPT8 tc    ck    h0  vdd pmos_rvt l=20n nfin=2
 
-* load_n is low for the ck-high half after a terminal count. rst discharges it
-* on every ck high, which holds the count loaded, and holds loaded low so that
-* div stays low and no stray pulse follows the release.
+* load_n is low for the ck-high half after a terminal count and pulls the
+* count to {0, 0, 0, ~carry}, so the next cycle runs from ~carry up to nint,
+* nint + carry states. The pulse ends at the ck fall, well before the next
+* edge, so no toggle races its release. rst discharges load_n on every ck
+* high, which holds the count at zero, and holds loaded low so that div stays
+* low and no stray pulse follows the release.
 NPT9 load_n ck   vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin: precharge has the ck-low half
 NNT8 load_n tc   bt  vss nmos_rvt l=20n nfin=2   $ 2 fins: falls before the load can cut tc
 NNT9 load_n rst  bt  vss nmos_rvt l=20n nfin=1   $ 1 fin: reset only
 NNTA bt    ck    vss vss nmos_rvt l=20n nfin=2   $ 2 fins: series with NNT8
 NPTR lr    rst   vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins: series with NPTA
 NPTA loaded load_n lr vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the output flop's stage 1
-NNTB loaded ck   ct  vss nmos_rvt l=20n nfin=2
+NNTB loaded ck   ct  vss nmos_rvt l=20n nfin=2   $ 2 fins: series pair as NPTA
 NNTC ct    load_n vss vss nmos_rvt l=20n nfin=2
 NNTR loaded rst  vss vss nmos_rvt l=20n nfin=1   $ 1 fin: reset only
 
@@ -129,8 +132,9 @@ NNTD load  load_n vss vss nmos_rvt l=20n nfin=2
 NPD1 ad1   tc     vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: three PMOS in series
 NPD2 ad2   loaded ad1 vdd pmos_rvt l=20n nfin=2
 NPD3 xd    ck     ad2 vdd pmos_rvt l=20n nfin=2
-NND1 xd    tc     vss vss nmos_rvt l=20n nfin=1
+NND1 xd    tc     vss vss nmos_rvt l=20n nfin=1  $ 1 fin: parallel pair
 NND2 xd    loaded vss vss nmos_rvt l=20n nfin=1
+* stages 2 and 3 sized as bit 0
 NPD4 yd    ck     vdd vdd pmos_rvt l=20n nfin=1
 NND3 yd    xd     bd  vss nmos_rvt l=20n nfin=2
 NND4 bd    ck     vss vss nmos_rvt l=20n nfin=2
