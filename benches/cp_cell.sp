@@ -1,90 +1,178 @@
 * ----------------------------------------------------------------------------
-* cp_cell.sp    Unit cell currents, pulse charge, leakage and input load
+* cp_cell.sp    Unit cell currents, pulse charge and input load
 * ----------------------------------------------------------------------------
-* Fourteen cells hang on one bias instance, the load of the real pump. Each
-* cell is set up for one measurement, with its out held through 1 kOhm by a
-* source at 0.20, 0.35 or 0.50 V. Logic levels come from kit buffers.
-* cell_sigma_est_pct is an estimate only, gm/Id times 20 mV over the square
-* root of the bottom device's 1800 fins. The mismatch bench with per-device
-* threshold offsets is still to come.
+* One cell on its own bias, out held by a source. Each kit buffer is fed by a
+* DC source in series with a pulse source, so alter sets the operating points
+* and the pulses run only in the transient. cell_sigma_est_pct is gm/Id times
+* 20 mV over the square root of the source's 1700 fins, an estimate ahead of
+* the mismatch bench.
 
-Xbias vdd 0 vdd vbn vbp vmid vlo vhi bias
 Vdd   vdd 0 {vdd}
 
-* logic levels
-Vhi  ihi 0 {vdd}
-Vlo  ilo 0 0
-Xbh  0 vdd ihi hi  BUFx2_ASAP7_75t_R
-Xbl  0 vdd ilo lo  BUFx2_ASAP7_75t_R
+* enable and bias
+Ven   en_in 0 {vdd}
+Xben  0 vdd en_in en HB1xp67_ASAP7_75t_R
+Xbias vdd 0 en vbn vbp vmid vlo vhi bias
 
-* held on, path a, over the window
-Xu20 vdd 0 vbn vbp hi lo hi lo lo lo ou20 cp_cell
-Xu35 vdd 0 vbn vbp hi lo hi lo lo lo ou35 cp_cell
-Xu50 vdd 0 vbn vbp hi lo hi lo lo lo ou50 cp_cell
-Xd20 vdd 0 vbn vbp hi lo lo hi lo lo od20 cp_cell
-Xd35 vdd 0 vbn vbp hi lo lo hi lo lo od35 cp_cell
-Xd50 vdd 0 vbn vbp hi lo lo hi lo lo od50 cp_cell
-Vu20 hu20 0 0.20
-Vu35 hu35 0 0.35
-Vu50 hu50 0 0.50
-Vd20 hd20 0 0.20
-Vd35 hd35 0 0.35
-Vd50 hd50 0 0.50
-Ru20 hu20 ou20 1k
-Ru35 hu35 ou35 1k
-Ru50 hu50 ou50 1k
-Rd20 hd20 od20 1k
-Rd35 hd35 od35 1k
-Rd50 hd50 od50 1k
+* source gates, each through a 0 V source moved by 1 mV for gm/Id
+Vgn   vbn gn 0
+Vgp   vbp gp 0
 
-* held on, path b
-Xub vdd 0 vbn vbp hi hi lo lo hi lo oub cp_cell
-Xdb vdd 0 vbn vbp hi hi lo lo lo hi odb cp_cell
-Vub hub 0 0.35
-Vdb hdb 0 0.35
-Rub hub oub 1k
-Rdb hdb odb 1k
+* inputs
+Vsel  sel_in 0 0
+Vua   ua_dc 0 0
+Vda   da_dc 0 0
+Vub   ub_dc 0 0
+Vdb   db_dc 0 0
+Vpua  ua_in ua_dc pulse(0 {vdd} 2n 20p 20p 256p 100n)
+Vpda  da_in da_dc pulse(0 {vdd} 6n 20p 20p 256p 100n)
+Xbsel 0 vdd sel_in sel  HB1xp67_ASAP7_75t_R
+Xbua  0 vdd ua_in  ua_b HB1xp67_ASAP7_75t_R
+Xbda  0 vdd da_in  dn_a HB1xp67_ASAP7_75t_R
+Xbub  0 vdd ub_dc  up_b HB1xp67_ASAP7_75t_R
+Xbdb  0 vdd db_dc  dn_b HB1xp67_ASAP7_75t_R
 
-* idle leakage, enabled at both window ends, and disabled
-Xl20 vdd 0 vbn vbp hi lo lo lo lo lo ol20 cp_cell
-Xl50 vdd 0 vbn vbp hi lo lo lo lo lo ol50 cp_cell
-Xoff vdd 0 vbn vbp lo lo hi hi hi hi ooff cp_cell
-Vl20 hl20 0 0.20
-Vl50 hl50 0 0.50
-Voff hoff 0 0.35
-Rl20 hl20 ol20 1k
-Rl50 hl50 ol50 1k
-Roff hoff ooff 1k
+* AC probe in series with up_a
+Vcin  ua_b up_a dc 0 ac 1
 
-* gm/Id of the sources, gates moved by 1 mV
-Vgn vbn vbn1 -1m
-Vgp vbp vbp1 1m
-Xgu vdd 0 vbn  vbp1 hi lo hi lo lo lo ogu cp_cell
-Xgd vdd 0 vbn1 vbp  hi lo lo hi lo lo ogd cp_cell
-Vgu hgu 0 0.35
-Vgd hgd 0 0.35
-Rgu hgu ogu 1k
-Rgd hgd ogd 1k
+* cell under test, out held
+Xcell vdd 0 gn gp en sel up_a dn_a up_b dn_b out cp_cell
+Vout  out 0 0.35
 
-* input capacitance of up_a, selected and idle
-Xc vdd 0 vbn vbp hi lo cin lo lo lo oc cp_cell
-Vcin cin 0 dc 0.35 ac 1
-Voc hoc 0 0.35
-Roc hoc oc 1k
+* rshunt gives the islands behind an open select a DC level. Without it the
+* fast corner's operating point fails once sel moves.
+.options abstol=1e-10 chgtol=1e-16 rshunt=1e12
 
 .control
 set noaskquit
 
-* held-on currents and leakage
+* held currents, path a
 op
-let iu20 = i(vu20)
-let iu35 = i(vu35)
-let iu50 = i(vu50)
-let id20 = -i(vd20)
-let id35 = -i(vd35)
-let id50 = -i(vd50)
-let iub = i(vub)
-let idb = -i(vdb)
+let vs = v(vdd)
+set vs = "$&vs"
+alter vua dc = $vs
+alter vout dc = 0.2
+op
+let tmp = i(vout)
+set iu20 = "$&tmp"
+alter vout dc = 0.35
+op
+let tmp = i(vout)
+set iu35 = "$&tmp"
+alter vout dc = 0.5
+op
+let tmp = i(vout)
+set iu50 = "$&tmp"
+alter vua dc = 0
+alter vda dc = $vs
+op
+let tmp = -i(vout)
+set id50 = "$&tmp"
+alter vout dc = 0.35
+op
+let tmp = -i(vout)
+set id35 = "$&tmp"
+alter vout dc = 0.2
+op
+let tmp = -i(vout)
+set id20 = "$&tmp"
+alter vda dc = 0
+
+* held currents, path b
+* sel is moved on its own first, which the fast corner needs to converge.
+alter vout dc = 0.35
+alter vsel dc = $vs
+op
+alter vub dc = $vs
+op
+let tmp = i(vout)
+set iub = "$&tmp"
+alter vub dc = 0
+alter vdb dc = $vs
+op
+let tmp = -i(vout)
+set idb = "$&tmp"
+alter vdb dc = 0
+alter vout dc = 0.5
+
+* idle, every pulse low, at both window ends
+op
+let tmp = abs(i(vout))
+set l50 = "$&tmp"
+alter vout dc = 0.2
+op
+let tmp = abs(i(vout))
+set l20 = "$&tmp"
+
+* the other path's pulses held on
+alter vua dc = $vs
+alter vda dc = $vs
+op
+let tmp = abs(i(vout))
+set o20 = "$&tmp"
+alter vout dc = 0.5
+op
+let tmp = abs(i(vout))
+set o50 = "$&tmp"
+alter vua dc = 0
+alter vda dc = 0
+alter vsel dc = 0
+
+* disabled with both selected pulses held on
+alter ven dc = 0
+alter vua dc = $vs
+alter vda dc = $vs
+alter vout dc = 0.35
+op
+let tmp = abs(i(vout))
+set loff = "$&tmp"
+let tmp = v(vbn)
+set vbn_off = "$&tmp"
+let tmp = v(vbp)
+set vbp_off = "$&tmp"
+alter ven dc = $vs
+alter vda dc = 0
+
+* gm/Id of both sources
+op
+let tmp = i(vout)
+set iu0 = "$&tmp"
+alter vgp dc = -1m
+op
+let tmp = i(vout)
+set iu1 = "$&tmp"
+alter vgp dc = 0
+alter vua dc = 0
+alter vda dc = $vs
+op
+let tmp = -i(vout)
+set id0 = "$&tmp"
+alter vgn dc = -1m
+op
+let tmp = -i(vout)
+set id1 = "$&tmp"
+alter vgn dc = 0
+alter vda dc = 0
+
+let iu20 = $iu20
+let iu35 = $iu35
+let iu50 = $iu50
+let id20 = $id20
+let id35 = $id35
+let id50 = $id50
+let iub = $iub
+let idb = $idb
+let l20 = $l20
+let l50 = $l50
+let o20 = $o20
+let o50 = $o50
+let loff = $loff
+let iu0 = $iu0
+let iu1 = $iu1
+let id0 = $id0
+let id1 = $id1
+let vbn_off = $vbn_off
+let vbp_off = $vbp_off
 let m20 = 200 * (iu20 - id20) / (iu20 + id20)
 let m35 = 200 * (iu35 - id35) / (iu35 + id35)
 let m50 = 200 * (iu50 - id50) / (iu50 + id50)
@@ -96,37 +184,67 @@ end
 if abs(m50) > abs(worst)
   let worst = m50
 end
-if abs(mb) > abs(worst)
-  let worst = mb
-end
 let i_up_ua = 1e6 * iu35
 let i_dn_ua = 1e6 * id35
+let i_up_20_ua = 1e6 * iu20
+let i_up_50_ua = 1e6 * iu50
+let i_dn_20_ua = 1e6 * id20
+let i_dn_50_ua = 1e6 * id50
 let i_up_b_ua = 1e6 * iub
 let i_dn_b_ua = 1e6 * idb
-let leak_na = 1e9 * max(abs(i(vl20)), abs(i(vl50)))
-let leak_off_na = 1e9 * abs(i(voff))
-let gmid_up = 1e3 * (i(vgu) - iu35) / iu35
-let gmid_dn = 1e3 * (-i(vgd) - id35) / id35
+let path_b_pct = 100 * (iub + idb - iu35 - id35) / (iu35 + id35)
+let leak_na = 1e9 * max(l20, l50)
+let leak_other_na = 1e9 * max(o20, o50)
+let leak_off_na = 1e9 * loff
+let gmid_up = 1e3 * (iu1 - iu0) / iu0
+let gmid_dn = 1e3 * (id1 - id0) / id0
 let gmid = max(gmid_up, gmid_dn)
-let sigma_est = 100 * gmid * 0.02 / sqrt(1800)
-let vbn_v = v(vbn)
-let vbp_v = v(vbp)
+let sigma_est = 100 * gmid * 0.02 / sqrt(1700)
 echo "i_up_ua = $&i_up_ua"
 echo "i_dn_ua = $&i_dn_ua"
+echo "i_up_20_ua = $&i_up_20_ua"
+echo "i_up_50_ua = $&i_up_50_ua"
+echo "i_dn_20_ua = $&i_dn_20_ua"
+echo "i_dn_50_ua = $&i_dn_50_ua"
 echo "i_up_b_ua = $&i_up_b_ua"
 echo "i_dn_b_ua = $&i_dn_b_ua"
+echo "up_dn_mismatch_20_pct = $&m20"
+echo "up_dn_mismatch_35_pct = $&m35"
+echo "up_dn_mismatch_50_pct = $&m50"
 echo "up_dn_mismatch_pct = $&worst"
+echo "path_b_pct = $&path_b_pct"
 echo "leak_na = $&leak_na"
+echo "leak_other_na = $&leak_other_na"
 echo "leak_off_na = $&leak_off_na"
+echo "vbn_off_v = $&vbn_off"
+echo "vbp_off_v = $&vbp_off"
 echo "cell_gm_id = $&gmid"
 echo "cell_sigma_est_pct = $&sigma_est"
-echo "vbn_v = $&vbn_v"
-echo "vbp_v = $&vbp_v"
 
-* input capacitance at 1 GHz, up_a at mid-swing
+* input capacitance of up_a at 1 GHz, pulse gate off and on
+alter vua dc = 0
 ac lin 1 1g 1g
-let cin_up_a_ff = 1e15 * imag(-i(vcin)) / (2 * pi * 1e9)
-echo "cin_up_a_ff = $&cin_up_a_ff"
+let cin_off = 1e15 * imag(i(vcin) / v(up_a)) / (2 * pi * 1e9)
+echo "cin_up_a_off_ff = $&cin_off"
+alter vua dc = $vs
+ac lin 1 1g 1g
+let cin_on = 1e15 * imag(i(vcin) / v(up_a)) / (2 * pi * 1e9)
+echo "cin_up_a_on_ff = $&cin_on"
+alter vua dc = 0
+
+* 256 ps pulses, up at 2 ns and down at 6 ns
+tran 1p 10n
+let qo = integ(i(vout))
+linearize qo
+let leak = (qo[1800] - qo[1000]) / 0.8n
+let q_up_fc = 1e15 * (qo[5800] - qo[1800] - 4n * leak)
+let q_dn_fc = -1e15 * (qo[9800] - qo[5800] - 4n * leak)
+let q_excess_up_fc = q_up_fc - 1e15 * $iu35 * 256p
+let q_excess_dn_fc = q_dn_fc - 1e15 * $id35 * 256p
+echo "q_up_fc = $&q_up_fc"
+echo "q_dn_fc = $&q_dn_fc"
+echo "q_excess_up_fc = $&q_excess_up_fc"
+echo "q_excess_dn_fc = $&q_excess_dn_fc"
 
 .endc
 

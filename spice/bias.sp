@@ -1,11 +1,10 @@
 * ----------------------------------------------------------------------------
 * bias.sp    Pump bias, preset and monitor references
 * ----------------------------------------------------------------------------
-* The core is a threshold-referenced loop, I = Vgs(NC1) / R0. With these
-* model cards Vgs of NC1 at its own operating point stays within 1 % over the
-* corners, so Icp scales as 1/rfac and Icp * R of the loop filter holds. The
-* replica stacks copy the cell's sources, so vbp is set by the current that
-* an N source sinks and up matches down.
+* The core is a threshold-referenced loop, I = Vgs(NC1) / R0, so Icp scales
+* as 1/rfac and Icp * R of the loop filter holds over corners. vbn is a diode
+* copy of the cell's down source at twice the current, and vbp is set by an
+* up copy that must carry what a down copy sinks, so up matches down.
 
 .subckt bias vdd vss en vbn vbp vmid vlo vhi
 
@@ -22,26 +21,22 @@ CB  b   vss {200f*cfac}
 CC  c   vdd {500f*cfac}
 
 * start-up, kicks c low while a is at ground
-NS1 s   a   en  vdd pmos_rvt  l=200n nfin=1    $ weak pull-up, loses to NS2 once a is up
-NS2 s   a   vss vss nmos_lvt  l=20n  nfin=2    $ trips near 0.2 V on a
+* RS is tied to en so that a disabled core is never restarted.
+RS  en  s   {1meg*rfac}
+NS2 s   a   vss vss nmos_lvt  l=20n  nfin=2    $ holds s low once a is up
 NS3 c   s   vss vss nmos_rvt  l=20n  nfin=2    $ start-up kick
 
-* vbn, a copy of the cell's down source as a diode
-NO1 vbn c   vdd vdd pmos_rvt  l=100n nfin=8    $ matched to NC3
-NR1 nr  vbn vss vss nmos_rvt  l=40n  nfin=1800 $ copy of NN1
-NR2 vbn vbn nr  vss nmos_slvt l=20n  nfin=80   $ copy of NN2
+* vbn, a double copy of the cell's down source as a diode
+NO1 vbn c   vdd vdd pmos_rvt  l=100n nfin=16   $ twice NC3, charges the cell gates faster
+NR  vbn vbn vss vss nmos_rvt  l=150n nfin=3400 $ two copies of NN
 
-* vbp, a copy of the up source loaded by a copy of the down source
-* Both copies meet at z, which the follower NPF holds near 0.35 V, the level
-* of p and q in a cell at mid-window. A plain diode would leave the up copy
-* at 0.18 V and put up 2 to 4 % above down.
-NQ1 qp  vbp vdd vdd pmos_rvt  l=40n  nfin=1800 $ copy of NP1
-NQ2 z   vbp qp  vdd pmos_slvt l=20n  nfin=80   $ copy of NP2
-NK2 z   vbn kn  vss nmos_slvt l=20n  nfin=80   $ copy of NN2
-NK1 kn  vbn vss vss nmos_rvt  l=40n  nfin=1800 $ copy of NN1
-NPF vss z   vbp vdd pmos_slvt l=20n  nfin=8    $ level shift of about 0.17 V at Iu
-NO3 vbp c   vdd vdd pmos_rvt  l=100n nfin=8    $ follower load, matched to NC3
-CZ  z   vss {10p*cfac}
+* vbp, an up copy loaded by a down copy, both doubled
+* The up copy sits at Vsd = Vsg, below the cell's Vsd at mid-window. RZ
+* lowers the drain of the down copy by the same share of its own
+* characteristic, so that up matches down at mid-window.
+NQ  vbp vbp vdd vdd pmos_rvt  l=150n nfin=3400 $ two copies of NP
+RZ  vbp z   {20k*rfac}
+NK  z   vbn vss vss nmos_rvt  l=150n nfin=3400 $ two copies of NN
 
 * thresholds
 NO2 vhi c   vdd vdd pmos_rvt  l=100n nfin=8    $ matched to NC3
@@ -50,21 +45,18 @@ R2  vmid vlo  {16.8k*rfac}
 R1  vlo  vss  {42k*rfac}
 
 * disable
-NIP enn en  vdd vdd pmos_rvt  l=20n  nfin=1    $ static
-NIN enn en  vss vss nmos_rvt  l=20n  nfin=1    $ static
+* NPD returns to en, so it is off while en is high and pulls vbn to ground
+* once NPU has raised vbp.
 NPU vbp en  vdd vdd pmos_rvt  l=20n  nfin=4    $ holds the up sources off
-NPD vbn enn vss vss nmos_rvt  l=20n  nfin=4    $ holds the down sources off
+NPD vbn vbp en  vss nmos_rvt  l=100n nfin=1    $ weak, under 10 nA while enabled
 
 Cwa   a    vss {cwire}
 Cwb   b    vss {cwire}
 Cwc   c    vss {cwire}
 Cwr   r    vss {cwire}
 Cws   s    vss {cwire}
-Cwnr  nr   vss {cwire}
-Cwqp  qp   vss {cwire}
 Cwz   z    vss {cwire}
-Cwkn  kn   vss {cwire}
-Cwenn enn  vss {cwire}
+Cwen  en   vss {cwire}
 Cwvbn vbn  vss {cwire}
 Cwvbp vbp  vss {cwire}
 Cwhi  vhi  vss {cwire}
