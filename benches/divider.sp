@@ -69,7 +69,7 @@ Cmux_dly dly 0 {0.73f+cwire}
 .control
 * The DC operating point of the floating TSPC nodes does not converge, and
 * the corrupt start needs uic anyway.
-tran 5p 30.6n 0 5p uic
+tran 5p 30n 0 5p uic
 
 let half = 0.5*v(vdd)[0]
 let failures = 0
@@ -198,7 +198,7 @@ echo "divider_power_mw = $&power"
 set failures_first = "$&failures"
 alterparam tck=232.56p
 reset
-tran 4.6p 9.8n 0 4.6p uic
+tran 4.6p 9n 0 4.6p uic
 let half = 0.5*v(vdd)[0]
 let fast = 232.56e-12
 let failures = $failures_first
