@@ -85,7 +85,7 @@ T_ENABLE = 0.1
 T_LOGIC = 1.0
 T_PFD = 21.0
 T_DIVIDER = 24.0
-PRE_CYCLES = 8
+PRE_CYCLES = 6
 
 # Largest time step: 50 steps in a cycle at 3.9 GHz
 STEP_PS = 5
