@@ -10,6 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from orpal.loop_bench import BenchError, LoopSetup, corner_from_env, run_loop  # noqa: E402
+from orpal.measure import MeasureError  # noqa: E402
 
 
 def main():
@@ -30,7 +31,7 @@ def main():
             raise BenchError(f"no lock run is built for corner {corner.name} yet")
         figures = run_loop(corner, setup, corner.run_dir,
                            log=lambda text: print(f"# {text}", flush=True))
-    except BenchError as error:
+    except (BenchError, MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -324,6 +324,9 @@ def find_band_and_vctrl(corner, setup, folder, log):
         if f1 == f0:
             raise BenchError("the oscillator does not tune with vctrl")
         v2 = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        if not 0.15 <= v2 <= 0.55:
+            raise BenchError(f"band {band} would need vctrl = {v2:.3f} V for "
+                             f"{target / 1e9:.4f} GHz, outside the control window")
         v0, f0 = v1, f1
         v1, f1 = v2, oscillator_frequency(corner, band, v2, folder)
         log(f"band {band}: {f1 / 1e9:.5f} GHz at {v1:.4f} V")
