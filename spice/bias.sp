@@ -22,9 +22,9 @@ CC  c   vdd {500f*cfac}
 
 * start-up, kicks c low while a is at ground
 * RS is tied to en so that a disabled core is never restarted.
-RS  en  s   {1meg*rfac}
-NS2 s   a   vss vss nmos_lvt  l=20n  nfin=2    $ holds s low once a is up
-NS3 c   s   vss vss nmos_rvt  l=20n  nfin=2    $ start-up kick
+RS  en  s   {2meg*rfac}
+NS2 s   a   vss vss nmos_lvt  l=20n  nfin=4    $ 4 fins: overrides RS before a reaches 0.15 V
+NS3 c   s   vss vss nmos_rvt  l=40n  nfin=1    $ one fin, so the kick never holds the core down
 
 * vbn, a double copy of the cell's down source as a diode
 NO1 vbn c   vdd vdd pmos_rvt  l=100n nfin=16   $ twice NC3, charges the cell gates faster
@@ -35,7 +35,7 @@ NR  vbn vbn vss vss nmos_rvt  l=150n nfin=3400 $ two copies of NN
 * lowers the drain of the down copy by the same share of its own
 * characteristic, so that up matches down at mid-window.
 NQ  vbp vbp vdd vdd pmos_rvt  l=150n nfin=3400 $ two copies of NP
-RZ  vbp z   {20k*rfac}
+RZ  vbp z   {27k*rfac}
 NK  z   vbn vss vss nmos_rvt  l=150n nfin=3400 $ two copies of NN
 
 * thresholds
@@ -45,10 +45,11 @@ R2  vmid vlo  {16.8k*rfac}
 R1  vlo  vss  {42k*rfac}
 
 * disable
-* NPD returns to en, so it is off while en is high and pulls vbn to ground
-* once NPU has raised vbp.
+* NPU raises vbp when en is low, and NPD, gated by vbp, then pulls vbn to
+* ground. While enabled vbp sits about 0.2 V under vdd and NPD draws about
+* 1 % of NO1.
 NPU vbp en  vdd vdd pmos_rvt  l=20n  nfin=4    $ holds the up sources off
-NPD vbn vbp en  vss nmos_rvt  l=100n nfin=1    $ weak, under 10 nA while enabled
+NPD vbn vbp vss vss nmos_rvt  l=4u   nfin=1    $ 4 um keeps it weak at vbp while enabled
 
 Cwa   a    vss {cwire}
 Cwb   b    vss {cwire}
