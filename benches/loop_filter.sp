@@ -12,9 +12,9 @@
 Xbias vdd 0 vdd vbn vbp vmid vlo vhi bias
 Vdd   vdd 0 {vdd}
 Vpin  pin 0 pulse(0 {vdd} 10n 20p 20p 1u 2u)
-Xbuf  0 vdd pin preset BUFx2_ASAP7_75t_R
+Xbuf  0 vdd pin preset HB1xp67_ASAP7_75t_R
 Vpoff poff 0 0
-Xboff 0 vdd poff presetoff BUFx2_ASAP7_75t_R
+Xboff 0 vdd poff presetoff HB1xp67_ASAP7_75t_R
 
 * filters under preset
 Xlo vdd 0 vlo_ctrl preset vmid loop_filter
@@ -27,6 +27,9 @@ Vk2 vk2 0 0.2
 Vk5 vk5 0 0.5
 
 .ic v(vlo_ctrl)=0 v(xlo.c1)=0 v(vhi_ctrl)={vdd} v(xhi.c1)={vdd}
+
+* The operating point under .ic fails at the fast corner without rshunt.
+.options abstol=1e-10 chgtol=1e-16 rshunt=1e12
 
 .control
 set noaskquit
@@ -44,9 +47,7 @@ let driver_leak_na = leak * 1e9
 echo "driver_leak_na = $&driver_leak_na"
 
 * preset from both ends
-* The preset edge kicks vmid by 0.15 V through the pair gates, which needs
-* the 5 ps step to converge.
-tran 5p 212n 0 5p
+tran 5p 212n
 let mid = v(vmid)
 meas tran vlo_v find v(vlo_ctrl) at=210n
 meas tran vlo_c find v(xlo.c1)   at=210n
@@ -76,10 +77,14 @@ if pk_hi_c < drive
   let drive = pk_hi_c
 end
 let preset_drive_ma = drive * 1e3
+let preset_pullup_ma = 1e3 * min(pk_lo_v, pk_lo_c)
+let preset_pulldown_ma = 1e3 * min(pk_hi_v, pk_hi_c)
 
 echo "preset_error_mv_vctrl = $&err_v"
 echo "preset_error_mv_c1 = $&err_c"
 echo "preset_drive_ma = $&preset_drive_ma"
+echo "preset_pullup_ma = $&preset_pullup_ma"
+echo "preset_pulldown_ma = $&preset_pulldown_ma"
 echo "vmid_v = $&vmid_end"
 .endc
 
