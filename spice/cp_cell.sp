@@ -14,7 +14,7 @@ NP  p   vbp  vdd vdd pmos_rvt  l=150n nfin=1700 $ 1700 fins: sigma(I)/I 2.4 % at
 NN  q   vbn  vss vss nmos_rvt  l=150n nfin=1700 $ matched to NP
 
 * up switches
-NUA p   up_a ua  vss nmos_slvt l=20n  nfin=20   $ 20 fins: 1.5 fF on up_a at the fast corner
+NUA p   up_a ua  vss nmos_slvt l=20n  nfin=20   $ 20 fins: 1.6 fF on up_a at the fast corner
 NUB p   up_b ub  vss nmos_slvt l=20n  nfin=24   $ matched to NUA
 
 * down switches
@@ -23,8 +23,8 @@ NDB db  dn_b q   vss nmos_lvt  l=20n  nfin=16   $ matched to NDA
 
 * path select, a on sel low, b on sel high
 NSUA out sel ua  vdd pmos_slvt l=20n  nfin=64   $ static gate, wide for a small drop
-NSDA out sel da  vdd pmos_slvt l=20n  nfin=64   $ 64 fins: 15 mV at 0.2 V out, slow corner
-NSUB out sel ub  vss nmos_slvt l=20n  nfin=64   $ 64 fins: 10 mV at 0.5 V out, slow corner
+NSDA out sel da  vdd pmos_slvt l=20n  nfin=64   $ 64 fins: 5 mV at 0.2 V out
+NSUB out sel ub  vss nmos_slvt l=20n  nfin=64   $ 64 fins: 6 mV at 0.5 V out, slow corner
 NSDB out sel db  vss nmos_slvt l=20n  nfin=64   $ static gate, wide for a small drop
 
 Cwvbn  vbn  vss {cwire}
