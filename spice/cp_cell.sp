@@ -15,7 +15,7 @@ NN  q   vbn  vss vss nmos_rvt  l=150n nfin=1700 $ matched to NP
 
 * up switches
 NUA p   up_a ua  vss nmos_slvt l=20n  nfin=20   $ 20 fins: 1.6 fF on up_a at the fast corner
-NUB p   up_b ub  vss nmos_slvt l=20n  nfin=24   $ matched to NUA
+NUB p   up_b ub  vss nmos_slvt l=20n  nfin=20   $ matched to NUA
 
 * down switches
 NDA da  dn_a q   vss nmos_lvt  l=20n  nfin=16   $ lvt: full gate drive, a tenth of the slvt leakage
