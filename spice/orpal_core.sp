@@ -3,67 +3,69 @@
 * ----------------------------------------------------------------------------
 
 * Logic-side inputs (l*) are the raw outputs of the loop logic, each entering
-* the analog blocks through a kit buffer. HB1xp67 is the kit's buffer with the
-* fewest devices, four, because 28 of them sit in the closed-loop transient. The divider and the PFDs have their
+* the analog blocks through a kit cell, because every device counts in the
+* closed-loop transient. The selects and the band code go through two-device
+* kit inverters (the band code arrives inverted, lband_n), and carry, swap and
+* nint through HB1xp67, the kit's four-device buffer. The divider and the PFDs have their
 * own resets, so that the PFDs can be released while both phases are low and
 * the divider after them.
 .subckt orpal_core vdd vss ref en rst_div rst_pfd preset
 + lsel15 lsel14 lsel13 lsel12 lsel11 lsel10 lsel9 lsel8 lsel7 lsel6 lsel5 lsel4 lsel3 lsel2 lsel1 lsel0
 + lcarry lswap lnint3 lnint2 lnint1 lnint0
-+ lband5 lband4 lband3 lband2 lband1 lband0
++ lband_n5 lband_n4 lband_n3 lband_n2 lband_n1 lband_n0
 + ck_out vctrl hi lo pa pb
 
 * ----------------------------------------------------------------------------
 * Logic interface buffers
 * ----------------------------------------------------------------------------
 
-Xbuf_sel15 vss vdd lsel15 sel15 HB1xp67_ASAP7_75t_R
-Xbuf_sel14 vss vdd lsel14 sel14 HB1xp67_ASAP7_75t_R
-Xbuf_sel13 vss vdd lsel13 sel13 HB1xp67_ASAP7_75t_R
-Xbuf_sel12 vss vdd lsel12 sel12 HB1xp67_ASAP7_75t_R
-Xbuf_sel11 vss vdd lsel11 sel11 HB1xp67_ASAP7_75t_R
-Xbuf_sel10 vss vdd lsel10 sel10 HB1xp67_ASAP7_75t_R
-Xbuf_sel9  vss vdd lsel9  sel9  HB1xp67_ASAP7_75t_R
-Xbuf_sel8  vss vdd lsel8  sel8  HB1xp67_ASAP7_75t_R
-Xbuf_sel7  vss vdd lsel7  sel7  HB1xp67_ASAP7_75t_R
-Xbuf_sel6  vss vdd lsel6  sel6  HB1xp67_ASAP7_75t_R
-Xbuf_sel5  vss vdd lsel5  sel5  HB1xp67_ASAP7_75t_R
-Xbuf_sel4  vss vdd lsel4  sel4  HB1xp67_ASAP7_75t_R
-Xbuf_sel3  vss vdd lsel3  sel3  HB1xp67_ASAP7_75t_R
-Xbuf_sel2  vss vdd lsel2  sel2  HB1xp67_ASAP7_75t_R
-Xbuf_sel1  vss vdd lsel1  sel1  HB1xp67_ASAP7_75t_R
-Xbuf_sel0  vss vdd lsel0  sel0  HB1xp67_ASAP7_75t_R
+Xinv_sel15 vss vdd lsel15 sel_n15 INVxp67_ASAP7_75t_R
+Xinv_sel14 vss vdd lsel14 sel_n14 INVxp67_ASAP7_75t_R
+Xinv_sel13 vss vdd lsel13 sel_n13 INVxp67_ASAP7_75t_R
+Xinv_sel12 vss vdd lsel12 sel_n12 INVxp67_ASAP7_75t_R
+Xinv_sel11 vss vdd lsel11 sel_n11 INVxp67_ASAP7_75t_R
+Xinv_sel10 vss vdd lsel10 sel_n10 INVxp67_ASAP7_75t_R
+Xinv_sel9  vss vdd lsel9  sel_n9  INVxp67_ASAP7_75t_R
+Xinv_sel8  vss vdd lsel8  sel_n8  INVxp67_ASAP7_75t_R
+Xinv_sel7  vss vdd lsel7  sel_n7  INVxp67_ASAP7_75t_R
+Xinv_sel6  vss vdd lsel6  sel_n6  INVxp67_ASAP7_75t_R
+Xinv_sel5  vss vdd lsel5  sel_n5  INVxp67_ASAP7_75t_R
+Xinv_sel4  vss vdd lsel4  sel_n4  INVxp67_ASAP7_75t_R
+Xinv_sel3  vss vdd lsel3  sel_n3  INVxp67_ASAP7_75t_R
+Xinv_sel2  vss vdd lsel2  sel_n2  INVxp67_ASAP7_75t_R
+Xinv_sel1  vss vdd lsel1  sel_n1  INVxp67_ASAP7_75t_R
+Xinv_sel0  vss vdd lsel0  sel_n0  INVxp67_ASAP7_75t_R
 Xbuf_carry  vss vdd lcarry carry HB1xp67_ASAP7_75t_R
 Xbuf_swap   vss vdd lswap  swap  HB1xp67_ASAP7_75t_R
 Xbuf_nint3  vss vdd lnint3 nint3 HB1xp67_ASAP7_75t_R
 Xbuf_nint2  vss vdd lnint2 nint2 HB1xp67_ASAP7_75t_R
 Xbuf_nint1  vss vdd lnint1 nint1 HB1xp67_ASAP7_75t_R
 Xbuf_nint0  vss vdd lnint0 nint0 HB1xp67_ASAP7_75t_R
-Xbuf_band5  vss vdd lband5 band5 HB1xp67_ASAP7_75t_R
-Xbuf_band4  vss vdd lband4 band4 HB1xp67_ASAP7_75t_R
-Xbuf_band3  vss vdd lband3 band3 HB1xp67_ASAP7_75t_R
-Xbuf_band2  vss vdd lband2 band2 HB1xp67_ASAP7_75t_R
-Xbuf_band1  vss vdd lband1 band1 HB1xp67_ASAP7_75t_R
-Xbuf_band0  vss vdd lband0 band0 HB1xp67_ASAP7_75t_R
+Xinv_band5 vss vdd lband_n5 band5 INVxp67_ASAP7_75t_R
+Xinv_band4 vss vdd lband_n4 band4 INVxp67_ASAP7_75t_R
+Xinv_band3 vss vdd lband_n3 band3 INVxp67_ASAP7_75t_R
+Xinv_band2 vss vdd lband_n2 band2 INVxp67_ASAP7_75t_R
+Xinv_band1 vss vdd lband_n1 band1 INVxp67_ASAP7_75t_R
+Xinv_band0 vss vdd lband_n0 band0 INVxp67_ASAP7_75t_R
 Xbuf_refb   vss vdd ref    refb  INVx1_ASAP7_75t_R
 
 * Interface wiring
-Cw_sel15  sel15  vss {cwire}
-Cw_sel14  sel14  vss {cwire}
-Cw_sel13  sel13  vss {cwire}
-Cw_sel12  sel12  vss {cwire}
-Cw_sel11  sel11  vss {cwire}
-Cw_sel10  sel10  vss {cwire}
-Cw_sel9   sel9   vss {cwire}
-Cw_sel8   sel8   vss {cwire}
-Cw_sel7   sel7   vss {cwire}
-Cw_sel6   sel6   vss {cwire}
-Cw_sel5   sel5   vss {cwire}
-Cw_sel4   sel4   vss {cwire}
-Cw_sel3   sel3   vss {cwire}
-Cw_sel2   sel2   vss {cwire}
-Cw_sel1   sel1   vss {cwire}
-Cw_sel0   sel0   vss {cwire}
+Cw_sel_n15 sel_n15 vss {cwire}
+Cw_sel_n14 sel_n14 vss {cwire}
+Cw_sel_n13 sel_n13 vss {cwire}
+Cw_sel_n12 sel_n12 vss {cwire}
+Cw_sel_n11 sel_n11 vss {cwire}
+Cw_sel_n10 sel_n10 vss {cwire}
+Cw_sel_n9  sel_n9  vss {cwire}
+Cw_sel_n8  sel_n8  vss {cwire}
+Cw_sel_n7  sel_n7  vss {cwire}
+Cw_sel_n6  sel_n6  vss {cwire}
+Cw_sel_n5  sel_n5  vss {cwire}
+Cw_sel_n4  sel_n4  vss {cwire}
+Cw_sel_n3  sel_n3  vss {cwire}
+Cw_sel_n2  sel_n2  vss {cwire}
+Cw_sel_n1  sel_n1  vss {cwire}
+Cw_sel_n0  sel_n0  vss {cwire}
 Cw_carry  carry  vss {cwire}
 Cw_swap   swap   vss {cwire}
 Cw_nint3  nint3  vss {cwire}
@@ -93,7 +95,7 @@ Xdelay   vdd vss ck_div div dly                              delay_cell
 * ----------------------------------------------------------------------------
 
 Xpfd_dac vdd vss ck_div div dly swap ref rst_pfd vbn vbp en
-+ sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ sel_n15 sel_n14 sel_n13 sel_n12 sel_n11 sel_n10 sel_n9 sel_n8 sel_n7 sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0
 + vctrl pa pb pfd_dac
 Xfilter  vdd vss vctrl preset vmid                           loop_filter
 Xmonitor vdd vss refb vctrl vlo vhi hi lo                    vctrl_monitor

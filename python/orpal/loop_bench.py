@@ -83,8 +83,8 @@ class LoopSetup:
 # held, so both phases are low, and the divider after them.
 T_ENABLE = 0.1
 T_LOGIC = 1.0
-T_PFD = 21.0
-T_DIVIDER = 24.0
+T_PFD = 14.0
+T_DIVIDER = 16.0
 PRE_CYCLES = 6
 
 # Largest time step: 50 steps in a cycle at 3.9 GHz
@@ -160,9 +160,10 @@ def _header(corner, title):
 
 
 def _band_sources(band):
+    """The band code, inverted, as the logic hands it to the core's kit inverters."""
     lines = []
     for bit, level in zip(range(5, -1, -1), bits(band, 6)):
-        lines.append(f"Vband{bit} lband{bit} 0 {{{level}*vdd}}")
+        lines.append(f"Vband{bit} lband_n{bit} 0 {{{1 - level}*vdd}}")
     return lines
 
 
@@ -184,7 +185,7 @@ def oscillator_deck(corner, band, vctrl, stop_ns=8.0):
         "Rrst     rst_src rst 200",
         "Vzero    zero 0 0",
         *_band_sources(band),
-        *[f"Xbband{bit} 0 vdd lband{bit} band{bit} HB1xp67_ASAP7_75t_R" for bit in range(5, -1, -1)],
+        *[f"Xbband{bit} 0 vdd lband_n{bit} band{bit} INVxp67_ASAP7_75t_R" for bit in range(5, -1, -1)],
         "Xvco     vdd 0 en vctrl band5 band4 band3 band2 band1 band0 osc vco",
         "Xclkbuf  vdd 0 osc ck_div ck_out clkbuf",
         "Xdivider vdd 0 ck_div rst zero zero zero zero zero div divider",
@@ -263,7 +264,7 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "Xcore vdd 0 ref en rst_div rst_pfd preset",
         "+ " + " ".join(f"lsel{bit}" for bit in range(15, -1, -1)),
         "+ lcarry lswap lnint3 lnint2 lnint1 lnint0",
-        "+ lband5 lband4 lband3 lband2 lband1 lband0",
+        "+ lband_n5 lband_n4 lband_n3 lband_n2 lband_n1 lband_n0",
         "+ ck_out vctrl hi lo pa pb orpal_core",
         "Xckload 0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "",
@@ -276,6 +277,7 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt v(ck_out) v(ref) v(pa) v(pb) v(vctrl) v(mcode3) v(mcode2) v(mcode1) v(mcode0) i(vdd)",
+        "rusage all",
         "echo orpal run complete",
         ".endc",
         ".end",
