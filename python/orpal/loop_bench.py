@@ -277,7 +277,6 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt v(ck_out) v(ref) v(pa) v(pb) v(vctrl) v(mcode3) v(mcode2) v(mcode1) v(mcode0) i(vdd)",
-        "rusage all",
         "echo orpal run complete",
         ".endc",
         ".end",
