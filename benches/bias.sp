@@ -79,14 +79,36 @@ echo "vbn_spread_pct = $&vbn_spread_pct"
 echo "iu_dn_spread_pct = $&iu_dn_spread_pct"
 echo "iu_up_spread_pct = $&iu_up_spread_pct"
 echo "vmid_spread_mv = $&vmid_spread_mv"
-let vbn_0665 = v(vbn)[0]
-let vbn_0735 = v(vbn)[2]
-let vbp_0665 = v(vbp)[0]
-let vbp_0735 = v(vbp)[2]
-echo "vbn_0665_v = $&vbn_0665"
-echo "vbn_0735_v = $&vbn_0735"
-echo "vbp_0665_v = $&vbp_0665"
-echo "vbp_0735_v = $&vbp_0735"
+let level = v(vbn)[0]
+echo "vbn_0665_v = $&level"
+let level = v(vbp)[0]
+echo "vbp_0665_v = $&level"
+let level = v(vmid)[0]
+echo "vmid_0665_v = $&level"
+let level = v(vlo)[0]
+echo "vlo_0665_v = $&level"
+let level = v(vhi)[0]
+echo "vhi_0665_v = $&level"
+let level = v(vbn)[1]
+echo "vbn_0700_v = $&level"
+let level = v(vbp)[1]
+echo "vbp_0700_v = $&level"
+let level = v(vmid)[1]
+echo "vmid_0700_v = $&level"
+let level = v(vlo)[1]
+echo "vlo_0700_v = $&level"
+let level = v(vhi)[1]
+echo "vhi_0700_v = $&level"
+let level = v(vbn)[2]
+echo "vbn_0735_v = $&level"
+let level = v(vbp)[2]
+echo "vbp_0735_v = $&level"
+let level = v(vmid)[2]
+echo "vmid_0735_v = $&level"
+let level = v(vlo)[2]
+echo "vlo_0735_v = $&level"
+let level = v(vhi)[2]
+echo "vhi_0735_v = $&level"
 
 * disabled
 alter ven dc = 0
