@@ -28,12 +28,13 @@ Vpua  ua_in ua_dc pulse(0 {vdd} 2n 20p 20p 256p 100n)
 Vpda  da_in da_dc pulse(0 {vdd} 6n 20p 20p 256p 100n)
 Xbsel 0 vdd sel_in sel  HB1xp67_ASAP7_75t_R
 Xbua  0 vdd ua_in  ua_b HB1xp67_ASAP7_75t_R
-Xbda  0 vdd da_in  dn_a HB1xp67_ASAP7_75t_R
+Xbda  0 vdd da_in  da_b HB1xp67_ASAP7_75t_R
 Xbub  0 vdd ub_dc  up_b HB1xp67_ASAP7_75t_R
 Xbdb  0 vdd db_dc  dn_b HB1xp67_ASAP7_75t_R
 
-* AC probe in series with up_a
+* AC probes in series with up_a and dn_a
 Vcin  ua_b up_a dc 0 ac 1
+Vcdn  da_b dn_a dc 0 ac 0
 
 * cell under test, out held
 Xcell vdd 0 gn gp en sel up_a dn_a up_b dn_b out cp_cell
@@ -221,7 +222,7 @@ echo "vbp_off_v = $&vbp_off"
 echo "cell_gm_id = $&gmid"
 echo "cell_sigma_est_pct = $&sigma_est"
 
-* input capacitance of up_a at 1 GHz, pulse gate off and on
+* input capacitance of up_a and dn_a at 1 GHz, pulse gate off and on
 alter vua dc = 0
 ac lin 1 1g 1g
 let cin_off = 1e15 * imag(i(vcin) / v(up_a)) / (2 * pi * 1e9)
@@ -231,6 +232,16 @@ ac lin 1 1g 1g
 let cin_on = 1e15 * imag(i(vcin) / v(up_a)) / (2 * pi * 1e9)
 echo "cin_up_a_on_ff = $&cin_on"
 alter vua dc = 0
+alter vcin acmag = 0
+alter vcdn acmag = 1
+ac lin 1 1g 1g
+let cdn_off = 1e15 * imag(i(vcdn) / v(dn_a)) / (2 * pi * 1e9)
+echo "cin_dn_a_off_ff = $&cdn_off"
+alter vda dc = $vs
+ac lin 1 1g 1g
+let cdn_on = 1e15 * imag(i(vcdn) / v(dn_a)) / (2 * pi * 1e9)
+echo "cin_dn_a_on_ff = $&cdn_on"
+alter vda dc = 0
 
 * 256 ps pulses, up at 2 ns and down at 6 ns
 tran 1p 10n
