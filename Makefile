@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/orpal.toml
-LOOPRUN := $(BUILD)/signoff/orpal.sim.loop/spec/loop/tt
+LOOPRUN := $(BUILD)/signoff/orpal.sim.loop_whole/spec/loop_whole/tt
 SWAPRUN := $(BUILD)/signoff/orpal.sim.loop_swap/spec/loop_swap/tt
 
 .PHONY: all test pytest signoff loop loop-swap behavioural clean
@@ -42,7 +42,7 @@ signoff: cosim
 # ----------------------------------------------------------------------------
 
 loop: cosim
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop_whole --corner tt
 	$(PYTHON) python/orpal/plot_loop.py $(LOOPRUN) doc/plots/lock_transient.png
 
 loop-swap: cosim

@@ -9,7 +9,14 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-from orpal.loop_bench import BenchError, LoopSetup, corner_from_env, run_loop  # noqa: E402
+from orpal.loop_bench import (  # noqa: E402
+    DEVICE_STEP_BUDGET,
+    BenchError,
+    LoopSetup,
+    check_budget,
+    corner_from_env,
+    run_loop,
+)
 from orpal.measure import MeasureError  # noqa: E402
 
 
@@ -19,6 +26,8 @@ def main():
     parser.add_argument("--frac", type=float, default=0.6)
     parser.add_argument("--swap", action="store_true")
     parser.add_argument("--closed-ns", type=float, default=LoopSetup.closed_ns)
+    parser.add_argument("--no-budget", action="store_true",
+                        help="run the whole core even past the bench's time budget")
     args = parser.parse_args()
     setup = LoopSetup(nint=args.nint, frac_word=round(args.frac * 2**20), swap=args.swap,
                       closed_ns=args.closed_ns)
@@ -29,6 +38,13 @@ def main():
             # The corners' lock rows need the two-run form (a behavioural
             # settling run and ten cycles on transistors), which is not built.
             raise BenchError(f"no lock run is built for corner {corner.name} yet")
+        devices, steps, work = check_budget(corner, setup)
+        print(f"# core: {devices} transistors, {steps} steps, {work / 1e6:.1f} M device-steps "
+              f"against a budget of {DEVICE_STEP_BUDGET / 1e6:.1f} M", flush=True)
+        if work > DEVICE_STEP_BUDGET and not args.no_budget:
+            raise BenchError(f"the whole transistor loop needs {work / 1e6:.1f} M device-steps, "
+                             f"over the {DEVICE_STEP_BUDGET / 1e6:.1f} M that fit the bench's "
+                             "time limit; run it with make loop")
         figures = run_loop(corner, setup, corner.run_dir,
                            log=lambda text: print(f"# {text}", flush=True))
     except (BenchError, MeasureError) as error:

@@ -6,12 +6,16 @@ import numpy as np
 import pytest
 
 from orpal.loop_bench import (
+    DEVICE_STEP_BUDGET,
     BenchError,
     LoopSetup,
     TREF,
     bits,
+    count_devices,
     interpolated_phase_error,
     loop_figures,
+    planned_steps,
+    read_subcircuits,
     transient_cost,
 )
 
@@ -140,3 +144,61 @@ def test_loop_figures_reject_an_unsettled_run():
     with pytest.raises(BenchError):
         loop_figures(type("C", (), {"vdd": VDD})(), setup, wave, 0.5e-9, stop,
                      60.0, 30000, 40, 0.33)
+
+
+# Device count and budget
+
+NETLIST = """* cells
+.subckt inv vdd vss a y
+Nn y a vss vss nmos_rvt l=20n nfin=2 $ two fins
+Np y a vdd vdd pmos_rvt l=20n nfin=2
+Cw y vss {cwire}
+.ends inv
+.subckt pair vdd vss a y
+X1 vdd vss a m inv
+X2 vdd vss m
++ y inv
+R1 a y 1k
+.ends
+.subckt top vdd vss a y
+Xp vdd vss a b pair
+Xi vdd vss b y inv
+MKIT y a vss vss nmos_rvt l=2e-08 nfin=1
+.ends top
+"""
+
+
+def test_count_devices_expands_instances(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(NETLIST)
+    cells = read_subcircuits([path])
+    assert count_devices(cells, "inv") == 2
+    assert count_devices(cells, "pair") == 4
+    assert count_devices(cells, "top") == 7
+
+
+def test_count_devices_follows_includes(tmp_path):
+    (tmp_path / "cells.sp").write_text(NETLIST)
+    top = tmp_path / "top.sp"
+    top.write_text(f".include {tmp_path / 'cells.sp'}\n")
+    assert count_devices(read_subcircuits([top]), "top") == 7
+
+
+def test_count_devices_rejects_missing_cell(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(NETLIST.replace("X2 vdd vss m\n+ y inv", "X2 vdd vss m y buffer"))
+    with pytest.raises(BenchError):
+        count_devices(read_subcircuits([path]), "top")
+
+
+def test_count_devices_rejects_leading_continuation(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text("+ y inv\n" + NETLIST)
+    with pytest.raises(BenchError):
+        read_subcircuits([path])
+
+
+def test_budget_is_the_time_limit_in_device_steps():
+    # 60 minutes at 4 iterations of 11 us, less a fifth
+    assert DEVICE_STEP_BUDGET == int(0.8 * 3600 / 44e-6)
+    assert planned_steps(LoopSetup(closed_ns=100.0)) > planned_steps(LoopSetup(closed_ns=50.0))

@@ -99,6 +99,89 @@ SPICE_OPTIONS = "method=gear klu"
 
 
 # ----------------------------------------------------------------------------
+# Run budget
+# ----------------------------------------------------------------------------
+
+# The steps stay at STEP_PS, because the devices' charges give ngspice no
+# truncation-error control, and each step takes about four Newton iterations
+# of every device at about 11 us a device (measured on the whole core). The
+# budget in device-steps is the 60-minute limit of the bench at that rate,
+# less a fifth for a loaded machine, so the check is made by count.
+NEWTON_PER_STEP = 4
+DEVICE_SECONDS = 11e-6
+BENCH_MINUTES = 60
+DEVICE_STEP_BUDGET = int(0.8 * BENCH_MINUTES * 60 / (NEWTON_PER_STEP * DEVICE_SECONDS))
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(paths):
+    """Device lines and instance names of every subcircuit in the given files."""
+    subcircuits = {}
+    current = None
+    for path in paths:
+        for line in _logical_lines(pathlib.Path(path).read_text()):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".include":
+                target = words[1].strip("'\"")
+                subcircuits.update(read_subcircuits([target]))
+            elif keyword == ".subckt":
+                current = words[1].lower()
+                subcircuits[current] = {"devices": 0, "instances": []}
+            elif keyword == ".ends":
+                current = None
+            elif current is not None:
+                kind = keyword[0]
+                if kind in "nm":
+                    subcircuits[current]["devices"] += 1
+                elif kind == "x":
+                    cell = [word for word in words[1:] if "=" not in word][-1].lower()
+                    subcircuits[current]["instances"].append(cell)
+    return subcircuits
+
+
+def count_devices(subcircuits, top):
+    """Transistors under one subcircuit, its instances expanded."""
+    def count(name, depth):
+        if depth > 20:
+            raise BenchError(f"subcircuit nesting too deep at {name}")
+        if name not in subcircuits:
+            raise BenchError(f"subcircuit {name} is not defined")
+        entry = subcircuits[name]
+        return entry["devices"] + sum(count(child, depth + 1) for child in entry["instances"])
+    return count(top.lower(), 0)
+
+
+def planned_steps(setup):
+    align = T_DIVIDER + (PRE_CYCLES + 2) * TREF * 1e9
+    closed = T_DIVIDER + setup.closed_ns
+    return int((align + closed) * 1e3 / STEP_PS)
+
+
+def check_budget(corner, setup):
+    """Device-steps of the two core runs against the bench's budget."""
+    subcircuits = read_subcircuits([corner.netlist, ROOT / "spice" / "pfd_dac.sp",
+                                    ROOT / "spice" / "orpal_core.sp"])
+    devices = count_devices(subcircuits, "orpal_core")
+    steps = planned_steps(setup)
+    return devices, steps, devices * steps
+
+
+# ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
 
