@@ -35,13 +35,38 @@ cancelled in the pump itself.
 
 ## 2. Results
 
-The table below gives the figures measured so far. Each names the run that
-made it and says where it comes from.
+The closed loop has been run on behavioural blocks with the real logic, and
+every block has its own bench on transistors. The whole transistor loop has not
+yet been run to a settled lock, and its rows stay open in signoff/pending with
+the reason. The figures below are from the schematic at the typical corner
+(tt, 0.70 V, 25 C) unless a column says otherwise; each names the command that
+made it.
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| Closed-loop frequency error at tt | not measured yet | 20 ppm | schematic, `make loop` |
-| Power at tt, locked at 3.9 GHz | not measured yet | 35 mW | schematic, `make loop` |
+### 2.1 Closed loop
+
+The behavioural loop co-simulates the real logic with ideal-model oscillator,
+dividers, PFDs and cells (`make behavioural`, doc/behavioural_loop.rst).
+
+| Figure | Value | Source |
+|---|---|---|
+| Frequency error at N = 15.6, last 100 reference cycles | -0.45 ppm | behavioural, `run_loop.py lock` |
+| Phase wander, cancellation on / off | 10.5 / 73.5 ps rms | behavioural, `run_loop.py lock cancel_off` |
+| Phase wander, code one cycle late / early | 126 / 129 ps rms | behavioural, `run_loop.py latency_plus latency_minus` |
+| Swap changes at N = 9.6 with both phases low | 205 of 205 | behavioural, `run_loop.py swap` |
+| Closed transistor loop at tt | not settled yet | doc/loop_bench.rst |
+
+### 2.2 Blocks
+
+| Block | Figure | tt | ss | ff | Command |
+|---|---|---|---|---|---|
+| divider | ratio at nint = 12, 15 + carry | 12, 16.0 | 12, 16.0 | 12, 16.0 | `signoff sim signoff/orpal.toml divider --corner C` |
+| divider | div high, VCO cycles | 2.02 | 2.03 | 2.01 | same |
+| delay_cell | delay at 3.9 GHz, Tvco | 1.998 | 1.999 | 1.997 | `... delay_cell --corner C` |
+| retimer | skew between pa and pb | 0.10 ps | 0.11 ps | 0.11 ps | `... retimer --corner C` |
+| retimer | clock to Q | 17.0 ps | 23.7 ps | 12.4 ps | same |
+| swap_mux | glitch on a swap with both inputs low | 1.8 mV | 1.8 mV | 2.1 mV | `... swap_mux --corner C` |
+| loop_filter | both nodes from vmid 0.2 us after preset | 1.7 mV | 2.6 mV | 1.4 mV | `... loop_filter --corner C` |
+| loop_filter | preset pull-up drive | 0.92 mA | 0.59 mA | 1.46 mA | same |
 
 ## 3. Use
 
