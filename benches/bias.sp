@@ -1,27 +1,32 @@
 * ----------------------------------------------------------------------------
 * bias.sp    Bias start-up, supply spread, power and replica currents
 * ----------------------------------------------------------------------------
-* The bias carries the gate load of sixteen cells, one source copy of sixteen
-* times the fins on each gate with its drain at mid-window. Two copies at the
-* cell's size give Iu up and down. The supply ramps from zero in 50 ps.
+* The bias carries the gate load of sixteen cells, one self-cascoded source
+* copy of sixteen times the fins on each gate with its drain at mid-window.
+* Two copies at the cell's size give Iu up and down. The supply ramps from
+* zero in 50 ps.
 
 Vdd   vdd 0 dc {vdd} pwl(0 0 50p {vdd})
 
 * enable
-Ven   en_in 0 {vdd}
+Ven   en_in 0 dc {vdd} pwl(0 0 50p {vdd})
 Xben  0 vdd en_in en HB1xp67_ASAP7_75t_R
 
 Xbias vdd 0 en vbn vbp vmid vlo vhi bias
 
 * gate load of sixteen cells
-NLN   ln  vbn 0   0   nmos_rvt l=150n nfin=27200 $ sixteen NN
-NLP   lp  vbp vdd vdd pmos_rvt l=150n nfin=27200 $ sixteen NP
+NLN1  lnm vbn 0   0   nmos_rvt  l=40n nfin=28800 $ sixteen NN1
+NLN2  ln  vbn lnm 0   nmos_slvt l=20n nfin=1280  $ sixteen NN2
+NLP1  lpm vbp vdd vdd pmos_rvt  l=40n nfin=28800 $ sixteen NP1
+NLP2  lp  vbp lpm vdd pmos_slvt l=20n nfin=1280  $ sixteen NP2
 Vln   ln  0 0.35
 Vlp   lp  0 0.35
 
 * replica currents at mid-window
-NRN   rn  vbn 0   0   nmos_rvt l=150n nfin=1700  $ one NN
-NRP   rp  vbp vdd vdd pmos_rvt l=150n nfin=1700  $ one NP
+NRN1  rnm vbn 0   0   nmos_rvt  l=40n nfin=1800  $ one NN1
+NRN2  rn  vbn rnm 0   nmos_slvt l=20n nfin=80    $ one NN2
+NRP1  rpm vbp vdd vdd pmos_rvt  l=40n nfin=1800  $ one NP1
+NRP2  rp  vbp rpm vdd pmos_slvt l=20n nfin=80    $ one NP2
 Vrn   rn  0 0.35
 Vrp   rp  0 0.35
 
@@ -53,7 +58,7 @@ let tmp = -i(vrn)
 set i_dn_op = "$&tmp"
 
 * start-up from the supply ramp, settled once both currents stay within 1 %
-tran 20p 400n
+tran 5p 400n 0 5p uic
 let iun = -i(vrn)
 let iup = i(vrp)
 let n_end = iun[length(iun) - 1]

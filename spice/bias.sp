@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------------
 * The core is a threshold-referenced loop, I = Vgs(NC1) / R0, so Icp scales
 * as 1/rfac and Icp * R of the loop filter holds over corners. vbn is a diode
-* copy of the cell's down source at twice the current, and vbp is set by an
-* up copy that must carry what a down copy sinks, so up matches down.
+* copy of the cell's self-cascoded down source at twice the current, and vbp
+* is set by an up copy that must carry what a down copy sinks, so up matches
+* down.
 
 .subckt bias vdd vss en vbn vbp vmid vlo vhi
 
@@ -28,15 +29,20 @@ NS3 c   s   vss vss nmos_rvt  l=40n  nfin=1    $ one fin, so the kick never hold
 
 * vbn, a double copy of the cell's down source as a diode
 NO1 vbn c   vdd vdd pmos_rvt  l=100n nfin=16   $ twice NC3, charges the cell gates faster
-NR  vbn vbn vss vss nmos_rvt  l=150n nfin=3400 $ two copies of NN
+NR1 nr  vbn vss vss nmos_rvt  l=40n  nfin=3600 $ two copies of NN1
+NR2 vbn vbn nr  vss nmos_slvt l=20n  nfin=160  $ two copies of NN2
 
-* vbp, an up copy loaded by a down copy, both doubled
+* vbp, an up copy as a diode loaded by a down copy, both doubled
 * The up copy sits at Vsd = Vsg, below the cell's Vsd at mid-window. RZ
-* lowers the drain of the down copy by the same share of its own
-* characteristic, so that up matches down at mid-window.
-NQ  vbp vbp vdd vdd pmos_rvt  l=150n nfin=3400 $ two copies of NP
-RZ  vbp z   {27k*rfac}
-NK  z   vbn vss vss nmos_rvt  l=150n nfin=3400 $ two copies of NN
+* lowers the drain of the down copy to the same level, so that both copies
+* lose the same share of current and up matches down at mid-window. A
+* follower loop that held both drains at mid-window took 400 ns to recover
+* from the supply ramp, because its compensation node was pegged at vdd.
+NQ1 qp  vbp vdd vdd pmos_rvt  l=40n  nfin=3600 $ two copies of NP1
+NQ2 vbp vbp qp  vdd pmos_slvt l=20n  nfin=160  $ two copies of NP2
+RZ  vbp z   {30k*rfac}
+NK2 z   vbn kn  vss nmos_slvt l=20n  nfin=160  $ two copies of NN2
+NK1 kn  vbn vss vss nmos_rvt  l=40n  nfin=3600 $ two copies of NN1
 
 * thresholds
 NO2 vhi c   vdd vdd pmos_rvt  l=100n nfin=8    $ matched to NC3
@@ -46,8 +52,7 @@ R1  vlo  vss  {42k*rfac}
 
 * disable
 * NPU raises vbp when en is low, and NPD, gated by vbp, then pulls vbn to
-* ground. While enabled vbp sits about 0.2 V under vdd and NPD draws about
-* 1 % of NO1.
+* ground.
 NPU vbp en  vdd vdd pmos_rvt  l=20n  nfin=4    $ holds the up sources off
 NPD vbn vbp vss vss nmos_rvt  l=4u   nfin=1    $ 4 um keeps it weak at vbp while enabled
 
@@ -56,7 +61,10 @@ Cwb   b    vss {cwire}
 Cwc   c    vss {cwire}
 Cwr   r    vss {cwire}
 Cws   s    vss {cwire}
+Cwnr  nr   vss {cwire}
+Cwqp  qp   vss {cwire}
 Cwz   z    vss {cwire}
+Cwkn  kn   vss {cwire}
 Cwen  en   vss {cwire}
 Cwvbn vbn  vss {cwire}
 Cwvbp vbp  vss {cwire}
