@@ -4,8 +4,8 @@
 * One cell on its own bias, out held by a source. Each kit buffer is fed by a
 * DC source in series with a pulse source, so alter sets the operating points
 * and the pulses run only in the transient. cell_sigma_est_pct is gm/Id times
-* 20 mV over the square root of the source's 1700 fins, an estimate ahead of
-* the mismatch bench.
+* 20 mV over the square root of the bottom device's 1800 fins, an estimate
+* ahead of the mismatch bench.
 
 Vdd   vdd 0 {vdd}
 
@@ -200,7 +200,7 @@ let leak_off_na = 1e9 * loff
 let gmid_up = 1e3 * (iu1 - iu0) / iu0
 let gmid_dn = 1e3 * (id1 - id0) / id0
 let gmid = max(gmid_up, gmid_dn)
-let sigma_est = 100 * gmid * 0.02 / sqrt(1700)
+let sigma_est = 100 * gmid * 0.02 / sqrt(1800)
 echo "i_up_ua = $&i_up_ua"
 echo "i_dn_ua = $&i_dn_ua"
 echo "i_up_20_ua = $&i_up_20_ua"
@@ -244,18 +244,22 @@ echo "cin_dn_a_on_ff = $&cdn_on"
 alter vda dc = 0
 
 * 256 ps pulses, up at 2 ns and down at 6 ns
-tran 1p 10n
+tran 1p 10n 0 1p
 let qo = integ(i(vout))
 linearize qo
 let leak = (qo[1800] - qo[1000]) / 0.8n
-let q_up_fc = 1e15 * (qo[5800] - qo[1800] - 4n * leak)
-let q_dn_fc = -1e15 * (qo[9800] - qo[5800] - 4n * leak)
-let q_excess_up_fc = q_up_fc - 1e15 * $iu35 * 256p
-let q_excess_dn_fc = q_dn_fc - 1e15 * $id35 * 256p
-echo "q_up_fc = $&q_up_fc"
-echo "q_dn_fc = $&q_dn_fc"
-echo "q_excess_up_fc = $&q_excess_up_fc"
-echo "q_excess_dn_fc = $&q_excess_dn_fc"
+let charge_up_fc = 1e15 * (qo[5800] - qo[1800] - 4n * leak)
+let charge_dn_fc = -1e15 * (qo[9800] - qo[5800] - 4n * leak)
+let ideal_up_fc = 1e15 * $iu35 * 256p
+let ideal_dn_fc = 1e15 * $id35 * 256p
+let charge_up_err_pct = 100 * (charge_up_fc / ideal_up_fc - 1)
+let charge_dn_err_pct = 100 * (charge_dn_fc / ideal_dn_fc - 1)
+echo "charge_up_fc = $&charge_up_fc"
+echo "charge_dn_fc = $&charge_dn_fc"
+echo "ideal_up_fc = $&ideal_up_fc"
+echo "ideal_dn_fc = $&ideal_dn_fc"
+echo "charge_up_err_pct = $&charge_up_err_pct"
+echo "charge_dn_err_pct = $&charge_dn_err_pct"
 
 .endc
 
