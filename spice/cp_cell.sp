@@ -30,7 +30,7 @@ NBB k   seln dn_b vdd pmos_slvt l=20n nfin=4    $ matched to NAA
 
 * up steering
 NU  p   m    o    vss nmos_slvt l=20n nfin=48   $ 48 fins: 10 mV drop at 0.5 V out, slow corner
-NUD vss m    p    vdd pmos_lvt  l=20n nfin=8    $ parks p one |Vtp| above the low level of m
+NUD vss m    p    vdd pmos_slvt l=20n nfin=8    $ slvt parks p near out, halving the charge it adds
 
 * down steering
 NKP kn  k    vdd  vdd pmos_rvt  l=20n nfin=2    $ drives the dump gate only
