@@ -80,11 +80,12 @@ class LoopSetup:
 
 
 # Sequence of the run, in ns. The PFDs are released while the divider is
-# held, so both phases are low, and the divider after them.
+# held, so both phases are low, and the divider after them. The bias needs
+# about 48 ns at tt to settle its currents within 1 %.
 T_ENABLE = 0.1
 T_LOGIC = 1.0
-T_PFD = 14.0
-T_DIVIDER = 16.0
+T_PFD = 52.0
+T_DIVIDER = 54.0
 PRE_CYCLES = 6
 
 # Largest time step: 50 steps in a cycle at 3.9 GHz
