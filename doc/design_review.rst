@@ -92,7 +92,11 @@ The table below lists the findings of the first review.
      - Serious
      - The loop bench prints ms_per_step, and the typical-corner run stands
        alone up to 60 minutes.
-     - loop bench (ms_per_step).
+     - loop bench (ms_per_step). The finding held: the whole core needs about
+       80 CPU minutes (5 ps steps, about 4 Newton iterations a step, about
+       630 transistors), so the bench stops on its device-step budget in
+       sign-off and ``make loop`` runs it past the limit (the closed-loop
+       bench note, Section 2).
    * - R10
      - Unit sources of the other blocks' size give 11 to 12.5 % mismatch.
      - Serious
