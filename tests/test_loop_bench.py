@@ -11,6 +11,7 @@ from orpal.loop_bench import (
     LoopSetup,
     TREF,
     bits,
+    circular_offset,
     count_devices,
     interpolated_phase_error,
     loop_figures,
@@ -202,3 +203,22 @@ def test_budget_is_the_time_limit_in_device_steps():
     # 60 minutes at 4 iterations of 11 us, less a fifth
     assert DEVICE_STEP_BUDGET == int(0.8 * 3600 / 44e-6)
     assert planned_steps(LoopSetup(closed_ns=100.0)) > planned_steps(LoopSetup(closed_ns=50.0))
+
+
+# Open-loop alignment near half a reference period
+
+def test_circular_offset_across_the_wrap():
+    errors = np.array([1.98e-9, -1.99e-9, 1.97e-9, -1.96e-9])
+    offset, deviation = circular_offset(errors)
+    assert abs(abs(offset) - 2.0e-9) < 0.03e-9
+    assert np.ptp(deviation) < 0.1e-9
+
+
+def test_phase_error_far_from_lock_pairs_phases():
+    # feedback nearly half a period from the reference, as in an open loop
+    codes = [8, 4, 10, 6] * 5
+    wave, _ = lock_wave(lambda k: -1.9e-9, codes, cycles=len(codes))
+    _, error = interpolated_phase_error(wave, VDD, 0.0)
+    offset, deviation = circular_offset(error[1:-1])
+    assert abs(offset) == pytest.approx(1.9e-9, abs=3e-12)
+    assert np.ptp(deviation) < 3e-12

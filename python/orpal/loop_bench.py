@@ -84,8 +84,8 @@ class LoopSetup:
 # about 48 ns at tt to settle its currents within 1 %.
 T_ENABLE = 0.1
 T_LOGIC = 1.0
-T_PFD = 52.0
-T_DIVIDER = 54.0
+T_PFD = 49.0
+T_DIVIDER = 52.0
 PRE_CYCLES = 6
 
 # Largest time step: 50 steps in a cycle at 3.9 GHz
@@ -436,26 +436,39 @@ def mcode_at(wave, times, vdd):
 
 
 def interpolated_phase_error(wave, vdd, start):
-    """Reference edge minus the charge-weighted feedback edge, one value per reference cycle.
+    """Reference edge minus the charge-weighted feedback edge, one value per divider cycle.
 
     With m cells on the late path the PFD/DAC's net charge is zero when
-    ref = ((16 - m) * pa + m * pb) / 16, so the difference is the loop's phase error.
+    ref = ((16 - m) * early + m * late) / 16, so the difference is the loop's
+    phase error. Each pa edge is paired with the nearest pb edge, two VCO cycles
+    away, and the pair with its nearest reference edge, so the error is defined
+    at any phase (an open loop included). The code is the one in force at the
+    early edge, which is the one at the reference edge in lock because the code
+    changes only on the reference's falling edge.
     """
     time = wave["time"]
     ref = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
     pa = measure.crossings(time, wave["v(pa)"], vdd / 2, "rise")
     pb = measure.crossings(time, wave["v(pb)"], vdd / 2, "rise")
-    ref = ref[ref > start]
+    pa = pa[pa > start]
     if ref.size < 2 or pa.size < 2 or pb.size < 2:
         raise BenchError("too few reference or phase edges")
-    first = ref + measure.phase_error_series(ref, pa)
-    second = ref + measure.phase_error_series(ref, pb)
-    early, late = np.minimum(first, second), np.maximum(first, second)
-    m = mcode_at(wave, ref - 0.1e-9, vdd)
+    partner = pa + measure.phase_error_series(pa, pb)
+    early, late = np.minimum(pa, partner), np.maximum(pa, partner)
+    m = mcode_at(wave, early, vdd)
     if np.any((m < 4) | (m > 12)):
         raise BenchError(f"cell code outside 4 to 12: {sorted(set(m.tolist()))}")
     feedback = ((16 - m) * early + m * late) / 16.0
-    return ref, ref - feedback
+    nearest = feedback + measure.phase_error_series(feedback, ref)
+    return nearest, nearest - feedback
+
+
+def circular_offset(error, period=TREF):
+    """Mean of errors taken modulo the reference period, and each one's distance from it."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(error) / period)))
+    offset = angle * period / (2 * np.pi)
+    deviation = (np.asarray(error) - offset + period / 2) % period - period / 2
+    return float(offset), deviation
 
 
 def moving_mean(values, width):
@@ -490,11 +503,11 @@ def run_loop(corner, setup, folder, log=print):
     _, error = interpolated_phase_error(wave, corner.vdd, (T_DIVIDER + 2 * TREF * 1e9) * 1e-9)
     if error.size < 4:
         raise BenchError("too few cycles in the alignment run")
-    spread = np.ptp(error[2:])
+    offset, deviation = circular_offset(error[2:])
+    spread = np.ptp(deviation)
     if spread > period / 2:
         raise BenchError(f"open-loop phase error spreads over {spread * 1e12:.0f} ps; "
                          "the cell code does not follow the divider")
-    offset = float(np.median(error[2:]))
     log(f"alignment: vco {1 / period / 1e9:.5f} GHz, phase {offset * 1e12:.1f} ps, "
         f"spread {spread * 1e12:.1f} ps")
 
