@@ -113,44 +113,108 @@ few lines each, grouped by block. A failure that is still open says so.
    The preset edge kicked vmid by 0.15 V and broke convergence. A 4 pF hold
    capacitor on vmid limits the kick, and the bench uses a 5 ps step.
 
-5. Phase detectors, muxes, retimers and monitor
+4.8 Ten-device cell with switched sources
+   A cell of ten devices switched its sources on and off, so each 1700-fin
+   source collapsed between pulses and dumped its drain charge into out. A
+   256 ps pulse gave 8.6 to 13.8 fC against 1.3 to 2.0 fC, and in the closed
+   transistor loop the net fixed charge followed the cell code, so the phase
+   error stuck near 1.2 ns. The steered 17-device cell, whose sources stay on
+   and are dumped between pulses, was restored (1.71 fC up and 1.60 fC down
+   for 256 ps at tt).
+
+4.9 Bias start-up latch
+   The first bias latched at about six times its current in a transient from
+   zero, because its start-up kick never released. A one-fin kick device, a
+   four-fin release device and a 2 MOhm resistor fixed it, and the bias bench
+   prints a start-up error.
+
+4.10 Follower-held bias too slow
+   A follower holding the copies' shared drain near 0.35 V with 10 pF had not
+   settled 400 ns after a supply ramp. A diode-connected up copy with its down
+   copy's drain lowered through a resistor settles in 48 ns at tt.
+
+4.11 Up pulse charge from the parked node
+   The up source's node parks about 50 mV above out between pulses and gives
+   that charge to out at the start of a pulse (+17.6 % at tt). An slvt dump
+   device halved it to +8.1 %. The rest is still open.
+
+5. Divider and delay cell
+=========================
+
+5.1 Floating TSPC nodes at the operating point
+   The dynamic nodes float at DC, so gmin stepping failed. A shunt to ground
+   would add leakage as large as the devices' own, so the benches start with
+   uic and the loop with a supply ramp.
+
+5.2 Load fighting the precharge
+   The first load scheme fought the precharge and the evaluate path, which
+   divided correctly but stopped on a collapsed step at ff and -40 C. The
+   load devices moved onto the clocked half of the stage, at a cost of five
+   devices.
+
+5.3 Reset held div high
+   The first reset held div high, so both phases were high while the PFDs
+   were released and a stray pulse followed. Reset now holds the load flag
+   low and bit 0 at zero.
+
+5.4 dly early by 2.6 ps
+   div also drives the delay cell's input, so dly ran 2.6 ps early. A
+   balancing capacitor on dly brought it to about 0.6 ps.
+
+5.5 Steps of 8 ps
+   At ff and 105 C the 2.4 GHz delay-cell run stopped at 8 ps steps, because
+   the devices' charges give no truncation-error control. Every run uses a
+   5 ps maximum step.
+
+6. Phase detectors, muxes, retimers and monitor
 ===============================================
 
-5.1 PFD with a clock-precharged node
+6.1 PFD with a clock-precharged node
    The pulse ended when the clock fell, so the detector lost its frequency
    memory. The precharge device was removed, so the node holds until clear.
 
-5.2 PFD outputs too weak
+6.2 PFD outputs too weak
    Two-fin output inverters into 5.6 fF gave a reset delay of 93 ps and a gain
    near zero of 1.18 to 1.30. Six-fin slvt inverters fixed both.
 
-5.3 PFD reset from internal nodes
+6.3 PFD reset from internal nodes
    A three-stage reset path from the internal nodes gave runt pulses of 3 to
    9 ps. The reset is taken from the outputs again.
 
-5.4 PFD reset delay spread
+6.4 PFD reset delay spread
    With rvt devices the slow-to-fast ratio of the reset delay was 2.0, which
    leaves no room in a 30 to 60 ps window. Faster thresholds in the reset gates
    and trimmed lengths brought it to about 1.8.
 
-5.5 Monitor hysteresis
+6.5 Monitor hysteresis
    A NAND latch loaded the comparator outputs unequally, which gave 5 to 12 mV
    of hysteresis and up to 6.9 mV of trip error. An inverter on each output
    ahead of a NOR latch brought the error under 0.7 mV.
 
-6. Closed-loop bench
+7. Closed-loop bench
 ====================
 
-6.1 Kit buffer with 10 uOhm resistors
+7.1 Kit buffer with 10 uOhm resistors
    The extracted BUFx2 and DFF cells hold 1e-5 Ohm resistors, which made the
    operating point fail and the transient crawl at about 10 Newton iterations
    a step. The loop uses HB1xp67 buffers and resistive bench drivers.
 
-6.2 Operating point of the extracted kit cells
+7.2 Operating point of the extracted kit cells
    The DC operating point did not converge with the supplies at full value.
    The supplies ramp from zero in 50 ps.
 
-6.3 Trap integration stalled the core
+7.3 Trap integration stalled the core
    With trap, the open-loop alignment run of the whole core took 7.4 Newton
    iterations a step and stopped on a collapsed step at the same time in every
    run. Gear took 3.8 a step and finished, so the loop runs with Gear.
+
+7.4 Alignment near half a reference period
+   The first alignment paired each phase with its nearest reference edge, so
+   a feedback edge 1.93 ns from the reference flipped between two reference
+   edges and the open-loop error seemed to spread over 2.5 ns. Each pa edge is
+   now paired with its pb edge first, and the offset is a circular mean over
+   the reference period.
+
+7.5 PFDs released before the bias settled
+   The bias takes about 48 ns at tt to settle, and the first sequence released
+   the PFDs at 14 ns. They are now released at 49 ns.
