@@ -95,8 +95,10 @@ STEP_PS = 5
 # kit cells' extracted netlists does not converge at full supply. Gear
 # integration, because trap rang on the dynamic flops' floating nodes: it took
 # 7.4 Newton iterations a step against 3.8 and stopped on a collapsed step in
-# the open-loop alignment run. KLU factors faster than Sparse.
-SPICE_OPTIONS = "method=gear klu"
+# the open-loop alignment run. The charge tolerance is a hundredth of the
+# default, or the step collapses on vctrl, whose gate load is the ring's
+# starving devices. KLU factors faster than Sparse.
+SPICE_OPTIONS = "method=gear klu chgtol=1e-16"
 
 
 # ----------------------------------------------------------------------------
