@@ -54,6 +54,18 @@ Xdut    vdd_buf 0 osc ck_div ck_out clkbuf
 Cdiv    ck_div 0 2.5f
 Cout    ck_out 0 4.5f
 
+* Interface wiring, as in the core
+Cwen    en     0 {cwire}
+Cwband5 band5  0 {cwire}
+Cwband4 band4  0 {cwire}
+Cwband3 band3  0 {cwire}
+Cwband2 band2  0 {cwire}
+Cwband1 band1  0 {cwire}
+Cwband0 band0  0 {cwire}
+Cwctrl  vctrl  0 {cwire}
+Cwdiv   ck_div 0 {cwire}
+Cwout   ck_out 0 {cwire}
+
 .ic v(xvco.n0)={vdd} v(xvco.n1)=0 v(osc)={vdd} v(xvco.vs)=0.07
 .ic v(xvco.y0_0)={vdd} v(xvco.y0_1)={vdd} v(xvco.y0_4)={vdd}
 + v(xvco.y0_5)={vdd} v(xvco.z0_42)={vdd} v(xvco.z0_53)={vdd}

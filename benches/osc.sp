@@ -65,6 +65,18 @@ Xclkbuf vdd_buf 0 osc ck_div ck_out clkbuf
 Cdiv    ck_div 0 2.5f
 Cout    ck_out 0 4.5f
 
+* Interface wiring, as in the core
+Cwen    en     0 {cwire}
+Cwband5 band5  0 {cwire}
+Cwband4 band4  0 {cwire}
+Cwband3 band3  0 {cwire}
+Cwband2 band2  0 {cwire}
+Cwband1 band1  0 {cwire}
+Cwband0 band0  0 {cwire}
+Cwctrl  vctrl  0 {cwire}
+Cwdiv   ck_div 0 {cwire}
+Cwout   ck_out 0 {cwire}
+
 * Static state of en low. A bank node starts at its ring node's level, which
 * is where an off switch leaves it.
 .ic v(xvco.n0)={vdd} v(xvco.n1)=0 v(osc)={vdd} v(xvco.vs)=0.07
@@ -105,6 +117,7 @@ let lvl2 = 0
 let lvl1 = 0
 let lvl0 = 0
 let tstop = 0
+let tstep = 0
 let ta = -1
 let tb = -1
 let freq = 0
@@ -131,9 +144,11 @@ let overlap_min = 1e3
 let shown = 0
 
 * The first run has no period bound yet: band 0 at 0.26 V runs near 0.7 GHz
-* at ss and near 2.3 GHz at ff, so it gets 12 ns in steps of 8 ps.
+* at ss and near 2.3 GHz at ff, so it gets 12 ns in steps of 8 ps. Later
+* runs scale the bound down by a gain of 25 %/V for the higher vctrl, and
+* take 55 steps of it, which leaves at least 50 in the real cycle.
 let period = 1.6n
-let tstep = 8p
+let pest = 0
 
 * ----------------------------------------------------------------------------
 * Band sweep
@@ -159,7 +174,14 @@ while code < 64
     let vc = fgrid[point]
     alter vctrl dc = $&vc
     alter cctrl ic = $&vc
-    let tstop = 7.6*period + 0.1n
+    let pest = period/(1 + 0.25*(vc - 0.26))
+    let tstep = pest/55
+    if code = 0
+      if point = 0
+        let tstep = 8p
+      end
+    end
+    let tstop = 7.6*pest + 0.1n
     tran $&tstep $&tstop 0 $&tstep uic
 
     let ta = -1
@@ -187,7 +209,6 @@ while code < 64
       let flo[code] = freq
       if freq > 0
         let period = 1.02/freq
-        let tstep = period/50
       end
     end
     if point = 1
@@ -216,7 +237,7 @@ alter vband0 dc = 0
 alter vctrl dc = 0.2
 alter cctrl ic = 0.2
 let period = 1.1/flo[0]
-let tstep = period/50
+let tstep = period/55
 let tstop = 7.6*period + 0.1n
 tran $&tstep $&tstop 0 $&tstep uic
 let ta = -1
@@ -236,7 +257,7 @@ alter vband0 dc = $&vsup
 alter vctrl dc = 0.5
 alter cctrl ic = 0.5
 let period = 1.02/fhi[63]
-let tstep = period/50
+let tstep = period/55
 let tstop = 7.6*period + 0.1n
 tran $&tstep $&tstop 0 $&tstep uic
 let ta = -1
@@ -263,9 +284,9 @@ let point = 0
 while point < 3
   let tk = tdrift[point]
   option temp=$&tk
-  * 1.6 periods of margin cover 105 C at the fast corner
-  let period = 1.6/fmid[32]
-  let tstep = period/50
+  * 105 C runs up to 20 % slower than the corner itself
+  let period = 1.25/fmid[32]
+  let tstep = period/55
   let tstop = 7.6*period + 0.1n
   tran $&tstep $&tstop 0 $&tstep uic
   let ta = -1
