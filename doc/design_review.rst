@@ -57,8 +57,9 @@ The table below lists the findings of the first review.
        band's reach.
      - Serious
      - The vctrl monitor and band tracking by one step in lock.
-     - osc bench drift_pct and the vctrl_monitor bench. Band tracking in
-       lock is not built yet.
+     - osc bench drift_pct (-15 to -18 % from -40 to 105 C, so tracking is
+       needed) and the vctrl_monitor bench. Band tracking in lock is not
+       built yet.
    * - R5
      - A fractional word changed alone is never checked against the band,
        and a 20-bit word can take effect half-written.
@@ -147,8 +148,10 @@ design as built, and the last column gives its state.
      - Serious
      - Take fmin_ghz and fmax_ghz over the inner window, narrowed by the
        monitor's threshold error.
-     - osc bench (inner window 0.26 to 0.44 V). Lock from reset at N = 9.6
-       and 15.6 at every corner is not built yet.
+     - Fixed in the osc bench, which takes both range figures over the inner
+       window less 10 mV for the monitor (0.26 to 0.44 V). The range rows are
+       met at tt, ss and ff. Lock from reset at N = 9.6 and 15.6 at every
+       corner is not built yet.
    * - S3
      - A band step of 2.5 % while locked peaks at about 0.7 ns of phase
        error, so lock is declared lost.
