@@ -79,6 +79,37 @@ few lines each, grouped by block. A failure that is still open says so.
    The reference source's own 1 ps delay was left out of the start phase, and
    was added.
 
+3A. Oscillator and clock buffer
+===============================
+
+3A.1 Plain weighted bank
+   With each bit adding its own capacitor, the band step grew about five
+   times from band 0 to band 63. Nine pair capacitors, each counting only
+   while two bits are low, grade the bank to 1.9 to 3.1 % a step at tt.
+
+3A.2 Range underestimated
+   A capacitor-dominated ring spreads 3.4 times between ss and ff, so the tt
+   range had to be 4.96:1 rather than 3.5:1. The average step is then 2.57 %,
+   and the plan's rule of 1.5 to 2.5 % for every step is not met (steps of
+   1.86 to 3.14 % at tt). The overlap row is met with over 40 %.
+
+3A.3 Uneven Kvco
+   One vctrl device gave a gain that varied threefold across the window. A
+   fixed leg with a low-threshold and a high-threshold leg on vctrl gives 27
+   to 33 %/V.
+
+3A.4 Floating bank nodes
+   An off switch leaves its capacitor floating, and its level settles over
+   tens of cycles (up to 1.2 % of frequency at the start of a run, 0.3 % after
+   a band change). The bench starts each bank node at its ring node's level.
+
+3A.5 Retimer as the bench's clock load
+   A real retimer instance on ck_div made the oscillator bench stop at a fixed
+   time at ff on a collapsed step at vctrl, which no tolerance change cured.
+   The bench loads ck_div with an equal 2.5 fF, and the cause is still open.
+   The loop bench met the same collapse at vctrl and runs with a charge
+   tolerance of 1e-16.
+
 4. Charge pump, bias and loop filter
 ====================================
 

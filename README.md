@@ -65,6 +65,7 @@ The oscillator's tuning curves are drawn in doc/plots/tuning_curves.png.
 | vco | worst overlap of adjacent bands | 43 % | 41 % | 46 % | same |
 | vco | drift from -40 to 105 C at fixed band and vctrl | -16.2 % | -15.2 % | -17.6 % | same |
 | vco | Kvco/f over the bands at tt | 27 to 32 %/V | | | same |
+| clkbuf | delay osc to ck_div at 3.9 GHz | 33.1 ps | 40.4 ps | 27.1 ps | `... clkbuf --corner C` |
 | divider | ratio at nint = 12, 15 + carry | 12, 16.0 | 12, 16.0 | 12, 16.0 | `signoff sim signoff/orpal.toml divider --corner C` |
 | divider | div high, VCO cycles | 2.02 | 2.03 | 2.01 | same |
 | delay_cell | delay at 3.9 GHz, Tvco | 1.998 | 1.999 | 1.997 | `... delay_cell --corner C` |
