@@ -50,8 +50,9 @@ The table below lists the findings of the first review.
      - Serious
      - A 6-bit graded bank with every step 1.5 to 2.5 % and every band at
        least 3 steps wide.
-     - osc bench at tt, ss and ff (range_low, range_high, band_overlap and
-       the step figures).
+     - osc bench at tt, ss and ff: the range and overlap rows are met, but
+       the corners need a 4.96:1 bank at tt, so steps run 1.86 to 3.14 %
+       against the plan's 2.5 % (doc/failures.rst, 3A.2).
    * - R4
      - From 25 to 105 C the ring loses 5 to 8 % at fixed vctrl, beyond a
        band's reach.
