@@ -78,7 +78,8 @@ machine. ``make loop`` runs the same bench past the budget (loop_whole, with a
 ==============
 
 No whole-core run has reached the settled window yet. The runs made while the
-core was assembled are listed below, all at tt on the schematic.
+core was assembled are listed below, all at tt on the schematic, each with
+``signoff sim`` of the loop bench in a scratch clone of the commit named.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +95,14 @@ core was assembled are listed below, all at tt on the schematic.
        the 10-device cell dumps a fixed charge of about 9 fC a pulse, so the
        net charge follows the cell code and not the phase. 25,313 steps took
        769 s (30 ms a step, 4.1 iterations a step, loaded machine).
+   * - Core at commit 98b4b7e with the steered 17-device cell and a first-cut
+       14-device ring in place of the oscillator, which had not landed yet
+       (637 transistors, 800 ns closed)
+     - Band 15 at 0.3432 V gave 3.8993 GHz. The alignment found the feedback
+       135 ps from lock with a 48 ps spread. The closed run had not
+       finished by the end of the session.
+   * - Core at commit ec7849b with the committed oscillator (653 transistors,
+       300 ns closed)
+     - The calibration chose band 45 at 0.2946 V (3.9004 GHz). The alignment
+       ran at about 3 ns of simulated time a minute on the loaded machine and
+       was stopped unfinished at the end of the session.
