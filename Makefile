@@ -25,6 +25,7 @@ test: cosim pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff run on every configuration in signoff/
 signoff: cosim
 	@mkdir -p $(BUILD)
 	@set -e; for config in signoff/*.toml; do \

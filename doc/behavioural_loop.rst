@@ -106,7 +106,7 @@ The figures printed for each run are defined below.
        100 cycles. Q_k is the net charge of the 16 cells in cycle k, read as
        the change of C1 v(mid) + C2 v(vctrl) between falling edges of the
        reference, and Icp = 100 uA. With m cells on the late path,
-       e_k = m Tvco/8 - x_k, where x_k is the lead of the early phase on the
+       e_k = m Tvco/8 - x_k, where x_k is the advance of the early phase on the
        reference, so e_k is the time error of the early phase against the
        balance point set by the code.
    * - output_wander_ps

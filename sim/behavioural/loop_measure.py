@@ -41,7 +41,7 @@ def detector_error(sample_times, time, vctrl, vmid, c1, c2, icp):
 
     The filter's charge C1*v(mid) + C2*v(vctrl) is read at sample_times, which
     must fall between the pump pulses. With m cells on the late path this is
-    m*Tvco/8 minus the lead of the early phase.
+    m*Tvco/8 minus the advance of the early phase.
     """
     sample_times = _rising(sample_times, "samples")
     time = np.asarray(time, dtype=float)
