@@ -42,8 +42,10 @@ Cwtap_lo tap_lo 0 {cwire}
 * 1 pA, which stalls the time step at source edges, so abstol is 100 pA. A
 * tight chgtol keeps the steps short at each decision, because a long step
 * into the latch's regeneration fails to converge and the step then collapses.
+* Gear integration is used as in the closed-loop bench. Under trap a decision
+* within a fraction of a mV of the threshold can still collapse the step.
 
-.options abstol=1e-10 chgtol=1e-18
+.options method=gear abstol=1e-10 chgtol=1e-18
 .ic v(vctrl)=0.35 v(vlo)=0.25 v(vhi)=0.45
 
 .control
@@ -93,6 +95,7 @@ if (flip < 0) | (edge < 0) | (edge > flip) | (now < 0) | (before < 0)
   let failures = failures + 1
 end
 let trip_lo_falling = 0.5*(now + before)
+let set_lo = flip
 let error = abs(1000*(trip_lo_falling - 0.25))
 if error > worst
   let worst = error
@@ -116,6 +119,7 @@ if (flip < 0) | (edge < 0) | (edge > flip) | (now < 0) | (before < 0)
   let failures = failures + 1
 end
 let trip_lo_rising = 0.5*(now + before)
+let clear_lo = flip
 let error = abs(1000*(trip_lo_rising - 0.25))
 if error > worst
   let worst = error
@@ -139,6 +143,7 @@ if (flip < 0) | (edge < 0) | (edge > flip) | (now < 0) | (before < 0)
   let failures = failures + 1
 end
 let trip_hi_rising = 0.5*(now + before)
+let set_hi = flip
 let error = abs(1000*(trip_hi_rising - 0.45))
 if error > worst
   let worst = error
@@ -162,6 +167,7 @@ if (flip < 0) | (edge < 0) | (edge > flip) | (now < 0) | (before < 0)
   let failures = failures + 1
 end
 let trip_hi_falling = 0.5*(now + before)
+let clear_hi = flip
 let error = abs(1000*(trip_hi_falling - 0.45))
 if error > worst
   let worst = error
@@ -181,6 +187,42 @@ echo "hysteresis_hi_mv = $&hysteresis_hi"
 echo "threshold_error_mv = $&worst"
 let latest = 1e12*latest
 echo "clock_to_output_ps = $&latest"
+
+* ----------------------------------------------------------------------------
+* Held levels
+* ----------------------------------------------------------------------------
+* Each output is read between its own flips, 1 ns clear of them, so every
+* decision and every reset in that span shows as a dip of the held high
+* level. Both outputs are low while vctrl sits at 0.35 V. A level may sit a
+* few mV under ground, so a failed measurement is told by its -1.
+
+let hi_low = -1
+let lo_low = -1
+let hi_high = -1
+let lo_high = -1
+let from_lo = set_lo + 1n
+let to_lo = clear_lo - 1n
+let from_hi = set_hi + 1n
+let to_hi = clear_hi - 1n
+meas tran hi_low  MAX v(hi) FROM=8n TO=20n
+meas tran lo_low  MAX v(lo) FROM=8n TO=20n
+meas tran lo_high MIN v(lo) FROM=$&from_lo TO=$&to_lo
+meas tran hi_high MIN v(hi) FROM=$&from_hi TO=$&to_hi
+if (hi_low < -0.5) | (lo_low < -0.5) | (hi_high < -0.5) | (lo_high < -0.5)
+  let failures = failures + 1
+end
+let held_low = hi_low
+if lo_low > held_low
+  let held_low = lo_low
+end
+let held_high = hi_high
+if lo_high < held_high
+  let held_high = lo_high
+end
+let held_low = 1000*held_low
+let held_dip = 1000*(v(vdd)[0] - held_high)
+echo "held_low_max_mv = $&held_low"
+echo "held_high_dip_mv = $&held_dip"
 echo "measure_failures = $&failures"
 .endc
 

@@ -2,12 +2,17 @@
 * vctrl_monitor.sp    clocked window comparators on vctrl
 * ----------------------------------------------------------------------------
 
-* Each comparator is a strong-arm latch that resets while ck is low and
-* decides on its rising edge, followed by a NOR set-reset latch that holds the
-* result for the whole cycle. The strong-arm outputs see only an inverter
-* each, because a latch input on them loads them by its state and gave about
-* 10 mV of hysteresis. Inputs are gates only, so vctrl, vlo and vhi draw no DC
-* current but gate leakage.
+* Each comparator is a strong-arm latch whose outputs are equalized, not
+* precharged, while ck is low, so one reset device serves both and the
+* outputs rest somewhat under vdd. Two PMOS writers and a
+* cross-coupled NMOS pair hold the decision for the whole cycle. The writers
+* load both latch outputs alike in either state, which keeps offset and
+* hysteresis off the trip points. While ck is low the high side of the hold
+* floats, kept up by the leakage of its writer, whose gate rests under vdd.
+*
+* The latch devices are 40 nm long and the hold nodes carry 8 fF. With a
+* faster latch or hold, a decision within a fraction of a mV of a threshold
+* can collapse the simulator's time step and abort the run.
 
 .subckt vctrl_monitor vdd vss ck vctrl vlo vhi hi lo
 
@@ -15,70 +20,51 @@
 * High comparator, hi = vctrl > vhi
 * ----------------------------------------------------------------------------
 
-Nh_tail ht   ck    vss vss nmos_rvt  l=20n nfin=2   $ 2 fins: decides within 100 ps at ss
-Nh_in1  hd1  vctrl ht  vss nmos_slvt l=20n nfin=8   $ slvt, 8 fins: 0.25 V input, 10 mV offset sigma
-Nh_in2  hd2  vhi   ht  vss nmos_slvt l=20n nfin=8   $ matched to Nh_in1
-Nh_x1   ho1  ho2   hd1 vss nmos_rvt  l=20n nfin=2   $ 2 fins: regeneration
-Nh_x2   ho2  ho1   hd2 vss nmos_rvt  l=20n nfin=2   $ matched to Nh_x1
-Nh_px1  ho1  ho2   vdd vdd pmos_rvt  l=20n nfin=2   $ 2 fins: regeneration
-Nh_px2  ho2  ho1   vdd vdd pmos_rvt  l=20n nfin=2   $ matched to Nh_px1
-Nh_pr1  ho1  ck    vdd vdd pmos_rvt  l=20n nfin=1   $ 1 fin: 2 ns to reset
-Nh_pr2  ho2  ck    vdd vdd pmos_rvt  l=20n nfin=1   $ matched to Nh_pr1
+Nh_tail ht   ck    vss  vss nmos_rvt  l=20n nfin=4    $ 4 fins: decides early in the 2 ns high phase
+Nh_in1  hd1  vctrl ht   vss nmos_slvt l=20n nfin=48   $ 48 fins: 2.9 mV offset sigma per device
+Nh_in2  hd2  vhi   ht   vss nmos_slvt l=20n nfin=48   $ matched to Nh_in1
+Nh_x1   ho1  ho2   hd1  vss nmos_rvt  l=40n nfin=16   $ 40 nm: slow regeneration, 3.6 mV input offset sigma
+Nh_x2   ho2  ho1   hd2  vss nmos_rvt  l=40n nfin=16   $ matched to Nh_x1
+Nh_px1  ho1  ho2   vdd  vdd pmos_slvt l=40n nfin=8    $ slvt: lifts the equalized outputs near vdd
+Nh_px2  ho2  ho1   vdd  vdd pmos_slvt l=40n nfin=8    $ matched to Nh_px1
+Nh_eq   ho1  ck    ho2  vdd pmos_rvt  l=20n nfin=4    $ 4 fins: clears the last decision in 2 ns
 
-* state-free loads
-Nh_pb1  hs1  ho1   vdd vdd pmos_rvt  l=20n nfin=1   $ 1 fin: light equal load on ho1
-Nh_nb1  hs1  ho1   vss vss nmos_rvt  l=20n nfin=1   $ 1 fin: light equal load on ho1
-Nh_pb2  hs2  ho2   vdd vdd pmos_rvt  l=20n nfin=1   $ matched to Nh_pb1
-Nh_nb2  hs2  ho2   vss vss nmos_rvt  l=20n nfin=1   $ matched to Nh_nb1
-
-* hold, hi = nor(hs2, hi_n) and hi_n = nor(hs1, hi)
-Nh_pl1  hm1  hs2   vdd vdd pmos_rvt  l=20n nfin=1   $ 1 fin: static, one kit input to drive
-Nh_pl2  hi   hi_n  hm1 vdd pmos_rvt  l=20n nfin=1   $ 1 fin: static
-Nh_nl1  hi   hs2   vss vss nmos_rvt  l=20n nfin=1   $ 1 fin: static
-Nh_nl2  hi   hi_n  vss vss nmos_rvt  l=20n nfin=1   $ 1 fin: static
-Nh_pl3  hm2  hs1   vdd vdd pmos_rvt  l=20n nfin=1   $ 1 fin: static
-Nh_pl4  hi_n hi    hm2 vdd pmos_rvt  l=20n nfin=1   $ 1 fin: static
-Nh_nl3  hi_n hs1   vss vss nmos_rvt  l=20n nfin=1   $ 1 fin: static
-Nh_nl4  hi_n hi    vss vss nmos_rvt  l=20n nfin=1   $ 1 fin: static
+Nh_w1   hi   ho1   vdd  vdd pmos_rvt  l=20n nfin=2    $ 2 fins: overrides Nh_k1, 0.6 ns into 8 fF at ss
+Nh_w2   hi_n ho2   vdd  vdd pmos_rvt  l=20n nfin=2    $ matched to Nh_w1
+Nh_k1   hi   hi_n  vss  vss nmos_rvt  l=20n nfin=1    $ 1 fin: weaker than the writer
+Nh_k2   hi_n hi    vss  vss nmos_rvt  l=20n nfin=1    $ matched to Nh_k1
+Ch_1    hi   vss {8f*cfac}
+Ch_2    hi_n vss {8f*cfac}
 
 * ----------------------------------------------------------------------------
 * Low comparator, lo = vctrl < vlo, a copy with the inputs exchanged
 * ----------------------------------------------------------------------------
 
-Nl_tail lt   ck    vss vss nmos_rvt  l=20n nfin=2   $ as Nh_tail
-Nl_in1  ld1  vlo   lt  vss nmos_slvt l=20n nfin=8   $ as Nh_in1
-Nl_in2  ld2  vctrl lt  vss nmos_slvt l=20n nfin=8   $ as Nh_in2
-Nl_x1   lo1  lo2   ld1 vss nmos_rvt  l=20n nfin=2   $ as Nh_x1
-Nl_x2   lo2  lo1   ld2 vss nmos_rvt  l=20n nfin=2   $ as Nh_x2
-Nl_px1  lo1  lo2   vdd vdd pmos_rvt  l=20n nfin=2   $ as Nh_px1
-Nl_px2  lo2  lo1   vdd vdd pmos_rvt  l=20n nfin=2   $ as Nh_px2
-Nl_pr1  lo1  ck    vdd vdd pmos_rvt  l=20n nfin=1   $ as Nh_pr1
-Nl_pr2  lo2  ck    vdd vdd pmos_rvt  l=20n nfin=1   $ as Nh_pr2
+Nl_tail lt   ck    vss  vss nmos_rvt  l=20n nfin=4    $ as Nh_tail
+Nl_in1  ld1  vlo   lt   vss nmos_slvt l=20n nfin=48   $ as Nh_in1
+Nl_in2  ld2  vctrl lt   vss nmos_slvt l=20n nfin=48   $ as Nh_in2
+Nl_x1   lo1  lo2   ld1  vss nmos_rvt  l=40n nfin=16   $ as Nh_x1
+Nl_x2   lo2  lo1   ld2  vss nmos_rvt  l=40n nfin=16   $ as Nh_x2
+Nl_px1  lo1  lo2   vdd  vdd pmos_slvt l=40n nfin=8    $ as Nh_px1
+Nl_px2  lo2  lo1   vdd  vdd pmos_slvt l=40n nfin=8    $ as Nh_px2
+Nl_eq   lo1  ck    lo2  vdd pmos_rvt  l=20n nfin=4    $ as Nh_eq
 
-* state-free loads
-Nl_pb1  ls1  lo1   vdd vdd pmos_rvt  l=20n nfin=1   $ as Nh_pb1
-Nl_nb1  ls1  lo1   vss vss nmos_rvt  l=20n nfin=1   $ as Nh_nb1
-Nl_pb2  ls2  lo2   vdd vdd pmos_rvt  l=20n nfin=1   $ as Nh_pb2
-Nl_nb2  ls2  lo2   vss vss nmos_rvt  l=20n nfin=1   $ as Nh_nb2
-
-* hold, lo = nor(ls2, lo_n) and lo_n = nor(ls1, lo)
-Nl_pl1  lm1  ls2   vdd vdd pmos_rvt  l=20n nfin=1   $ as Nh_pl1
-Nl_pl2  lo   lo_n  lm1 vdd pmos_rvt  l=20n nfin=1   $ as Nh_pl2
-Nl_nl1  lo   ls2   vss vss nmos_rvt  l=20n nfin=1   $ as Nh_nl1
-Nl_nl2  lo   lo_n  vss vss nmos_rvt  l=20n nfin=1   $ as Nh_nl2
-Nl_pl3  lm2  ls1   vdd vdd pmos_rvt  l=20n nfin=1   $ as Nh_pl3
-Nl_pl4  lo_n lo    lm2 vdd pmos_rvt  l=20n nfin=1   $ as Nh_pl4
-Nl_nl3  lo_n ls1   vss vss nmos_rvt  l=20n nfin=1   $ as Nh_nl3
-Nl_nl4  lo_n lo    vss vss nmos_rvt  l=20n nfin=1   $ as Nh_nl4
+Nl_w1   lo   lo1   vdd  vdd pmos_rvt  l=20n nfin=2    $ as Nh_w1
+Nl_w2   lo_n lo2   vdd  vdd pmos_rvt  l=20n nfin=2    $ as Nh_w2
+Nl_k1   lo   lo_n  vss  vss nmos_rvt  l=20n nfin=1    $ as Nh_k1
+Nl_k2   lo_n lo    vss  vss nmos_rvt  l=20n nfin=1    $ as Nh_k2
+Cl_1    lo   vss {8f*cfac}
+Cl_2    lo_n vss {8f*cfac}
 
 * ----------------------------------------------------------------------------
 * Threshold decoupling
 * ----------------------------------------------------------------------------
-* vlo and vhi come from a high-impedance bias, so each gets 100 fF here to
-* hold it against the kick of its input gate.
+* Each input gate kicks its node at every decision. vctrl has the filter's
+* 3.3 pF, so vlo and vhi get 500 fF here to keep their kick small enough
+* that the trip points stay within 1 mV.
 
-Chi vhi vss {100f*cfac}
-Clo vlo vss {100f*cfac}
+Chi vhi vss {500f*cfac}
+Clo vlo vss {500f*cfac}
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -93,10 +79,6 @@ Cwhd1   hd1   vss {cwire}
 Cwhd2   hd2   vss {cwire}
 Cwho1   ho1   vss {cwire}
 Cwho2   ho2   vss {cwire}
-Cwhs1   hs1   vss {cwire}
-Cwhs2   hs2   vss {cwire}
-Cwhm1   hm1   vss {cwire}
-Cwhm2   hm2   vss {cwire}
 Cwhi    hi    vss {cwire}
 Cwhi_n  hi_n  vss {cwire}
 Cwlt    lt    vss {cwire}
@@ -104,10 +86,6 @@ Cwld1   ld1   vss {cwire}
 Cwld2   ld2   vss {cwire}
 Cwlo1   lo1   vss {cwire}
 Cwlo2   lo2   vss {cwire}
-Cwls1   ls1   vss {cwire}
-Cwls2   ls2   vss {cwire}
-Cwlm1   lm1   vss {cwire}
-Cwlm2   lm2   vss {cwire}
 Cwlo    lo    vss {cwire}
 Cwlo_n  lo_n  vss {cwire}
 
