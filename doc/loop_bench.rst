@@ -99,8 +99,15 @@ core was assembled are listed below, all at tt on the schematic, each with
        14-device ring in place of the oscillator, which had not landed yet
        (637 transistors, 800 ns closed)
      - Band 15 at 0.3432 V gave 3.8993 GHz. The alignment found the feedback
-       135 ps from lock with a 48 ps spread. The closed run had not
-       finished by the end of the session.
+       135 ps from lock with a 48 ps spread. Closed, the 8-cycle mean of
+       the phase error fell from 35 ps to a steady 21 ps offset within about
+       100 ns and held it, but one disturbance near 690 ns put the bench's
+       settling point at 756 ns, less than 100 cycles before the end, so the
+       bench reported no figures. Read from its waveform: frequency error
+       -3.3 ppm over the last 60 reference cycles and +4.0 ppm over the last
+       20. The transient took 5,310 CPU seconds for 173,653 steps (30.6 ms a
+       step, 88.5 minutes). The ring was a stand-in, so this is not the
+       committed design's figure.
    * - Core at commit ec7849b with the committed oscillator (653 transistors,
        300 ns closed)
      - The calibration chose band 45 at 0.2946 V (3.9004 GHz). The alignment
