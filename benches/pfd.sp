@@ -36,12 +36,12 @@ Xdrive_rst 0 vdd rst_n rst INVx1_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 * Device and load
 * ----------------------------------------------------------------------------
-* Each output drives one input of all 16 pump cells, modelled as 0.2 fF of
-* gate and one wire load per cell until the cell's input capacitance is final.
+* Each output drives one gate input of all 16 pump cells. Until the cell is
+* final, each input is modelled as 1.5 fF of gate and one wire load.
 
 Xdut vdd 0 ref fb rst up dn pfd
-Cup up 0 {16*(0.2f+cwire)}
-Cdn dn 0 {16*(0.2f+cwire)}
+Cup up 0 {16*(1.5f+cwire)}
+Cdn dn 0 {16*(1.5f+cwire)}
 
 * Branch currents of these models carry noise near the default abstol of
 * 1 pA, which stalls the time step at source edges, so abstol is 100 pA.
@@ -62,6 +62,7 @@ tran 1p 45n 0 2p uic
 let half = 0.5*v(vdd)[0]
 let failures = 0
 let narrowest = 1
+let widest = 0
 let k = 0
 foreach case lead300 lead50 lead5 zero lag5 lag50 lag300 lead3000
   let start = 0.4n + 4n*k
@@ -90,6 +91,13 @@ foreach case lead300 lead50 lead5 zero lag5 lag50 lag300 lead3000
   if w_dn < narrowest
     let narrowest = w_dn
   end
+  let w_reset = w_dn
+  if t_fb < t_ref
+    let w_reset = w_up
+  end
+  if w_reset > widest
+    let widest = w_reset
+  end
   let up_ps = w_up*1e12
   let dn_ps = w_dn*1e12
   let up_$case = up_ps
@@ -103,7 +111,9 @@ end
 * ----------------------------------------------------------------------------
 * Reset delay and gain
 * ----------------------------------------------------------------------------
-* Offsets are taken at the PFD pins, not from the sources.
+* Offsets are taken at the PFD pins, not from the sources. The reset pulse of
+* a case is the output of the later input. In lock one PFD sees fb early and
+* the other sees it late, so the two reset pulses at 300 ps must match.
 
 let reset_delay = up_zero
 if dn_zero < up_zero
@@ -113,8 +123,18 @@ let net_zero = up_zero - dn_zero
 let gain_near_zero = ((up_lead5 - dn_lead5) - (up_lag5 - dn_lag5))/(lead_lead5 - lead_lag5)
 let gain_wide = ((up_lead300 - dn_lead300) - (up_lag300 - dn_lag300))/(lead_lead300 - lead_lag300)
 let narrowest = narrowest*1e12
+let widest = widest*1e12
+if up_zero > widest
+  let widest = up_zero
+end
+if dn_zero > widest
+  let widest = dn_zero
+end
+let skew_lagging = up_lag300 - dn_lead300
 echo "reset_delay_ps = $&reset_delay"
 echo "narrowest_pulse_ps = $&narrowest"
+echo "widest_reset_pulse_ps = $&widest"
+echo "lagging_pulse_skew_ps = $&skew_lagging"
 echo "net_width_ps_zero = $&net_zero"
 echo "gain_near_zero = $&gain_near_zero"
 echo "gain_wide = $&gain_wide"

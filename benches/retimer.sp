@@ -34,16 +34,16 @@ Xdrive_ref 0 vdd ref_n ref INVx1_ASAP7_75t_R
 * Device and loads
 * ----------------------------------------------------------------------------
 * The lock-window tap is taken as one kit inverter input on each output. Each
-* PFD drives the pump load of its own bench.
+* PFD drives the pump load of its own bench, 1.5 fF of gate per cell input.
 
 Xdut vdd 0 ck da db pa pb retimer
 
 Xpfd_a vdd 0 ref pa 0 up_a dn_a pfd
 Xpfd_b vdd 0 ref pb 0 up_b dn_b pfd
-Cup_a up_a 0 {16*(0.2f+cwire)}
-Cdn_a dn_a 0 {16*(0.2f+cwire)}
-Cup_b up_b 0 {16*(0.2f+cwire)}
-Cdn_b dn_b 0 {16*(0.2f+cwire)}
+Cup_a up_a 0 {16*(1.5f+cwire)}
+Cdn_a dn_a 0 {16*(1.5f+cwire)}
+Cup_b up_b 0 {16*(1.5f+cwire)}
+Cdn_b dn_b 0 {16*(1.5f+cwire)}
 
 Xtap_a 0 vdd pa tap_a INVx1_ASAP7_75t_R
 Xtap_b 0 vdd pb tap_b INVx1_ASAP7_75t_R
