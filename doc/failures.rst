@@ -222,6 +222,28 @@ few lines each, grouped by block. A failure that is still open says so.
    of hysteresis and up to 6.9 mV of trip error. An inverter on each output
    ahead of a NOR latch brought the error under 0.7 mV.
 
+6.6 Monitor hold loaded one side
+   A one-sided hold on one latch output gave about 4 mV of offset per 0.1 fF
+   of imbalance and 2 to 4 mV of hysteresis. Symmetric PMOS writers on both
+   outputs hold the decision now.
+
+6.7 Monitor reference kicked by its input gate
+   With 100 fF on vhi, the wider input gate kicked it by 6 mV and gave a
+   2.5 mV trip error. vlo and vhi carry 500 fF.
+
+6.8 Monitor decision at the threshold stops the run
+   A comparator deciding within a fraction of a mV of its threshold collapses
+   the time step at ff with Gear and 5 ps steps, in the earlier monitor and
+   the 24-device one alike. A 40 nm latch and 8 fF hold nodes made it rarer.
+   The cause is still open. In lock vctrl sits far from both thresholds.
+
+6.9 PFD under the pump's gate load
+   The earlier PFD driving sixteen 1.5 fF gates gave reset delays of 64, 87
+   and 48 ps at tt, ss and ff and a gain of 1.39 near zero. The 20-device PFD
+   passes the clear between its outputs through two NMOS devices and drives
+   80/40-fin inverters (42.6, 53.9 and 34.4 ps). Its load must be matched to
+   the restored 17-device cell, which takes the pulses on pass devices.
+
 7. Closed-loop bench
 ====================
 
