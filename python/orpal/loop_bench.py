@@ -178,6 +178,7 @@ def planned_steps(setup):
 def check_budget(corner, setup):
     """Device-steps of the two core runs against the bench's budget."""
     subcircuits = read_subcircuits([corner.netlist, ROOT / "spice" / "pfd_dac.sp",
+                                    ROOT / "spice" / "orpal_loop.sp",
                                     ROOT / "spice" / "orpal_core.sp"])
     devices = count_devices(subcircuits, "orpal_core")
     steps = planned_steps(setup)
@@ -238,6 +239,7 @@ def _header(corner, title):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT / 'spice' / 'pfd_dac.sp'}",
+        f".include {ROOT / 'spice' / 'orpal_loop.sp'}",
         f".include {ROOT / 'spice' / 'orpal_core.sp'}",
         "",
         "Vdd       vdd       0 PWL(0 0 50p {vdd})",
@@ -316,10 +318,8 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "Rref     ref_src ref 200",
         f"Ven      en_src 0 PWL(0 0 {T_ENABLE}n 0 {T_ENABLE + 0.02}n {{vdd}})",
         "Ren      en_src en 200",
-        f"Vrstd    rstd_src 0 PWL(0 {{vdd}} {divider_ns:.6f}n {{vdd}} {divider_ns + 0.02:.6f}n 0)",
-        "Rrstd    rstd_src rst_div 200",
-        f"Vrstp    rstp_src 0 PWL(0 {{vdd}} {pfd_release:.6f}n {{vdd}} {pfd_release + 0.02:.6f}n 0)",
-        "Rrstp    rstp_src rst_pfd 200",
+        f"Vclose   close_src 0 PWL(0 0 {pfd_release:.6f}n 0 {pfd_release + 0.02:.6f}n {{vdd}})",
+        "Rclose   close_src close 200",
         "Vpreset  preset_src 0 0",
         "Rpreset  preset_src preset 200",
         f"Vrstn    rstn_src 0 PWL(0 0 {T_LOGIC}n 0 {T_LOGIC + 0.02}n {{vdd}})",
@@ -347,7 +347,7 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         *_band_sources(band),
         "",
         "* Core",
-        "Xcore vdd 0 ref en rst_div rst_pfd preset",
+        "Xcore vdd 0 ref en close preset",
         "+ " + " ".join(f"lsel{bit}" for bit in range(15, -1, -1)),
         "+ lcarry lswap lnint3 lnint2 lnint1 lnint0",
         "+ lband_n5 lband_n4 lband_n3 lband_n2 lband_n1 lband_n0",
