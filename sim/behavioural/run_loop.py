@@ -243,10 +243,16 @@ def figures(folder, values, swap_active):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("cases", nargs="*", default=DEFAULT, choices=list(CASES),
-                        metavar="case", help=f"one or more of {', '.join(CASES)}")
+    # The cases are checked here, not through choices, because argparse
+    # checks an empty or default list as one value and rejects it
+    parser.add_argument("cases", nargs="*", metavar="case",
+                        help=f"one or more of {', '.join(CASES)} (default {' '.join(DEFAULT)})")
     parser.add_argument("--build", default=str(ROOT / "build" / "behavioural"))
     arguments = parser.parse_args()
+    unknown = [name for name in arguments.cases if name not in CASES]
+    if unknown:
+        parser.error(f"unknown case {', '.join(unknown)} (choose from {', '.join(CASES)})")
+    cases = arguments.cases or DEFAULT
 
     build = pathlib.Path(arguments.build)
     build.mkdir(parents=True, exist_ok=True)
@@ -254,7 +260,7 @@ def main():
     results = {}
     failed = False
 
-    for name in arguments.cases:
+    for name in cases:
         case = CASES[name]
         if case["logic"] not in libraries:
             libraries[case["logic"]] = (product_logic() if case["logic"] == "product"
