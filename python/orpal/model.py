@@ -1,0 +1,540 @@
+# ----------------------------------------------------------------------------
+# model.py    sampled loop model of the ORPAL synthesizer
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import numpy as np
+
+from orpal.gen_gain_lut import table as gain_table
+
+FRAC_BITS = 20
+FRAC_MASK = (1 << FRAC_BITS) - 1
+CELLS = 16
+CELL_MASK = (1 << CELLS) - 1
+LFSR_BITS = 28
+LFSR_MASK = (1 << LFSR_BITS) - 1
+LFSR_SEED = 0x9E3779B
+MODULATOR_SHIFT = 17
+LUT_SHIFT = 10
+
+
+class ModelError(Exception):
+    """Parameters or a run that the model cannot give a figure for."""
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class LoopParameters:
+    """The loop at one corner. Times in s, currents in A, charges in C."""
+
+    fref_hz: float = 250e6
+    ratio: float = 15.6
+    kvco_hz_per_v: float = 1.17e9
+    icp_a: float = 100e-6
+    r_ohm: float = 3.5e3
+    c1_f: float = 43e-12
+    c2_f: float = 3.3e-12
+    vctrl_v: float = 0.35
+
+    # Oscillator: f(v) = f_lock + K (v - v_lock) + K2 (v - v_lock)^2
+    kvco_curvature_hz_per_v2: float = 0.0
+
+    # Pump and detector
+    up_down_pct: float = 0.0
+    up_charge_c: float = 0.0
+    down_charge_c: float = 0.0
+    cell_up_error: tuple = (0.0,) * CELLS
+    cell_down_error: tuple = (0.0,) * CELLS
+    reset_s: float = 40e-12
+    skew_s: float = 0.0
+
+    # Logic enables, as in the register block
+    cancel: bool = True
+    lut: bool = True
+    dwa: bool = True
+    swap: bool = False
+
+    def __post_init__(self):
+        for name in ("fref_hz", "ratio", "kvco_hz_per_v", "icp_a", "r_ohm", "c1_f", "c2_f"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{name} = {value!r} must be a positive number")
+        if not 9 <= self.ratio < 16:
+            raise ModelError(f"ratio {self.ratio} is outside 9 to 16")
+        for name in ("cell_up_error", "cell_down_error"):
+            values = getattr(self, name)
+            if len(values) != CELLS or not all(math.isfinite(value) for value in values):
+                raise ModelError(f"{name} must hold {CELLS} finite values")
+        for name in ("up_down_pct", "up_charge_c", "down_charge_c", "reset_s", "skew_s",
+                     "vctrl_v", "kvco_curvature_hz_per_v2"):
+            if not math.isfinite(getattr(self, name)):
+                raise ModelError(f"{name} is not finite")
+        if self.reset_s < 0:
+            raise ModelError("reset_s must not be negative")
+
+    @property
+    def nint(self):
+        return int(math.floor(self.ratio))
+
+    @property
+    def frac_word(self):
+        return round((self.ratio - self.nint) * (1 << FRAC_BITS)) & FRAC_MASK
+
+    @property
+    def exact_ratio(self):
+        """N as the accumulator makes it, with the word's LSB forced high."""
+        return self.nint + (self.frac_word | 1) / (1 << FRAC_BITS)
+
+    @property
+    def tref(self):
+        return 1.0 / self.fref_hz
+
+    @property
+    def f_lock_hz(self):
+        return self.exact_ratio * self.fref_hz
+
+    def cell_currents(self):
+        """Up and down current of each of the 16 cells."""
+        unit = self.icp_a / CELLS
+        half = self.up_down_pct / 200.0
+        up = unit * (1 + half) * (1 + np.asarray(self.cell_up_error, dtype=float))
+        down = unit * (1 - half) * (1 + np.asarray(self.cell_down_error, dtype=float))
+        return up, down
+
+
+# ----------------------------------------------------------------------------
+# Loop logic, bit for bit as rtl/loop_logic.sv
+# ----------------------------------------------------------------------------
+
+class LoopLogic:
+    """Registers of the loop logic, clocked on the reference's falling edge."""
+
+    def __init__(self, nint, frac_word, cancel=True, lut=True, dwa=True, swap=False):
+        self.nint = nint
+        self.frac_word = frac_word
+        self.cancel = cancel
+        self.lut = lut
+        self.dwa = dwa
+        self.swap_enable = swap
+        self.reset()
+
+    def reset(self):
+        self.nint_q = 0
+        self.residue = 0
+        self.carry = 0
+        self.lut_previous = 0
+        self.modulator = 0
+        self.lfsr = LFSR_SEED
+        self.pointer = 8
+        self.sel = 0x00FF
+        self.swap = 0
+        self.mcode = 8
+
+    def lut_step(self):
+        entry = gain_table(self.nint_q)[self.residue >> 14] if 9 <= self.nint_q <= 15 else 0
+        step = entry - self.lut_previous if self.lut else 0
+        return entry, step
+
+    def code(self):
+        """The modulator's output from the present registers, and its next state."""
+        _, step = self.lut_step()
+        total = self.modulator + self.residue + (step << LUT_SHIFT)
+        level = total >> MODULATOR_SHIFT
+        q = min(max(level, 0), 8)
+        code = 4 + q if self.cancel else 8
+        return code, total - (q << MODULATOR_SHIFT)
+
+    def clock(self):
+        entry, _ = self.lut_step()
+        code, modulator = self.code()
+        swap_in = int(self.swap_enable) & (self.lfsr >> 27)
+
+        # Cell window and swap
+        start = self.pointer if self.dwa else 0
+        window = 0
+        for offset in range(code):
+            window |= 1 << ((start + offset) % CELLS)
+        self.sel = window ^ (CELL_MASK if swap_in else 0)
+        self.swap = swap_in
+        self.mcode = code
+        self.pointer = (self.pointer + code) % CELLS
+
+        # Modulator, LUT, LFSR
+        self.modulator = modulator
+        self.lut_previous = entry
+        feedback = ((self.lfsr >> 27) ^ (self.lfsr >> 24)) & 1
+        self.lfsr = ((self.lfsr << 1) | feedback) & LFSR_MASK
+        if self.lfsr == 0:
+            self.lfsr = LFSR_SEED
+
+        # Accumulator and divider word
+        total = self.residue + (self.frac_word | 1)
+        self.carry = total >> FRAC_BITS
+        self.residue = total & FRAC_MASK
+        self.nint_q = self.nint
+
+
+# ----------------------------------------------------------------------------
+# Filter and oscillator between events
+# ----------------------------------------------------------------------------
+
+class Analog:
+    """Loop filter and oscillator, exact for a constant pump current.
+
+    The state is the total filter charge q = C1 v1 + C2 v2, the voltage
+    d = v2 - v1 across R, and the oscillator phase in cycles. With a constant
+    current I, q rises by I t, d relaxes to I tau / C2 with tau = R C1 C2 / (C1 + C2),
+    and v2 = q / (C1 + C2) + d C1 / (C1 + C2). The oscillator's frequency is
+    linearised about v2 at the start of each interval.
+    """
+
+    def __init__(self, parameters):
+        p = parameters
+        self.p = p
+        self.c_total = p.c1_f + p.c2_f
+        self.tau = p.r_ohm * p.c1_f * p.c2_f / self.c_total
+        self.share = p.c1_f / self.c_total
+        self.q = p.vctrl_v * self.c_total
+        self.d = 0.0
+        self.phase = 0.0
+        self.time = 0.0
+
+    @property
+    def vctrl(self):
+        return self.q / self.c_total + self.share * self.d
+
+    def frequency(self, vctrl):
+        offset = vctrl - self.p.vctrl_v
+        return (self.p.f_lock_hz + self.p.kvco_hz_per_v * offset
+                + self.p.kvco_curvature_hz_per_v2 * offset * offset)
+
+    def gain(self, vctrl):
+        return self.p.kvco_hz_per_v + 2 * self.p.kvco_curvature_hz_per_v2 * (vctrl - self.p.vctrl_v)
+
+    def _advance(self, current, duration):
+        """q, d and phase after `duration` at a constant `current`."""
+        d_final = current * self.tau / self.p.c2_f
+        decay = math.exp(-duration / self.tau)
+        q = self.q + current * duration
+        d = d_final + (self.d - d_final) * decay
+        v_start = self.vctrl
+        area = ((self.q * duration + 0.5 * current * duration * duration) / self.c_total
+                + self.share * (d_final * duration + (self.d - d_final) * self.tau * (1 - decay)))
+        phase = self.phase + self.frequency(v_start) * duration + self.gain(v_start) * (area - v_start * duration)
+        return q, d, phase
+
+    def advance(self, current, duration):
+        self.q, self.d, self.phase = self._advance(current, duration)
+        self.time += duration
+
+    def kick(self, charge):
+        """A charge delivered at once lands on C2."""
+        self.q += charge
+        self.d += charge / self.p.c2_f
+
+    def time_to_phase(self, current, target, limit):
+        """Time until the phase reaches `target` at a constant current, or None past `limit`."""
+        if self.phase >= target:
+            return 0.0
+        _, _, end = self._advance(current, limit)
+        if end < target:
+            return None
+        frequency = max(self.frequency(self.vctrl), 1e6)
+        guess = min((target - self.phase) / frequency, limit)
+        for _ in range(20):
+            _, d, phase = self._advance(current, guess)
+            v_now = self.q / self.c_total + current * guess / self.c_total + self.share * d
+            slope = max(self.frequency(v_now), 1e6)
+            step = (target - phase) / slope
+            guess = min(max(guess + step, 0.0), limit)
+            if abs(step) < 1e-17:
+                break
+        return guess
+
+
+# ----------------------------------------------------------------------------
+# PFD/DAC
+# ----------------------------------------------------------------------------
+
+IDLE, UP, DOWN, RESET = range(4)
+
+
+class PhaseDetector:
+    """Tri-state PFD with a reset pulse during which up and down are both on."""
+
+    def __init__(self):
+        self.state = IDLE
+        self.reset_end = None
+
+    @property
+    def up(self):
+        return self.state in (UP, RESET)
+
+    @property
+    def down(self):
+        return self.state in (DOWN, RESET)
+
+    def reference(self, time, reset_s):
+        """A reference edge; returns the outputs that turn on."""
+        if self.state == IDLE:
+            self.state = UP
+            return ["up"]
+        if self.state == DOWN:
+            self.state = RESET
+            self.reset_end = time + reset_s
+            return ["up"]
+        return []
+
+    def feedback(self, time, reset_s):
+        if self.state == IDLE:
+            self.state = DOWN
+            return ["down"]
+        if self.state == UP:
+            self.state = RESET
+            self.reset_end = time + reset_s
+            return ["down"]
+        return []
+
+    def end_reset(self):
+        self.state = IDLE
+        self.reset_end = None
+
+
+# ----------------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class CycleRecord:
+    reference: float
+    early: float
+    late: float
+    mcode: int
+    error: float
+    vctrl: float
+    excess_phase: float
+
+
+class Loop:
+    """The closed loop, advanced one reference cycle a step.
+
+    A step runs from one falling edge of the reference to the next, so the
+    logic clocks at its start and the rising edge lies in its middle. Inside
+    the step the pump current is constant between events (reference edge,
+    divider edges, ends of the reset pulses), and the filter and oscillator
+    are solved exactly over each interval.
+    """
+
+    def __init__(self, parameters, logic=None, closed=True):
+        self.p = parameters
+        self.analog = Analog(parameters)
+        self.logic = logic or LoopLogic(parameters.nint, parameters.frac_word, parameters.cancel,
+                                        parameters.lut, parameters.dwa, parameters.swap)
+        self.detectors = [PhaseDetector(), PhaseDetector()]
+        self.up_cells, self.down_cells = parameters.cell_currents()
+        self.closed = closed
+        self.reference_offset = 0.0
+        self.cycle = 0
+        self.next_early = None
+        self.pending = []
+        self.edges = []
+
+    # Start ------------------------------------------------------------------
+
+    def start_in_lock(self):
+        """Logic run in, oscillator at the lock frequency, early edge at its balance point."""
+        for _ in range(4):
+            self.logic.clock()
+        code, _ = self.logic.code()
+        first_reference = 0.5 * self.p.tref
+        lead = code / (8.0 * self.p.f_lock_hz)
+        self.analog.time = 0.0
+        self.analog.phase = -(first_reference - lead) * self.p.f_lock_hz
+        self.next_early = 0.0
+        self.cycle = 0
+
+    def start_released(self, vctrl, start_phase):
+        """Filter at vctrl, divider released so that its first edge is start_phase cycles late."""
+        self.analog.q = vctrl * self.analog.c_total
+        self.analog.d = 0.0
+        self.analog.time = 0.0
+        frequency = self.analog.frequency(vctrl)
+        first_reference = 0.5 * self.p.tref
+        self.analog.phase = first_reference * frequency - self.p.exact_ratio - start_phase
+        self.next_early = 0.0
+        self.cycle = 0
+
+    # Currents -----------------------------------------------------------------
+
+    def path_cells(self):
+        """Cells on path a (sel low) and on path b (sel high)."""
+        sel = self.logic.sel
+        on_b = np.array([(sel >> cell) & 1 for cell in range(CELLS)], dtype=bool)
+        return ~on_b, on_b
+
+    def path_currents(self, paths):
+        """Up and down current of each path's cells."""
+        return [(float(self.up_cells[cells].sum()), float(self.down_cells[cells].sum()))
+                for cells in paths]
+
+    def current(self, currents):
+        total = 0.0
+        for detector, (up, down) in zip(self.detectors, currents):
+            if detector.up:
+                total += up
+            if detector.down:
+                total -= down
+        return total
+
+    def pulse_charge(self, detector_index, outputs, paths):
+        count = int(paths[detector_index].sum())
+        charge = 0.0
+        for output in outputs:
+            if output == "up":
+                charge += count * self.p.up_charge_c
+            else:
+                charge -= count * self.p.down_charge_c
+        return charge
+
+    # One step -----------------------------------------------------------------
+
+    def step(self):
+        p = self.p
+        self.logic.clock()
+        paths = self.path_cells()
+        currents = self.path_currents(paths)
+        start = self.analog.time
+        stop = start + p.tref
+        reference = start + 0.5 * p.tref + self.reference_offset
+        reference_done = False
+        early_edges = []
+        late_edges = []
+
+        # The delay of path a against path b is the path skew
+        swap = self.logic.swap
+        delays = (p.skew_s, 0.0)
+
+        queued = []
+        while True:
+            now = self.analog.time
+            fixed = [(stop, "stop", None)]
+            if not reference_done:
+                fixed.append((reference, "reference", None))
+            for index, detector in enumerate(self.detectors):
+                if detector.reset_end is not None:
+                    fixed.append((max(detector.reset_end, now), "reset", index))
+            for entry in queued:
+                fixed.append((max(entry[0], now), "arrive", entry))
+            when, kind, index = min(fixed, key=lambda item: item[0])
+
+            current = self.current(currents) if self.closed else 0.0
+            targets = self._targets()
+            crossing = None
+            if targets:
+                target, is_late = targets[0]
+                crossing = self.analog.time_to_phase(current, target, when - now)
+            if crossing is not None and now + crossing < when:
+                self.analog.advance(current, crossing)
+                edge_time = self.analog.time
+                self._divider_edge(target, is_late)
+                path = (1 if is_late else 0) ^ swap
+                queued.append((edge_time + delays[path], path))
+                (late_edges if is_late else early_edges).append(edge_time)
+                continue
+
+            self.analog.advance(current, when - now)
+            if kind == "stop":
+                break
+            if kind == "reference":
+                reference_done = True
+                for number, detector in enumerate(self.detectors):
+                    outputs = detector.reference(self.analog.time, p.reset_s)
+                    if self.closed:
+                        self.analog.kick(self.pulse_charge(number, outputs, paths))
+            elif kind == "reset":
+                self.detectors[index].end_reset()
+            elif kind == "arrive":
+                queued.remove(index)
+                path = index[1]
+                outputs = self.detectors[path].feedback(self.analog.time, p.reset_s)
+                if self.closed:
+                    self.analog.kick(self.pulse_charge(path, outputs, paths))
+
+        record = self._record(reference, early_edges, late_edges)
+        self.cycle += 1
+        return record
+
+    def _targets(self):
+        """Phases of the next divider edges, earliest first: (count, is_late)."""
+        targets = [(count, True) for count in self.pending]
+        targets.append((self.next_early, False))
+        return sorted(targets)
+
+    def _divider_edge(self, count, is_late):
+        if is_late:
+            self.pending.remove(count)
+            return
+        self.pending.append(count + 2)
+        self.next_early = count + self.logic.nint_q + self.logic.carry if self.logic.nint_q else count + self.p.nint
+
+    def _record(self, reference, early_edges, late_edges):
+        tvco = 1.0 / self.p.f_lock_hz
+        self.edges.extend(early_edges)
+        self.edges = self.edges[-4:]
+        m = self.logic.mcode
+        if self.edges:
+            early = min(self.edges, key=lambda edge: abs(edge - reference))
+            late = early + 2 * tvco
+            for edge in late_edges:
+                if abs(edge - early - 2 * tvco) < tvco:
+                    late = edge
+            error = reference - ((CELLS - m) * early + m * late) / CELLS
+        else:
+            early = late = error = math.nan
+        excess = 2 * math.pi * (self.analog.phase - self.p.f_lock_hz * self.analog.time)
+        return CycleRecord(reference, early, late, m, error, self.analog.vctrl, excess)
+
+    def run(self, cycles):
+        return [self.step() for _ in range(cycles)]
+
+
+# ----------------------------------------------------------------------------
+# Phase step
+# ----------------------------------------------------------------------------
+
+SETTLE_CYCLES = 400
+
+
+def phase_step_response(parameters, step_s, cycles, relative=False):
+    """Phase error at each of `cycles` reference edges after a phase step, from lock.
+
+    The error is the reference edge minus the charge-weighted feedback edge,
+    ((16 - m) early + m late) / 16, so a positive step delays the reference.
+    The loop first settles in lock for SETTLE_CYCLES, then every later
+    reference edge moves by step_s. With relative=True the same run without
+    the step is subtracted, which leaves the loop's own response and removes
+    the quantization pattern that both runs share.
+    """
+    if not isinstance(cycles, int) or cycles < 1:
+        raise ModelError(f"cycles = {cycles!r} must be a positive integer")
+    if not math.isfinite(step_s) or abs(step_s) >= 0.5 * parameters.tref:
+        raise ModelError(f"step of {step_s} s is not inside half a reference period")
+
+    def run(step):
+        loop = Loop(parameters)
+        loop.start_in_lock()
+        loop.run(SETTLE_CYCLES)
+        loop.reference_offset = step
+        return np.array([record.error for record in loop.run(cycles)])
+
+    stepped = run(step_s)
+    if np.any(~np.isfinite(stepped)):
+        raise ModelError("the loop lost its divider edges after the step")
+    if relative:
+        return stepped - run(0.0)
+    return stepped
