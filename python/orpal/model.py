@@ -53,6 +53,11 @@ class LoopParameters:
     reset_s: float = 40e-12
     skew_s: float = 0.0
 
+    # Charge a cell gives beyond its currents times its pulse widths, against
+    # the reference edge's time after the feedback edge, added at the second edge
+    extra_spacing_s: tuple = ()
+    extra_charge_c: tuple = ()
+
     # Logic enables, as in the register block
     cancel: bool = True
     lut: bool = True
@@ -76,6 +81,10 @@ class LoopParameters:
                 raise ModelError(f"{name} is not finite")
         if self.reset_s < 0:
             raise ModelError("reset_s must not be negative")
+        if len(self.extra_spacing_s) != len(self.extra_charge_c) or len(self.extra_spacing_s) == 1:
+            raise ModelError("the extra charge needs two points or more, as many as spacings")
+        if np.any(np.diff(np.asarray(self.extra_spacing_s, dtype=float)) <= 0):
+            raise ModelError("extra charge spacings must rise")
 
     @property
     def nint(self):
@@ -97,6 +106,11 @@ class LoopParameters:
     @property
     def f_lock_hz(self):
         return self.exact_ratio * self.fref_hz
+
+    def tuning(self):
+        """Coefficients of f(v), highest power first."""
+        v0, k, k2 = self.vctrl_v, self.kvco_hz_per_v, self.kvco_curvature_hz_per_v2
+        return (k2, k - 2 * k2 * v0, self.f_lock_hz - k * v0 + k2 * v0 * v0)
 
     def cell_currents(self):
         """Up and down current of each of the 16 cells."""
@@ -203,18 +217,19 @@ class Analog:
         self.d = 0.0
         self.phase = 0.0
         self.time = 0.0
+        self.tuning = p.tuning()
 
     @property
     def vctrl(self):
         return self.q / self.c_total + self.share * self.d
 
     def frequency(self, vctrl):
-        offset = vctrl - self.p.vctrl_v
-        return (self.p.f_lock_hz + self.p.kvco_hz_per_v * offset
-                + self.p.kvco_curvature_hz_per_v2 * offset * offset)
+        a, b, c = self.tuning
+        return (a * vctrl + b) * vctrl + c
 
     def gain(self, vctrl):
-        return self.p.kvco_hz_per_v + 2 * self.p.kvco_curvature_hz_per_v2 * (vctrl - self.p.vctrl_v)
+        a, b, _ = self.tuning
+        return 2 * a * vctrl + b
 
     def _advance(self, current, duration):
         """q, d and phase after `duration` at a constant `current`."""
@@ -270,6 +285,8 @@ class PhaseDetector:
     def __init__(self):
         self.state = IDLE
         self.reset_end = None
+        self.first_edge = None
+        self.spacing = None
 
     @property
     def up(self):
@@ -283,20 +300,24 @@ class PhaseDetector:
         """A reference edge; returns the outputs that turn on."""
         if self.state == IDLE:
             self.state = UP
+            self.first_edge = time
             return ["up"]
         if self.state == DOWN:
             self.state = RESET
             self.reset_end = time + reset_s
+            self.spacing = time - self.first_edge
             return ["up"]
         return []
 
     def feedback(self, time, reset_s):
         if self.state == IDLE:
             self.state = DOWN
+            self.first_edge = time
             return ["down"]
         if self.state == UP:
             self.state = RESET
             self.reset_end = time + reset_s
+            self.spacing = self.first_edge - time
             return ["down"]
         return []
 
@@ -337,7 +358,12 @@ class Loop:
                                         parameters.lut, parameters.dwa, parameters.swap)
         self.detectors = [PhaseDetector(), PhaseDetector()]
         self.up_cells, self.down_cells = parameters.cell_currents()
+        self.extra = None
+        if parameters.extra_spacing_s:
+            self.extra = (np.asarray(parameters.extra_spacing_s, dtype=float),
+                          np.asarray(parameters.extra_charge_c, dtype=float))
         self.closed = closed
+        self.released = True
         self.reference_offset = 0.0
         self.cycle = 0
         self.next_early = None
@@ -364,10 +390,10 @@ class Loop:
         self.analog.d = 0.0
         self.analog.time = 0.0
         frequency = self.analog.frequency(vctrl)
-        first_reference = 0.5 * self.p.tref
-        self.analog.phase = first_reference * frequency - self.p.exact_ratio - start_phase
+        self.analog.phase = -0.5 * self.p.tref * frequency - self.p.nint - start_phase
         self.next_early = 0.0
         self.cycle = 0
+        self.released = False
 
     # Currents -----------------------------------------------------------------
 
@@ -393,12 +419,15 @@ class Loop:
 
     def pulse_charge(self, detector_index, outputs, paths):
         count = int(paths[detector_index].sum())
+        detector = self.detectors[detector_index]
         charge = 0.0
         for output in outputs:
             if output == "up":
                 charge += count * self.p.up_charge_c
             else:
                 charge -= count * self.p.down_charge_c
+        if detector.state == RESET and self.extra is not None:
+            charge += count * float(np.interp(detector.spacing, *self.extra))
         return charge
 
     # One step -----------------------------------------------------------------
@@ -406,6 +435,8 @@ class Loop:
     def step(self):
         p = self.p
         self.logic.clock()
+        if self.cycle == 1:
+            self.released = True
         paths = self.path_cells()
         currents = self.path_currents(paths)
         start = self.analog.time
@@ -452,7 +483,7 @@ class Loop:
                 break
             if kind == "reference":
                 reference_done = True
-                for number, detector in enumerate(self.detectors):
+                for number, detector in enumerate(self.detectors if self.released else []):
                     outputs = detector.reference(self.analog.time, p.reset_s)
                     if self.closed:
                         self.analog.kick(self.pulse_charge(number, outputs, paths))
@@ -461,6 +492,8 @@ class Loop:
             elif kind == "arrive":
                 queued.remove(index)
                 path = index[1]
+                if not self.released:
+                    continue
                 outputs = self.detectors[path].feedback(self.analog.time, p.reset_s)
                 if self.closed:
                     self.analog.kick(self.pulse_charge(path, outputs, paths))
@@ -538,3 +571,247 @@ def phase_step_response(parameters, step_s, cycles, relative=False):
     if relative:
         return stepped - run(0.0)
     return stepped
+
+
+# ----------------------------------------------------------------------------
+# Spectra of the output phase
+# ----------------------------------------------------------------------------
+
+# Flat-top window, so that a tone between bins reads within 0.02 dB
+FLATTOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
+PAD = 4
+
+
+def flattop(length):
+    n = np.arange(length)
+    window = np.zeros(length)
+    for k, coefficient in enumerate(FLATTOP):
+        window += (-1) ** k * coefficient * np.cos(2 * np.pi * k * n / (length - 1))
+    return window
+
+
+def _phase_samples(phase_rad, minimum):
+    phase = np.asarray(phase_rad, dtype=float)
+    if phase.ndim != 1 or phase.size < minimum:
+        raise ModelError(f"need a 1-D phase record of at least {minimum} samples")
+    if not np.all(np.isfinite(phase)):
+        raise ModelError("the phase record holds non-finite samples")
+    index = np.arange(phase.size)
+    return phase - np.polyval(np.polyfit(index, phase, 1), index)
+
+
+def phase_tones(phase_rad, fref_hz):
+    """Offsets and peak phase amplitude (rad) of a phase record taken once a reference cycle."""
+    if not fref_hz > 0:
+        raise ModelError("the sample rate must be positive")
+    phase = _phase_samples(phase_rad, 64)
+    window = flattop(phase.size)
+    spectrum = np.fft.rfft(phase * window, PAD * phase.size)
+    amplitude = 2 * np.abs(spectrum) / window.sum()
+    offsets = np.fft.rfftfreq(PAD * phase.size, 1.0 / fref_hz)
+    return offsets, amplitude
+
+
+def worst_spur(phase_rad, fref_hz, min_offset_hz):
+    """Largest sideband of a phase record in dBc, and its offset.
+
+    A phase tone of peak b radians puts b/2 into each sideband, so the level
+    is 20 log10(b/2). Offsets below min_offset_hz are left out, and the
+    record must hold at least eight periods of that offset.
+    """
+    phase = np.asarray(phase_rad, dtype=float)
+    if min_offset_hz <= 0 or phase.size < 8 * fref_hz / min_offset_hz:
+        raise ModelError(f"a record of {phase.size} cycles cannot resolve {min_offset_hz:.3g} Hz")
+    offsets, amplitude = phase_tones(phase, fref_hz)
+    inside = offsets >= min_offset_hz
+    peaks = (amplitude[1:-1] >= amplitude[:-2]) & (amplitude[1:-1] >= amplitude[2:])
+    candidates = np.nonzero(peaks & inside[1:-1])[0] + 1
+    if candidates.size == 0:
+        raise ModelError("no spectral peak above the lowest offset")
+    best = candidates[np.argmax(amplitude[candidates])]
+    level = 20 * math.log10(max(amplitude[best], 1e-300) / 2)
+    return level, float(offsets[best])
+
+
+def phase_psd(phase_rad, fref_hz, segment=1024):
+    """One-sided phase noise density (rad^2/Hz), Welch average of Hann-windowed halves."""
+    phase = _phase_samples(phase_rad, 2 * segment)
+    window = np.hanning(segment)
+    scale = 1.0 / (fref_hz * np.sum(window ** 2))
+    total = np.zeros(segment // 2 + 1)
+    count = 0
+    for start in range(0, phase.size - segment + 1, segment // 2):
+        piece = phase[start:start + segment]
+        piece = piece - piece.mean()
+        total += np.abs(np.fft.rfft(piece * window)) ** 2
+        count += 1
+    psd = 2 * scale * total / count
+    psd[0] /= 2
+    return np.fft.rfftfreq(segment, 1.0 / fref_hz), psd
+
+
+def band_density(offsets, psd, centre_hz, share=0.2):
+    """Mean density within centre_hz * (1 -+ share)."""
+    inside = (offsets >= centre_hz * (1 - share)) & (offsets <= centre_hz * (1 + share))
+    if np.count_nonzero(inside) < 3:
+        raise ModelError(f"fewer than three bins near {centre_hz:.3g} Hz")
+    return float(np.mean(psd[inside]))
+
+
+# ----------------------------------------------------------------------------
+# Figures from the time-domain loop
+# ----------------------------------------------------------------------------
+
+SPUR_SETTLE = 600
+SPUR_CYCLES = 4096
+SPUR_MIN_OFFSET = 0.5e6
+
+
+def locked_phase(parameters, cycles, settle=SPUR_SETTLE):
+    """Output excess phase (rad) once a reference cycle, after settling in lock."""
+    loop = Loop(parameters)
+    loop.start_in_lock()
+    loop.run(settle)
+    records = loop.run(cycles)
+    phase = np.array([record.excess_phase for record in records])
+    error = np.array([record.error for record in records])
+    if not np.all(np.isfinite(error)) or np.max(np.abs(error)) > 2.0 / parameters.f_lock_hz:
+        raise ModelError(f"N = {parameters.exact_ratio:.6f} did not hold lock")
+    return phase
+
+
+def spur_dbc(parameters, cycles=SPUR_CYCLES):
+    """Worst fractional spur of one word, in dBc at the output, and its offset."""
+    phase = locked_phase(parameters, cycles)
+    return worst_spur(phase, parameters.fref_hz, SPUR_MIN_OFFSET)
+
+
+def quantization_reduction_db(parameters, offset_hz=20e6, cycles=16384):
+    """Output phase density near offset_hz with cancellation off, over that with it on."""
+    densities = {}
+    for cancel in (False, True):
+        phase = locked_phase(dataclasses.replace(parameters, cancel=cancel), cycles)
+        offsets, psd = phase_psd(phase, parameters.fref_hz)
+        densities[cancel] = band_density(offsets, psd, offset_hz)
+    if densities[True] <= 0:
+        raise ModelError("the cancelled density is zero")
+    return 10 * math.log10(densities[False] / densities[True]), densities
+
+
+# ----------------------------------------------------------------------------
+# Lock from reset
+# ----------------------------------------------------------------------------
+
+MID_WINDOW = 0.35
+INNER_WINDOW = (0.25, 0.45)
+PRESET_CYCLES = 50
+SEARCH_BITS = 6
+SEARCH_SETTLE = 8
+SEARCH_COUNT = 16
+CLOSE_CYCLES = 2
+LOCK_CYCLES = 64
+MONITOR_CHECKS = 16
+BAND_HOLDOFF = 64
+FAIL_CYCLES = 2500
+
+
+class BandTable:
+    """Oscillator frequency against band and vctrl, from measured bands.
+
+    Bands measured at mid-window are exact, the others are interpolated in
+    log f between their measured neighbours. Each band's shape against vctrl
+    is that of the nearest band with a measured curve.
+    """
+
+    def __init__(self, mid_hz, curves):
+        if len(mid_hz) < 2 or not curves:
+            raise ModelError("a band table needs two bands at mid-window and one curve")
+        self.bands = np.array(sorted(mid_hz))
+        self.log_mid = np.log([mid_hz[band] for band in self.bands])
+        if np.any(np.diff(self.log_mid) <= 0):
+            raise ModelError("the measured bands do not rise in frequency with the code")
+        self.shapes = {}
+        for band, (volts, hertz) in curves.items():
+            if len(volts) < 3:
+                raise ModelError(f"band {band} needs three tuning points")
+            coefficients = np.polyfit(volts, hertz, 2)
+            self.shapes[band] = coefficients / np.polyval(coefficients, MID_WINDOW)
+
+    def mid(self, band):
+        if not 0 <= band <= 63:
+            raise ModelError(f"band {band} does not exist")
+        return float(np.exp(np.interp(band, self.bands, self.log_mid)))
+
+    def tuning(self, band):
+        """Coefficients of f(v) for one band, highest power first."""
+        nearest = min(self.shapes, key=lambda measured: abs(measured - band))
+        return tuple(self.mid(band) * self.shapes[nearest])
+
+
+def band_search(table, ratio, fref_hz, count_phase=0.0):
+    """Binary search from the top bit, counting oscillator cycles over 16 reference cycles.
+
+    A bit stays set while the count is at most the target, so the search ends
+    on the fastest band that is not fast at mid-window.
+    """
+    target = SEARCH_COUNT * ratio
+    band = 0
+    for bit in reversed(range(SEARCH_BITS)):
+        trial = band | (1 << bit)
+        cycles = table.mid(trial) * SEARCH_COUNT / fref_hz
+        phase = (count_phase + 0.37 * bit) % 1.0
+        count = math.floor(phase + cycles)
+        if count <= target:
+            band = trial
+    return band
+
+
+@dataclasses.dataclass
+class LockRun:
+    lock_us: float
+    band: int
+    band_steps: int
+    vctrl_v: float
+
+
+def lock_from_reset(parameters, table, start_phase):
+    """Time from reset to lock for one divider start phase, in the model's sequencer.
+
+    The sequence is preset, band search, close, then lock after 64 cycles in
+    a row with the reference between the early and the late phase. While
+    vctrl is outside the inner window for 16 checks in a row the band steps
+    by one, no sooner than 64 cycles after the last step. A run that has not
+    locked after FAIL_CYCLES is a calibration failure.
+    """
+    p = parameters
+    band = band_search(table, p.exact_ratio, p.fref_hz, start_phase)
+    loop = Loop(p)
+    loop.analog.tuning = table.tuning(band)
+    loop.start_released(MID_WINDOW, start_phase)
+    before = PRESET_CYCLES + SEARCH_BITS * (SEARCH_SETTLE + SEARCH_COUNT) + CLOSE_CYCLES
+
+    inside = outside = steps = 0
+    last_step = 0
+    for cycle in range(FAIL_CYCLES):
+        record = loop.step()
+        vctrl = record.vctrl
+        if not INNER_WINDOW[0] <= vctrl <= INNER_WINDOW[1]:
+            outside += 1
+        else:
+            outside = 0
+        if outside >= MONITOR_CHECKS and cycle - last_step >= BAND_HOLDOFF:
+            band += 1 if vctrl > INNER_WINDOW[1] else -1
+            if not 0 <= band <= 63:
+                break
+            loop.analog.tuning = table.tuning(band)
+            steps += 1
+            last_step = cycle
+            outside = inside = 0
+            continue
+        if record.early <= record.reference <= record.late:
+            inside += 1
+        else:
+            inside = 0
+        if inside >= LOCK_CYCLES:
+            return LockRun((before + cycle + 1) * p.tref * 1e6, band, steps, vctrl)
+    return LockRun(math.inf, band, steps, loop.analog.vctrl)

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py    loop model bench: block runs, then spur, jitter, lock
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+import numpy as np  # noqa: E402
+
+from orpal import model, model_bench, noise  # noqa: E402
+from orpal.loop_bench import BenchError, corner_from_env  # noqa: E402
+from orpal.measure import MeasureError  # noqa: E402
+
+try:
+    from orpal import mismatch
+except ImportError as error:
+    mismatch = None
+    MISMATCH_MISSING = str(error)
+
+FREF = 250e6
+WORDS = ROOT / "tests" / "cases" / "spur_words.txt"
+TARGET_RATIOS = (9.6, 12.8, 15.6)
+JITTER_RATIO = 12.8
+QN_RATIO = 12.8137
+LOCK_RATIOS = (9.6, 15.6)
+START_PHASES = 16
+CELL_SEEDS = (1,)
+SKEW_SEEDS = (1, 2)
+JITTER_OFFSETS = np.logspace(4, 8, 401)
+JITTER_CYCLES = 16384
+CELLS = 16
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def read_words(path=WORDS):
+    """Integer and 20-bit fractional words, one pair a line, # for comments."""
+    words = []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path}:{number}: expected 'nint frac_word'")
+        nint, frac = int(fields[0]), int(fields[1], 0)
+        if not 9 <= nint <= 15 or not 0 <= frac < 1 << model.FRAC_BITS:
+            raise BenchError(f"{path}:{number}: word {nint} {frac} out of range")
+        words.append((nint, frac))
+    if len(words) != 28:
+        raise BenchError(f"{path} holds {len(words)} words, not 28")
+    return words
+
+
+def loop_parameters(choice, detector, cells, skew_s, filter_rc, ratio, swap=True):
+    """Model parameters at one ratio, from the band measured nearest to it.
+
+    Kvco and its curvature scale with the output frequency, since Kvco/f is
+    held over the bands.
+    """
+    scale = ratio * FREF / choice.target_hz
+    resistor, c1, c2 = filter_rc
+    up = np.asarray(cells.up_ua[0], dtype=float)
+    down = np.asarray(cells.down_ua[0], dtype=float)
+    return model.LoopParameters(
+        fref_hz=FREF,
+        ratio=ratio,
+        kvco_hz_per_v=choice.kvco_hz_per_v * scale,
+        kvco_curvature_hz_per_v2=choice.curvature_hz_per_v2 * scale,
+        icp_a=CELLS / 2 * (detector.up_a + detector.down_a),
+        r_ohm=resistor,
+        c1_f=c1,
+        c2_f=c2,
+        vctrl_v=choice.vctrl_v,
+        up_down_pct=200 * (detector.up_a - detector.down_a) / (detector.up_a + detector.down_a),
+        cell_up_error=tuple(up / up.mean() - 1),
+        cell_down_error=tuple(down / down.mean() - 1),
+        reset_s=detector.reset_s,
+        skew_s=skew_s,
+        extra_spacing_s=detector.spacing_s,
+        extra_charge_c=detector.extra_c,
+        swap=swap,
+    )
+
+
+def nearest_choice(choices, ratio):
+    return min(choices, key=lambda choice: abs(choice.target_hz - ratio * FREF))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def spur_figures(choices, detector, cells, skew_s, filter_rc, words):
+    worst = None
+    for nint, frac in words:
+        ratio = nint + frac / (1 << model.FRAC_BITS)
+        parameters = loop_parameters(nearest_choice(choices, ratio), detector, cells, skew_s,
+                                     filter_rc, ratio)
+        level, offset = model.spur_dbc(parameters)
+        log(f"word {nint} {frac:#07x} (N = {parameters.exact_ratio:.6f}): "
+            f"{level:.2f} dBc at {offset / 1e6:.3f} MHz")
+        if worst is None or level > worst[0]:
+            worst = (level, offset, nint, frac, parameters)
+    return worst
+
+
+def lock_figures(choices, detector, cells, skew_s, filter_rc, mid, corner_name):
+    curves = {choice.band: (choice.curve_v, choice.curve_hz) for choice in choices}
+    table = model.BandTable(mid, curves)
+    worst = None
+    for ratio in LOCK_RATIOS:
+        parameters = loop_parameters(nearest_choice(choices, ratio), detector, cells, skew_s,
+                                     filter_rc, ratio, swap=False)
+        for index in range(START_PHASES):
+            run = model.lock_from_reset(parameters, table, index / START_PHASES)
+            if worst is None or run.lock_us > worst[0].lock_us:
+                worst = (run, ratio, index / START_PHASES)
+        log(f"N = {ratio}: worst lock so far {worst[0].lock_us:.3f} us")
+    return worst
+
+
+def pump_cycle_psd(frequency, up_psd, down_psd, parameters):
+    """Pump current noise averaged over a cycle in lock at m = 8.
+
+    Each cell is on for its own pulse and the reset pulse, so the density
+    with every cell on is scaled by that share of the cycle.
+    """
+    tvco = 1.0 / parameters.f_lock_hz
+    share = (8 * tvco + CELLS * parameters.reset_s) / (CELLS * parameters.tref)
+    return frequency, (up_psd + down_psd) * share
+
+
+def jitter_figures(parameters, pump, ring, buffer_v2, temperature):
+    offsets = JITTER_OFFSETS
+    sensitivity = {node: (ring.phases[node], ring.shifts[node]) for node in model_bench.RING_NODES}
+    current = {node: (ring.point_phases, ring.node_psd[node]) for node in model_bench.RING_NODES}
+    vco = noise.ring_phase_psd(offsets, sensitivity, current, ring.frequency,
+                               (ring.point_phases, ring.node_psd["vs"]),
+                               parameters.kvco_hz_per_v / ring.legs_gm)
+    frequency, pump_psd = pump_cycle_psd(*pump, parameters)
+    pump_at = noise.log_interp(offsets, frequency, pump_psd)
+    edge_variance = 2 * buffer_v2 / ring.slew_v_per_s ** 2
+    edge_psd = np.full(offsets.size, 2 * edge_variance / parameters.fref_hz)
+
+    phase = model.locked_phase(parameters, JITTER_CYCLES)
+    quant_offsets, quant_psd = model.phase_psd(phase, parameters.fref_hz)
+    quantization = np.interp(offsets, quant_offsets[1:], quant_psd[1:])
+    budget = noise.budget(parameters, offsets, vco, pump_at, edge_psd, quantization, temperature)
+    return budget, vco, math.sqrt(edge_variance)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def run():
+    corner = corner_from_env()
+    rfac = float(os.environ.get("SIGNOFF_RFAC", "nan"))
+    cfac = float(os.environ.get("SIGNOFF_CFAC", "nan"))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not all(math.isfinite(value) for value in (rfac, cfac, temperature)):
+        raise BenchError("SIGNOFF_RFAC, SIGNOFF_CFAC and SIGNOFF_TEMP must be set")
+    if mismatch is None:
+        raise BenchError("the cell and path mismatch come from python/orpal/mismatch.py, "
+                         f"which cannot be imported ({MISMATCH_MISSING})")
+    words = read_words()
+    folder = corner.run_dir / "model"
+    runner = model_bench.Runner(corner, folder)
+    started = time.process_time()
+
+    # Block runs
+    mid, choices = model_bench.choose_bands(runner, [ratio * FREF for ratio in TARGET_RATIOS], log)
+    jitter_choice = nearest_choice(choices, JITTER_RATIO)
+    detector = model_bench.detector(runner, jitter_choice.vctrl_v)
+    log(f"detector: up {detector.up_a * 1e6:.4f} uA, down {detector.down_a * 1e6:.4f} uA, "
+        f"reset {detector.reset_s * 1e12:.2f} ps")
+    cells = mismatch.cell_sigma(corner, folder / "mismatch", seeds=CELL_SEEDS)
+    skew = mismatch.path_skew(corner, folder / "mismatch", seeds=SKEW_SEEDS)
+    runner.cpu += cells.cpu_seconds + skew.cpu_seconds
+    skews = np.asarray(skew.skew_per_seed_ps, dtype=float)
+    # The mismatch bench gives path b's delay less path a's, the model path a's less b's
+    skew_s = -float(skews[np.argmax(np.abs(skews))]) * 1e-12
+    filter_rc = model_bench.filter_values(pathlib.Path(corner.netlist).read_text(), rfac, cfac)
+    pump = model_bench.pump_noise(runner, jitter_choice.vctrl_v)
+    ring = model_bench.ring_noise(runner, jitter_choice.band, jitter_choice.vctrl_v,
+                                  JITTER_RATIO * FREF)
+    buffer_v2 = model_bench.buffer_noise(runner)
+    spice_cpu = runner.cpu
+
+    # Model
+    spur = spur_figures(choices, detector, cells, skew_s, filter_rc, words)
+    lock, lock_ratio, lock_phase = lock_figures(choices, detector, cells, skew_s, filter_rc, mid,
+                                                corner.name)
+    jitter_parameters = loop_parameters(jitter_choice, detector, cells, skew_s, filter_rc, JITTER_RATIO)
+    budget, _, edge_sigma = jitter_figures(jitter_parameters, pump, ring, buffer_v2, temperature)
+    noise.write_table(budget, corner.run_dir / "phase_noise.csv")
+    qn_parameters = loop_parameters(nearest_choice(choices, QN_RATIO), detector, cells, skew_s,
+                                    filter_rc, QN_RATIO)
+    reduction, _ = model.quantization_reduction_db(qn_parameters)
+    bandwidth, margin = noise.unity_gain(jitter_parameters)
+    model_cpu = time.process_time() - started
+
+    # Parameters
+    for choice in choices:
+        ratio = choice.target_hz / FREF
+        tag = f"n{round(ratio * 10)}"
+        figure(f"band_{tag}", choice.band)
+        figure(f"vctrl_{tag}_v", choice.vctrl_v)
+        figure(f"kvco_{tag}_pct_per_v", 100 * choice.kvco_hz_per_v / choice.target_hz)
+    figure("cell_up_ua", detector.up_a * 1e6)
+    figure("cell_down_ua", detector.down_a * 1e6)
+    figure("up_down_pct", jitter_parameters.up_down_pct)
+    figure("extra_charge_up_fc", detector.extra_c[0] * 1e15)
+    figure("extra_charge_down_fc", detector.extra_c[-1] * 1e15)
+    figure("reset_pulse_ps", detector.reset_s * 1e12)
+    figure("cell_sigma_seed_pct", 100 * float(np.std(jitter_parameters.cell_up_error, ddof=1)))
+    figure("path_skew_ps", -skew_s * 1e12)
+    figure("bandwidth_mhz", bandwidth / 1e6)
+    figure("phase_margin_deg", margin)
+    figure("edge_jitter_fs", edge_sigma * 1e15)
+
+    # Figures
+    figure("spur_dbc", spur[0])
+    figure("spur_offset_mhz", spur[1] / 1e6)
+    figure("spur_ratio", spur[4].exact_ratio, 8)
+    for name, value in budget.jitter_ps.items():
+        figure(f"jitter_{name.split()[0]}_ps", value)
+    figure("jitter_ps", budget.total_ps)
+    figure("lock_us", lock.lock_us if math.isfinite(lock.lock_us) else
+           (model.FAIL_CYCLES + model.PRESET_CYCLES) * 4e-3)
+    figure("lock_ratio", lock_ratio)
+    figure("lock_band_steps", lock.band_steps)
+    figure("qn_reduction_db", reduction)
+    figure("cpu_minutes", spice_cpu / 60)
+    figure("model_cpu_minutes", model_cpu / 60)
+    if not math.isfinite(lock.lock_us):
+        raise BenchError(f"N = {lock_ratio}, start phase {lock_phase}: no lock, calibration failure")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, MeasureError, model.ModelError, noise.NoiseError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

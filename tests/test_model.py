@@ -1,0 +1,337 @@
+# ----------------------------------------------------------------------------
+# test_model.py    known-answer tests of the loop model and its bench
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import importlib.util
+import math
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from orpal import model, model_bench, noise
+from orpal.logic_checks import read_trace
+from orpal.loop_bench import BenchError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FREF = 250e6
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench_script", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------------
+# Spur and tone
+# ----------------------------------------------------------------------------
+
+def tone(amplitude, offset, cycles=4096, phase=0.3):
+    k = np.arange(cycles)
+    return amplitude * np.sin(2 * np.pi * offset * k / FREF + phase)
+
+
+@pytest.mark.parametrize("level", [-40.0, -60.0])
+def test_spur_of_known_level(level):
+    # A tone between bins, so the window's scalloping counts
+    amplitude = 2 * 10 ** (level / 20)
+    offset = 3.3037e6
+    measured, found = model.worst_spur(tone(amplitude, offset), FREF, 0.5e6)
+    assert abs(measured - level) < 0.5
+    assert abs(found - offset) < FREF / 4096
+
+
+def test_tone_found_at_its_offset():
+    for offset in (0.977e6, 17.2e6, 101.3e6):
+        _, found = model.worst_spur(tone(1e-3, offset), FREF, 0.5e6)
+        assert abs(found - offset) < 0.5 * FREF / 4096
+
+
+def test_worst_of_two_tones_in_both_orders():
+    for first, second in ((1e-3, 4e-3), (4e-3, 1e-3)):
+        phase = tone(first, 2.1e6) + tone(second, 23.7e6)
+        level, offset = model.worst_spur(phase, FREF, 0.5e6)
+        expected = 2.1e6 if first > second else 23.7e6
+        assert abs(offset - expected) < FREF / 4096
+        assert abs(level - 20 * math.log10(max(first, second) / 2)) < 0.5
+
+
+def test_spur_ignores_a_ramp_and_offsets_below_the_limit():
+    phase = tone(1e-3, 5e6) + 1e-2 * np.arange(4096) + tone(1e-1, 0.2e6)
+    level, offset = model.worst_spur(phase, FREF, 0.5e6)
+    assert abs(offset - 5e6) < FREF / 4096
+    assert abs(level - 20 * math.log10(0.5e-3)) < 0.5
+
+
+@pytest.mark.parametrize("phase, limit", [
+    (np.zeros(40), 0.5e6),
+    (np.full(4096, np.nan), 0.5e6),
+    (np.zeros((64, 64)), 0.5e6),
+    (np.zeros(4096), 0.1e6),
+])
+def test_spur_of_a_garbled_record_fails(phase, limit):
+    with pytest.raises(model.ModelError):
+        model.worst_spur(phase, FREF, limit)
+
+
+def test_density_of_a_known_tone_and_of_white_noise():
+    rng = np.random.default_rng(7)
+    sigma = 1e-3
+    offsets, psd = model.phase_psd(rng.normal(0, sigma, 65536), FREF)
+    # White noise of variance s^2 sampled at fref: s^2 / (fref / 2) one-sided
+    assert model.band_density(offsets, psd, 20e6) == pytest.approx(2 * sigma ** 2 / FREF, rel=0.1)
+    with pytest.raises(model.ModelError):
+        model.band_density(offsets, psd, 200e6)
+
+
+# ----------------------------------------------------------------------------
+# Logic, bit for bit
+# ----------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+@pytest.mark.parametrize("frac, nint, swap, lut", [(629146, 12, 1, 1), (4096, 15, 0, 1), (0xFF000, 9, 1, 0)])
+def test_logic_matches_the_rtl(tmp_path, frac, nint, swap, lut):
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-s", "tb_loop", "-o", str(image),
+                    *map(str, sorted((ROOT / "rtl").glob("*.sv"))),
+                    str(ROOT / "tests" / "cases" / "logic_tb.sv")],
+                   check=True, capture_output=True, timeout=60)
+    trace_path = tmp_path / "trace.txt"
+    subprocess.run(["vvp", "-n", str(image), f"+trace={trace_path}", f"+frac={frac}", f"+nint={nint}",
+                    "+cancel=1", f"+swap={swap}", f"+lut={lut}", "+dwa=1", "+cycles=1500"],
+                   check=True, capture_output=True, timeout=60)
+    columns = ["carry", "swap", "mcode", "nint_q", "sel", "residue"]
+    trace = read_trace(trace_path, columns)
+    logic = model.LoopLogic(nint, frac, True, bool(lut), True, bool(swap))
+    for row in range(len(trace)):
+        logic.clock()
+        got = (logic.carry, logic.swap, logic.mcode, logic.nint_q, logic.sel, logic.residue)
+        assert got == tuple(trace[column][row] for column in columns), f"row {row}"
+
+
+def test_logic_without_cancellation_holds_eight_cells():
+    logic = model.LoopLogic(12, 0x9999A, cancel=False)
+    codes = set()
+    for _ in range(64):
+        logic.clock()
+        codes.add(logic.mcode)
+    assert codes == {8}
+
+
+# ----------------------------------------------------------------------------
+# Phase step against a second-order loop
+# ----------------------------------------------------------------------------
+
+def second_order():
+    # C2 far below C1 leaves a type II second-order loop
+    return model.LoopParameters(ratio=12.0, icp_a=100e-6, r_ohm=1.0e3, c1_f=200e-12, c2_f=0.05e-12,
+                                kvco_hz_per_v=0.9e9, vctrl_v=0.35)
+
+
+def closed_form(parameters, step, cycles):
+    p = parameters
+    omega = math.sqrt(p.icp_a * p.kvco_hz_per_v / (p.exact_ratio * p.c1_f))
+    zeta = 0.5 * p.r_ohm * p.c1_f * omega
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    t = np.arange(cycles) * p.tref
+    return step * np.exp(-zeta * omega * t) * (np.cos(damped * t) - zeta * omega / damped * np.sin(damped * t))
+
+
+def test_phase_step_against_the_closed_form():
+    parameters = second_order()
+    response = model.phase_step_response(parameters, 50e-12, 300, relative=True)
+    expected = closed_form(parameters, 50e-12, 300)
+    assert np.max(np.abs(response - expected)) < 0.05 * 50e-12
+    assert response[0] == pytest.approx(50e-12, rel=0.02)
+
+
+def test_phase_step_sign_and_gain_are_seen():
+    parameters = second_order()
+    doubled = dataclasses.replace(parameters, icp_a=200e-6)
+    response = model.phase_step_response(doubled, 50e-12, 300, relative=True)
+    assert np.max(np.abs(response - closed_form(parameters, 50e-12, 300))) > 0.1 * 50e-12
+    negative = model.phase_step_response(parameters, -50e-12, 300, relative=True)
+    assert np.allclose(negative, -closed_form(parameters, 50e-12, 300), atol=0.05 * 50e-12)
+
+
+def test_phase_step_returns_the_raw_error_by_default():
+    parameters = model.LoopParameters()
+    raw = model.phase_step_response(parameters, 50e-12, 50)
+    assert raw.shape == (50,)
+    assert abs(raw[0] - 50e-12) < 40e-12
+
+
+@pytest.mark.parametrize("step, cycles", [(50e-12, 0), (float("nan"), 10), (3e-9, 10), (50e-12, 2.5)])
+def test_phase_step_with_a_garbled_input_fails(step, cycles):
+    with pytest.raises(model.ModelError):
+        model.phase_step_response(model.LoopParameters(), step, cycles)
+
+
+@pytest.mark.parametrize("change", [{"c1_f": -1e-12}, {"ratio": 17.0}, {"icp_a": float("nan")},
+                                    {"cell_up_error": (0.0,) * 15},
+                                    {"extra_spacing_s": (1e-10,), "extra_charge_c": (1e-16,)}])
+def test_garbled_parameters_fail(change):
+    with pytest.raises(model.ModelError):
+        model.LoopParameters(**change)
+
+
+# ----------------------------------------------------------------------------
+# Spur of the loop
+# ----------------------------------------------------------------------------
+
+def test_up_down_difference_raises_the_near_integer_spur():
+    base = model.LoopParameters(ratio=12 + 1 / 256)
+    clean, _ = model.spur_dbc(base)
+    worse, offset = model.spur_dbc(dataclasses.replace(base, up_down_pct=10.0))
+    assert worse > clean + 6
+    assert offset == pytest.approx(FREF / 256, rel=0.02)
+
+
+def test_cancellation_cuts_quantization_noise():
+    reduction, densities = model.quantization_reduction_db(model.LoopParameters(ratio=12.8137),
+                                                           cycles=8192)
+    assert reduction > 15
+    assert densities[False] > densities[True]
+
+
+# ----------------------------------------------------------------------------
+# Band search and lock
+# ----------------------------------------------------------------------------
+
+def synthetic_table(top_hz=4.6e9):
+    mid = {band: 2.0e9 * (top_hz / 2.0e9) ** (band / 63) for band in (0, 16, 32, 48, 63)}
+    curve = {32: ((0.26, 0.35, 0.44), (mid[32] * 0.973, mid[32], mid[32] * 1.027))}
+    return model.BandTable(mid, curve)
+
+
+def test_band_search_ends_below_the_target():
+    table = synthetic_table()
+    for ratio in (9.6, 15.6):
+        band = model.band_search(table, ratio, FREF)
+        assert table.mid(band) <= ratio * FREF * 1.007 < table.mid(band + 1) * 1.007
+
+
+def test_lock_from_reset_over_start_phases():
+    table = synthetic_table()
+    parameters = model.LoopParameters(ratio=15.6)
+    for phase in (0.0, 0.5):
+        run = model.lock_from_reset(parameters, table, phase)
+        assert 1.0 < run.lock_us < 3.0
+
+
+def test_lock_fails_where_no_band_reaches():
+    table = synthetic_table(top_hz=3.0e9)
+    run = model.lock_from_reset(model.LoopParameters(ratio=15.6), table, 0.0)
+    assert math.isinf(run.lock_us)
+
+
+def test_band_table_rejects_a_falling_bank():
+    with pytest.raises(model.ModelError):
+        model.BandTable({0: 3e9, 63: 2e9}, {0: ((0.26, 0.35, 0.44), (2.9e9, 3e9, 3.1e9))})
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def test_white_ring_noise_and_jitter_of_a_flat_density():
+    offsets = np.logspace(4, 8, 201)
+    frequency = np.logspace(3, 9, 7)
+    h = 2e12
+    current = 1e-22
+    sensitivity = {"n0": (np.array([0.1, 0.4, 0.7]), np.full(3, h))}
+    psd = {"n0": (np.array([0.0, 0.5]), np.full((2, 7), current))}
+    result = noise.ring_phase_psd(offsets, sensitivity, psd, frequency)
+    assert np.allclose(result, h ** 2 * current / (2 * np.pi * offsets) ** 2, rtol=1e-9)
+
+    flat = np.full(offsets.size, 1e-14)
+    carrier = 3.2e9
+    expected = math.sqrt(1e-14 * (100e6 - 10e3)) / (2 * math.pi * carrier)
+    assert noise.jitter_s(offsets, flat, carrier) == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_with_a_garbled_input_fails():
+    offsets = np.logspace(4, 8, 11)
+    frequency = np.logspace(3, 9, 7)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd(offsets, {"n0": (np.array([0.1, 0.4, 0.7]), np.ones(3))},
+                             {"n0": (np.array([0.0]), -np.ones((1, 7)))}, frequency)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd(offsets, {"n1": (np.array([0.1, 0.4, 0.7]), np.ones(3))},
+                             {"n0": (np.array([0.0]), np.ones((1, 7)))}, frequency)
+    with pytest.raises(noise.NoiseError):
+        noise.jitter_s(np.logspace(5, 8, 11), np.ones(11), 3.2e9)
+
+
+def test_loop_of_the_plan_has_its_bandwidth_and_margin():
+    parameters = model.LoopParameters(ratio=12.8, kvco_hz_per_v=0.3 * 3.2e9)
+    bandwidth, margin = noise.unity_gain(parameters)
+    assert 3e6 < bandwidth < 5e6
+    assert 50 < margin < 65
+
+
+# ----------------------------------------------------------------------------
+# Bench helpers
+# ----------------------------------------------------------------------------
+
+def test_kick_response_recovers_known_shifts():
+    period = 312.5e-12
+    kicks = [(period * (6 + 3 * index + 0.4), "n0") for index in range(6)]
+    shifts = np.array([0.02, -0.01, 0.03, 0.0, -0.02, 0.01])
+    rises = np.arange(40) * period
+    for (kick_time, _), shift in zip(kicks, shifts):
+        rises[rises > kick_time] -= shift * period / (2 * np.pi)
+    fitted_period, _, phases, measured = model_bench.kick_response(rises, kicks, period)
+    assert fitted_period == pytest.approx(period, rel=1e-9)
+    assert np.allclose(measured, shifts, atol=1e-9)
+    assert np.allclose(phases, 0.4, atol=1e-6)
+
+
+def test_kick_response_without_clean_edges_fails():
+    period = 312.5e-12
+    kicks = [(period * (3 + 0.4 + 0.5 * index), "n0") for index in range(4)]
+    with pytest.raises(BenchError):
+        model_bench.kick_response(np.arange(12) * period, kicks, period)
+
+
+def test_probe_subcircuit_brings_out_inner_nodes():
+    text = ".subckt vco vdd vss osc\nN1 n0 osc vdd vdd pmos l=20n nfin=2\nN2 osc n0 vss vss nmos l=20n nfin=2\n.ends vco\n"
+    copy = model_bench.probe_subcircuit(text, "vco", ("n0",), "vco_probe")
+    assert copy.startswith(".subckt vco_probe vdd vss osc n0\n")
+    with pytest.raises(BenchError):
+        model_bench.probe_subcircuit(text, "vco", ("n9",), "vco_probe")
+    with pytest.raises(BenchError):
+        model_bench.probe_subcircuit(text, "ring", ("n0",), "vco_probe")
+
+
+def test_filter_values_scale_with_the_corner():
+    text = ".subckt loop_filter vdd vss vctrl preset vmid\nR1 vctrl c1 {3.5k*rfac}\nC1 c1 vss {43p*cfac}\nC2 vctrl vss {3.3p*cfac}\n.ends\n"
+    resistor, c1, c2 = model_bench.filter_values(text, 1.2, 0.8)
+    assert (resistor, c1, c2) == pytest.approx((4.2e3, 34.4e-12, 2.64e-12))
+    with pytest.raises(BenchError):
+        model_bench.filter_values(text.replace("{43p*cfac}", "43p"), 1.0, 1.0)
+
+
+def test_word_list_holds_28_words_near_integer_ones_included(tmp_path):
+    bench = bench_module()
+    words = bench.read_words()
+    assert len(words) == 28
+    ratios = [nint + frac / 2 ** 20 for nint, frac in words]
+    assert all(9.6 <= ratio <= 15.6 for ratio in ratios)
+    near = [ratio for ratio in ratios if min(ratio % 1, 1 - ratio % 1) < 0.01]
+    assert len(near) >= 4
+    garbled = tmp_path / "words.txt"
+    garbled.write_text("12 0x01000 7\n")
+    with pytest.raises(BenchError):
+        bench.read_words(garbled)
+
+
+def test_bench_fails_without_its_environment(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench_module().main() == 1
