@@ -8,8 +8,8 @@
 
 Vdd   vdd 0 dc {vdd} pwl(0 0 50p {vdd})
 
-* enable
-Ven   en_in 0 dc {vdd} pwl(0 0 50p {vdd})
+* enable, following the supply through a sweep as well as the ramp
+Een   en_in 0 vdd 0 1
 Xben  0 vdd en_in en HB1xp67_ASAP7_75t_R
 
 Xbias vdd 0 en vbn vbp vmid vlo vhi bias
@@ -36,28 +36,122 @@ Vrp   rp  0 0.35
 
 .control
 set noaskquit
+let vsup = @vdd[dc]
+let nominal = floor(vsup/5m + 0.5)
+set nominal = "$&nominal"
+let failures = 0
 
-* operating point
-op
-let i_up_ua = 1e6 * i(vrp)
-let i_dn_ua = -1e6 * i(vrn)
+* ----------------------------------------------------------------------------
+* Levels from a supply sweep
+* ----------------------------------------------------------------------------
+* The supply rises from zero in 5 mV steps, each point starting from the one
+* below, which is the path a slow supply ramp takes. The operating point is
+* read from this sweep rather than from op, whose gmin and source stepping
+* fail at ff and -40 C once the enable buffer is in the deck. A fold in the
+* bias's supply curve stops the sweep short of 0.735 V and fails the bench.
+
+dc vdd 0 0.735 5m
+let points = length(v(vbn))
+if points < 148
+  let failures = failures + 1
+  let top = 1e3*v(vdd)[points - 1]
+  echo "supply sweep stopped at $&top mV"
+  let nominal = points - 1
+end
+
+let i_up_ua = 1e6 * i(vrp)[nominal]
+let i_dn_ua = -1e6 * i(vrn)[nominal]
 let up_dn_pct = 200 * (i_up_ua - i_dn_ua) / (i_up_ua + i_dn_ua)
-let bias_power_uw = -1e6 * v(vdd) * (i(vdd) + i(vrp) + i(vlp))
-echo "vbn_v = $&v(vbn)"
-echo "vbp_v = $&v(vbp)"
-echo "vmid_v = $&v(vmid)"
-echo "vlo_v = $&v(vlo)"
-echo "vhi_v = $&v(vhi)"
+let bias_power_uw = -1e6 * vsup * (i(vdd)[nominal] + i(vrp)[nominal] + i(vlp)[nominal])
+let level = v(vbn)[nominal]
+echo "vbn_v = $&level"
+let level = v(vbp)[nominal]
+echo "vbp_v = $&level"
+let level = v(vmid)[nominal]
+echo "vmid_v = $&level"
+let level = v(vlo)[nominal]
+echo "vlo_v = $&level"
+let level = v(vhi)[nominal]
+echo "vhi_v = $&level"
 echo "i_up_ua = $&i_up_ua"
 echo "i_dn_ua = $&i_dn_ua"
 echo "replica_up_dn_pct = $&up_dn_pct"
 echo "bias_power_uw = $&bias_power_uw"
-let tmp = i(vrp)
-set i_up_op = "$&tmp"
-let tmp = -i(vrn)
-set i_dn_op = "$&tmp"
+set i_up_dc = "$&i_up_ua"
+set i_dn_dc = "$&i_dn_ua"
 
-* start-up from the supply ramp, settled once both currents stay within 1 %
+* supply at 0.665, 0.700 and 0.735 V
+let supply = vector(3)
+let supply[0] = 133
+let supply[1] = 140
+let supply[2] = 147
+if points < 148
+  let supply = supply*0 + nominal
+end
+let vbn_3 = vector(3)
+let vbp_3 = vector(3)
+let vmid_3 = vector(3)
+let vlo_3 = vector(3)
+let vhi_3 = vector(3)
+let ndn = vector(3)
+let nup = vector(3)
+let k = 0
+while k < 3
+  let at = supply[k]
+  let vbn_3[k] = v(vbn)[at]
+  let vbp_3[k] = v(vbp)[at]
+  let vmid_3[k] = v(vmid)[at]
+  let vlo_3[k] = v(vlo)[at]
+  let vhi_3[k] = v(vhi)[at]
+  let ndn[k] = -i(vrn)[at]
+  let nup[k] = i(vrp)[at]
+  let k = k + 1
+end
+let vbn_spread_pct = 100 * (vecmax(vbn_3) - vecmin(vbn_3)) / mean(vbn_3)
+let iu_dn_spread_pct = 100 * (vecmax(ndn) - vecmin(ndn)) / mean(ndn)
+let iu_up_spread_pct = 100 * (vecmax(nup) - vecmin(nup)) / mean(nup)
+let vmid_spread_mv = 1e3 * (vecmax(vmid_3) - vecmin(vmid_3))
+echo "vbn_spread_pct = $&vbn_spread_pct"
+echo "iu_dn_spread_pct = $&iu_dn_spread_pct"
+echo "iu_up_spread_pct = $&iu_up_spread_pct"
+echo "vmid_spread_mv = $&vmid_spread_mv"
+let level = vbn_3[0]
+echo "vbn_0665_v = $&level"
+let level = vbp_3[0]
+echo "vbp_0665_v = $&level"
+let level = vmid_3[0]
+echo "vmid_0665_v = $&level"
+let level = vlo_3[0]
+echo "vlo_0665_v = $&level"
+let level = vhi_3[0]
+echo "vhi_0665_v = $&level"
+let level = vbn_3[1]
+echo "vbn_0700_v = $&level"
+let level = vbp_3[1]
+echo "vbp_0700_v = $&level"
+let level = vmid_3[1]
+echo "vmid_0700_v = $&level"
+let level = vlo_3[1]
+echo "vlo_0700_v = $&level"
+let level = vhi_3[1]
+echo "vhi_0700_v = $&level"
+let level = vbn_3[2]
+echo "vbn_0735_v = $&level"
+let level = vbp_3[2]
+echo "vbp_0735_v = $&level"
+let level = vmid_3[2]
+echo "vmid_0735_v = $&level"
+let level = vlo_3[2]
+echo "vlo_0735_v = $&level"
+let level = vhi_3[2]
+echo "vhi_0735_v = $&level"
+destroy all
+
+* ----------------------------------------------------------------------------
+* Start-up from the supply ramp
+* ----------------------------------------------------------------------------
+* Settled once both currents stay within 1 %, and compared with the sweep.
+
 tran 5p 400n 0 5p uic
 let iun = -i(vrn)
 let iup = i(vrp)
@@ -65,63 +159,40 @@ let n_end = iun[length(iun) - 1]
 let p_end = iup[length(iup) - 1]
 let err_n = abs(iun - n_end) - 0.01 * n_end
 let err_p = abs(iup - p_end) - 0.01 * p_end
+let t_settle_dn = -1
+let t_settle_up = -1
 meas tran t_settle_dn when err_n = 0 cross = last
 meas tran t_settle_up when err_p = 0 cross = last
+if (t_settle_dn < 0) | (t_settle_up < 0)
+  let failures = failures + 1
+end
 let startup_ns = 1e9 * max(t_settle_dn, t_settle_up)
-let startup_error_pct = 100 * max(abs(n_end / $i_dn_op - 1), abs(p_end / $i_up_op - 1))
+let startup_error_pct = 100 * max(abs(1e6 * n_end / $i_dn_dc - 1), abs(1e6 * p_end / $i_up_dc - 1))
 echo "startup_ns = $&startup_ns"
 echo "startup_error_pct = $&startup_error_pct"
+set failed = "$&failures"
+destroy all
 
-* supply at 0.665, 0.700 and 0.735 V
-dc vdd 0.665 0.735 0.035
-let ndn = -i(vrn)
-let nup = i(vrp)
-let vbn_spread_pct = 100 * (vecmax(v(vbn)) - vecmin(v(vbn))) / mean(v(vbn))
-let iu_dn_spread_pct = 100 * (vecmax(ndn) - vecmin(ndn)) / mean(ndn)
-let iu_up_spread_pct = 100 * (vecmax(nup) - vecmin(nup)) / mean(nup)
-let vmid_spread_mv = 1e3 * (vecmax(v(vmid)) - vecmin(v(vmid)))
-echo "vbn_spread_pct = $&vbn_spread_pct"
-echo "iu_dn_spread_pct = $&iu_dn_spread_pct"
-echo "iu_up_spread_pct = $&iu_up_spread_pct"
-echo "vmid_spread_mv = $&vmid_spread_mv"
-let level = v(vbn)[0]
-echo "vbn_0665_v = $&level"
-let level = v(vbp)[0]
-echo "vbp_0665_v = $&level"
-let level = v(vmid)[0]
-echo "vmid_0665_v = $&level"
-let level = v(vlo)[0]
-echo "vlo_0665_v = $&level"
-let level = v(vhi)[0]
-echo "vhi_0665_v = $&level"
-let level = v(vbn)[1]
-echo "vbn_0700_v = $&level"
-let level = v(vbp)[1]
-echo "vbp_0700_v = $&level"
-let level = v(vmid)[1]
-echo "vmid_0700_v = $&level"
-let level = v(vlo)[1]
-echo "vlo_0700_v = $&level"
-let level = v(vhi)[1]
-echo "vhi_0700_v = $&level"
-let level = v(vbn)[2]
-echo "vbn_0735_v = $&level"
-let level = v(vbp)[2]
-echo "vbp_0735_v = $&level"
-let level = v(vmid)[2]
-echo "vmid_0735_v = $&level"
-let level = v(vlo)[2]
-echo "vlo_0735_v = $&level"
-let level = v(vhi)[2]
-echo "vhi_0735_v = $&level"
+* ----------------------------------------------------------------------------
+* Disabled
+* ----------------------------------------------------------------------------
 
-* disabled
-alter ven dc = 0
-op
-echo "vbn_off_v = $&v(vbn)"
-echo "vbp_off_v = $&v(vbp)"
-let i_off_na = 1e9 * (abs(i(vrn)) + abs(i(vrp)))
+let failures = $failed
+let last = $nominal
+alter een gain = 0
+dc vdd 0 0.735 5m
+let points = length(v(vbn))
+if points < 148
+  let failures = failures + 1
+  let last = points - 1
+end
+let level = v(vbn)[last]
+echo "vbn_off_v = $&level"
+let level = v(vbp)[last]
+echo "vbp_off_v = $&level"
+let i_off_na = 1e9 * (abs(i(vrn)[last]) + abs(i(vrp)[last]))
 echo "replica_off_na = $&i_off_na"
+echo "measure_failures = $&failures"
 
 .endc
 

@@ -12,8 +12,8 @@
 * reference core
 NC1 b   a   vss vss nmos_lvt  l=20n  nfin=4    $ 4 fins: 10 mV sigma on the reference
 NC2 c   b   a   vss nmos_slvt l=20n  nfin=4    $ low Vt keeps b 0.2 V under vdd
-NC3 c   c   vdd vdd pmos_rvt  l=100n nfin=8    $ 100 nm for mirror accuracy
-NC4 b   c   vdd vdd pmos_rvt  l=100n nfin=8    $ matched to NC3
+NC3 c   c   vdd vdd pmos_lvt  l=100n nfin=8    $ 100 nm for mirror accuracy, lvt for NC2's headroom at -40 C
+NC4 b   c   vdd vdd pmos_lvt  l=100n nfin=8    $ matched to NC3
 R0  a   r   {42.7k*rfac}
 NEN r   en  vss vss nmos_rvt  l=20n  nfin=4    $ opens the core when disabled
 * b is a high-impedance node that the cells kick through vbn and c. CB and CC
@@ -21,14 +21,17 @@ NEN r   en  vss vss nmos_rvt  l=20n  nfin=4    $ opens the core when disabled
 CB  b   vss {200f*cfac}
 CC  c   vdd {500f*cfac}
 
-* start-up, kicks c low while a is at ground
-* RS is tied to en so that a disabled core is never restarted.
-RS  en  s   {2meg*rfac}
-NS2 s   a   vss vss nmos_lvt  l=20n  nfin=4    $ 4 fins: overrides RS before a reaches 0.15 V
-NS3 c   s   vss vss nmos_rvt  l=40n  nfin=1    $ one fin, so the kick never holds the core down
+* start-up, kicks c low while the core carries no current
+* RS is tied to en so that a disabled core is never restarted. NS2 senses
+* vlo, which NO2 copies from c, so a kick that holds c low also releases
+* itself. Released from a, which the kick holds low through NC2, the release
+* fed itself, and the supply curve folded at -40 C.
+RS  en  s   {500k*rfac}                        $ 500 k: the kick stays on to 76 % of the current
+NS2 s   vlo vss vss nmos_lvt  l=20n  nfin=4    $ 4 fins: holds vlo near 0.19 V, three quarters of its running level
+NS3 c   s   vss vss nmos_rvt  l=40n  nfin=1    $ one fin, 11 to 24 uA of kick
 
 * vbn, a double copy of the cell's down source as a diode
-NO1 vbn c   vdd vdd pmos_rvt  l=100n nfin=16   $ twice NC3, charges the cell gates faster
+NO1 vbn c   vdd vdd pmos_lvt  l=100n nfin=16   $ twice NC3, charges the cell gates faster
 NR1 nr  vbn vss vss nmos_rvt  l=40n  nfin=3600 $ two copies of NN1
 NR2 vbn vbn nr  vss nmos_slvt l=20n  nfin=160  $ two copies of NN2
 
@@ -45,7 +48,7 @@ NK2 z   vbn kn  vss nmos_slvt l=20n  nfin=160  $ two copies of NN2
 NK1 kn  vbn vss vss nmos_rvt  l=40n  nfin=3600 $ two copies of NN1
 
 * thresholds
-NO2 vhi c   vdd vdd pmos_rvt  l=100n nfin=8    $ matched to NC3
+NO2 vhi c   vdd vdd pmos_lvt  l=100n nfin=8    $ matched to NC3
 R3  vhi  vmid {16.8k*rfac}
 R2  vmid vlo  {16.8k*rfac}
 R1  vlo  vss  {42k*rfac}
