@@ -53,7 +53,7 @@ Cmux_dly dly 0 {0.73f+cwire}
 .control
 * The DC operating point of the floating TSPC nodes does not converge, so the
 * run starts from zero with uic. rst holds the divider until 3.5 cycles, so
-* div rises at cycles 16, 28 and 40, and the rise at 16 is measured.
+* div rises at cycles 14, 26 and 38, and the rise at 14 is measured.
 tran 5p 11n 0 5p uic
 
 let half = 0.5*v(vdd)[0]

@@ -1,17 +1,23 @@
 ORPAL divider bench
 * ----------------------------------------------------------------------------
-* divider.sp    ratio, pulse width, reset and recovery of the divider
+* divider.sp    ratio, pulse width, release and recovery of the divider
 * ----------------------------------------------------------------------------
 
-* One run at 3.9 GHz walks through four phases, in ck cycles:
-*   0 to 40     start from a corrupt state with nint = 12, rst low
-*   40 to 42.5  rst high, nint set to 9
-*   42.5 to 72  nint = 9, carry = 0
-*   72 to 118   nint = 15, carry toggled once per output cycle, 7 to 8
-*               cycles after each load as the loop logic does it
-* A second run at 4.3 GHz repeats the first phase only.
+* The first run at 3.9 GHz walks through five phases, in ck cycles:
+*   0 to 40       start from a corrupt state with nint = 12, rst low
+*   40 to 44.5    rst high, nint set to 9
+*   44.5 to 72    nint = 9, carry = 0
+*   72 to 118     nint = 15, carry toggled once per output cycle, 7 to 8
+*                 cycles after each load as the loop logic does it
+*   118.5 to 138  rst high, carry set, released with nint = 15, carry = 1
+* The second run releases the divider eight times at nint = 9, carry = 1,
+* each release an eighth of a period later against ck than the one before.
+* rst falls 30 + 32*i ps ahead of a ck edge, clear of the point 8 to 15 ps
+* ahead where the flop decides over the corners.
+* A third run at 4.3 GHz repeats the corrupt start only.
 
 .param tck=256.41p
+.param sweep=0
 
 Vdd     vdd     0 {vdd}
 Vdd_div vdd_div 0 {vdd}
@@ -21,19 +27,27 @@ Vdd_div vdd_div 0 {vdd}
 * ----------------------------------------------------------------------------
 * The clock source is inverted because it drives a kit inverter. Vck_in
 * carries the divider's own clock current. rst and carry come through kit
-* buffers, and the static nint bits through 2 kOhm.
+* buffers, and the static nint bits through 2 kOhm. Each control is the sum
+* of a walk source, zero in the sweep, and a sweep source, zero otherwise.
 
 Vck    ck_n   0 PULSE({vdd} 0 0 20p 20p {tck/2-20p} {tck})
 Xck    0 vdd ck_n ck INVx1_ASAP7_75t_R
 Vck_in ck ck_div 0
 
-Vrst   rst_src   0 PWL(0 0 {40*tck} 0 {40*tck+20p} {vdd} {42.5*tck} {vdd} {42.5*tck+20p} 0)
-Vnint3 nint3_src 0 {vdd}
-Vnint2 nint2_src 0 PWL(0 {vdd} {40.5*tck} {vdd} {40.5*tck+20p} 0 {72.5*tck} 0 {72.5*tck+20p} {vdd})
-Vnint1 nint1_src 0 PWL(0 0 {72.5*tck} 0 {72.5*tck+20p} {vdd})
-Vnint0 nint0_src 0 PWL(0 0 {40.5*tck} 0 {40.5*tck+20p} {vdd})
-Vcarry carry_src 0 PWL(0 0 {78.5*tck} 0 {78.5*tck+20p} {vdd}
-+                      {92.5*tck} {vdd} {92.5*tck+20p} 0)
+Vrst     rst_src rst_sw 0 PWL(0 0 {40*tck} 0 {40*tck+20p} {vdd*(1-sweep)}
++                               {44.5*tck} {vdd*(1-sweep)} {44.5*tck+20p} 0
++                               {118.5*tck} 0 {118.5*tck+20p} {vdd*(1-sweep)}
++                               {121.5*tck} {vdd*(1-sweep)} {121.5*tck+20p} 0)
+Vrst_sw  rst_sw  0 PULSE({vdd*sweep} 0 {4*tck-3p} 20p 20p {11*tck} {14.125*tck})
+Vnint3   nint3_src 0 {vdd}
+Vnint2   nint2_src 0 PWL(0 {vdd*(1-sweep)} {40.5*tck} {vdd*(1-sweep)} {40.5*tck+20p} 0
++                        {72.5*tck} 0 {72.5*tck+20p} {vdd*(1-sweep)})
+Vnint1   nint1_src 0 PWL(0 0 {72.5*tck} 0 {72.5*tck+20p} {vdd*(1-sweep)})
+Vnint0   nint0_src 0 PWL(0 {vdd*sweep} {40.5*tck} {vdd*sweep} {40.5*tck+20p} {vdd})
+Vcarry   carry_src carry_sw PWL(0 0 {78.5*tck} 0 {78.5*tck+20p} {vdd*(1-sweep)}
++                               {92.5*tck} {vdd*(1-sweep)} {92.5*tck+20p} 0
++                               {117.5*tck} 0 {117.5*tck+20p} {vdd*(1-sweep)})
+Vcarry_sw carry_sw 0 {vdd*sweep}
 
 Xrst   0 vdd rst_src   rst   HB1xp67_ASAP7_75t_R
 Xcarry 0 vdd carry_src carry HB1xp67_ASAP7_75t_R
@@ -56,11 +70,13 @@ Cmux_dly dly 0 {0.73f+cwire}
 
 * Corrupt start: the count reads 10, which covers no bit pattern of 12, while
 * tc, the load pulse, loaded and div all claim a terminal count, and every
-* stage-1 latch holds the opposite of its flop.
+* stage-1 latch holds the opposite of its flop. The release path starts out
+* of reset, so that nothing but the counter's own logic can recover it.
 .ic v(xdut.q3_n)=0 v(xdut.q2_n)={vdd} v(xdut.q1_n)=0 v(xdut.q0_n)={vdd}
 +   v(xdut.x0)={vdd} v(xdut.x1)=0 v(xdut.x2)={vdd} v(xdut.x3)=0
 +   v(xdut.tc)={vdd} v(xdut.load_n)=0 v(xdut.load)={vdd} v(xdut.loaded)={vdd}
 +   v(xdut.xd)=0 v(xdut.yd)=0 v(xdut.div_n)=0 v(div)={vdd}
++   v(xdut.qs_n)={vdd} v(xdut.qs)=0 v(xdut.rs_n)={vdd} v(xdut.rs)=0
 
 * Branch currents of the kit cells' extracted netlists carry noise near the
 * default abstol of 1 pA, which stalls the time step, so abstol is 100 pA.
@@ -68,8 +84,10 @@ Cmux_dly dly 0 {0.73f+cwire}
 
 .control
 * The DC operating point of the floating TSPC nodes does not converge, and
-* the corrupt start needs uic anyway.
-tran 5p 30n 0 5p uic
+* the corrupt start needs uic anyway. At ff the step collapsed on the clock
+* net with a 5 ps ceiling at some release phases, so the 3.9 GHz runs use
+* 4 ps.
+tran 4p 35.4n 0 4p uic
 
 let half = 0.5*v(vdd)[0]
 let failures = 0
@@ -123,27 +141,40 @@ echo "recovery_cycles = $&recovery"
 echo "ratio_12 = $&p2"
 
 * ----------------------------------------------------------------------------
-* Reset
+* Reset and first count
 * ----------------------------------------------------------------------------
-* rst is high from 40 to 42.5 cycles and holds the count at zero, so div
-* should rise nint = 9 edges after edge 43, the first with rst low.
+* rst is high from 40 to 44.5 cycles. The release edge j is the last ck rise
+* before the release gate's output rs falls, and the first count is the
+* number of whole periods from j to the first div rise, nint + carry - 2.
 
 let from = 40.5*period
-let to = 42.5*period
+let to = 44.5*period
 let held = -1
 meas tran held MAX v(div) FROM=$&from TO=$&to
 let held_mv = 1000*held
 echo "div_in_reset_mv = $&held_mv"
-let release = -1
-let from = 42.5*period
-meas tran release WHEN v(div)=$&half RISE=1 TD=$&from
-let edge = -1
-meas tran edge WHEN v(ck)=$&half RISE=1 TD=$&from
-if (held < 0) | (release < 0) | (edge < 0)
-  let failures = failures + 1
+
+let first = vector(2)
+let k = 0
+repeat 2
+  let n = k + 1
+  let t_rs = -1
+  let t_j = -1
+  let t_div = -1
+  meas tran t_rs WHEN v(xdut.rs)=$&half FALL=$&n
+  let search = t_rs - period
+  meas tran t_j WHEN v(ck)=$&half RISE=1 TD=$&search
+  meas tran t_div WHEN v(div)=$&half RISE=1 TD=$&t_rs
+  if (held < 0) | (t_rs < 0) | (t_j < 0) | (t_div < 0)
+    let failures = failures + 1
+  end
+  let first[k] = floor((t_div - t_j)/period)
+  let k = k + 1
 end
-let release_edges = floor((release - edge)/period + 0.5)
-echo "release_to_div_edges = $&release_edges"
+let first_9_0 = first[0]
+let first_15_1 = first[1]
+echo "first_count_9_carry0 = $&first_9_0"
+echo "first_count_15_carry1 = $&first_15_1"
 
 * ----------------------------------------------------------------------------
 * Ratios, pulse width and power
@@ -151,6 +182,7 @@ echo "release_to_div_edges = $&release_edges"
 * Rises after the release: 1 at cycle 52, then nint = 9 to rise 3 at cycle
 * 70, the 15 period to rise 4 at 85, then 16 and 15 to rise 6 at 116.
 
+let from = 44.5*period
 let rr = vector(6)
 let k = 0
 repeat 6
@@ -190,18 +222,99 @@ let current = 0
 meas tran current AVG i(Vdd_div) FROM=$&t_from TO=$&t_to
 let power = -1000*current*v(vdd)[0]
 echo "divider_power_mw = $&power"
+set failures_walk = "$&failures"
+
+* ----------------------------------------------------------------------------
+* Release swept over one period
+* ----------------------------------------------------------------------------
+* rst falls every 14.125 cycles, so release i comes i/8 of a period later
+* against ck. For each release the first count, the lag of rs behind j and
+* the highest div level between rs and two periods before the first rise
+* are taken.
+
+alterparam sweep=1
+reset
+tran 4p 29.3n 0 4p uic
+let half = 0.5*v(vdd)[0]
+let failures = $failures_walk
+let ck_a = -1
+let ck_b = -1
+meas tran ck_a WHEN v(ck)=$&half RISE=10
+meas tran ck_b WHEN v(ck)=$&half RISE=110
+let period = (ck_b - ck_a)/100
+if (ck_a < 0) | (ck_b < 0)
+  let failures = failures + 1
+  let period = 256.41e-12
+end
+
+let counts = vector(8)
+let lags = vector(8)
+let stray = vector(8)
+let k = 0
+repeat 8
+  let n = k + 1
+  let t_rs = -1
+  let t_j = -1
+  let t_div = -1
+  let level = -1
+  meas tran t_rs WHEN v(xdut.rs)=$&half FALL=$&n
+  let search = t_rs - period
+  meas tran t_j WHEN v(ck)=$&half RISE=1 TD=$&search
+  meas tran t_div WHEN v(div)=$&half RISE=1 TD=$&t_rs
+  let to = t_div - 2*period
+  meas tran level MAX v(div) FROM=$&t_rs TO=$&to
+  if (t_rs < 0) | (t_j < 0) | (t_div < 0) | (level < 0)
+    let failures = failures + 1
+  end
+  let counts[k] = floor((t_div - t_j)/period)
+  let lags[k] = 1e12*(t_rs - t_j)
+  let stray[k] = 1000*level
+  let k = k + 1
+end
+
+* the phase window is the share of releases whose count is not the most common
+let best = 0
+let k = 0
+repeat 8
+  let same = 0
+  let m = 0
+  repeat 8
+    if counts[m] = counts[k]
+      let same = same + 1
+    end
+    let m = m + 1
+  end
+  if same > best
+    let best = same
+  end
+  let k = k + 1
+end
+let window = 1e12*(8 - best)*period/8
+
+let count_min = vecmin(counts)
+let count_max = vecmax(counts)
+let lag_min = vecmin(lags)
+let lag_max = vecmax(lags)
+let stray_max = vecmax(stray)
+echo "first_count_min = $&count_min"
+echo "first_count_max = $&count_max"
+echo "first_count_window_ps = $&window"
+echo "release_lag_min_ps = $&lag_min"
+echo "release_lag_max_ps = $&lag_max"
+echo "div_before_first_mv = $&stray_max"
+set failures_sweep = "$&failures"
 
 * ----------------------------------------------------------------------------
 * Margin at 4.3 GHz
 * ----------------------------------------------------------------------------
 
-set failures_first = "$&failures"
+alterparam sweep=0
 alterparam tck=232.56p
 reset
 tran 4.6p 9n 0 4.6p uic
 let half = 0.5*v(vdd)[0]
 let fast = 232.56e-12
-let failures = $failures_first
+let failures = $failures_sweep
 let r2 = -1
 let r3 = -1
 let f2 = -1
