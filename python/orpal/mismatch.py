@@ -268,8 +268,8 @@ def cell_deck(corner, draw):
     kit = "HB1xp67_ASAP7_75t_R"
     lines = [
         f"* ORPAL cell currents, seed {draw.seed}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
+        f".include {pathlib.Path(corner.header).resolve()}",
+        f".include {pathlib.Path(corner.netlist).resolve()}",
         "",
         "Vdd    vdd    0 {vdd}",
         "Ven    en_in  0 {vdd}",
@@ -291,9 +291,10 @@ def cell_deck(corner, draw):
     lines += [
         "",
         draw.netlist(),
-        "* rshunt gives the islands behind an open select a DC level, as in the",
-        "* cell's own bench.",
-        ".options abstol=1e-10 chgtol=1e-16 rshunt=1e12 klu",
+        "* rshunt gives the islands behind an open select a DC level. At 1e12 the",
+        "* fast corner's operating point fails on the bias's long pull-down, and",
+        "* 1e10 moves a cell current by less than 0.01 %.",
+        ".options abstol=1e-10 chgtol=1e-16 rshunt=1e10 klu",
         ".control",
         "op",
     ]
@@ -451,8 +452,8 @@ def skew_deck(corner, draw):
     kit = "INVx1_ASAP7_75t_R"
     lines = [
         f"* ORPAL phase-path skew, seed {draw.seed}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
+        f".include {pathlib.Path(corner.header).resolve()}",
+        f".include {pathlib.Path(corner.netlist).resolve()}",
         "",
         "Vdd    vdd    0 {vdd}",
         "Vswap  swap_n 0 {vdd}",
