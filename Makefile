@@ -16,6 +16,23 @@ all: test
 # Block fragments
 -include rtl/rtl.mk
 
+# Loop logic with the settling run's behavioural divider and delay cell
+SETTLE_DIR     := $(BUILD)/cosim_settle
+SETTLE_LIB     := $(SETTLE_DIR)/settle_cosim.so
+SETTLE_SOURCES := benches/settle/settle_cosim.sv benches/settle/settle_dividers.sv
+
+$(SETTLE_LIB): $(SETTLE_SOURCES) $(RTL_SOURCES) $(RTL_INCLUDES)
+	rm -rf $(SETTLE_DIR)
+	mkdir -p $(SETTLE_DIR)
+	ln -s $(CURDIR)/benches/settle/settle_cosim.sv $(SETTLE_DIR)/settle_cosim.v
+	cd $(SETTLE_DIR) && ngspice vlnggen -- --top-module settle_cosim --build-jobs 2 \
+	    -I$(CURDIR)/rtl settle_cosim.v $(CURDIR)/benches/settle/settle_dividers.sv \
+	    $(addprefix $(CURDIR)/,$(RTL_SOURCES)) \
+	    < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(SETTLE_DIR)/vlnggen.log; exit 1; }
+
+cosim: $(SETTLE_LIB)
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------

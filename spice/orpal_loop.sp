@@ -10,9 +10,12 @@
 
 * The loop closes on the logic's close request. A flop on the reference's
 * rising edge k drives the divider's release, so that the first pa and pb
-* fall near edge k+1, and a flop on the falling edge after k releases both
-* PFDs at once, about 2 ns after k and before the first pa. Each PFD then
-* sees its first reference edge together with its own first feedback edge.
+* fall near edge k+1, and a flop on the falling edge after k (the rising
+* edge of refb) releases both PFDs at once, about 2 ns after k and before the
+* first pa. Each PFD then sees its first reference edge together with its own
+* first feedback edge. Both flops are cleared while close is low, because
+* their power-up state is arbitrary and a PFD left free would pump from the
+* first reference edge.
 .subckt orpal_loop vdd vss ref en close preset ck div dly
 + lsel15 lsel14 lsel13 lsel12 lsel11 lsel10 lsel9 lsel8 lsel7 lsel6 lsel5 lsel4 lsel3 lsel2 lsel1 lsel0
 + lswap rst_div vctrl hi lo pa pb
@@ -44,9 +47,9 @@ Xbuf_refb  vss vdd ref   refb  INVx1_ASAP7_75t_R
 * Loop release
 * ----------------------------------------------------------------------------
 
-Xrel_div   vss vdd ref     close    rst_div  DFFHQNx1_ASAP7_75t_R
-Xrel_inv   vss vdd rst_div released          INVx1_ASAP7_75t_R
-Xrel_pfd   vss vdd ref     released rst_pfd  DFFLQNx1_ASAP7_75t_R
+Xrel_div   vss vdd ref     close    close    vdd rst_div  DFFASRHQNx1_ASAP7_75t_R
+Xrel_inv   vss vdd rst_div released                    INVx1_ASAP7_75t_R
+Xrel_pfd   vss vdd refb    released released vdd rst_pfd  DFFASRHQNx1_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
 * Bias, PFD/DAC, filter and monitor

@@ -14,6 +14,8 @@ from orpal.measure import (
     load_wrdata,
     phase_error_series,
     settle_time,
+    step_error_pct,
+    window_misses,
 )
 
 
@@ -167,3 +169,86 @@ def test_average_power_of_known_current():
     current = np.full(1001, -10e-3)
     assert average_power_w(time, current, 0.7, 0.0, 1e-6) == pytest.approx(7e-3)
     assert average_power_w(time, -current, 0.7, 0.0, 1e-6) == pytest.approx(-7e-3)
+
+
+# ----------------------------------------------------------------------------
+# Lock window
+# ----------------------------------------------------------------------------
+
+TVCO = 256.4e-12
+REF_PERIOD = 4e-9
+
+
+def _phase_pairs(offset, cycles=20):
+    """Reference edges with pa leading by offset and pb two VCO cycles after pa."""
+    ref = np.arange(1, cycles + 1) * REF_PERIOD
+    pa = ref - offset
+    return ref, pa, pa + 2 * TVCO
+
+
+def test_window_misses_none_in_lock():
+    ref, pa, pb = _phase_pairs(1.1 * TVCO)
+    assert window_misses(ref, pa, pb, 0, 1) == 0
+
+
+def test_window_misses_counts_a_false_lock():
+    # The S1 balance: both phases 1.1 to 1.9 ns after the reference
+    ref, pa, pb = _phase_pairs(-1.1e-9)
+    assert window_misses(ref, pa, pb, 0, 1) == ref.size
+
+
+def test_window_misses_counts_only_the_window():
+    ref, pa, pb = _phase_pairs(1.1 * TVCO)
+    late = pa.copy()
+    late[5:8] = ref[5:8] + 50e-12
+    pb = late + 2 * TVCO
+    assert window_misses(ref, late, pb, 0, 1) == 3
+    assert window_misses(ref, late, pb, ref[8], 1) == 0
+
+
+def test_window_misses_with_phases_swapped():
+    ref, pa, pb = _phase_pairs(1.1 * TVCO)
+    assert window_misses(ref, pb, pa, 0, 1) == 0
+
+
+def test_window_misses_needs_edges():
+    ref, pa, pb = _phase_pairs(1.1 * TVCO)
+    with pytest.raises(MeasureError):
+        window_misses(ref, [], pb, 0, 1)
+    with pytest.raises(MeasureError):
+        window_misses(ref, pa, pb, 2, 3)
+
+
+# ----------------------------------------------------------------------------
+# Step response against the model
+# ----------------------------------------------------------------------------
+
+def _decay(step, cycles=60, rate=0.1):
+    return step * np.exp(-rate * np.arange(cycles))
+
+
+def test_step_error_of_a_known_scale():
+    # The measured response is 10 % larger than the model's at every cycle
+    model = _decay(50e-12)
+    error = step_error_pct(1.1 * model, model, 50e-12)
+    expected = 10.0 * np.sqrt(np.mean(model ** 2)) / 50e-12
+    assert error == pytest.approx(expected, rel=1e-9)
+    assert 2.0 < error < 4.0
+
+
+def test_step_error_is_zero_for_equal_and_large_for_a_sign_swap():
+    model = _decay(-50e-12)
+    assert step_error_pct(model, model, -50e-12) == 0.0
+    assert step_error_pct(-model, model, -50e-12) > 40.0
+
+
+def test_step_error_rejects_bad_input():
+    model = _decay(50e-12)
+    with pytest.raises(MeasureError):
+        step_error_pct(model[:-1], model, 50e-12)
+    with pytest.raises(MeasureError):
+        step_error_pct(model, model, 0.0)
+    garbled = model.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        step_error_pct(garbled, model, 50e-12)

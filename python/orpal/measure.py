@@ -128,6 +128,44 @@ def phase_error_series(ref_edges, fb_edges):
     return np.where(np.abs(error_before) <= np.abs(error_after), error_before, error_after)
 
 
+def window_misses(ref_edges, pa_edges, pb_edges, start, stop):
+    """Reference edges between start and stop that fall outside their phase pair.
+
+    Each pa edge is paired with its nearest pb edge, and a reference edge is
+    inside when some pair's earlier edge is at or before it and the later
+    edge at or after it. A reference edge outside every pair is a miss, as in
+    a false lock that holds the right frequency.
+    """
+    pa_edges = np.asarray(pa_edges, dtype=float)
+    pb_edges = np.asarray(pb_edges, dtype=float)
+    ref = edges_between(ref_edges, start, stop)
+    if ref.size == 0:
+        raise MeasureError("no reference edges in the window")
+    if pa_edges.size == 0 or pb_edges.size == 0:
+        raise MeasureError("no phase edges to pair")
+    partner = pa_edges + phase_error_series(pa_edges, pb_edges)
+    early = np.minimum(pa_edges, partner)
+    late = np.maximum(pa_edges, partner)
+    misses = 0
+    for edge in ref:
+        if not np.any((early <= edge) & (edge <= late)):
+            misses += 1
+    return misses
+
+
+def step_error_pct(measured, predicted, step):
+    """Rms difference of two phase-error trajectories as a share of their step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.shape != predicted.shape or measured.ndim != 1 or measured.size < 2:
+        raise MeasureError("the trajectories must be equal 1-D arrays of two cycles or more")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasureError("a trajectory holds non-finite values")
+    if not math.isfinite(step) or step == 0:
+        raise MeasureError("the step must be finite and not zero")
+    return 100.0 * float(np.sqrt(np.mean((measured - predicted) ** 2))) / abs(step)
+
+
 def settle_time(time, error, tolerance):
     """First time after which |error| stays within tolerance to the end.
 

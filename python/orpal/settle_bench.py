@@ -1,0 +1,475 @@
+# ----------------------------------------------------------------------------
+# settle_bench.py    settling run with behavioural oscillator and dividers
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import os
+
+import numpy as np
+
+from orpal import measure, mismatch, model
+from orpal.loop_bench import (
+    ROOT,
+    TREF,
+    BenchError,
+    bits,
+    find_band_and_vctrl,
+    interpolated_phase_error,
+    moving_mean,
+    oscillator_frequency,
+    run_ngspice,
+    transient_cost,
+    write_spiceinit,
+)
+
+COSIM = ROOT / "build" / "cosim_settle" / "settle_cosim.so"
+
+
+# ----------------------------------------------------------------------------
+# Fitted behaviour
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Behaviour:
+    """The oscillator's tuning and the dividers' delay, fitted at the corner."""
+    band: int
+    vctrl: float
+    tuning_v: list
+    tuning_hz: list
+    divider_delay_s: float = 30e-12
+
+    def frequency(self, vctrl):
+        return float(np.interp(vctrl, self.tuning_v, self.tuning_hz))
+
+    @property
+    def kvco_hz_per_v(self):
+        slope, _ = np.polyfit(self.tuning_v, self.tuning_hz, 1)
+        return float(slope)
+
+
+# Control voltages of the tuning fit around the lock point. The two outer
+# points reach past the largest excursion of a settling run.
+TUNING_OFFSETS = (-0.06, -0.03, 0.0, 0.03, 0.06)
+
+
+def fit_oscillator(corner, setup, folder, log):
+    band, vctrl = find_band_and_vctrl(corner, setup, folder, log)
+    volts, hertz = [], []
+    for offset in TUNING_OFFSETS:
+        volts.append(vctrl + offset)
+        hertz.append(oscillator_frequency(corner, band, vctrl + offset, folder))
+        log(f"tuning: band {band}, {volts[-1]:.4f} V, {hertz[-1] / 1e9:.5f} GHz")
+    if np.any(np.diff(hertz) <= 0):
+        raise BenchError("the fitted tuning curve does not rise with vctrl")
+    return Behaviour(band=band, vctrl=vctrl, tuning_v=volts, tuning_hz=hertz)
+
+
+def divider_deck(corner, setup, period, release_ns, stop_ns):
+    """Transistor divider and delay cell with their loads, released once."""
+    half = period / 2 * 1e9
+    nint_levels = bits(setup.nint, 4)
+    lines = [
+        f"* ORPAL divider fit at {corner.name}, nint {setup.nint}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "",
+        "Vdd      vdd 0 {vdd}",
+        f"Vck      ck_n 0 PULSE({{vdd}} 0 0.5n 15p 15p {half - 0.015:.6f}n {period * 1e9:.6f}n)",
+        "Xck      0 vdd ck_n ck INVx1_ASAP7_75t_R",
+        f"Vrst     rst_src 0 PWL(0 {{vdd}} {release_ns:.6f}n {{vdd}} {release_ns + 0.02:.6f}n 0)",
+        "Xrst     0 vdd rst_src rst HB1xp67_ASAP7_75t_R",
+        "Vcarry   carry_src 0 0",
+        "Xcarry   0 vdd carry_src carry HB1xp67_ASAP7_75t_R",
+    ]
+    for bit, level in zip(range(3, -1, -1), nint_levels):
+        lines.append(f"Vnint{bit}   nint{bit} 0 {{{level}*vdd}}")
+    lines += [
+        "Xdut     vdd 0 ck rst nint3 nint2 nint1 nint0 carry div divider",
+        "Xdelay   vdd 0 ck div dly delay_cell",
+        "Xmux     vdd 0 div dly zero da db swap_mux",
+        "Vzero    zero 0 0",
+        "Xretime  vdd 0 ck da db pa pb retimer",
+        "",
+        ".options abstol=1e-10 klu",
+        ".control",
+        f"tran 5p {stop_ns:.3f}n 0 5p uic",
+        "rusage all",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata divider.txt v(ck) v(rst) v(div) v(dly)",
+        "echo orpal run complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def fit_dividers(corner, setup, behaviour, folder):
+    """Clock to output delay of the transistor divider, and its first count.
+
+    The behavioural divider counts nint + carry - 2 clock edges from the edge
+    that first sees rst low to the edge after which div rises. The
+    transistor divider must do the same, or the settling run would start
+    cycles away from lock.
+    """
+    period = 1.0 / behaviour.frequency(behaviour.vctrl)
+    release = 2.0 + 0.5 * period * 1e9
+    stop = release + (setup.nint + 8) * period * 1e9
+    deck = folder / "divider.sp"
+    deck.write_text(divider_deck(corner, setup, period, release, stop))
+    seconds, _ = transient_cost(run_ngspice(deck, folder))
+    wave = measure.load_wrdata(folder / "divider.txt", ["v(ck)", "v(rst)", "v(div)", "v(dly)"])
+    level = corner.vdd / 2
+    ck = measure.crossings(wave["time"], wave["v(ck)"], level, "rise")
+    rst = measure.crossings(wave["time"], wave["v(rst)"], level, "fall")
+    div = measure.crossings(wave["time"], wave["v(div)"], level, "rise")
+    dly = measure.crossings(wave["time"], wave["v(dly)"], level, "rise")
+    if rst.size == 1:
+        div = div[div > rst[0]]
+        dly = dly[dly > rst[0]]
+    if rst.size != 1 or div.size < 2 or dly.size < 1:
+        raise BenchError("the divider fit run gave no release, or too few div and dly edges")
+    release_edge = int(np.searchsorted(ck, rst[0]))
+    div_edge = int(np.searchsorted(ck, div[0])) - 1
+    first_count = div_edge - release_edge
+    expected = setup.nint - 2
+    if first_count != expected:
+        raise BenchError(f"the transistor divider takes its first div {first_count} clock edges "
+                         f"after the release edge, where the behavioural one takes {expected}")
+    delay = float(np.mean([edge - ck[np.searchsorted(ck, edge) - 1] for edge in div]))
+    skew = float(np.mean(dly[:1] - div[:1] - 2 * period))
+    behaviour.divider_delay_s = delay
+    return {"divider_delay_ps": delay * 1e12, "delay_cell_error_ps": skew * 1e12,
+            "first_count": first_count}, seconds
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# Sequence: the run starts from the operating point at full supply with the
+# bias enabled, so its currents are settled at time zero. The logic's reset
+# is released a whole number of reference cycles and a half before the close
+# request, and the close request comes half a reference period before the
+# reference edge CLOSE_EDGE that takes it. The oscillator's phase is zero at
+# time zero, so a run is placed against it by the reference's delay alone.
+LOGIC_LEADS = (1.5, 2.5, 3.5, 4.5)
+CLOSE_EDGE = 5
+
+# Steps: at most 5 ps, because some blocks stall the step above that (the
+# monitor's latch among them). Trapezoidal integration takes a fifth fewer
+# Newton iterations than Gear here and does not ring on these blocks, and a
+# relative tolerance of 3e-3 moves an edge by well under 0.1 ps. The 1 GOhm
+# shunts let the operating point at full supply converge.
+STEP_PS = 5
+SPICE_OPTIONS = "method=trap klu reltol=3e-3 vntol=1e-5 rshunt=1e9"
+
+WAVE_COLUMNS = ["v(ck)", "v(ref)", "v(pa)", "v(pb)", "v(vctrl)", "v(rst_div)",
+                "v(mcode3)", "v(mcode2)", "v(mcode1)", "v(mcode0)",
+                "v(xloop.xpfd_dac.up_a)", "v(xloop.xpfd_dac.dn_a)",
+                "v(xloop.xpfd_dac.up_b)", "v(xloop.xpfd_dac.dn_b)"]
+
+
+def _vector(name, high, low=0):
+    return " ".join(f"{name}{index}" for index in range(high, low - 1, -1))
+
+
+def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead):
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM} is missing; run make cosim")
+    constants = (
+        bits(setup.frac_forced, 20)
+        + bits(setup.nint, 4)
+        + [int(setup.dwa), int(setup.lut), int(setup.swap), int(setup.cancel)]
+    )
+    close_ns = ref_delay_ns + (CLOSE_EDGE - 0.5) * TREF * 1e9
+    logic_ns = close_ns - logic_lead * TREF * 1e9
+    tuning_v = " ".join(f"{value:.6f}" for value in behaviour.tuning_v)
+    tuning_hz = " ".join(f"{value:.6e}" for value in behaviour.tuning_hz)
+    lines = [
+        f"* ORPAL settling run at {corner.name}, N = {setup.ratio:.6f}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'pfd_dac.sp'}",
+        f".include {ROOT / 'spice' / 'orpal_loop.sp'}",
+        "",
+        "Vdd      vdd       0 {vdd}",
+        "",
+        "* Reference and controls, each through a 200 Ohm source impedance",
+        f"Vref     ref_src 0 PULSE(0 {{vdd}} {ref_delay_ns:.6f}n 20p 20p 1.98n 4n)",
+        "Rref     ref_src ref 200",
+        "Ven      en_src 0 {vdd}",
+        "Ren      en_src en 200",
+        f"Vclose   close_src 0 PWL(0 0 {close_ns:.6f}n 0 {close_ns + 0.02:.6f}n {{vdd}})",
+        "Rclose   close_src close 200",
+        "Vpreset  preset_src 0 0",
+        "Rpreset  preset_src preset 200",
+        f"Vrstn    rstn_src 0 PWL(0 0 {logic_ns:.6f}n 0 {logic_ns + 0.02:.6f}n {{vdd}})",
+        "",
+        "* Loop logic and behavioural dividers, one Verilator model",
+        "Aadc     [ref rstn_src rst_div] [d_din0 d_din1 d_din30] adc_logic",
+        ".model   adc_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)",
+    ]
+    for index, level in zip(range(29, 1, -1), constants):
+        lines.append(f"Atie{index} d_din{index} {'tie_high' if level else 'tie_low'}")
+    lines += [
+        ".model   tie_high d_pullup",
+        ".model   tie_low  d_pulldown",
+        f"Alogic   [d_vco {_vector('d_din', 30)}]",
+        f"+        [d_dly d_div {_vector('d_dout', 25)}] logic",
+        f'.model   logic d_cosim(simulation="{COSIM}" delay={behaviour.divider_delay_s:.4e})',
+        f"Adac     [{_vector('d_dout', 21, 0)}]",
+        f"+        [{_vector('mcode', 3)} lswap lcarry {_vector('lsel', 15)}] dac_logic",
+        ".model   dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+        "",
+        "* Behavioural oscillator, its frequency fitted against vctrl. The",
+        "* sine source sets no breakpoints, so the step is not cut at its edges.",
+        "Aosc     vctrl osc osc",
+        f".model   osc sine(cntl_array=[{tuning_v}] freq_array=[{tuning_hz}]",
+        "+        out_low=0 out_high={vdd})",
+        "Aclock   [osc] [d_vco] adc_logic",
+        "",
+        "* Behavioural edges enter the transistor blocks through kit buffers",
+        "Aedges   [d_div d_dly] [div_a dly_a] edges",
+        ".model   edges dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
+        "Xbuf_ck  0 vdd osc   ck  BUFx2_ASAP7_75t_R",
+        "Xbuf_div 0 vdd div_a div BUFx2_ASAP7_75t_R",
+        "Xbuf_dly 0 vdd dly_a dly BUFx2_ASAP7_75t_R",
+        "",
+        "* Loop level on transistors",
+        "Xloop vdd 0 ref en close preset ck div dly",
+        f"+ {_vector('lsel', 15)}",
+        "+ lswap rst_div vctrl hi lo pa pb orpal_loop",
+        "",
+        f".ic v(vctrl)={behaviour.vctrl:.6f} v(xloop.xfilter.c1)={behaviour.vctrl:.6f}",
+        f".options {SPICE_OPTIONS}",
+        f".tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p",
+        ".control",
+        "run",
+        "rusage all",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata settle.txt " + " ".join(WAVE_COLUMNS),
+        "echo orpal run complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# The run
+# ----------------------------------------------------------------------------
+
+REF_DELAY_NS = 0.5
+SETTLE_TOLERANCE = 2e-12
+SETTLE_AVERAGE = 8
+FINAL_CYCLES = 100
+CLOSED_NS = 700.0
+
+
+def _first_error(wave, vdd, closed_at):
+    """Phase error at the first comparison after the loop closes."""
+    ref, error = interpolated_phase_error(wave, vdd, closed_at)
+    if error.size == 0:
+        raise BenchError("no comparison after the loop closed")
+    return float(ref[0]), float(error[0])
+
+
+def first_pulses(wave, vdd, start, stop):
+    """Widest pulse of the four PFD outputs between start and stop."""
+    widest = 0.0
+    time = wave["time"]
+    for name in ("up_a", "dn_a", "up_b", "dn_b"):
+        column = wave[f"v(xloop.xpfd_dac.{name})"]
+        rises = measure.crossings(time, column, vdd / 2, "rise")
+        falls = measure.crossings(time, column, vdd / 2, "fall")
+        for rise in rises[(rises >= start) & (rises <= stop)]:
+            after = falls[falls > rise]
+            if after.size == 0:
+                raise BenchError(f"pulse on {name} at {rise * 1e9:.3f} ns never ends")
+            widest = max(widest, float(after[0] - rise))
+    return widest
+
+
+# Guard kept between a release and the oscillator edge that samples it
+RELEASE_GUARD = 25e-12
+
+
+def align(corner, setup, behaviour, folder, lead, log):
+    """Reference delay that brings the first comparison to the asked error.
+
+    Delaying the reference by s raises the first error by s, until the
+    oscillator edge that samples the release passes it and the first count
+    starts one edge earlier. So only delays of less than the distance from
+    the release to that edge, and more than that less one period, are used.
+    The asked error may be either sign. Returns None when neither is in reach.
+    """
+    frequency = behaviour.frequency(behaviour.vctrl)
+    period = 1.0 / frequency
+    close = REF_DELAY_NS * 1e-9 + (CLOSE_EDGE - 0.5) * TREF
+    stop = (close + 2.5 * TREF + 2 * period) * 1e9
+    deck = folder / "align.sp"
+    deck.write_text(settle_deck(corner, setup, behaviour, REF_DELAY_NS, stop, lead))
+    seconds, _ = transient_cost(run_ngspice(deck, folder))
+    wave = measure.load_wrdata(folder / "settle.txt", WAVE_COLUMNS)
+    _, error = _first_error(wave, corner.vdd, close + 0.5 * TREF)
+    release = measure.crossings(wave["time"], wave["v(rst_div)"], corner.vdd / 2, "fall")
+    release = release[release > close]
+    if release.size == 0:
+        raise BenchError("the divider was not released in the alignment run")
+
+    # The behavioural oscillator rises through mid-supply at whole cycles
+    sampling = np.ceil(release[0] * frequency) / frequency
+    room = sampling - release[0]
+    low, high = error + room - period + RELEASE_GUARD, error + room - RELEASE_GUARD
+    log(f"alignment, logic lead {lead} cycles: first phase error {error * 1e12:.1f} ps, "
+        f"reach {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    for target in (setup.phase_error, -setup.phase_error):
+        if low <= target <= high:
+            return target, target - error, seconds
+    return None, None, seconds
+
+
+# ----------------------------------------------------------------------------
+# Model comparison
+# ----------------------------------------------------------------------------
+
+# Cycles of the step's response compared, and the running mean that takes
+# the quantization pattern out of both trajectories
+RESPONSE_CYCLES = 64
+RESPONSE_AVERAGE = 8
+
+
+def pump_current(corner, folder):
+    """The 16 cells' up and down current, from one undrawn pump on its bias."""
+    cells = mismatch.cell_sigma(corner, folder / "cells", seeds=[1], sigma_one_fin=0.0)
+    up = float(np.sum(cells.up_ua)) * 1e-6
+    down = float(np.sum(cells.down_ua)) * 1e-6
+    return up, down, cells.cpu_seconds
+
+
+def corner_factor(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise BenchError(f"missing environment: SIGNOFF_{name.upper()}")
+    return float(value)
+
+
+def model_step_error(corner, setup, behaviour, up, down, error, step):
+    """The model's step response against the settling run's, in % of the step."""
+    parameters = model.LoopParameters(
+        ratio=setup.ratio,
+        kvco_hz_per_v=behaviour.kvco_hz_per_v,
+        icp_a=(up + down) / 2,
+        r_ohm=3.5e3 * corner_factor("rfac"),
+        c1_f=43e-12 * corner_factor("cfac"),
+        c2_f=3.3e-12 * corner_factor("cfac"),
+        vctrl_v=behaviour.vctrl,
+        up_down_pct=200.0 * (up - down) / (up + down),
+    )
+    predicted = model.phase_step_response(parameters, step, RESPONSE_CYCLES, relative=True)
+    if error.size < RESPONSE_CYCLES + 100:
+        raise BenchError("the settling run is too short for the model comparison")
+    measured = error[:RESPONSE_CYCLES] - np.mean(error[-100:])
+    return measure.step_error_pct(moving_mean(measured, RESPONSE_AVERAGE),
+                                  moving_mean(predicted, RESPONSE_AVERAGE), step)
+
+
+def run_settle(corner, setup, folder, log=print, behaviour=None, divider=None):
+    """Fit the behaviour, align the start, close the loop and measure it."""
+    write_spiceinit(folder)
+    cpu = 0.0
+    if behaviour is None:
+        behaviour = fit_oscillator(corner, setup, folder, log)
+    if divider is None:
+        divider, cpu = fit_dividers(corner, setup, behaviour, folder)
+    log(f"dividers: clock to div {divider['divider_delay_ps']:.1f} ps, dly against div "
+        f"{divider['delay_cell_error_ps']:+.1f} ps from 2 Tvco, first count {divider['first_count']}")
+    frequency = behaviour.frequency(behaviour.vctrl)
+    period = 1.0 / frequency
+    log(f"behavioural oscillator: band {behaviour.band}, {frequency / 1e9:.5f} GHz at "
+        f"{behaviour.vctrl:.4f} V, {behaviour.kvco_hz_per_v / 1e9:.4f} GHz/V")
+
+    # Alignment: a short run of the same start, up to the first comparison,
+    # gives the error that the settling run would start with.
+    for lead in LOGIC_LEADS:
+        target, move, seconds = align(corner, setup, behaviour, folder, lead, log)
+        cpu += seconds
+        if move is not None:
+            break
+    else:
+        raise BenchError("no start of the logic brings the first comparison within reach "
+                         f"of {setup.phase_error * 1e12:.0f} ps from lock")
+
+    # The settling run delays everything of the bench by the move, less
+    # whole oscillator periods, which leave the oscillator's phase alone.
+    delay = REF_DELAY_NS * 1e-9 + (move % period)
+    close = delay + (CLOSE_EDGE - 0.5) * TREF
+    stop = (close + CLOSED_NS * 1e-9) * 1e9
+    deck = folder / "settle.sp"
+    deck.write_text(settle_deck(corner, setup, behaviour, delay * 1e9, stop, lead))
+    log_text = run_ngspice(deck, folder)
+    seconds, points = transient_cost(log_text)
+    cpu += seconds
+    wave = measure.load_wrdata(folder / "settle.txt", WAVE_COLUMNS)
+    first_ref, first = _first_error(wave, corner.vdd, close + 0.5 * TREF)
+    log(f"settling run: first phase error {first * 1e12:.1f} ps at {first_ref * 1e9:.2f} ns")
+    if abs(first - target) > 15e-12:
+        raise BenchError(f"the settling run started {first * 1e12:.0f} ps from lock, "
+                         f"not {target * 1e12:.0f} ps")
+
+    # No PFD pulse of the first comparisons is wider than 2 Tvco plus the
+    # starting error, which a false start would exceed.
+    widest = first_pulses(wave, corner.vdd, close, first_ref + TREF)
+    if widest > 2 * period + abs(first) + 5e-12:
+        raise BenchError(f"a first PFD pulse lasts {widest * 1e12:.0f} ps, over "
+                         f"2 Tvco plus the starting error")
+    figures = settle_figures(corner, setup, wave, close + 0.5 * TREF, stop * 1e-9)
+
+    # The model on the same step, with this corner's pump and oscillator
+    up, down, seconds = pump_current(corner, folder)
+    cpu += seconds
+    _, error = interpolated_phase_error(wave, corner.vdd, close + 0.5 * TREF)
+    figures["step_error_pct"] = model_step_error(corner, setup, behaviour, up, down, error, target)
+    figures.update({
+        "icp_ua": (up + down) / 2 * 1e6,
+        "first_error_ps": first * 1e12,
+        "first_pulse_ps": widest * 1e12,
+        "kvco_ghz_per_v": behaviour.kvco_hz_per_v / 1e9,
+        "divider_delay_ps": divider["divider_delay_ps"],
+        "band": behaviour.band,
+        "vctrl_start_v": behaviour.vctrl,
+        "ms_per_step": seconds / points * 1e3,
+        "cpu_minutes": cpu / 60.0,
+    })
+    return figures, behaviour, wave
+
+
+def settle_figures(corner, setup, wave, closed_at, stop):
+    ref, error = interpolated_phase_error(wave, corner.vdd, closed_at)
+    smooth = moving_mean(error, SETTLE_AVERAGE)
+    smooth_time = ref[SETTLE_AVERAGE - 1:]
+    window_start = stop - FINAL_CYCLES * TREF
+    final = float(np.mean(error[ref >= window_start]))
+    try:
+        settled = measure.settle_time(smooth_time, smooth - final, SETTLE_TOLERANCE)
+    except measure.MeasureError as failure:
+        raise BenchError(f"the phase error never settled: {failure}") from failure
+    if settled > window_start:
+        raise BenchError(f"settled at {settled * 1e9:.0f} ns, less than {FINAL_CYCLES} "
+                         "reference cycles before the end of the run")
+
+    time = wave["time"]
+    vco = measure.crossings(time, wave["v(ck)"], corner.vdd / 2, "rise")
+    ref_edges = measure.crossings(time, wave["v(ref)"], corner.vdd / 2, "rise")
+    pa = measure.crossings(time, wave["v(pa)"], corner.vdd / 2, "rise")
+    pb = measure.crossings(time, wave["v(pb)"], corner.vdd / 2, "rise")
+    return {
+        "freq_error_ppm": measure.frequency_error_ppm(vco, setup.target_hz, window_start, stop),
+        "window_misses": measure.window_misses(ref_edges, pa, pb, window_start, stop),
+        "settle_ns": (settled - closed_at) * 1e9,
+        "phase_offset_ps": final * 1e12,
+        "phase_rms_ps": float(np.std(error[ref >= window_start])) * 1e12,
+        "vctrl_final_v": float(np.mean(wave["v(vctrl)"][time >= window_start])),
+    }
