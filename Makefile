@@ -6,10 +6,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/orpal.toml
-LOOPRUN := $(BUILD)/signoff/orpal.sim.loop_whole/spec/loop_whole/tt
-SWAPRUN := $(BUILD)/signoff/orpal.sim.loop_swap/spec/loop_swap/tt
-
-.PHONY: all test pytest signoff loop loop-swap behavioural clean
+LOOPDIR := $(BUILD)/loop
+.PHONY: all test pytest signoff loop loop-whole loop-swap behavioural clean
 
 all: test
 
@@ -56,17 +54,27 @@ signoff: cosim
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
-# Closed loop on transistors
+# Closed loop
 # ----------------------------------------------------------------------------
 
+# The settling run and the ten-cycle run at tt, and the lock transient
 loop: cosim
-	$(SIGNOFF) sim $(CONFIG) loop_whole --corner tt
-	$(PYTHON) python/orpal/plot_loop.py $(LOOPRUN) doc/plots/lock_transient.png
+	$(SIGNOFF) sim $(CONFIG) settle cycles --corner tt --out $(LOOPDIR)
+	$(PYTHON) python/orpal/plot_loop.py $(LOOPDIR)/spec/settle/tt/settle.txt \
+	    doc/plots/lock_transient.png \
+	    --title "ORPAL lock transient, settling run at tt (behavioural oscillator and dividers)"
 
+# The whole transistor loop, settled plus 100 cycles (hours of CPU)
+loop-whole: cosim
+	$(SIGNOFF) sim $(CONFIG) loop_whole --corner tt --out $(BUILD)/loop_whole
+	$(PYTHON) python/orpal/plot_loop.py $(BUILD)/loop_whole/spec/loop_whole/tt/loop.txt \
+	    $(BUILD)/lock_transient_whole.png --title "ORPAL lock transient, whole transistor loop at tt"
+
+# N = 9.6 with swapping, as a settling run
 loop-swap: cosim
-	$(SIGNOFF) sim $(CONFIG) loop_swap --corner tt
-	$(PYTHON) python/orpal/plot_loop.py $(SWAPRUN) $(BUILD)/lock_transient_swap.png \
-	    --title "ORPAL lock transient, N = 9.6 with swap, transistor loop at tt"
+	$(SIGNOFF) sim $(CONFIG) settle_swap --corner tt --out $(BUILD)/loop_swap
+	$(PYTHON) python/orpal/plot_loop.py $(BUILD)/loop_swap/spec/settle_swap/tt/settle.txt \
+	    $(BUILD)/lock_transient_swap.png --title "ORPAL lock transient, N = 9.6 with swap, settling run at tt"
 
 # ----------------------------------------------------------------------------
 # Behavioural loop with the real logic
