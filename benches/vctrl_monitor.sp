@@ -39,19 +39,18 @@ Cwtap_hi tap_hi 0 {cwire}
 Cwtap_lo tap_lo 0 {cwire}
 
 * Branch currents of these models carry noise near the default abstol of
-* 1 pA, which stalls the time step at source edges, so abstol is 100 pA. A
-* tight chgtol keeps the steps short at each decision, because a long step
-* into the latch's regeneration fails to converge and the step then collapses.
-* Gear integration is used as in the closed-loop bench. Under trap a decision
-* within a fraction of a mV of the threshold can still collapse the step.
+* 1 pA, which stalls the time step at source edges, so abstol is 100 pA.
+* Gear integration and the default charge tolerance are used as in the
+* closed-loop runs.
 
-.options method=gear abstol=1e-10 chgtol=1e-18
+.options method=gear abstol=1e-10
 .ic v(vctrl)=0.35 v(vlo)=0.25 v(vhi)=0.45
 
 .control
 * The DC operating point can diverge to NaN on these models at ff and -40 C,
-* so the run starts with uic from the initial conditions above.
-tran 1p 362n 0 40p uic
+* so the run starts with uic from the initial conditions above. Steps stop
+* at 5 ps, as in the loop runs and under the latch's regeneration time.
+tran 1p 362n 0 5p uic
 
 * ----------------------------------------------------------------------------
 * Kickback
@@ -184,7 +183,7 @@ echo "trip_lo_v = $&trip_lo"
 echo "trip_hi_v = $&trip_hi"
 echo "hysteresis_lo_mv = $&hysteresis_lo"
 echo "hysteresis_hi_mv = $&hysteresis_hi"
-echo "threshold_error_mv = $&worst"
+echo "ramp_threshold_error_mv = $&worst"
 let latest = 1e12*latest
 echo "clock_to_output_ps = $&latest"
 
@@ -223,6 +222,64 @@ let held_low = 1000*held_low
 let held_dip = 1000*(v(vdd)[0] - held_high)
 echo "held_low_max_mv = $&held_low"
 echo "held_high_dip_mv = $&held_dip"
+
+* ----------------------------------------------------------------------------
+* Decisions at the thresholds
+* ----------------------------------------------------------------------------
+* vctrl now crosses 0.45 V upward and 0.25 V downward at 50 uV a clock cycle,
+* so one decision falls within 25 uV of each trip point. Each first flip
+* gives a finer trip point, and each output must end set.
+
+set failed = "$&failures"
+set worst = "$&worst"
+alter @vramp[pwl] = [ 0 0.35 10n 0.4485 20n 0.4485 260n 0.4515 270n 0.2515 280n 0.2515 520n 0.2485 ]
+tran 1p 524n 0 5p uic
+let failures = $failed
+let worst = $worst
+let half = 0.5*v(vdd)[0]
+
+let flip = -1
+let edge = -1
+let now = -1
+meas tran flip WHEN v(hi)=$&half RISE=1 TD=20n
+let search = flip - 1.5n
+meas tran edge WHEN v(ck)=$&half RISE=1 TD=$&search
+meas tran now  FIND v(vctrl) AT=$&edge
+if (flip < 20n) | (flip > 258n) | (edge < 0) | (edge > flip) | (now < 0)
+  let failures = failures + 1
+end
+let slow_trip_hi = now
+let error = abs(1000*(now - 0.45))
+if error > worst
+  let worst = error
+end
+echo "slow_trip_hi_v = $&slow_trip_hi"
+
+let flip = -1
+let edge = -1
+let now = -1
+meas tran flip WHEN v(lo)=$&half RISE=1 TD=280n
+let search = flip - 1.5n
+meas tran edge WHEN v(ck)=$&half RISE=1 TD=$&search
+meas tran now  FIND v(vctrl) AT=$&edge
+if (flip < 280n) | (flip > 518n) | (edge < 0) | (edge > flip) | (now < 0)
+  let failures = failures + 1
+end
+let slow_trip_lo = now
+let error = abs(1000*(now - 0.25))
+if error > worst
+  let worst = error
+end
+echo "slow_trip_lo_v = $&slow_trip_lo"
+
+let hi_end = -1
+let lo_end = -1
+meas tran hi_end FIND v(hi) AT=258n
+meas tran lo_end FIND v(lo) AT=518n
+if (hi_end < half) | (lo_end < half)
+  let failures = failures + 1
+end
+echo "threshold_error_mv = $&worst"
 echo "measure_failures = $&failures"
 .endc
 

@@ -10,9 +10,11 @@
 * hysteresis off the trip points. While ck is low the high side of the hold
 * floats, kept up by the leakage of its writer, whose gate rests under vdd.
 *
-* The latch devices are 40 nm long and the hold nodes carry 8 fF. With a
-* faster latch or hold, a decision within a fraction of a mV of a threshold
-* can collapse the simulator's time step and abort the run.
+* Each latch output carries 8 fF, which slows the regeneration time constant
+* from about 2.5 ps to about 8 ps, above the 5 ps steps of the loop runs. An
+* implicit integrator that steps over a faster unstable mode misjudges its
+* growth, so a decision within a fraction of a mV of a threshold, which
+* regenerates late and from a small start, collapsed the time step at ff.
 
 .subckt vctrl_monitor vdd vss ck vctrl vlo vhi hi lo
 
@@ -28,6 +30,8 @@ Nh_x2   ho2  ho1   hd2  vss nmos_rvt  l=40n nfin=16   $ matched to Nh_x1
 Nh_px1  ho1  ho2   vdd  vdd pmos_slvt l=40n nfin=8    $ slvt: lifts the equalized outputs near vdd
 Nh_px2  ho2  ho1   vdd  vdd pmos_slvt l=40n nfin=8    $ matched to Nh_px1
 Nh_eq   ho1  ck    ho2  vdd pmos_rvt  l=20n nfin=4    $ 4 fins: clears the last decision in 2 ns
+Ch_o1   ho1  vss {8f*cfac}                            $ 8 fF: regeneration slower than a 5 ps step
+Ch_o2   ho2  vss {8f*cfac}                            $ matched to Ch_o1
 
 Nh_w1   hi   ho1   vdd  vdd pmos_rvt  l=20n nfin=2    $ 2 fins: overrides Nh_k1, 0.6 ns into 8 fF at ss
 Nh_w2   hi_n ho2   vdd  vdd pmos_rvt  l=20n nfin=2    $ matched to Nh_w1
@@ -48,6 +52,8 @@ Nl_x2   lo2  lo1   ld2  vss nmos_rvt  l=40n nfin=16   $ as Nh_x2
 Nl_px1  lo1  lo2   vdd  vdd pmos_slvt l=40n nfin=8    $ as Nh_px1
 Nl_px2  lo2  lo1   vdd  vdd pmos_slvt l=40n nfin=8    $ as Nh_px2
 Nl_eq   lo1  ck    lo2  vdd pmos_rvt  l=20n nfin=4    $ as Nh_eq
+Cl_o1   lo1  vss {8f*cfac}                            $ as Ch_o1
+Cl_o2   lo2  vss {8f*cfac}                            $ as Ch_o2
 
 Nl_w1   lo   lo1   vdd  vdd pmos_rvt  l=20n nfin=2    $ as Nh_w1
 Nl_w2   lo_n lo2   vdd  vdd pmos_rvt  l=20n nfin=2    $ as Nh_w2
