@@ -172,14 +172,23 @@ def jitter_figures(parameters, pump, ring, buffer_v2, temperature):
 # Bench
 # ----------------------------------------------------------------------------
 
-def run():
+@dataclasses.dataclass
+class NoCells:
+    """Ideal cells, for a run without the mismatch bench's draws."""
+
+    up_ua: tuple = ((1.0,) * CELLS,)
+    down_ua: tuple = ((1.0,) * CELLS,)
+    cpu_seconds: float = 0.0
+
+
+def run(with_mismatch=True):
     corner = corner_from_env()
     rfac = float(os.environ.get("SIGNOFF_RFAC", "nan"))
     cfac = float(os.environ.get("SIGNOFF_CFAC", "nan"))
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not all(math.isfinite(value) for value in (rfac, cfac, temperature)):
         raise BenchError("SIGNOFF_RFAC, SIGNOFF_CFAC and SIGNOFF_TEMP must be set")
-    if mismatch is None:
+    if with_mismatch and mismatch is None:
         raise BenchError("the cell and path mismatch come from python/orpal/mismatch.py, "
                          f"which cannot be imported ({MISMATCH_MISSING})")
     words = read_words()
@@ -193,12 +202,15 @@ def run():
     detector = model_bench.detector(runner, jitter_choice.vctrl_v)
     log(f"detector: up {detector.up_a * 1e6:.4f} uA, down {detector.down_a * 1e6:.4f} uA, "
         f"reset {detector.reset_s * 1e12:.2f} ps")
-    cells = mismatch.cell_sigma(corner, folder / "mismatch", seeds=CELL_SEEDS)
-    skew = mismatch.path_skew(corner, folder / "mismatch", seeds=SKEW_SEEDS)
-    runner.cpu += cells.cpu_seconds + skew.cpu_seconds
-    skews = np.asarray(skew.skew_per_seed_ps, dtype=float)
-    # The mismatch bench gives path b's delay less path a's, the model path a's less b's
-    skew_s = -float(skews[np.argmax(np.abs(skews))]) * 1e-12
+    if with_mismatch:
+        cells = mismatch.cell_sigma(corner, folder / "mismatch", seeds=CELL_SEEDS)
+        skew = mismatch.path_skew(corner, folder / "mismatch", seeds=SKEW_SEEDS)
+        runner.cpu += cells.cpu_seconds + skew.cpu_seconds
+        skews = np.asarray(skew.skew_per_seed_ps, dtype=float)
+        # The mismatch bench gives path b's delay less path a's, the model path a's less b's
+        skew_s = -float(skews[np.argmax(np.abs(skews))]) * 1e-12
+    else:
+        cells, skew_s = NoCells(), 0.0
     filter_rc = model_bench.filter_values(pathlib.Path(corner.netlist).read_text(), rfac, cfac)
     pump = model_bench.pump_noise(runner, jitter_choice.vctrl_v)
     ring = model_bench.ring_noise(runner, jitter_choice.band, jitter_choice.vctrl_v,
@@ -250,15 +262,22 @@ def run():
     figure("lock_ratio", lock_ratio)
     figure("lock_band_steps", lock.band_steps)
     figure("qn_reduction_db", reduction)
+    figure("mismatch_included", int(with_mismatch))
     figure("cpu_minutes", spice_cpu / 60)
     figure("model_cpu_minutes", model_cpu / 60)
     if not math.isfinite(lock.lock_us):
         raise BenchError(f"N = {lock_ratio}, start phase {lock_phase}: no lock, calibration failure")
+    if not with_mismatch:
+        raise BenchError("run without cell and path mismatch, so its figures do not stand")
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["--without-mismatch"]):
+        print(f"usage: model.py [--without-mismatch], not {' '.join(arguments)}", file=sys.stderr)
+        return 2
     try:
-        run()
+        run(with_mismatch=not arguments)
     except (BenchError, MeasureError, model.ModelError, noise.NoiseError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

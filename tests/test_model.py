@@ -334,4 +334,5 @@ def test_word_list_holds_28_words_near_integer_ones_included(tmp_path):
 def test_bench_fails_without_its_environment(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert bench_module().main() == 1
+    assert bench_module().main([]) == 1
+    assert bench_module().main(["--fast"]) == 2

@@ -351,7 +351,7 @@ class Loop:
     are solved exactly over each interval.
     """
 
-    def __init__(self, parameters, logic=None, closed=True):
+    def __init__(self, parameters, logic=None):
         self.p = parameters
         self.analog = Analog(parameters)
         self.logic = logic or LoopLogic(parameters.nint, parameters.frac_word, parameters.cancel,
@@ -362,7 +362,6 @@ class Loop:
         if parameters.extra_spacing_s:
             self.extra = (np.asarray(parameters.extra_spacing_s, dtype=float),
                           np.asarray(parameters.extra_charge_c, dtype=float))
-        self.closed = closed
         self.released = True
         self.reference_offset = 0.0
         self.cycle = 0
@@ -463,7 +462,7 @@ class Loop:
                 fixed.append((max(entry[0], now), "arrive", entry))
             when, kind, index = min(fixed, key=lambda item: item[0])
 
-            current = self.current(currents) if self.closed else 0.0
+            current = self.current(currents)
             targets = self._targets()
             crossing = None
             if targets:
@@ -485,8 +484,7 @@ class Loop:
                 reference_done = True
                 for number, detector in enumerate(self.detectors if self.released else []):
                     outputs = detector.reference(self.analog.time, p.reset_s)
-                    if self.closed:
-                        self.analog.kick(self.pulse_charge(number, outputs, paths))
+                    self.analog.kick(self.pulse_charge(number, outputs, paths))
             elif kind == "reset":
                 self.detectors[index].end_reset()
             elif kind == "arrive":
@@ -495,8 +493,7 @@ class Loop:
                 if not self.released:
                     continue
                 outputs = self.detectors[path].feedback(self.analog.time, p.reset_s)
-                if self.closed:
-                    self.analog.kick(self.pulse_charge(path, outputs, paths))
+                self.analog.kick(self.pulse_charge(path, outputs, paths))
 
         record = self._record(reference, early_edges, late_edges)
         self.cycle += 1
@@ -513,7 +510,7 @@ class Loop:
             self.pending.remove(count)
             return
         self.pending.append(count + 2)
-        self.next_early = count + self.logic.nint_q + self.logic.carry if self.logic.nint_q else count + self.p.nint
+        self.next_early = count + self.logic.nint_q + self.logic.carry
 
     def _record(self, reference, early_edges, late_edges):
         tvco = 1.0 / self.p.f_lock_hz

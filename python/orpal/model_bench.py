@@ -7,11 +7,12 @@ import dataclasses
 import math
 import pathlib
 import re
+import threading
 
 import numpy as np
 
 from orpal import measure
-from orpal.loop_bench import BenchError, oscillator_deck, run_ngspice, write_spiceinit
+from orpal.loop_bench import BenchError, run_ngspice, write_spiceinit
 
 PARALLEL_RUNS = 2
 
@@ -36,17 +37,31 @@ class Runner:
         self.folder = pathlib.Path(folder)
         self.cpu = 0.0
         self.log = {}
+        self.osc_setting = 0
+        self.lock = threading.Lock()
 
     def run(self, name, text):
         folder = self.folder / name
         write_spiceinit(folder)
         deck = folder / f"{name}.sp"
         deck.write_text(text)
-        log = run_ngspice(deck, folder)
-        seconds = cpu_seconds(log)
-        self.cpu += seconds
-        self.log[name] = seconds
+        try:
+            log = run_ngspice(deck, folder)
+        except BenchError:
+            # A failed run's time still counts
+            text = (folder / f"{name}.log").read_text(errors="replace")
+            try:
+                self._count(name, cpu_seconds(text))
+            except BenchError:
+                pass
+            raise
+        self._count(name, cpu_seconds(log))
         return folder, log
+
+    def _count(self, name, seconds):
+        with self.lock:
+            self.cpu += seconds
+            self.log[name] = seconds
 
 
 def _ended(text):
@@ -70,23 +85,92 @@ CURVE_POINTS = (0.26, 0.35, 0.44)
 INNER_WINDOW = (0.25, 0.45)
 
 
-def oscillator_frequency(runner, band, vctrl):
-    """Frequency of one band at one vctrl, with the clock buffer and its flop loads."""
+# Integration settings, tried in turn: gear with a fixed step ceiling, then
+# with a hundredth of the default charge tolerance and a shorter ceiling,
+# which the fast corner needs where the step collapses on vctrl (the gate
+# load of the ring's starving devices). Once a setting has failed, the later
+# runs of the same corner start from the next one. The supplies ramp from
+# zero, because the kit cells' operating point does not converge at full
+# supply.
+OSC_SETTINGS = (("method=gear klu", 4), ("method=gear klu chgtol=1e-16", 3))
+
+
+def oscillator_deck(corner, band, vctrl, stop_ns, setting=0):
+    """Oscillator and clock buffer with the divider, delay cell and retimer on ck_div."""
+    lines = _title(corner, f"ORPAL oscillator, band {band}, vctrl {vctrl:.4f} V") + [
+        "Vdd      vdd       0 PWL(0 0 50p {vdd})",
+        "Vbench   vdd_bench 0 PWL(0 0 50p {vdd})",
+        f"Vctrl    vctrl_src 0 {vctrl:.5f}",
+        "Rctrl    vctrl_src vctrl {3.5k*rfac}",
+        "Cctrl    vctrl 0 {3.3p*cfac}",
+        "Ven      en_src 0 PWL(0 0 0.1n 0 0.12n {vdd})",
+        "Ren      en_src en 200",
+        "Vrst     rst_src 0 {vdd}",
+        "Rrst     rst_src rst 200",
+        "Vzero    zero 0 0",
+        *band_lines(band, True),
+        "Xvco     vdd 0 en vctrl band5 band4 band3 band2 band1 band0 osc vco",
+        "Xclkbuf  vdd 0 osc ck_div ck_out clkbuf",
+        "Xdivider vdd 0 ck_div rst zero zero zero zero zero div divider",
+        "Xdelay   vdd 0 ck_div div dly delay_cell",
+        "Xretime  vdd 0 ck_div div dly pa pb retimer",
+        "Xload    0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
+        f".options {OSC_SETTINGS[setting][0]}",
+        f".tran {OSC_SETTINGS[setting][1]}p {stop_ns:.3f}n 0 {OSC_SETTINGS[setting][1]}p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata osc.txt v(ck_div)",
+        *_ended(None),
+    ]
+    return "\n".join(lines)
+
+
+def oscillator_frequency(runner, band, vctrl, guess_hz=None):
+    """Frequency of one band at one vctrl, with the clock buffer and its flop loads.
+
+    The run is sized for four cycles after OSC_FROM_NS at a low guess of the
+    band's frequency, and run again twice as long if it gives fewer edges.
+    """
+    guess = 0.8 * guess_hz if guess_hz else 0.9e9 * 5.0 ** (band / 63)
+    stop = max(OSC_STOP_NS, OSC_FROM_NS + 4.5e9 / guess)
     name = f"osc_b{band}_v{round(vctrl * 1000)}"
-    stop = OSC_STOP_NS * max(1.0, 3.6e9 / (1.2e9 * 5.0 ** (band / 63)))
-    text = oscillator_deck(runner.corner, band, vctrl, stop_ns=stop)
-    text = text.replace("\nrun\n", "\nrun\nrusage all\n")
-    folder, _ = runner.run(name, text)
-    wave = measure.load_wrdata(folder / "osc.txt", ["v(ck_div)"])
-    rises = measure.crossings(wave["time"], wave["v(ck_div)"], runner.corner.vdd / 2, "rise")
-    rises = rises[rises > OSC_FROM_NS * 1e-9]
-    return 1.0 / measure.mean_period(rises, minimum=3)
+    for attempt in range(2):
+        while True:
+            setting = runner.osc_setting
+            try:
+                folder, _ = runner.run(f"{name}_{attempt}{setting}",
+                                       oscillator_deck(runner.corner, band, vctrl, stop, setting))
+                break
+            except BenchError:
+                if setting + 1 >= len(OSC_SETTINGS):
+                    raise
+                runner.osc_setting = max(runner.osc_setting, setting + 1)
+        wave = measure.load_wrdata(folder / "osc.txt", ["v(ck_div)"])
+        rises = measure.crossings(wave["time"], wave["v(ck_div)"], runner.corner.vdd / 2, "rise")
+        rises = rises[rises > OSC_FROM_NS * 1e-9]
+        if rises.size >= 4:
+            return 1.0 / measure.mean_period(rises, minimum=4)
+        stop *= 2
+    raise BenchError(f"band {band} at {vctrl} V gave {rises.size} edges in {stop / 2:.2f} ns")
 
 
-def frequencies(runner, points):
-    """Frequencies of (band, vctrl) points, two ngspice runs at a time."""
+def frequencies(runner, points, mid=None):
+    """Frequencies of (band, vctrl) points, two ngspice runs at a time.
+
+    Bands measured at mid-window, if given, set each run's length.
+    """
+    guesses = []
+    for band, _ in points:
+        if mid and len(mid) >= 2:
+            bands = sorted(mid)
+            guesses.append(float(np.exp(np.interp(band, bands, np.log([mid[b] for b in bands])))))
+        else:
+            guesses.append(None)
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        jobs = [pool.submit(oscillator_frequency, runner, band, vctrl) for band, vctrl in points]
+        jobs = [pool.submit(oscillator_frequency, runner, band, vctrl, guess)
+                for (band, vctrl), guess in zip(points, guesses)]
         return [job.result() for job in jobs]
 
 
@@ -120,23 +204,22 @@ def choose_bands(runner, targets, log):
     mid = dict(zip(FIRST_BANDS, frequencies(runner, [(band, MID_WINDOW) for band in FIRST_BANDS])))
     while min(targets) < mid[min(mid)] and min(mid) > 0:
         band = max(min(mid) - 16, 0)
-        mid[band] = frequencies(runner, [(band, MID_WINDOW)])[0]
+        mid[band] = frequencies(runner, [(band, MID_WINDOW)], mid)[0]
     while max(targets) >= mid[max(mid)] and max(mid) < 63:
         band = min(max(mid) + 16, 63)
-        mid[band] = frequencies(runner, [(band, MID_WINDOW)])[0]
-    for target in targets:
-        if not mid[min(mid)] < target < mid[max(mid)]:
-            raise BenchError(f"{target / 1e9:.4f} GHz is outside bands 0 to 63 "
-                             f"({mid[min(mid)] / 1e9:.3f} to {mid[max(mid)] / 1e9:.3f} GHz "
-                             f"at {MID_WINDOW} V)")
+        mid[band] = frequencies(runner, [(band, MID_WINDOW)], mid)[0]
+
+    def bracket(target):
+        """Adjacent bands around the target at mid-window, or an end band beyond it."""
+        below = [band for band in mid if mid[band] <= target]
+        above = [band for band in mid if mid[band] > target]
+        return (max(below) if below else -1), (min(above) if above else 64)
 
     # Bracket every target between two adjacent measured bands
     for _ in range(8):
         wanted = set()
         for target in targets:
-            bands = sorted(mid)
-            below = max(band for band in bands if mid[band] <= target)
-            above = min(band for band in bands if mid[band] > target)
+            below, above = bracket(target)
             if above - below == 1:
                 continue
             share = math.log(target / mid[below]) / math.log(mid[above] / mid[below])
@@ -147,7 +230,7 @@ def choose_bands(runner, targets, log):
         if not wanted:
             break
         wanted = sorted(wanted)
-        for band, frequency in zip(wanted, frequencies(runner, [(band, MID_WINDOW) for band in wanted])):
+        for band, frequency in zip(wanted, frequencies(runner, [(band, MID_WINDOW) for band in wanted], mid)):
             mid[band] = frequency
             log(f"band {band}: {frequency / 1e9:.4f} GHz at {MID_WINDOW} V")
     else:
@@ -158,13 +241,14 @@ def choose_bands(runner, targets, log):
     choices = []
     curves = {}
     for target in targets:
-        below = max(band for band in mid if mid[band] <= target)
-        order = sorted((below, below + 1), key=lambda band: abs(math.log(mid[band] / target)))
+        below, above = bracket(target)
+        order = sorted({min(max(below, 0), 63), min(max(above, 0), 63)},
+                       key=lambda band: abs(math.log(mid[band] / target)))
         best = None
         for band in order:
             need = [(band, volts) for volts in (CURVE_POINTS[0], CURVE_POINTS[2])
                     if (band, volts) not in curves]
-            for key, frequency in zip(need, frequencies(runner, need)):
+            for key, frequency in zip(need, frequencies(runner, need, mid)):
                 curves[key] = frequency
             hertz = (curves[(band, CURVE_POINTS[0])], mid[band], curves[(band, CURVE_POINTS[2])])
             point = lock_point(CURVE_POINTS, hertz, target)
@@ -324,10 +408,12 @@ def pump_noise_deck(corner, vctrl):
         "Vlow   low   0 0",
         "Vup    up_in 0 {vdd}",
         "Vdn    dn_in 0 0",
-        "Xben   0 vdd en_in en  HB1xp67_ASAP7_75t_R",
-        "Xblow  0 vdd low   off HB1xp67_ASAP7_75t_R",
-        "Xbup   0 vdd up_in up  HB1xp67_ASAP7_75t_R",
-        "Xbdn   0 vdd dn_in dn  HB1xp67_ASAP7_75t_R",
+        "* Gate inputs straight from their sources: the kit buffers' inner nodes",
+        "* stop the fast corner's operating point of 16 cells",
+        "Ren    en_in en  1",
+        "Roff   low   off 1",
+        "Rup    up_in up  1",
+        "Rdn    dn_in dn  1",
         "Xbias  vdd 0 en vbn vbp vmid vlo vhi bias",
         *[f"Xcell{cell} vdd 0 vbn vbp en off up dn off off out cp_cell" for cell in range(16)],
         f"Vout   out 0 dc {vctrl:.4f} ac 1",
@@ -419,21 +505,24 @@ def probe_subcircuit(netlist_text, name, extra_ports, new_name):
     return f".subckt {new_name} {' '.join(ports + list(extra_ports))}\n{rest}.ends {new_name}\n"
 
 
-def ring_load_lines(corner):
+def ring_load_lines():
     return [
-        "Vbench   vdd_bench 0 {vdd}",
         "Xclkbuf  vdd 0 osc ck_div ck_out clkbuf",
         "Xload1   0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "Xload2   0 vdd_bench ck_div ck_dload INVx1_ASAP7_75t_R",
     ]
 
 
-def band_lines(band):
+def band_lines(band, driven):
+    """The band code through kit inverters in a transient, or straight from DC sources."""
     lines = []
     for bit in range(5, -1, -1):
         level = (band >> bit) & 1
-        lines.append(f"Vband{bit} lband{bit} 0 {{{level}*vdd}}")
-        lines.append(f"Xband{bit} 0 vdd_bench lband{bit} band{bit} BUFx2_ASAP7_75t_R")
+        if driven:
+            lines.append(f"Vband{bit} lband_n{bit} 0 {{{1 - level}*vdd}}")
+            lines.append(f"Xband{bit} 0 vdd_bench lband_n{bit} band{bit} INVxp67_ASAP7_75t_R")
+        else:
+            lines.append(f"Vband{bit} band{bit} 0 {{{level}*vdd}}")
     return lines
 
 
@@ -452,17 +541,20 @@ def kick_times(period):
 def isf_deck(corner, probe, band, vctrl, period):
     kicks = kick_times(period)
     stop = kicks[-1][0] + (KICK_SPACING + 1) * period
+    # The supplies ramp from zero, because the kit cells' operating point does
+    # not converge at full supply at the fast corner
     lines = _title(corner, "ORPAL ring impulse sensitivity from charge kicks") + [
         probe,
-        "Vdd      vdd 0 {vdd}",
-        *band_lines(band),
-        "Ven      en_src 0 PWL(0 0 20p 0 40p {vdd})",
+        "Vdd      vdd 0 PWL(0 0 50p {vdd})",
+        "Vbench   vdd_bench 0 PWL(0 0 50p {vdd})",
+        *band_lines(band, True),
+        "Ven      en_src 0 PWL(0 0 60p 0 80p {vdd})",
         "Xen      0 vdd_bench en_src en BUFx2_ASAP7_75t_R",
         f"Vctrl    vctrl_src 0 {vctrl:.5f}",
         "Rctrl    vctrl_src vctrl {3.5k*rfac}",
         "Cctrl    vctrl 0 {3.3p*cfac}",
         "Xvco     vdd 0 en vctrl band5 band4 band3 band2 band1 band0 osc n0 n1 vs vco_probe",
-        *ring_load_lines(corner),
+        *ring_load_lines(),
     ]
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     for node in RING_NODES:
@@ -489,7 +581,7 @@ def isf_deck(corner, probe, band, vctrl, period):
 def kick_response(rises, kicks, period):
     """Phase shift of each kick (rad) from one least-squares fit of every rising edge.
 
-    Edges within 1.5 cycles after a kick are left out while the swing recovers.
+    Edges within one cycle after a kick are left out while the swing recovers.
     """
     rises = np.asarray(rises)
     start = kicks[0][0] - 3 * period
@@ -498,7 +590,7 @@ def kick_response(rises, kicks, period):
     keep = np.ones(rises.size, dtype=bool)
     for time, _ in kicks:
         columns.append((rises > time).astype(float))
-        keep &= ~((rises > time) & (rises < time + 1.5 * period))
+        keep &= ~((rises > time) & (rises < time + period))
     matrix = np.column_stack(columns)[keep]
     solution, residual, rank, _ = np.linalg.lstsq(matrix, rises[keep], rcond=None)
     if rank < matrix.shape[1]:
@@ -526,10 +618,8 @@ def stage_noise_deck(corner, probe, band, vctrl, points):
     lines = _title(corner, "ORPAL ring device noise at the cycle's bias points") + [
         probe,
         "Vdd      vdd 0 {vdd}",
-        "Vbench   vdd_bench 0 {vdd}",
-        *band_lines(band),
-        "Ven      en_in 0 {vdd}",
-        "Xen      0 vdd_bench en_in en BUFx2_ASAP7_75t_R",
+        *band_lines(band, False),
+        "Ven      en 0 {vdd}",
         f"Vctrl    vctrl 0 {vctrl:.5f}",
         "Xvco     vdd 0 en vctrl band5 band4 band3 band2 band1 band0 osc n0 n1 vs vco_probe",
         "Xclkbuf  vdd 0 osc ck_div ck_out clkbuf",
@@ -616,13 +706,23 @@ def ring_noise(runner, band, vctrl, target_hz):
 # Clock buffer edge noise
 # ----------------------------------------------------------------------------
 
-def buffer_deck(corner, switch_in=None):
-    """Clock buffer with its loads; a DC sweep of its input, or its output noise at switch_in."""
-    lines = _title(corner, "ORPAL clock buffer output noise at its switching point") + [
+# The chain's own gain would multiply its first stage's noise at a DC point,
+# so each stage is taken on its own: its input held where its output sits at
+# mid-rail, and the output noise integrated there. The first stage drives mid,
+# the second ck_div.
+BUFFER_STAGES = (("osc", "mid"), ("mid", "ck_div"))
+
+
+def buffer_deck(corner, probe, driven, output, level=None):
+    """Clock buffer with one stage's input held; a DC sweep, or the output noise at level."""
+    held = f"Vin      {driven} 0 dc {0.35 if level is None else level:.6f} ac 1"
+    lines = _title(corner, f"ORPAL clock buffer noise of the stage driving {output}") + [
+        probe,
         "Vdd      vdd 0 {vdd}",
         "Vbench   vdd_bench 0 {vdd}",
-        f"Vin      osc 0 dc {0.35 if switch_in is None else switch_in:.6f} ac 1",
-        "Xclkbuf  vdd 0 osc ck_div ck_out clkbuf",
+        held if driven == "osc" else "Vosc     osc 0 0",
+        held if driven == "mid" else "",
+        "Xclkbuf  vdd 0 osc ck_div ck_out mid clkbuf_probe",
         "Xload1   0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "Xload2   0 vdd_bench ck_div ck_dload INVx1_ASAP7_75t_R",
         ".options sparse",
@@ -630,27 +730,33 @@ def buffer_deck(corner, switch_in=None):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    if switch_in is None:
-        lines += [f"dc Vin 0 {corner.vdd:.4f} 0.5m", "wrdata sweep.txt v(ck_div)"]
+    if level is None:
+        lines += [f"dc Vin 0 {corner.vdd:.4f} 0.5m", f"wrdata sweep.txt v({output})"]
     else:
-        lines += ["op", "noise v(ck_div) Vin dec 10 1e3 1e12", "setplot noise1",
+        lines += ["op", f"noise v({output}) Vin dec 10 1e3 1e12", "setplot noise1",
                   "wrdata buffer.txt onoise_spectrum"]
     return "\n".join(lines + _ended(None))
 
 
 def buffer_noise(runner):
-    """Integrated output noise (V^2) of the clock buffer at its switching point."""
-    folder, _ = runner.run("buffer_sweep", buffer_deck(runner.corner))
-    volts, sweep = read_columns(folder / "sweep.txt", ["v(ck_div)"])
-    level = runner.corner.vdd / 2
-    falls = measure.crossings(volts, sweep["v(ck_div)"], level, "fall")
-    rises = measure.crossings(volts, sweep["v(ck_div)"], level, "rise")
-    points = np.concatenate([falls, rises])
-    if points.size != 1:
-        raise BenchError(f"the buffer output crosses mid-rail {points.size} times in its sweep")
-    folder, _ = runner.run("buffer_noise", buffer_deck(runner.corner, float(points[0])))
-    frequency, psd = read_spectrum(folder / "buffer.txt")
-    return float(np.trapezoid(psd, frequency))
+    """Output noise (V^2) of each clock buffer stage at its switching point, summed."""
+    corner = runner.corner
+    probe = probe_subcircuit(pathlib.Path(corner.netlist).read_text(), "clkbuf", ("mid",),
+                             "clkbuf_probe")
+    total = 0.0
+    for driven, output in BUFFER_STAGES:
+        name = f"buffer_{output}"
+        folder, _ = runner.run(f"{name}_sweep", buffer_deck(corner, probe, driven, output))
+        volts, sweep = read_columns(folder / "sweep.txt", [f"v({output})"])
+        level = corner.vdd / 2
+        points = np.concatenate([measure.crossings(volts, sweep[f"v({output})"], level, edge)
+                                 for edge in ("rise", "fall")])
+        if points.size != 1:
+            raise BenchError(f"{output} crosses mid-rail {points.size} times in its sweep")
+        folder, _ = runner.run(name, buffer_deck(corner, probe, driven, output, float(points[0])))
+        frequency, psd = read_spectrum(folder / "buffer.txt")
+        total += float(np.trapezoid(psd, frequency))
+    return total
 
 
 def edge_slew(wave, vdd, column="v(ck_div)"):
