@@ -222,3 +222,117 @@ def test_phase_error_far_from_lock_pairs_phases():
     offset, deviation = circular_offset(error[1:-1])
     assert abs(offset) == pytest.approx(1.9e-9, abs=3e-12)
     assert np.ptp(deviation) < 3e-12
+
+
+# Start in lock
+
+from orpal.loop_bench import (  # noqa: E402
+    CLOSE_EDGE,
+    Corner,
+    Start,
+    _bias_nodes,
+    close_time_ns,
+    first_lag,
+    reference_points,
+    reference_rises,
+    shifted_rises,
+    step_ps,
+)
+
+
+def first_comparison_wave(lag, m, close_ns=None, step=1e-12):
+    """One comparison after the close, its charge-weighted feedback lag late."""
+    close_ns = close_time_ns() if close_ns is None else close_ns
+    ref = (close_ns + TREF * 1e9) * 1e-9
+    time = np.arange(0.0, ref + 2e-9, step)
+    early = ref + lag - m * TVCO / 8
+    wave = {
+        "time": time,
+        "v(ref)": pulse_train(time, [close_ns * 1e-9, ref], 2e-9),
+        "v(pa)": pulse_train(time, [early], 2 * TVCO),
+        "v(pb)": pulse_train(time, [early + 2 * TVCO], 2 * TVCO),
+    }
+    for bit in range(4):
+        wave[f"v(mcode{bit})"] = np.full_like(time, VDD * ((m >> bit) & 1))
+    return wave
+
+
+@pytest.mark.parametrize("lag, m", [(120e-12, 8), (-45e-12, 11), (0.0, 4)])
+def test_first_lag_of_known_error_and_sign(lag, m):
+    wave = first_comparison_wave(lag, m)
+    assert first_lag(wave, VDD, close_time_ns()) == pytest.approx(lag, abs=1.5e-12)
+
+
+def test_first_lag_needs_a_comparison_after_the_close():
+    wave = first_comparison_wave(50e-12, 8)
+    wave["v(pb)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError):
+        first_lag(wave, VDD, close_time_ns())
+
+
+def test_first_lag_rejects_a_start_far_from_lock():
+    wave = first_comparison_wave(2.5e-9, 8)
+    with pytest.raises(BenchError):
+        first_lag(wave, VDD, close_time_ns())
+
+
+def test_shifted_rises_move_only_the_edges_after_the_close():
+    start = Start(band=45, vctrl=0.3, cell_current=6e-6, initial={}, first_lag=180e-12)
+    rises = shifted_rises(start, 50e-12, 10)
+    plain = reference_rises(len(rises))
+    assert rises[:CLOSE_EDGE + 1] == pytest.approx(plain[:CLOSE_EDGE + 1])
+    # the reference moves later by the lag to lose, so the feedback lags by 50 ps
+    assert rises[CLOSE_EDGE + 1:] - plain[CLOSE_EDGE + 1:] == pytest.approx(0.13, abs=1e-9)
+    assert len(rises) == CLOSE_EDGE + 12
+
+
+def test_reference_points_have_half_period_pulses():
+    points = reference_points([0.5, 4.5])
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert (4.5, 0) in points and (6.5, "{vdd}") in points
+
+
+def test_step_ceiling_is_shorter_at_the_fast_corner():
+    corner = Corner("ff", 0.735, None, None, None)
+    assert step_ps(corner) < step_ps(Corner("tt", 0.7, None, None, None))
+    with pytest.raises(BenchError):
+        step_ps(Corner("xx", 0.7, None, None, None))
+
+
+def test_bias_nodes_from_a_run(tmp_path):
+    (tmp_path / "bias.txt").write_text(
+        "time vbn vbp vmid vlo vhi xbias.a n.xbias.nc1#di i(vup)\n"
+        "0 0 0 0 0 0 0 0 0\n"
+        "1e-9 0.19 0.52 0.35 0.25 0.45 0.27 0.1 1e-6\n"
+    )
+    nodes = _bias_nodes(tmp_path)
+    assert nodes == {"vbn": 0.19, "vbp": 0.52, "vmid": 0.35, "vlo": 0.25, "vhi": 0.45,
+                     "xbias.a": 0.27}
+    assert _bias_nodes(tmp_path, 0.0)["vbp"] == 0.0
+
+
+def test_bias_nodes_reject_a_missing_port(tmp_path):
+    (tmp_path / "bias.txt").write_text("time vbn vbp vmid vlo\n0 0.19 0.52 0.35 0.25\n")
+    with pytest.raises(BenchError):
+        _bias_nodes(tmp_path)
+    (tmp_path / "bias.txt").write_text("time vbn vbp vmid vlo vhi\n")
+    with pytest.raises(BenchError):
+        _bias_nodes(tmp_path)
+    (tmp_path / "bias.txt").write_text("time vbn vbp vmid vlo vhi\n0 0.19 0.52 x 0.25 0.45\n")
+    with pytest.raises(BenchError):
+        _bias_nodes(tmp_path)
+
+
+def test_cpu_seconds_add_setup_and_analysis():
+    from orpal.loop_bench import Cost, cpu_seconds
+    log = ("Netlist loading time = 0.5\nSubckt and Param expansion time = 0.25\n"
+           "Netlist parsing time = 0.25\nTotal analysis time (seconds) = 12\n"
+           "Transient analysis time = 11.5\nAccepted timepoints = 2300\n")
+    assert cpu_seconds(log) == pytest.approx(13.0)
+    cost = Cost()
+    cost.add(log)
+    cost.add(log)
+    assert (cost.seconds, cost.transient, cost.steps) == (26.0, 23.0, 4600)
+    with pytest.raises(BenchError):
+        cpu_seconds(log.replace("Netlist parsing time", "Netlist time"))

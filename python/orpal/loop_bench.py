@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# loop_bench.py    closed-loop transistor bench of the ORPAL core
+# loop_bench.py    closed-loop transistor runs of the ORPAL core
 # ----------------------------------------------------------------------------
 
 import dataclasses
@@ -79,37 +79,55 @@ class LoopSetup:
         return self.ratio * FREF
 
 
-# Sequence of the run, in ns. The PFDs are released while the divider is
-# held, so both phases are low, and the divider after them. The bias needs
-# about 48 ns at tt to settle its currents within 1 %.
-T_ENABLE = 0.1
+# ----------------------------------------------------------------------------
+# Sequence and integration
+# ----------------------------------------------------------------------------
+
+# Times in ns. The reference rises at REF_DELAY + j*4 ns, and the logic
+# leaves reset before its first falling edge, so the carry and the cell code
+# are set before the close request is taken at rising edge CLOSE_EDGE.
 T_LOGIC = 1.0
-T_PFD = 49.0
-T_DIVIDER = 52.0
-PRE_CYCLES = 6
+REF_DELAY = 0.2
+CLOSE_EDGE = 1
+CLOSE_LEAD = 1.0
 
-# Largest time step: 50 steps in a cycle at 3.9 GHz
-STEP_PS = 5
+# Gear, because trap rang on the dynamic flops' floating nodes (7.4 Newton
+# iterations a step against 3.8). The step has a fixed ceiling and the
+# default charge tolerance. A step that spans a whole clock edge of the
+# flops and buffers leaves Newton without convergence under the kit's
+# gate-tunnelling model (igcmod = 1), and the step then collapses to
+# nothing; the ceiling keeps every edge at two steps or more. The fast
+# corner's edges need the shorter one. A charge tolerance of 1e-16 held the
+# step down instead, through every 0.15 fF wire load, at 1.5 ps on average
+# with 30 % of the time points rejected.
+SPICE_OPTIONS = "method=gear klu"
+STEP_PS = {"tt": 4.0, "ss": 4.0, "ff": 3.0}
 
-# The supplies ramp from zero in 50 ps, because the operating point of the
-# kit cells' extracted netlists does not converge at full supply. Gear
-# integration, because trap rang on the dynamic flops' floating nodes: it took
-# 7.4 Newton iterations a step against 3.8 and stopped on a collapsed step in
-# the open-loop alignment run. The charge tolerance is a hundredth of the
-# default, or the step collapses on vctrl, whose gate load is the ring's
-# starving devices. KLU factors faster than Sparse.
-SPICE_OPTIONS = "method=gear klu chgtol=1e-16"
+# Every run ramps its supplies from zero in 50 ps, because the operating
+# point of the kit cells' extracted netlists does not converge at full
+# supply. The bias needs about 48 ns to settle from zero, so the core runs
+# start its nodes, vctrl and c1 from .ic levels that the ramp carries to the
+# settled state (see bias_state). The core is enabled with the ramp, so the
+# ring starts with the supply and the bias is never disabled.
+T_ENABLE = 0.1
+
+
+def step_ps(corner):
+    """Step ceiling of a corner, by its process letters."""
+    key = corner.name if corner.name in STEP_PS else corner.name[:2]
+    if key not in STEP_PS:
+        raise BenchError(f"no step ceiling for corner {corner.name}")
+    return STEP_PS[key]
 
 
 # ----------------------------------------------------------------------------
 # Run budget
 # ----------------------------------------------------------------------------
 
-# The steps stay at STEP_PS, because the devices' charges give ngspice no
-# truncation-error control, and each step takes about four Newton iterations
-# of every device at about 11 us a device (measured on the whole core). The
-# budget in device-steps is the 60-minute limit of the bench at that rate,
-# less a fifth for a loaded machine, so the check is made by count.
+# Each step takes about four Newton iterations of every device at about
+# 11 us a device (measured on the whole core). The budget in device-steps is
+# the 60-minute limit of the whole-loop bench at that rate, less a fifth for
+# a loaded machine, so the check is made by count.
 NEWTON_PER_STEP = 4
 DEVICE_SECONDS = 11e-6
 BENCH_MINUTES = 60
@@ -169,19 +187,20 @@ def count_devices(subcircuits, top):
     return count(top.lower(), 0)
 
 
-def planned_steps(setup):
-    align = T_DIVIDER + (PRE_CYCLES + 2) * TREF * 1e9
-    closed = T_DIVIDER + setup.closed_ns
-    return int((align + closed) * 1e3 / STEP_PS)
+def planned_steps(setup, step=4.0):
+    """Steps of the alignment run and the closed run at a step ceiling in ps."""
+    align = close_time_ns() + TREF * 1e9 + 1.0
+    closed = close_time_ns() + TREF * 1e9 + setup.closed_ns
+    return int((align + closed) * 1e3 / step)
 
 
 def check_budget(corner, setup):
-    """Device-steps of the two core runs against the bench's budget."""
+    """Device-steps of the two core runs against the whole-loop bench's budget."""
     subcircuits = read_subcircuits([corner.netlist, ROOT / "spice" / "pfd_dac.sp",
                                     ROOT / "spice" / "orpal_loop.sp",
                                     ROOT / "spice" / "orpal_core.sp"])
     devices = count_devices(subcircuits, "orpal_core")
-    steps = planned_steps(setup)
+    steps = planned_steps(setup, step_ps(corner))
     return devices, steps, devices * steps
 
 
@@ -229,23 +248,39 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
+CPU_LINES = ("Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time",
+             r"Total analysis time \(seconds\)")
+
+
+def cpu_seconds(log_text):
+    """ngspice's own CPU time of a run, set-up and every analysis, from rusage."""
+    total = 0.0
+    for label in CPU_LINES:
+        found = re.search(rf"^{label}\s*=\s*([0-9.eE+-]+)", log_text, re.MULTILINE)
+        if not found:
+            raise BenchError(f"the log has no '{label}' line from rusage")
+        total += float(found.group(1))
+    return total
+
+
+@dataclasses.dataclass
+class Cost:
+    """ngspice's own CPU time of whole runs, and the transient time and steps."""
+    seconds: float = 0.0
+    transient: float = 0.0
+    steps: int = 0
+
+    def add(self, log_text):
+        seconds, points = transient_cost(log_text)
+        self.seconds += cpu_seconds(log_text)
+        self.transient += seconds
+        self.steps += points
+        return seconds, points
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-def _header(corner, title):
-    return [
-        f"* {title}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'spice' / 'pfd_dac.sp'}",
-        f".include {ROOT / 'spice' / 'orpal_loop.sp'}",
-        f".include {ROOT / 'spice' / 'orpal_core.sp'}",
-        "",
-        "Vdd       vdd       0 PWL(0 0 50p {vdd})",
-        "Vbench    vdd_bench 0 PWL(0 0 50p {vdd})",
-    ]
-
 
 def _band_sources(band):
     """The band code, inverted, as the logic hands it to the core's kit inverters."""
@@ -255,8 +290,42 @@ def _band_sources(band):
     return lines
 
 
+def _pwl(name, nodes, points, per_line=6):
+    """A PWL source over continuation lines."""
+    pairs = [f"{time:.6f}n {value}" for time, value in points]
+    lines = [f"{name} {nodes} PWL("]
+    for start in range(0, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[start:start + per_line]))
+    lines[-1] += ")"
+    return lines
+
+
+def reference_rises(count, shift_from=None, shift_ns=0.0):
+    """Rising edges of the reference in ns, those from index shift_from on moved by shift_ns."""
+    rises = REF_DELAY + np.arange(count) * TREF * 1e9
+    if shift_from is not None:
+        rises[shift_from:] += shift_ns
+    return rises
+
+
+def reference_points(rises, edge_ns=0.02):
+    """PWL corners of a 50 % reference with the given rising edges."""
+    half = TREF * 1e9 / 2
+    points = [(0.0, 0)]
+    for rise in rises:
+        fall = rise + half
+        points += [(rise, 0), (rise + edge_ns, "{vdd}"), (fall, "{vdd}"), (fall + edge_ns, 0)]
+    return points
+
+
+def close_time_ns():
+    """Rising edge at which the close request is taken."""
+    return float(reference_rises(CLOSE_EDGE + 1)[CLOSE_EDGE])
+
+
 def oscillator_deck(corner, band, vctrl, stop_ns=8.0):
     """Oscillator, clock buffer and their clock loads alone, at a fixed band and vctrl."""
+    step = step_ps(corner)
     lines = [
         f"* ORPAL oscillator calibration, band {band}, vctrl {vctrl:.4f} V",
         f".include {corner.header}",
@@ -282,7 +351,7 @@ def oscillator_deck(corner, band, vctrl, stop_ns=8.0):
         "Xload    0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "",
         f".options {SPICE_OPTIONS}",
-        f".tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
+        f".tran {step}p {stop_ns}n 0 {step}p",
         ".control",
         "run",
         "set wr_singlescale",
@@ -295,30 +364,183 @@ def oscillator_deck(corner, band, vctrl, stop_ns=8.0):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop_ns):
-    """The whole core with the loop logic co-simulated.
+BIAS_PORTS = ["vbn", "vbp", "vmid", "vlo", "vhi"]
+BIAS_STOP_NS = 80.0
+BIAS_SETTLED = 2e-3
+BIAS_CHECK_NS = 12.0
+BIAS_READY_NS = 8.0
+BIAS_STARTED = 1e-2
+RAMP_LANDING_NS = 1.0
+RAMP_ATTEMPTS = 4
+RAMP_TOLERANCE = 1e-3
+PARKED_CELLS = 14
 
-    closed = False holds the PFDs in reset for a calibration run.
+
+def bias_deck(corner, vctrl, stop_ns, initial=None, mid_load=True):
+    """The bias with the sixteen unit cells, one steering up and one down into vctrl.
+
+    mid_load puts the filter's 4 pF on vmid, as in the core. The bias's
+    start-up waits for vlo through that load, so the run that settles the
+    bias from zero leaves it out; it does not change the settled levels.
+    """
+    step = step_ps(corner)
+    lines = [
+        "* ORPAL bias and unit cells",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "",
+        "Vdd      vdd  0 PWL(0 0 50p {vdd})",
+        "Ven      en_src 0 PWL(0 0 50p {vdd})",
+        "Ren      en_src en 200",
+        "Vhigh    high 0 {vdd}",
+        "Vzero    zero 0 0",
+        "Xbias    vdd 0 en vbn vbp vmid vlo vhi bias",
+        *(["Cmid     vmid 0 {4p*cfac}"] if mid_load else []),
+        "Xup      vdd 0 vbn vbp en zero high zero zero zero out_up cp_cell",
+        "Xdown    vdd 0 vbn vbp en zero zero high zero zero out_down cp_cell",
+        *[f"Xpark{index} vdd 0 vbn vbp en zero zero zero zero zero out_park cp_cell"
+          for index in range(PARKED_CELLS)],
+        f"Vup      out_up 0 {vctrl:.6f}",
+        f"Vdown    out_down 0 {vctrl:.6f}",
+        f"Vpark    out_park 0 {vctrl:.6f}",
+        "",
+    ]
+    if initial:
+        names = list(initial)
+        for start in range(0, len(names), 4):
+            lines.append(".ic " + " ".join(f"v({name})={initial[name]:.6f}"
+                                           for name in names[start:start + 4]))
+    lines += [
+        f".options {SPICE_OPTIONS}",
+        f".tran {step}p {stop_ns}n 0 {5 * step}p",
+        ".control",
+        "run",
+        "rusage all",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata cells.txt i(vup) i(vdown)",
+        "wrdata bias.txt all",
+        "echo orpal run complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _bias_nodes(folder, at_ns=None):
+    """Bias node voltages from a bias run, at a time or at its end."""
+    with open(folder / "bias.txt") as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows:
+        raise BenchError("the bias run wrote no state")
+    try:
+        times = np.array([float(row[0]) for row in rows])
+    except ValueError as error:
+        raise BenchError(f"the bias run wrote a garbled time: {error}") from error
+    index = len(rows) - 1 if at_ns is None else int(np.searchsorted(times, at_ns * 1e-9))
+    try:
+        values = [float(field) for field in rows[min(index, len(rows) - 1)]]
+    except ValueError as error:
+        raise BenchError(f"the bias run wrote a garbled state: {error}") from error
+    if len(values) != len(names):
+        raise BenchError("the bias run wrote a row of the wrong width")
+    nodes = {}
+    for name, value in zip(names, values):
+        if name in BIAS_PORTS or (name.startswith("xbias.") and "#" not in name):
+            nodes[name] = value
+    missing = [name for name in BIAS_PORTS if name not in nodes]
+    if missing:
+        raise BenchError(f"the bias state lacks {missing}")
+    return nodes
+
+
+def _cell_currents(folder, start_ns, stop_ns):
+    cells = measure.load_wrdata(folder / "cells.txt", ["i(vup)", "i(vdown)"])
+    window = (cells["time"] >= start_ns * 1e-9) & (cells["time"] <= stop_ns * 1e-9)
+    if not np.any(window):
+        raise BenchError(f"no cell current between {start_ns} and {stop_ns} ns")
+    return float(np.mean(cells["i(vup)"][window])), float(-np.mean(cells["i(vdown)"][window]))
+
+
+def bias_state(corner, vctrl, folder, cost):
+    """Unit-cell current at vctrl, and bias node levels that land settled after the ramp.
+
+    The first run settles the bias from zero. The supply ramp drags the
+    nodes away from levels set at its start, so short runs correct the start
+    levels by what they miss at RAMP_LANDING_NS, and a last run checks that
+    they give the settled current within BIAS_STARTED from BIAS_READY_NS on,
+    before the first comparison of a core run.
+    """
+    deck = folder / "bias.sp"
+    deck.write_text(bias_deck(corner, vctrl, BIAS_STOP_NS, mid_load=False))
+    cost.add(run_ngspice(deck, folder))
+    up, down = _cell_currents(folder, BIAS_STOP_NS - 5.0, BIAS_STOP_NS)
+    if up <= 0 or down <= 0:
+        raise BenchError(f"unit cell current has the wrong sign: up {up:.3g} A, down {down:.3g} A")
+    before, _ = _cell_currents(folder, BIAS_STOP_NS - 15.0, BIAS_STOP_NS - 10.0)
+    if abs(up / before - 1) > BIAS_SETTLED:
+        raise BenchError(f"the bias has not settled: up current moved {abs(up / before - 1):.2%} "
+                         "in the last 10 ns")
+    settled = _bias_nodes(folder)
+
+    start = dict(settled)
+    for attempt in range(RAMP_ATTEMPTS):
+        deck = folder / "bias_ramp.sp"
+        deck.write_text(bias_deck(corner, vctrl, RAMP_LANDING_NS + 0.05, start))
+        cost.add(run_ngspice(deck, folder))
+        landed = _bias_nodes(folder, RAMP_LANDING_NS)
+        miss = {name: landed[name] - settled[name] for name in settled}
+        if max(abs(value) for value in miss.values()) < RAMP_TOLERANCE:
+            break
+        start = {name: start[name] - miss[name] for name in settled}
+
+    deck = folder / "bias_check.sp"
+    deck.write_text(bias_deck(corner, vctrl, BIAS_CHECK_NS, start))
+    cost.add(run_ngspice(deck, folder))
+    early_up, early_down = _cell_currents(folder, BIAS_READY_NS, BIAS_CHECK_NS)
+    for label, value, final in (("up", early_up, up), ("down", early_down, down)):
+        if abs(value / final - 1) > BIAS_STARTED:
+            raise BenchError(f"the bias started from its settled levels gives a {label} current "
+                             f"{value / final - 1:+.2%} from settled after {BIAS_READY_NS} ns")
+    initial = {f"xcore.xloop.{name}": value for name, value in start.items()}
+    return (up + down) / 2, initial
+
+
+def core_deck(corner, setup, band, vctrl, rises, close_ns, stop_ns, initial, columns,
+              output="loop.txt"):
+    """The whole core with the loop logic co-simulated, closed at close_ns.
+
+    rises are the reference's rising edges in ns. initial holds node
+    voltages for the operating point, the bias among them.
     """
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim")
 
-    pfd_release = T_PFD if closed else stop_ns + 1.0
+    step = step_ps(corner)
     constants = (
         bits(setup.frac_forced, 20)
         + bits(setup.nint, 4)
         + [int(setup.dwa), int(setup.lut), int(setup.swap), int(setup.cancel)]
     )
     din_constants = [f"d_din{index}" for index in range(29, 1, -1)]
-    lines = _header(corner, f"ORPAL closed loop at {corner.name}, N = {setup.ratio:.6f}")
-    lines += [
+    lines = [
+        f"* ORPAL core at {corner.name}, N = {setup.ratio:.6f}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'pfd_dac.sp'}",
+        f".include {ROOT / 'spice' / 'orpal_loop.sp'}",
+        f".include {ROOT / 'spice' / 'orpal_core.sp'}",
+        "",
+        "Vdd       vdd       0 PWL(0 0 50p {vdd})",
+        "Vbench    vdd_bench 0 PWL(0 0 50p {vdd})",
         "",
         "* Reference and controls, each through a 200 Ohm source impedance",
-        f"Vref     ref_src 0 PULSE(0 {{vdd}} {ref_delay_ns:.6f}n 20p 20p 1.98n 4n)",
+        *_pwl("Vref", "ref_src 0", reference_points(rises)),
         "Rref     ref_src ref 200",
-        f"Ven      en_src 0 PWL(0 0 {T_ENABLE}n 0 {T_ENABLE + 0.02}n {{vdd}})",
+        "Ven      en_src 0 PWL(0 0 50p {vdd})",
         "Ren      en_src en 200",
-        f"Vclose   close_src 0 PWL(0 0 {pfd_release:.6f}n 0 {pfd_release + 0.02:.6f}n {{vdd}})",
+        f"Vclose   close_src 0 PWL(0 0 {close_ns:.6f}n 0 {close_ns + 0.02:.6f}n {{vdd}})",
         "Rclose   close_src close 200",
         "Vpreset  preset_src 0 0",
         "Rpreset  preset_src preset 200",
@@ -354,15 +576,20 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
         "+ ck_out vctrl hi lo pa pb orpal_core",
         "Xckload 0 vdd_bench ck_out ck_load INVx1_ASAP7_75t_R",
         "",
-        f".ic v(vctrl)={vctrl:.6f} v(xcore.xfilter.c1)={vctrl:.6f}",
+    ]
+    held = {"vctrl": vctrl, "xcore.xloop.xfilter.c1": vctrl, **initial}
+    names = list(held)
+    for start in range(0, len(names), 4):
+        lines.append(".ic " + " ".join(f"v({name})={held[name]:.6f}" for name in names[start:start + 4]))
+    lines += [
         f".options {SPICE_OPTIONS}",
-        f".tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p",
+        f".tran {step}p {stop_ns:.3f}n 0 {step}p",
         ".control",
         "run",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(ck_out) v(ref) v(pa) v(pb) v(vctrl) v(mcode3) v(mcode2) v(mcode1) v(mcode0) i(vdd)",
+        f"wrdata {output} " + " ".join(columns),
         "echo orpal run complete",
         ".endc",
         ".end",
@@ -374,17 +601,24 @@ def loop_deck(corner, setup, band, vctrl, closed, ref_delay_ns, divider_ns, stop
 # Calibration
 # ----------------------------------------------------------------------------
 
-def oscillator_frequency(corner, band, vctrl, folder):
+OSC_STOP_NS = 4.5
+OSC_FROM_NS = 1.5
+
+
+def oscillator_frequency(corner, band, vctrl, folder, cost=None):
     deck = folder / f"osc_b{band}_v{vctrl:.4f}.sp"
-    deck.write_text(oscillator_deck(corner, band, vctrl))
-    run_ngspice(deck, folder)
+    deck.write_text(oscillator_deck(corner, band, vctrl, OSC_STOP_NS).replace(
+        "\nrun\n", "\nrun\nrusage all\n"))
+    text = run_ngspice(deck, folder)
+    if cost is not None:
+        cost.add(text)
     wave = measure.load_wrdata(folder / "osc.txt", ["v(ck_div)"])
     rises = measure.crossings(wave["time"], wave["v(ck_div)"], corner.vdd / 2, "rise")
-    rises = rises[rises > 3e-9]
-    return 1.0 / measure.mean_period(rises, minimum=8)
+    rises = rises[rises > OSC_FROM_NS * 1e-9]
+    return 1.0 / measure.mean_period(rises, minimum=5)
 
 
-def find_band_and_vctrl(corner, setup, folder, log):
+def find_band_and_vctrl(corner, setup, folder, log, cost=None):
     """Binary band search at mid-window, then a secant on vctrl, as the logic would."""
     target = setup.target_hz
     middle = 0.35
@@ -392,7 +626,7 @@ def find_band_and_vctrl(corner, setup, folder, log):
         low, high = 0, 63
         while low < high:
             band = (low + high) // 2
-            frequency = oscillator_frequency(corner, band, middle, folder)
+            frequency = oscillator_frequency(corner, band, middle, folder, cost)
             log(f"band {band}: {frequency / 1e9:.4f} GHz at {middle} V")
             if frequency < target:
                 low = band + 1
@@ -405,8 +639,8 @@ def find_band_and_vctrl(corner, setup, folder, log):
     if setup.vctrl is not None:
         return band, setup.vctrl
     v0, v1 = middle - 0.03, middle + 0.03
-    f0 = oscillator_frequency(corner, band, v0, folder)
-    f1 = oscillator_frequency(corner, band, v1, folder)
+    f0 = oscillator_frequency(corner, band, v0, folder, cost)
+    f1 = oscillator_frequency(corner, band, v1, folder, cost)
     for _ in range(3):
         if f1 == f0:
             raise BenchError("the oscillator does not tune with vctrl")
@@ -415,7 +649,7 @@ def find_band_and_vctrl(corner, setup, folder, log):
             raise BenchError(f"band {band} would need vctrl = {v2:.3f} V for "
                              f"{target / 1e9:.4f} GHz, outside the control window")
         v0, f0 = v1, f1
-        v1, f1 = v2, oscillator_frequency(corner, band, v2, folder)
+        v1, f1 = v2, oscillator_frequency(corner, band, v2, folder, cost)
         log(f"band {band}: {f1 / 1e9:.5f} GHz at {v1:.4f} V")
         if abs(f1 / target - 1) < 2e-4:
             break
@@ -479,7 +713,93 @@ def moving_mean(values, width):
 
 
 # ----------------------------------------------------------------------------
-# The run
+# Start in lock
+# ----------------------------------------------------------------------------
+
+WAVE_COLUMNS = ["v(ck_out)", "v(ref)", "v(pa)", "v(pb)", "v(vctrl)",
+                "v(mcode3)", "v(mcode2)", "v(mcode1)", "v(mcode0)", "i(vdd)"]
+ALIGN_TAIL_NS = 0.8
+RAMP_STOP_NS = 0.3
+FIRST_ERROR_LIMIT = 2e-9
+
+
+@dataclasses.dataclass
+class Start:
+    """The state every closed run starts from."""
+    band: int
+    vctrl: float
+    cell_current: float
+    initial: dict
+    first_lag: float
+
+
+def first_lag(wave, vdd, close_ns):
+    """Charge-weighted feedback minus reference at the first comparison after the close."""
+    time = wave["time"]
+    after = (close_ns + 0.5 * TREF * 1e9) * 1e-9
+    ref = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    pa = measure.crossings(time, wave["v(pa)"], vdd / 2, "rise")
+    pb = measure.crossings(time, wave["v(pb)"], vdd / 2, "rise")
+    ref, pa, pb = ref[ref > after], pa[pa > after], pb[pb > after]
+    if ref.size == 0 or pa.size == 0 or pb.size == 0:
+        raise BenchError("no comparison after the close request")
+    early = min(pa[0], pb[0])
+    late = max(pa[0], pb[0])
+    m = int(mcode_at(wave, [early], vdd)[0])
+    if not 4 <= m <= 12:
+        raise BenchError(f"cell code {m} outside 4 to 12 at the first comparison")
+    feedback = ((16 - m) * early + m * late) / 16.0
+    lag = float(feedback - ref[0])
+    if abs(lag) > FIRST_ERROR_LIMIT:
+        raise BenchError(f"the first comparison is {lag * 1e12:.0f} ps from lock; "
+                         "the divider's release does not follow its reference edge")
+    return lag
+
+
+def prepare_start(corner, setup, folder, log, cost):
+    """Band, vctrl, bias and the first comparison's lag of a run closed at CLOSE_EDGE.
+
+    The lag comes from a short core run up to the first comparison, which
+    every later run repeats exactly, so moving the reference edges after the
+    close edge sets the starting phase error of those runs.
+    """
+    band, vctrl = find_band_and_vctrl(corner, setup, folder, log, cost)
+    log(f"start state: band {band}, vctrl {vctrl:.4f} V")
+    current, initial = bias_state(corner, vctrl, folder, cost)
+    log(f"unit cell current {current * 1e6:.3f} uA")
+
+    # The ramp couples vctrl up by several millivolts, so vctrl starts that
+    # much lower, and c1 at the calibrated level.
+    close = close_time_ns()
+    rises = reference_rises(CLOSE_EDGE + 3)
+    deck = folder / "ramp.sp"
+    deck.write_text(core_deck(corner, setup, band, vctrl, rises, close - CLOSE_LEAD, RAMP_STOP_NS,
+                              initial, WAVE_COLUMNS))
+    cost.add(run_ngspice(deck, folder))
+    wave = measure.load_wrdata(folder / "loop.txt", WAVE_COLUMNS)
+    after = wave["time"] >= (RAMP_STOP_NS - 0.05) * 1e-9
+    jump = float(np.mean(wave["v(vctrl)"][after])) - vctrl
+    initial = {**initial, "vctrl": vctrl - jump}
+    log(f"the supply ramp moves vctrl by {jump * 1e3:+.2f} mV")
+
+    stop = float(rises[CLOSE_EDGE + 1]) + ALIGN_TAIL_NS
+    deck = folder / "align.sp"
+    deck.write_text(core_deck(corner, setup, band, vctrl, rises, close - CLOSE_LEAD, stop,
+                              initial, WAVE_COLUMNS))
+    cost.add(run_ngspice(deck, folder))
+    wave = measure.load_wrdata(folder / "loop.txt", WAVE_COLUMNS)
+    lag = first_lag(wave, corner.vdd, close)
+    log(f"alignment: first comparison lags the reference by {lag * 1e12:.1f} ps")
+    return Start(band, vctrl, current, initial, lag)
+
+
+def shifted_rises(start, lag, cycles):
+    """Reference edges that give the first comparison the wanted lag."""
+    return reference_rises(CLOSE_EDGE + cycles + 2, CLOSE_EDGE + 1, (start.first_lag - lag) * 1e9)
+
+
+# ----------------------------------------------------------------------------
+# The whole loop
 # ----------------------------------------------------------------------------
 
 SETTLE_TOLERANCE = 2e-12
@@ -488,52 +808,24 @@ FINAL_CYCLES = 100
 
 
 def run_loop(corner, setup, folder, log=print):
-    """Calibrate, align the phase, close the loop and measure it."""
+    """Calibrate, start near lock with the set phase error, and measure the closed loop."""
     write_spiceinit(folder)
-    band, vctrl = find_band_and_vctrl(corner, setup, folder, log)
-    log(f"start state: band {band}, vctrl {vctrl:.4f} V")
+    cost = Cost()
+    start = prepare_start(corner, setup, folder, log, cost)
 
-    # Open-loop run for the phase of the divider against the reference
-    ref_delay = 0.5
-    stop = T_DIVIDER + (PRE_CYCLES + 2) * TREF * 1e9
-    deck = folder / "align.sp"
-    deck.write_text(loop_deck(corner, setup, band, vctrl, False, ref_delay, T_DIVIDER, stop))
-    run_ngspice(deck, folder)
-    wave = measure.load_wrdata(folder / "loop.txt", WAVE_COLUMNS)
-    vco = measure.crossings(wave["time"], wave["v(ck_out)"], corner.vdd / 2, "rise")
-    period = measure.mean_period(vco[vco > (T_DIVIDER - 8) * 1e-9], minimum=8)
-    _, error = interpolated_phase_error(wave, corner.vdd, (T_DIVIDER + 2 * TREF * 1e9) * 1e-9)
-    if error.size < 4:
-        raise BenchError("too few cycles in the alignment run")
-    offset, deviation = circular_offset(error[2:])
-    spread = np.ptp(deviation)
-    if spread > period / 2:
-        raise BenchError(f"open-loop phase error spreads over {spread * 1e12:.0f} ps; "
-                         "the cell code does not follow the divider")
-    log(f"alignment: vco {1 / period / 1e9:.5f} GHz, phase {offset * 1e12:.1f} ps, "
-        f"spread {spread * 1e12:.1f} ps")
-
-    # Shift the divider by whole VCO cycles and the reference by the rest
-    shift = round((offset - setup.phase_error) / period)
-    rest = setup.phase_error - offset + shift * period
-    divider_ns = T_DIVIDER + shift * period * 1e9
-    ref_delay += rest * 1e9
-    if divider_ns <= T_PFD + 0.2:
-        raise BenchError("divider release would come before the PFDs are released")
-
-    # Closed loop
-    stop = divider_ns + setup.closed_ns
+    cycles = int(np.ceil(setup.closed_ns * 1e-9 / TREF))
+    rises = shifted_rises(start, -setup.phase_error, cycles)
+    close = close_time_ns()
+    stop = float(rises[CLOSE_EDGE + cycles]) + ALIGN_TAIL_NS
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(corner, setup, band, vctrl, True, ref_delay, divider_ns, stop))
-    log_text = run_ngspice(deck, folder)
-    seconds, points = transient_cost(log_text)
+    deck.write_text(core_deck(corner, setup, start.band, start.vctrl, rises, close - CLOSE_LEAD,
+                              stop, start.initial, WAVE_COLUMNS))
+    seconds, points = cost.add(run_ngspice(deck, folder))
     wave = measure.load_wrdata(folder / "loop.txt", WAVE_COLUMNS)
-    return loop_figures(corner, setup, wave, divider_ns * 1e-9, stop * 1e-9, seconds, points,
-                        band, vctrl)
-
-
-WAVE_COLUMNS = ["v(ck_out)", "v(ref)", "v(pa)", "v(pb)", "v(vctrl)",
-                "v(mcode3)", "v(mcode2)", "v(mcode1)", "v(mcode0)", "i(vdd)"]
+    figures = loop_figures(corner, setup, wave, close * 1e-9, stop * 1e-9, seconds, points,
+                           start.band, start.vctrl)
+    figures["cpu_minutes"] = cost.seconds / 60.0
+    return figures
 
 
 def loop_figures(corner, setup, wave, closed_at, stop, seconds, points, band, vctrl):
