@@ -400,43 +400,44 @@ NOISE_SWEEP = "dec 5 1e3 1e9"
 RING_SWEEP = "dec 3 1e3 1e9"
 
 
-def pump_noise_deck(corner, vctrl):
-    """Bias and 16 cells on one held output, current noise with every up and every down on."""
-    lines = _title(corner, "ORPAL pump current noise") + [
-        "Vdd    vdd   0 {vdd}",
-        "Ven    en_in 0 {vdd}",
-        "Vlow   low   0 0",
-        "Vup    up_in 0 {vdd}",
-        "Vdn    dn_in 0 0",
-        "* Gate inputs straight from their sources: the kit buffers' inner nodes",
-        "* stop the fast corner's operating point of 16 cells",
-        "Ren    en_in en  1",
-        "Roff   low   off 1",
-        "Rup    up_in up  1",
-        "Rdn    dn_in dn  1",
+def pump_noise_deck(corner, vctrl, cells, state, nodesets=None):
+    """Bias and some cells on one held output, with every up or every down on.
+
+    Without nodesets the input turns on at 0.5 ns in a short transient whose
+    last point gives them. With nodesets the deck runs .noise of the output
+    current there: the operating point with the input on does not converge
+    from scratch at every corner.
+    """
+    on = "{vdd}" if nodesets else "PWL(0 0 0.5n 0 0.52n {vdd})"
+    lines = _title(corner, f"ORPAL pump current noise, {cells} cells, {state} on") + [
+        "Vdd    vdd 0 {vdd}",
+        "Ven    en  0 {vdd}",
+        "Voff   off 0 0",
+        f"Vup    up  0 {on if state == 'up' else 0}",
+        f"Vdn    dn  0 {on if state == 'down' else 0}",
         "Xbias  vdd 0 en vbn vbp vmid vlo vhi bias",
-        *[f"Xcell{cell} vdd 0 vbn vbp en off up dn off off out cp_cell" for cell in range(16)],
+        *[f"Xcell{cell} vdd 0 vbn vbp en off up dn off off out cp_cell" for cell in range(cells)],
         f"Vout   out 0 dc {vctrl:.4f} ac 1",
         "Hsense sense 0 Vout 1",
         ".options abstol=1e-10 rshunt=1e12 sparse",
-        ".control",
-        "op",
-        "let supply = v(vdd)",
-        'set supply = "$&supply"',
-        f"noise v(sense) Vout {NOISE_SWEEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "setplot noise1",
-        "wrdata pump_up.txt onoise_spectrum",
-        "alter vup dc = 0",
-        "alter vdn dc = $supply",
-        "op",
-        f"noise v(sense) Vout {NOISE_SWEEP}",
-        "setplot noise3",
-        "wrdata pump_down.txt onoise_spectrum",
-        *_ended(None),
     ]
-    return "\n".join(lines)
+    if nodesets:
+        lines += [f".nodeset v({name})={value:.9g}" for name, value in nodesets.items()]
+        lines += [".control", "op", f"noise v(sense) Vout {NOISE_SWEEP}", "setplot noise1"]
+    else:
+        lines += [".control", "tran 5p 4n"]
+    lines += ["set wr_singlescale", "set wr_vecnames",
+              "wrdata pump.txt onoise_spectrum" if nodesets else "wrdata final.txt all"]
+    return "\n".join(lines + _ended(None))
+
+
+def final_nodes(path):
+    """Node voltages at the last point of a wrdata file of every vector."""
+    time, _ = read_columns(path, [])
+    rows = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    fixed = {"time", "vdd", "en", "off", "up", "dn", "out", "sense"}
+    return {name: float(value) for name, value in zip(rows[0], rows[-1])
+            if "#" not in name and name.lower() not in fixed}
 
 
 def read_columns(path, columns):
@@ -466,11 +467,31 @@ def read_spectrum(path):
 
 
 def pump_noise(runner, vctrl):
-    """Current noise density (A^2/Hz) of the 16 cells with up on, and with down on."""
-    folder, _ = runner.run("pump_noise", pump_noise_deck(runner.corner, vctrl))
-    frequency, up = read_spectrum(folder / "pump_up.txt")
-    _, down = read_spectrum(folder / "pump_down.txt")
-    return frequency, up, down
+    """Current noise density (A^2/Hz) of the 16 cells with up on, and with down on.
+
+    The operating point of the bias and 16 cells does not converge at every
+    corner, so one and two cells are run. Each cell's own noise adds as n and
+    the shared bias's as n^2, so S(n) = n A + n^2 B gives A and B, and the
+    pump's 16 cells give 16 A + 256 B.
+    """
+    spectra = {}
+    for cells in (1, 2):
+        states = []
+        for state in ("up", "down"):
+            name = f"pump_{cells}_{state}"
+            folder, _ = runner.run(f"{name}_settle", pump_noise_deck(runner.corner, vctrl, cells, state))
+            nodesets = final_nodes(folder / "final.txt")
+            folder, _ = runner.run(name, pump_noise_deck(runner.corner, vctrl, cells, state, nodesets))
+            frequency, psd = read_spectrum(folder / "pump.txt")
+            states.append(psd)
+        spectra[cells] = states
+    pump = []
+    for index in range(2):
+        one, two = spectra[1][index], spectra[2][index]
+        shared = np.maximum((two - 2 * one) / 2, 0.0)
+        own = np.maximum(one - shared, 0.0)
+        pump.append(16 * own + 256 * shared)
+    return frequency, pump[0], pump[1]
 
 
 # ----------------------------------------------------------------------------
