@@ -336,3 +336,14 @@ def test_bench_fails_without_its_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert bench_module().main([]) == 1
     assert bench_module().main(["--fast"]) == 2
+
+
+def test_pump_noise_from_one_and_two_cells():
+    own, shared = np.array([1.0, 2.0]), np.array([0.1, 0.0])
+    one, two = own + shared, 2 * own + 4 * shared
+    assert np.allclose(model_bench.pump_from_counts(one, two), 16 * own + 256 * shared)
+    assert not np.allclose(model_bench.pump_from_counts(two, one), 16 * own + 256 * shared)
+    with pytest.raises(BenchError):
+        model_bench.pump_from_counts(one, two[:1])
+    with pytest.raises(BenchError):
+        model_bench.pump_from_counts(one, np.array([np.nan, 1.0]))

@@ -400,18 +400,24 @@ NOISE_SWEEP = "dec 5 1e3 1e9"
 RING_SWEEP = "dec 3 1e3 1e9"
 
 
+# The bias needs about 48 ns to settle from a supply ramp
+PUMP_ON_NS = 55
+PUMP_SETTLED_NS = 60
+
+
 def pump_noise_deck(corner, vctrl, cells, state, nodesets=None):
     """Bias and some cells on one held output, with every up or every down on.
 
-    Without nodesets the input turns on at 0.5 ns in a short transient whose
-    last point gives them. With nodesets the deck runs .noise of the output
-    current there: the operating point with the input on does not converge
-    from scratch at every corner.
+    Without nodesets the supply ramps from zero, the bias settles and the
+    input turns on, and the last point of that transient gives them. With
+    nodesets the deck runs .noise of the output current there: the operating
+    point does not converge from scratch at every corner.
     """
-    on = "{vdd}" if nodesets else "PWL(0 0 0.5n 0 0.52n {vdd})"
+    on = "{vdd}" if nodesets else f"PWL(0 0 {PUMP_ON_NS}n 0 {PUMP_ON_NS + 0.02}n {{vdd}})"
+    supply = "{vdd}" if nodesets else "PWL(0 0 50p {vdd})"
     lines = _title(corner, f"ORPAL pump current noise, {cells} cells, {state} on") + [
-        "Vdd    vdd 0 {vdd}",
-        "Ven    en  0 {vdd}",
+        f"Vdd    vdd 0 {supply}",
+        f"Ven    en  0 {supply}",
         "Voff   off 0 0",
         f"Vup    up  0 {on if state == 'up' else 0}",
         f"Vdn    dn  0 {on if state == 'down' else 0}",
@@ -425,7 +431,7 @@ def pump_noise_deck(corner, vctrl, cells, state, nodesets=None):
         lines += [f".nodeset v({name})={value:.9g}" for name, value in nodesets.items()]
         lines += [".control", "op", f"noise v(sense) Vout {NOISE_SWEEP}", "setplot noise1"]
     else:
-        lines += [".control", "tran 5p 4n"]
+        lines += [".control", f"tran 20p {PUMP_SETTLED_NS}n uic"]
     lines += ["set wr_singlescale", "set wr_vecnames",
               "wrdata pump.txt onoise_spectrum" if nodesets else "wrdata final.txt all"]
     return "\n".join(lines + _ended(None))
@@ -466,6 +472,16 @@ def read_spectrum(path):
     return frequency, data["onoise_spectrum"] ** 2
 
 
+def pump_from_counts(one, two, cells=16):
+    """Noise of `cells` cells from runs of one and two: S(n) = n A + n^2 B."""
+    one, two = np.asarray(one, dtype=float), np.asarray(two, dtype=float)
+    if one.shape != two.shape or one.size == 0 or not np.all(np.isfinite(one + two)):
+        raise BenchError("the one-cell and two-cell spectra do not match")
+    shared = np.maximum((two - 2 * one) / 2, 0.0)
+    own = np.maximum(one - shared, 0.0)
+    return cells * own + cells ** 2 * shared
+
+
 def pump_noise(runner, vctrl):
     """Current noise density (A^2/Hz) of the 16 cells with up on, and with down on.
 
@@ -485,12 +501,7 @@ def pump_noise(runner, vctrl):
             frequency, psd = read_spectrum(folder / "pump.txt")
             states.append(psd)
         spectra[cells] = states
-    pump = []
-    for index in range(2):
-        one, two = spectra[1][index], spectra[2][index]
-        shared = np.maximum((two - 2 * one) / 2, 0.0)
-        own = np.maximum(one - shared, 0.0)
-        pump.append(16 * own + 256 * shared)
+    pump = [pump_from_counts(spectra[1][index], spectra[2][index]) for index in range(2)]
     return frequency, pump[0], pump[1]
 
 
