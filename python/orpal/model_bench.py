@@ -414,7 +414,7 @@ def pump_noise_deck(corner, vctrl, cells, state, nodesets=None):
     point does not converge from scratch at every corner.
     """
     on = "{vdd}" if nodesets else f"PWL(0 0 {PUMP_ON_NS}n 0 {PUMP_ON_NS + 0.02}n {{vdd}})"
-    supply = "{vdd}" if nodesets else "PWL(0 0 50p {vdd})"
+    supply = "{vdd}" if nodesets else "PWL(0 0 1n {vdd})"
     lines = _title(corner, f"ORPAL pump current noise, {cells} cells, {state} on") + [
         f"Vdd    vdd 0 {supply}",
         f"Ven    en  0 {supply}",
@@ -431,6 +431,7 @@ def pump_noise_deck(corner, vctrl, cells, state, nodesets=None):
         lines += [f".nodeset v({name})={value:.9g}" for name, value in nodesets.items()]
         lines += [".control", "op", f"noise v(sense) Vout {NOISE_SWEEP}", "setplot noise1"]
     else:
+        lines[-1] += " method=gear"
         lines += [".control", f"tran 20p {PUMP_SETTLED_NS}n uic"]
     lines += ["set wr_singlescale", "set wr_vecnames",
               "wrdata pump.txt onoise_spectrum" if nodesets else "wrdata final.txt all"]
