@@ -11,7 +11,7 @@
 * floats, kept up by the leakage of its writer, whose gate rests under vdd.
 *
 * Each latch output carries 8 fF, which slows the regeneration time constant
-* from about 2.5 ps to about 8 ps, above the 5 ps steps of the loop runs. An
+* from about 2.5 ps to 8 to 13 ps, above the 5 ps steps of the loop runs. An
 * implicit integrator that steps over a faster unstable mode misjudges its
 * growth, so a decision within a fraction of a mV of a threshold, which
 * regenerates late and from a small start, collapsed the time step at ff.
