@@ -223,7 +223,7 @@ def plot_table(table, png, title):
     import matplotlib.pyplot as plt
 
     offsets, columns = read_table(table)
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=72)
     for name, psd in columns.items():
         # L(f) = S_phi(f) / 2 for small phase noise
         level = 10 * np.log10(np.maximum(psd / 2, 1e-30))

@@ -1,0 +1,395 @@
+=====================
+ORPAL loop model
+=====================
+
+1. Design
+=========
+
+The loop model (python/orpal/model.py) is a sampled description of the ORPAL
+loop with one step a reference cycle. A step runs from one falling edge of the
+reference to the next, so the loop logic clocks at its start and the rising
+edge lies in its middle, as in the circuit. Inside a step the pump current is
+constant between events (the reference edge, the divider's early and late
+edges, the ends of the reset pulses), and the filter and the oscillator are
+solved in closed form over each interval. Nothing is linearised across a cycle,
+so the same model serves for lock, for pull-in from reset and for the
+fractional spurs. The logic is the RTL of rtl/loop_logic.sv written again in
+Python and checked against it bit for bit in Icarus (tests/test_model.py).
+
+The model takes its parameters from short transistor runs of the blocks at the
+corner under test, made by benches/model.py with python/orpal/model_bench.py,
+and from the mismatch bench's code in python/orpal/mismatch.py. Noise is not
+simulated in the time domain. The jitter is an estimate from the ring's
+impulse sensitivity, from .noise of the ring, the pump and the clock buffer at
+their bias points, and from
+the loop's transfer to the output (python/orpal/noise.py).
+
+2. Equations
+============
+
+2.1 Logic
+---------
+
+The accumulator adds the 20-bit word with its LSB forced high and hands its
+carry to the divider and its residue ε to the modulator. The gain LUT adds the
+first difference of ε(1−ε)/(2 Nnom) (Nnom = nint + 1/2, 2^-10 Tvco a step) to
+the residue, the first-order ΣΔ quantises the sum to q = 0 to 8 in steps of
+Tvco/8, and the code m = 4 + q selects m cells for the late path through DWA
+over 16 cells. Swap inverts every select and exchanges the two phase paths
+under the LFSR x^28 + x^25 + 1. A carry registered at falling edge k sets the
+divider cycle that ends at rising edge k+2, and the code made from the residue
+of falling edge k is applied at rising edge k+2.
+
+2.2 Phase detectors and cells
+-----------------------------
+
+Each path has a tri-state PFD. Its first edge turns on up (reference first) or
+down (feedback first), its second edge turns on the other output, and both
+stay on for the reset pulse tr. A cell on a path gives its up current Iu,i
+while up is on and sinks its down current Id,i while down is on. Cell i has
+Iu,i = (Icp/16)(1 + δ/2)(1 + a_i) and Id,i = (Icp/16)(1 − δ/2)(1 + b_i), where
+δ is the up/down difference and a_i, b_i are the cell's own mismatch. At the
+second edge each cell adds an extra charge Qx(s), taken from the detector run
+against the spacing s of the reference after the feedback edge, which holds
+the parked-node charge and every other departure from current times width. The
+path skew delays path a's feedback edge against path b's.
+
+With m cells on the late path and no errors the net charge of a cycle is
+
+  Q = Icp (m Tvco/8 − x) = −Icp e,
+
+where x is the early phase's lead on the reference, and the phase error is
+
+  e = tref − ((16 − m) tearly + m tlate)/16,
+
+the reference edge minus the charge-weighted feedback edge. It is zero in lock.
+
+2.3 Filter and oscillator
+-------------------------
+
+The filter is C2 on vctrl and R in series with C1. With the total charge
+q = C1 v1 + C2 v2, the voltage d = v2 − v1 across R, τ = R C1 C2/(C1 + C2) and
+a constant current I over an interval t,
+
+  q(t) = q + I t,
+  d(t) = dI + (d − dI) exp(−t/τ), with dI = I τ/C2,
+  v2 = q/(C1 + C2) + d C1/(C1 + C2).
+
+The oscillator's frequency is a quadratic in vctrl fitted through three points
+of its band's tuning curve, linearised about v2 at the start of each interval,
+and its phase is the integral of that frequency, which is closed in form with
+the expressions above. A divider edge is the time at which the phase reaches
+its count, found by Newton's method on the same expressions. The count grows
+by nint + carry at each early edge, and the late edge is two cycles after it.
+
+2.4 Lock from reset
+-------------------
+
+The model holds its own sequencer until the logic's exists. The filter is
+preset to 0.35 V for 50 cycles. A binary search over six bits then keeps each
+bit while the count of oscillator cycles in 16 reference cycles, after 8
+settling cycles, is at most 16 N, so it ends on the fastest band that is not
+fast at mid-window. The count's start phase is taken from the divider start
+phase. The loop then closes with the divider released in step with a
+reference edge and the PFDs released at the next falling edge. The band steps
+by one while vctrl is outside 0.25 to 0.45 V for 16 cycles in a row, at most
+once in 64 cycles. Lock is declared after 64 cycles in a row with the
+reference between the early and the late edge, and a run that has not locked
+after 2,500 cycles is a calibration failure. The band table is exact for the
+bands that the bench measured and interpolated in log f between them.
+
+3. Figures
+==========
+
+The figures are defined below. Every figure comes from the model with its
+parameters from the block runs of its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - spur_dbc
+     - Largest sideband over the 28 words of tests/cases/spur_words.txt, with
+       swapping, DWA, LUT and cancellation on, the cell draw of mismatch seed 1
+       and the worst path skew of seeds 1 and 2. The output phase is taken at
+       every falling edge of the reference for 4,096 cycles after 600 cycles of
+       settling. A flat-top window reads each tone within 0.02 dB, a tone of
+       peak b rad reads 20 log10(b/2) dBc, and offsets below 0.5 MHz are left
+       out. The noise-like part of the quantization pattern counts as spurs,
+       so the figure is an upper bound.
+   * - jitter_ps
+     - Integral of the output phase noise from 10 kHz to 100 MHz at 3.2 GHz
+       (N = 12.8), summed over the sources of Section 4. It is an estimate,
+       since ngspice has no periodic noise analysis and its devices are
+       silent in transient.
+   * - lock_us
+     - Time from reset to lock, Section 2.4, worst over N = 9.6 and 15.6 and
+       16 divider start phases over one oscillator cycle.
+   * - qn_reduction_db
+     - Output phase density from 16 to 24 MHz with cancellation off, over
+       that with cancellation on, at N = 12.8137 with 16,384 cycles, Welch
+       averaged over Hann-windowed segments of 1,024 cycles.
+
+4. Noise sources
+================
+
+Each source enters the loop at its own place, and the loop's continuous-time
+transfer takes it to the output. The open loop is G = (Icp/2π) Z(s) (2π Kvco/s)/N
+with Z = (1 + sRC1)/(s (C1 + C2)(1 + sτ)). The sources are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 42 38
+
+   * - Source
+     - Simulation
+     - Path to the output
+   * - oscillator
+     - One transient of the ring with 21 charge kicks of 5 fC, 7 on each ring
+       node, at phases spread over the cycle, gives the phase shift per charge
+       h(x). .noise with every ring node and the starved ground held at 6
+       points of the same cycle gives the current noise into each node. White
+       noise enters as the cycle mean of h² S, flicker as the square of the
+       cycle mean of h √S, and the ground node's noise as frequency noise
+       through the starving legs' gain.
+     - 1/(1 + G)
+   * - pump
+     - .noise of the bias with one and with two cells into a held output,
+       with every up on and with every down on. A cell's own noise adds as n
+       and the shared bias's as n², so the two runs give the 16 cells'
+       density, which is scaled by the share of a cycle that a cell is on in
+       lock (its pulse and the reset pulse, m = 8). Each operating point is
+       the end of a transient from a supply ramp, because it does not
+       converge from scratch at the fast corner.
+     - Z (2π Kvco/s)/(1 + G)
+   * - filter resistor
+     - 4kTR at the corner's temperature (R is ideal).
+     - C1/(C1 + C2 + sRC1C2) (2π Kvco/s)/(1 + G)
+   * - buffer and retimer
+     - .noise of each clock buffer stage with its input held at its switching
+       point, over the slew of ck_div from the kick run, counted twice for the
+       buffer and the retiming flop. Divider edges are retimed on that clock.
+     - 2π f G/(1 + G), white to fref/2
+   * - quantization
+     - The model's own output phase density in lock at N = 12.8, with the
+       corner's cells and skew.
+     - already at the output
+
+5. Parameters
+=============
+
+The bench measures the parameters at its own corner through the schematics
+of the blocks. The oscillator runs (vco, clkbuf, and the divider, delay cell
+and retimer as the clock's loads) take the frequency of a band at 0.35 V
+from the mean period after 1.5 ns, search the band nearest each of N = 9.6,
+12.8 and 15.6 by interpolation in log f, and take that band at 0.26 and
+0.44 V for its curve. The detector run drives one PFD from kit inverters into
+one cell and the gate load of 15 more, with the reference 700, 300 and 60 ps
+either side of the feedback edge and level with it, and integrates the cell's
+output current. The slopes against the spacing give the up and down currents,
+the narrower output pulse gives the reset pulse, and what remains is the
+extra charge. The cell currents of mismatch seed 1 and the path skews of
+seeds 1 and 2 come from python/orpal/mismatch.py, and R, C1 and C2 from the
+loop filter subcircuit with the corner's rfac and cfac.
+
+The parameters below were printed by signoff sim signoff/orpal.toml model
+--corner tt, ss and ff at commit 5c31248, on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Band, vctrl and Kvco/f at 2.4 GHz (N = 9.6)
+     - 26, 0.366 V, 29.7 %/V
+     - 45, 0.371 V, 31.7 %/V
+     - 0, 0.348 V, 30.7 %/V
+   * - Band, vctrl and Kvco/f at 3.2 GHz (N = 12.8)
+     - 37, 0.349 V, 32.0 %/V
+     - 55, 0.361 V, 31.0 %/V
+     - 14, 0.324 V, 31.7 %/V
+   * - Band, vctrl and Kvco/f at 3.9 GHz (N = 15.6)
+     - 44, 0.378 V, 30.8 %/V
+     - 63, 0.313 V, 27.0 %/V
+     - 22, 0.341 V, 30.6 %/V
+   * - Cell up current (µA)
+     - 6.158
+     - 5.273
+     - 7.776
+   * - Cell down current (µA)
+     - 6.254
+     - 5.004
+     - 8.166
+   * - Up/down difference (%)
+     - -1.54
+     - +5.25
+     - -4.90
+   * - Extra charge a cell, up event (fC)
+     - 0.188
+     - -0.033
+     - 0.608
+   * - Extra charge a cell, down event (fC)
+     - 0.237
+     - 0.042
+     - 0.525
+   * - Reset pulse (ps)
+     - 39.5
+     - 49.6
+     - 32.2
+   * - Cell sigma, seed 1 (%)
+     - 1.34
+     - 1.65
+     - 1.65
+   * - Path skew, b less a, worst of seeds 1 and 2 (ps)
+     - -0.97
+     - -1.60
+     - -0.55
+   * - R, C1, C2
+     - 3.50 kOhm, 43.0 pF, 3.30 pF
+     - 4.20 kOhm, 51.6 pF, 3.96 pF
+     - 2.80 kOhm, 34.4 pF, 2.64 pF
+   * - Unity-gain bandwidth at 3.2 GHz (MHz)
+     - 4.09
+     - 3.78
+     - 4.39
+   * - Phase margin at 3.2 GHz (degrees)
+     - 60.1
+     - 58.9
+     - 58.7
+   * - Edge noise a retimed edge (fs rms)
+     - 171
+     - 375
+     - 122
+
+
+6. Results
+==========
+
+The figures below come from the model, with the parameters of Section 5,
+from the same runs. The jitter is an estimate from simulated sensitivities
+and device noise, with the quantization term included although it is not
+random. CPU time is ngspice's own from its rusage lines, mismatch runs
+included, and the Python time of the model is given beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - spur_dbc (dBc)
+     - -40.97
+     - -35.70
+     - -39.89
+   * - Worst word, offset
+     - 10.003907, 0.961 MHz
+     - 10.003907, 0.961 MHz
+     - 10.003907, 0.992 MHz
+   * - Jitter, oscillator (ps)
+     - 0.613
+     - 0.839
+     - 0.325
+   * - Jitter, pump (ps)
+     - 1.251
+     - 1.393
+     - 1.076
+   * - Jitter, filter resistor (ps)
+     - 0.230
+     - 0.280
+     - 0.179
+   * - Jitter, buffer and retimer (ps)
+     - 0.045
+     - 0.094
+     - 0.034
+   * - Jitter, quantization (ps)
+     - 0.499
+     - 0.416
+     - 0.599
+   * - jitter_ps (ps)
+     - 1.50
+     - 1.71
+     - 1.29
+   * - lock_us (µs)
+     - 1.184
+     - 1.384
+     - 1.224
+   * - Slowest lock
+     - N = 15.6
+     - N = 15.6
+     - N = 15.6
+   * - qn_reduction_db (dB)
+     - 22.7
+     - 22.8
+     - 22.3
+   * - cpu_minutes, ngspice
+     - 1.91
+     - 2.55
+     - 2.15
+   * - model_cpu_minutes, Python
+     - 1.01
+     - 0.77
+     - 0.69
+
+Every row of the model is met at every corner. The worst spur is a near-integer
+word at every corner (N = 10 + 2^-8, 0.96 MHz), where the code sweeps slowly
+over the whole range of m and the pump's errors come through as a tone inside
+the loop's bandwidth. At ss it leaves 0.7 dB to the limit, and the cause is the
+cell's up/down difference of +5.25 %. The other near-integer words follow
+within 2 to 3 dB (−37.6 to −37.9 dBc at N = 12 + 1 to 3 × 2^-8 at ss), and the
+words away from an integer stay below −47 dBc. The pump's noise sets most of
+the jitter. Its density with every cell on is about 40 times the cells' own
+thermal noise at 1 MHz, which points to the shared bias. The lock time is the
+model's own sequencer, preset 0.2 µs, band search 0.576 µs and 64 lock cycles
+included, and the slowest run needed no band step after the search.
+
+Figure 1 shows the phase noise of each source at tt, from the same run
+(python3 python/orpal/noise.py on its phase_noise.csv).
+
+.. figure:: plots/phase_noise.png
+
+   Figure 1. Output phase noise L(f) at 3.2 GHz by source, model estimate at tt.
+
+
+7. Limits
+=========
+
+The model leaves out the following, and each is written here so that no
+figure is read for more than it is.
+
+- The sequencer and band search of Section 2.4 are the model's own, and the
+  real logic does not yet close its loop around the model.
+- The temperature sweep with the tracking input (drift_phase_ui) is not built,
+  so the bench prints no such figure and that row stays open.
+- The noise sources are combined as independent, the ring's sensitivity is
+  taken at 3.2 GHz only, and flicker is upconverted through the cycle mean of
+  the sensitivity, so the jitter is an estimate and not a simulation of noise.
+- The spur record of 4,096 cycles cannot resolve the accumulator's 2^-20
+  period, so the figure holds the tones of the word, not that dither.
+- Bands that the bench did not run are interpolated, which can move a search
+  decision near a tie.
+
+8. Use
+======
+
+The settling bench compares the transistors with the model through
+phase_step_response(parameters, step_s, cycles), which returns the phase error
+of Section 2.2 in seconds at each of `cycles` reference edges after the
+reference moves by step_s, from lock after 400 settling cycles. A positive
+step delays the reference. With relative=True the same run without the step
+is subtracted, which leaves the loop's response without the quantization
+pattern. LoopParameters holds fref_hz, ratio, kvco_hz_per_v, icp_a, r_ohm,
+c1_f, c2_f and vctrl_v, and defaults for the rest, which are the plan's
+nominal loop with ideal cells.
+
+The bench runs under signoff as bench model (signoff sim signoff/orpal.toml
+model --corner tt). python3 benches/model.py --without-mismatch runs it with
+ideal cells and no skew for a quick look, prints mismatch_included = 0 and
+exits with status 1, so that its figures never stand for the corner. The
+model's own tests are in tests/test_model.py.
