@@ -123,7 +123,7 @@ def spur_figures(choices, detector, cells, skew_s, filter_rc, words):
     return worst
 
 
-def lock_figures(choices, detector, cells, skew_s, filter_rc, mid, corner_name):
+def lock_figures(choices, detector, cells, skew_s, filter_rc, mid):
     curves = {choice.band: (choice.curve_v, choice.curve_hz) for choice in choices}
     table = model.BandTable(mid, curves)
     worst = None
@@ -220,8 +220,7 @@ def run(with_mismatch=True):
 
     # Model
     spur = spur_figures(choices, detector, cells, skew_s, filter_rc, words)
-    lock, lock_ratio, lock_phase = lock_figures(choices, detector, cells, skew_s, filter_rc, mid,
-                                                corner.name)
+    lock, lock_ratio, lock_phase = lock_figures(choices, detector, cells, skew_s, filter_rc, mid)
     jitter_parameters = loop_parameters(jitter_choice, detector, cells, skew_s, filter_rc, JITTER_RATIO)
     budget, _, edge_sigma = jitter_figures(jitter_parameters, pump, ring, buffer_v2, temperature)
     noise.write_table(budget, corner.run_dir / "phase_noise.csv")
@@ -257,8 +256,8 @@ def run(with_mismatch=True):
     for name, value in budget.jitter_ps.items():
         figure(f"jitter_{name.split()[0]}_ps", value)
     figure("jitter_ps", budget.total_ps)
-    figure("lock_us", lock.lock_us if math.isfinite(lock.lock_us) else
-           (model.FAIL_CYCLES + model.PRESET_CYCLES) * 4e-3)
+    failed = (model.PRESET_CYCLES + model.FAIL_CYCLES) / FREF * 1e6
+    figure("lock_us", lock.lock_us if math.isfinite(lock.lock_us) else failed)
     figure("lock_ratio", lock_ratio)
     figure("lock_band_steps", lock.band_steps)
     figure("qn_reduction_db", reduction)

@@ -139,7 +139,8 @@ def closed_form(parameters, step, cycles):
     zeta = 0.5 * p.r_ohm * p.c1_f * omega
     damped = omega * math.sqrt(1 - zeta ** 2)
     t = np.arange(cycles) * p.tref
-    return step * np.exp(-zeta * omega * t) * (np.cos(damped * t) - zeta * omega / damped * np.sin(damped * t))
+    ringing = np.cos(damped * t) - zeta * omega / damped * np.sin(damped * t)
+    return step * np.exp(-zeta * omega * t) * ringing
 
 
 def test_phase_step_against_the_closed_form():
@@ -300,7 +301,8 @@ def test_kick_response_without_clean_edges_fails():
 
 
 def test_probe_subcircuit_brings_out_inner_nodes():
-    text = ".subckt vco vdd vss osc\nN1 n0 osc vdd vdd pmos l=20n nfin=2\nN2 osc n0 vss vss nmos l=20n nfin=2\n.ends vco\n"
+    text = (".subckt vco vdd vss osc\nN1 n0 osc vdd vdd pmos l=20n nfin=2\n"
+            "N2 osc n0 vss vss nmos l=20n nfin=2\n.ends vco\n")
     copy = model_bench.probe_subcircuit(text, "vco", ("n0",), "vco_probe")
     assert copy.startswith(".subckt vco_probe vdd vss osc n0\n")
     with pytest.raises(BenchError):
@@ -310,7 +312,8 @@ def test_probe_subcircuit_brings_out_inner_nodes():
 
 
 def test_filter_values_scale_with_the_corner():
-    text = ".subckt loop_filter vdd vss vctrl preset vmid\nR1 vctrl c1 {3.5k*rfac}\nC1 c1 vss {43p*cfac}\nC2 vctrl vss {3.3p*cfac}\n.ends\n"
+    text = (".subckt loop_filter vdd vss vctrl preset vmid\nR1 vctrl c1 {3.5k*rfac}\n"
+            "C1 c1 vss {43p*cfac}\nC2 vctrl vss {3.3p*cfac}\n.ends\n")
     resistor, c1, c2 = model_bench.filter_values(text, 1.2, 0.8)
     assert (resistor, c1, c2) == pytest.approx((4.2e3, 34.4e-12, 2.64e-12))
     with pytest.raises(BenchError):

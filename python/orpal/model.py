@@ -240,7 +240,8 @@ class Analog:
         v_start = self.vctrl
         area = ((self.q * duration + 0.5 * current * duration * duration) / self.c_total
                 + self.share * (d_final * duration + (self.d - d_final) * self.tau * (1 - decay)))
-        phase = self.phase + self.frequency(v_start) * duration + self.gain(v_start) * (area - v_start * duration)
+        phase = (self.phase + self.frequency(v_start) * duration
+                 + self.gain(v_start) * (area - v_start * duration))
         return q, d, phase
 
     def advance(self, current, duration):

@@ -64,7 +64,7 @@ class Runner:
             self.log[name] = seconds
 
 
-def _ended(text):
+def _ended():
     """The closing lines of every deck: CPU time and the end marker."""
     return ["rusage all", "echo orpal run complete", ".endc", ".end", ""]
 
@@ -122,7 +122,7 @@ def oscillator_deck(corner, band, vctrl, stop_ns, setting=0):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata osc.txt v(ck_div)",
-        *_ended(None),
+        *_ended(),
     ]
     return "\n".join(lines)
 
@@ -330,7 +330,7 @@ def detector_deck(corner, vctrl):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata detector.txt v(up) v(dn) i(vout)",
-        *_ended(None),
+        *_ended(),
     ]
     return "\n".join(lines)
 
@@ -435,7 +435,7 @@ def pump_noise_deck(corner, vctrl, cells, state, nodesets=None):
         lines += [".control", f"tran 20p {PUMP_SETTLED_NS}n uic"]
     lines += ["set wr_singlescale", "set wr_vecnames",
               "wrdata pump.txt onoise_spectrum" if nodesets else "wrdata final.txt all"]
-    return "\n".join(lines + _ended(None))
+    return "\n".join(lines + _ended())
 
 
 def final_nodes(path):
@@ -606,7 +606,7 @@ def isf_deck(corner, probe, band, vctrl, period):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata ring.txt v(osc) v(n0) v(n1) v(vs) v(ck_div)",
-        *_ended(None),
+        *_ended(),
     ]
     return "\n".join(lines), kicks
 
@@ -681,7 +681,7 @@ def stage_noise_deck(corner, probe, band, vctrl, points):
         "op",
         "let legs = 1e3 * (i(Vf_vs) - $base)",
         'echo "legs_gm = $&legs"',
-        *_ended(None),
+        *_ended(),
     ]
     return "\n".join(lines)
 
@@ -768,7 +768,7 @@ def buffer_deck(corner, probe, driven, output, level=None):
     else:
         lines += ["op", f"noise v({output}) Vin dec 10 1e3 1e12", "setplot noise1",
                   "wrdata buffer.txt onoise_spectrum"]
-    return "\n".join(lines + _ended(None))
+    return "\n".join(lines + _ended())
 
 
 def buffer_noise(runner):

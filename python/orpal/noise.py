@@ -78,8 +78,9 @@ def unity_gain(parameters):
     if index.size == 0 or index[0] == 0:
         raise NoiseError("the open loop has no unity-gain crossing between 10 kHz and 1 GHz")
     first = index[0]
-    fraction = (0 - math.log(abs(gain[first - 1]))) / (math.log(abs(gain[first])) - math.log(abs(gain[first - 1])))
-    crossing = math.exp(math.log(offsets[first - 1]) + fraction * math.log(offsets[first] / offsets[first - 1]))
+    before, after = math.log(abs(gain[first - 1])), math.log(abs(gain[first]))
+    fraction = -before / (after - before)
+    crossing = offsets[first - 1] * (offsets[first] / offsets[first - 1]) ** fraction
     phase = np.degrees(np.angle(transfer(parameters, [crossing]).gain[0]))
     return crossing, 180 + phase
 
