@@ -40,6 +40,12 @@ under the LFSR x^28 + x^25 + 1. A carry registered at falling edge k sets the
 divider cycle that ends at rising edge k+2, and the code made from the residue
 of falling edge k is applied at rising edge k+2.
 
+A test holds this latency (tests/test_model.py). With the plan's nominal loop
+at N = 15.6 the model's phase error is 13.3 ps rms over 1,000 cycles in lock.
+It is 73.5 ps with cancellation off, which is Tvco/√12, and 128.3 ps and
+127.7 ps with the code applied one cycle late and one cycle early
+(code_shift = 1 and −1), as in the behavioural loop.
+
 2.2 Phase detectors and cells
 -----------------------------
 

@@ -174,11 +174,30 @@ def test_phase_step_with_a_garbled_input_fails(step, cycles):
 
 
 @pytest.mark.parametrize("change", [{"c1_f": -1e-12}, {"ratio": 17.0}, {"icp_a": float("nan")},
-                                    {"cell_up_error": (0.0,) * 15},
+                                    {"cell_up_error": (0.0,) * 15}, {"code_shift": 2},
                                     {"extra_spacing_s": (1e-10,), "extra_charge_c": (1e-16,)}])
 def test_garbled_parameters_fail(change):
     with pytest.raises(model.ModelError):
         model.LoopParameters(**change)
+
+
+def phase_error_rms(**change):
+    loop = model.Loop(model.LoopParameters(ratio=15.6, **change))
+    loop.start_in_lock()
+    loop.run(600)
+    return float(np.std([record.error for record in loop.run(1000)]))
+
+
+def test_cancellation_and_code_latency():
+    # Uncancelled, the residue leaves Tvco/sqrt(12) of error; cancelled, the
+    # modulator's Tvco/8 steps leave about an eighth of that
+    tvco = 1 / (15.6 * FREF)
+    uncancelled = phase_error_rms(cancel=False)
+    cancelled = phase_error_rms()
+    assert uncancelled == pytest.approx(tvco / math.sqrt(12), rel=0.1)
+    assert cancelled < uncancelled / 4
+    for shift in (1, -1):
+        assert phase_error_rms(code_shift=shift) > 4 * cancelled
 
 
 # ----------------------------------------------------------------------------

@@ -64,6 +64,10 @@ class LoopParameters:
     dwa: bool = True
     swap: bool = False
 
+    # Cycles by which the cell code comes late (+1) or early (-1) against its
+    # carry; anything but 0 is a latency fault, for the latency test
+    code_shift: int = 0
+
     def __post_init__(self):
         for name in ("fref_hz", "ratio", "kvco_hz_per_v", "icp_a", "r_ohm", "c1_f", "c2_f"):
             value = getattr(self, name)
@@ -81,6 +85,8 @@ class LoopParameters:
                 raise ModelError(f"{name} is not finite")
         if self.reset_s < 0:
             raise ModelError("reset_s must not be negative")
+        if self.code_shift not in (-1, 0, 1):
+            raise ModelError(f"code_shift {self.code_shift!r} must be -1, 0 or 1")
         if len(self.extra_spacing_s) != len(self.extra_charge_c) or len(self.extra_spacing_s) == 1:
             raise ModelError("the extra charge needs two points or more, as many as spacings")
         if np.any(np.diff(np.asarray(self.extra_spacing_s, dtype=float)) <= 0):
@@ -191,6 +197,43 @@ class LoopLogic:
         self.carry = total >> FRAC_BITS
         self.residue = total & FRAC_MASK
         self.nint_q = self.nint
+
+
+class ShiftedLogic:
+    """The loop logic with its cell code moved a cycle against its carry."""
+
+    def __init__(self, logic, shift):
+        self.inner = logic
+        self.shift = shift
+        self.ahead = max(0, -shift)
+        self.history = []
+
+    def _snapshot(self):
+        logic = self.inner
+        return {"carry": logic.carry, "nint_q": logic.nint_q, "sel": logic.sel,
+                "swap": logic.swap, "mcode": logic.mcode}
+
+    def clock(self):
+        if not self.history:
+            self.history.append(self._snapshot())
+            for _ in range(self.ahead):
+                self.inner.clock()
+                self.history.append(self._snapshot())
+        self.inner.clock()
+        self.history = (self.history + [self._snapshot()])[-3:]
+
+    def code(self):
+        return self.inner.code()
+
+    def _now(self, key, shift=0):
+        index = len(self.history) - 1 - self.ahead - shift
+        return self.history[max(index, 0)][key]
+
+    carry = property(lambda self: self._now("carry"))
+    nint_q = property(lambda self: self._now("nint_q"))
+    sel = property(lambda self: self._now("sel", self.shift))
+    swap = property(lambda self: self._now("swap", self.shift))
+    mcode = property(lambda self: self._now("mcode", self.shift))
 
 
 # ----------------------------------------------------------------------------
@@ -357,6 +400,8 @@ class Loop:
         self.analog = Analog(parameters)
         self.logic = logic or LoopLogic(parameters.nint, parameters.frac_word, parameters.cancel,
                                         parameters.lut, parameters.dwa, parameters.swap)
+        if parameters.code_shift:
+            self.logic = ShiftedLogic(self.logic, parameters.code_shift)
         self.detectors = [PhaseDetector(), PhaseDetector()]
         self.up_cells, self.down_cells = parameters.cell_currents()
         self.extra = None
