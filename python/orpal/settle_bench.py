@@ -15,6 +15,7 @@ from orpal.loop_bench import (
     bits,
     find_band_and_vctrl,
     interpolated_phase_error,
+    mcode_at,
     moving_mean,
     oscillator_frequency,
     run_ngspice,
@@ -151,10 +152,14 @@ def fit_dividers(corner, setup, behaviour, folder):
 # bias enabled, so its currents are settled at time zero. The logic's reset
 # is released a whole number of reference cycles and a half before the close
 # request, and the close request comes half a reference period before the
-# reference edge CLOSE_EDGE that takes it. The oscillator's phase is zero at
-# time zero, so a run is placed against it by the reference's delay alone.
+# reference edge that takes it, one cycle after the logic's first edge. The
+# oscillator's phase is zero at time zero, so a run is placed against it by
+# the reference's delay alone.
 LOGIC_LEADS = (1.5, 2.5, 3.5, 4.5)
-CLOSE_EDGE = 5
+
+
+def close_edge(lead):
+    return int(round(lead + 1.5))
 
 # Steps: at most 5 ps, because some blocks stall the step above that (the
 # monitor's latch among them). Trapezoidal integration takes a fifth fewer
@@ -167,7 +172,7 @@ SPICE_OPTIONS = "method=trap klu reltol=3e-3 vntol=1e-5 rshunt=1e9"
 WAVE_COLUMNS = ["v(ck)", "v(ref)", "v(pa)", "v(pb)", "v(vctrl)", "v(rst_div)",
                 "v(mcode3)", "v(mcode2)", "v(mcode1)", "v(mcode0)",
                 "v(xloop.xpfd_dac.up_a)", "v(xloop.xpfd_dac.dn_a)",
-                "v(xloop.xpfd_dac.up_b)", "v(xloop.xpfd_dac.dn_b)"]
+                "v(xloop.xpfd_dac.up_b)", "v(xloop.xpfd_dac.dn_b)", "v(xloop.xfilter.c1)"]
 
 
 def _vector(name, high, low=0):
@@ -182,7 +187,7 @@ def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead):
         + bits(setup.nint, 4)
         + [int(setup.dwa), int(setup.lut), int(setup.swap), int(setup.cancel)]
     )
-    close_ns = ref_delay_ns + (CLOSE_EDGE - 0.5) * TREF * 1e9
+    close_ns = ref_delay_ns + (close_edge(logic_lead) - 0.5) * TREF * 1e9
     logic_ns = close_ns - logic_lead * TREF * 1e9
     tuning_v = " ".join(f"{value:.6f}" for value in behaviour.tuning_v)
     tuning_hz = " ".join(f"{value:.6e}" for value in behaviour.tuning_hz)
@@ -261,19 +266,37 @@ def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead):
 # The run
 # ----------------------------------------------------------------------------
 
+# Settled: a running mean of the phase error stays within 2 ps of its mean
+# over the last 100 cycles. The mean runs over 20 cycles, whole periods of
+# the cell code's pattern at a fractional part of 0.6 (five cycles), which
+# would otherwise ripple through it.
 REF_DELAY_NS = 0.5
 SETTLE_TOLERANCE = 2e-12
-SETTLE_AVERAGE = 8
+SETTLE_AVERAGE = 20
 FINAL_CYCLES = 100
 CLOSED_NS = 700.0
 
 
 def _first_error(wave, vdd, closed_at):
-    """Phase error at the first comparison after the loop closes."""
-    ref, error = interpolated_phase_error(wave, vdd, closed_at)
-    if error.size == 0:
+    """Phase error at the first comparison after the loop closes.
+
+    The first pa after closed_at is paired with its nearest pb, and the
+    reference edge nearest their charge-weighted edge gives the error, as in
+    the whole run's phase error.
+    """
+    time = wave["time"]
+    pa = measure.crossings(time, wave["v(pa)"], vdd / 2, "rise")
+    pb = measure.crossings(time, wave["v(pb)"], vdd / 2, "rise")
+    ref = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    pa = pa[pa > closed_at]
+    if pa.size == 0 or pb.size == 0 or ref.size == 0:
         raise BenchError("no comparison after the loop closed")
-    return float(ref[0]), float(error[0])
+    partner = pa[0] + measure.phase_error_series(pa[:1], pb)[0]
+    early, late = min(pa[0], partner), max(pa[0], partner)
+    code = int(mcode_at(wave, np.array([early]), vdd)[0])
+    feedback = ((16 - code) * early + code * late) / 16.0
+    nearest = feedback + measure.phase_error_series(np.array([feedback]), ref)[0]
+    return float(nearest), float(nearest - feedback)
 
 
 def first_pulses(wave, vdd, start, stop):
@@ -296,8 +319,38 @@ def first_pulses(wave, vdd, start, stop):
 RELEASE_GUARD = 25e-12
 
 
-def align(corner, setup, behaviour, folder, lead, log):
-    """Reference delay that brings the first comparison to the asked error.
+# Comparisons of the alignment run that place the lock point
+ALIGN_COMPARISONS = 4
+
+
+def lock_point(corner, wave, closed_at, icp):
+    """Phase error at which the pump's charge balances, from the first comparisons.
+
+    The charge that each comparison puts on the filter is -Icp times its
+    phase error less that of the lock point, whatever the cell code, so every
+    comparison gives the lock point. The charge is read from both filter
+    nodes half a reference period after each edge, when every pulse is over.
+    The first comparison is left out, because its cells start from the dump
+    in which they were parked until the release.
+    """
+    ref, error = interpolated_phase_error(wave, corner.vdd, closed_at)
+    if error.size < ALIGN_COMPARISONS:
+        raise BenchError("too few comparisons in the alignment run")
+    ref, error = ref[:ALIGN_COMPARISONS], error[:ALIGN_COMPARISONS]
+    c1 = 43e-12 * corner_factor("cfac")
+    c2 = 3.3e-12 * corner_factor("cfac")
+    instants = np.concatenate([[ref[0] - TREF / 2], ref + TREF / 2])
+    if instants[-1] > wave["time"][-1]:
+        raise BenchError("the alignment run ends before its last comparison is over")
+    stored = (c1 * np.interp(instants, wave["time"], wave["v(xloop.xfilter.c1)"])
+              + c2 * np.interp(instants, wave["time"], wave["v(vctrl)"]))
+    charge = np.diff(stored)
+    points = (error + charge / icp)[1:]
+    return float(np.mean(points)), float(np.ptp(points)), error
+
+
+def align(corner, setup, behaviour, folder, lead, icp, log):
+    """Reference delay that starts the settling run the asked error from lock.
 
     Delaying the reference by s raises the first error by s, until the
     oscillator edge that samples the release passes it and the first count
@@ -307,13 +360,14 @@ def align(corner, setup, behaviour, folder, lead, log):
     """
     frequency = behaviour.frequency(behaviour.vctrl)
     period = 1.0 / frequency
-    close = REF_DELAY_NS * 1e-9 + (CLOSE_EDGE - 0.5) * TREF
-    stop = (close + 2.5 * TREF + 2 * period) * 1e9
+    close = REF_DELAY_NS * 1e-9 + (close_edge(lead) - 0.5) * TREF
+    stop = (close + (ALIGN_COMPARISONS + 1.5) * TREF) * 1e9
     deck = folder / "align.sp"
     deck.write_text(settle_deck(corner, setup, behaviour, REF_DELAY_NS, stop, lead))
     seconds, _ = transient_cost(run_ngspice(deck, folder))
     wave = measure.load_wrdata(folder / "settle.txt", WAVE_COLUMNS)
-    _, error = _first_error(wave, corner.vdd, close + 0.5 * TREF)
+    lock, spread, errors = lock_point(corner, wave, close + 0.5 * TREF, icp)
+    error = errors[0]
     release = measure.crossings(wave["time"], wave["v(rst_div)"], corner.vdd / 2, "fall")
     release = release[release > close]
     if release.size == 0:
@@ -324,21 +378,21 @@ def align(corner, setup, behaviour, folder, lead, log):
     room = sampling - release[0]
     low, high = error + room - period + RELEASE_GUARD, error + room - RELEASE_GUARD
     log(f"alignment, logic lead {lead} cycles: first phase error {error * 1e12:.1f} ps, "
+        f"lock point {lock * 1e12:.1f} ps (spread {spread * 1e12:.1f} ps), "
         f"reach {low * 1e12:.0f} to {high * 1e12:.0f} ps")
-    for target in (setup.phase_error, -setup.phase_error):
+    for target in (lock + setup.phase_error, lock - setup.phase_error):
         if low <= target <= high:
-            return target, target - error, seconds
-    return None, None, seconds
+            return target, lock, target - error, seconds
+    return None, lock, None, seconds
 
 
 # ----------------------------------------------------------------------------
 # Model comparison
 # ----------------------------------------------------------------------------
 
-# Cycles of the step's response compared, and the running mean that takes
-# the quantization pattern out of both trajectories
+# Cycles of the step's response compared. The settling run's running mean
+# takes the code pattern out of its trajectory, and the model's runs the same.
 RESPONSE_CYCLES = 64
-RESPONSE_AVERAGE = 8
 
 
 def pump_current(corner, folder):
@@ -372,8 +426,8 @@ def model_step_error(corner, setup, behaviour, up, down, error, step):
     if error.size < RESPONSE_CYCLES + 100:
         raise BenchError("the settling run is too short for the model comparison")
     measured = error[:RESPONSE_CYCLES] - np.mean(error[-100:])
-    return measure.step_error_pct(moving_mean(measured, RESPONSE_AVERAGE),
-                                  moving_mean(predicted, RESPONSE_AVERAGE), step)
+    return measure.step_error_pct(moving_mean(measured, SETTLE_AVERAGE),
+                                  moving_mean(predicted, SETTLE_AVERAGE), step)
 
 
 def run_settle(corner, setup, folder, log=print, behaviour=None, divider=None):
@@ -391,21 +445,27 @@ def run_settle(corner, setup, folder, log=print, behaviour=None, divider=None):
     log(f"behavioural oscillator: band {behaviour.band}, {frequency / 1e9:.5f} GHz at "
         f"{behaviour.vctrl:.4f} V, {behaviour.kvco_hz_per_v / 1e9:.4f} GHz/V")
 
-    # Alignment: a short run of the same start, up to the first comparison,
-    # gives the error that the settling run would start with.
+    # The 16 cells' current, for the lock point and the model
+    up, down, seconds = pump_current(corner, folder)
+    cpu += seconds
+    icp = (up + down) / 2
+
+    # Alignment: a short run of the same start, over its first comparisons,
+    # gives the error that the settling run would start with and the error
+    # of lock.
     for lead in LOGIC_LEADS:
-        target, move, seconds = align(corner, setup, behaviour, folder, lead, log)
+        target, lock, move, seconds = align(corner, setup, behaviour, folder, lead, icp, log)
         cpu += seconds
         if move is not None:
             break
     else:
         raise BenchError("no start of the logic brings the first comparison within reach "
-                         f"of {setup.phase_error * 1e12:.0f} ps from lock")
+                         f"of {setup.phase_error * 1e12:.0f} ps from the lock point")
 
     # The settling run delays everything of the bench by the move, less
     # whole oscillator periods, which leave the oscillator's phase alone.
     delay = REF_DELAY_NS * 1e-9 + (move % period)
-    close = delay + (CLOSE_EDGE - 0.5) * TREF
+    close = delay + (close_edge(lead) - 0.5) * TREF
     stop = (close + CLOSED_NS * 1e-9) * 1e9
     deck = folder / "settle.sp"
     deck.write_text(settle_deck(corner, setup, behaviour, delay * 1e9, stop, lead))
@@ -428,11 +488,11 @@ def run_settle(corner, setup, folder, log=print, behaviour=None, divider=None):
     figures = settle_figures(corner, setup, wave, close + 0.5 * TREF, stop * 1e-9)
 
     # The model on the same step, with this corner's pump and oscillator
-    up, down, seconds = pump_current(corner, folder)
-    cpu += seconds
     _, error = interpolated_phase_error(wave, corner.vdd, close + 0.5 * TREF)
-    figures["step_error_pct"] = model_step_error(corner, setup, behaviour, up, down, error, target)
+    step = first - figures["phase_offset_ps"] * 1e-12
+    figures["step_error_pct"] = model_step_error(corner, setup, behaviour, up, down, error, step)
     figures.update({
+        "lock_point_ps": lock * 1e12,
         "icp_ua": (up + down) / 2 * 1e6,
         "first_error_ps": first * 1e12,
         "first_pulse_ps": widest * 1e12,
