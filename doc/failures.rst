@@ -169,6 +169,25 @@ few lines each, grouped by block. A failure that is still open says so.
    that charge to out at the start of a pulse (+17.6 % at tt). An slvt dump
    device halved it to +8.1 %. The rest is still open.
 
+4.12 Bias start-up that held itself on
+   The kick pulled c, and through NC2 also a, so low that the release on a
+   could not act until the supply passed about 0.63 V at ff and -40 C, and
+   then the release fed itself. The supply curve folded and the operating
+   point failed. The release now senses vlo, a copy of the core current that
+   the kick raises, and RS is 500 kOhm. The bench reads its levels from a
+   supply sweep from zero.
+
+4.13 Bias headroom when cold
+   At -40 C and 0.665 V, NC2 was left with under 40 mV of drain voltage, b
+   rose to the rail and the current fell by up to 11 %. lvt devices in the
+   core mirror and its copies lift c by about 60 mV, and vbn now moves 0.13 %
+   over supply at ff.
+
+4.14 Loop filter bench at ff
+   The operating point under .ic failed with the bias in the deck. The bench
+   ramps the supply with uic, has one bias per filter, and presets at 3 us,
+   after vmid has settled through about 59 kOhm and its 4 pF hold.
+
 5. Divider and delay cell
 =========================
 
@@ -196,6 +215,22 @@ few lines each, grouped by block. A failure that is still open says so.
    At ff and 105 C the 2.4 GHz delay-cell run stopped at 8 ps steps, because
    the devices' charges give no truncation-error control. Every run uses a
    5 ps maximum step.
+
+5.6 Release asynchronous to ck
+   rst reached every counting flop directly. In a 16-phase release sweep at
+   tt, a release in the ck-high half sent a full stray div pulse (7 of 16
+   phases), and a release just after a ck edge counted one edge short. The
+   first div also came nint edges after the release, two more than the first
+   pa allows. One flop now samples rst, a gate passes the release only in the
+   ck-low half after load_n has precharged, and reset holds the count at the
+   load state plus two, so the first count is the same at every release phase
+   and corner.
+
+5.7 Collapsed step on the clock net at ff
+   With a 5 ps step ceiling the divider bench stopped at ff on a collapsed
+   step on the clock net at some release phases, the earlier divider too. A
+   4 ps ceiling, or a charge tolerance of 1e-16, ran every phase tried. The
+   bench uses 4 ps, and the cause is still open.
 
 6. Phase detectors, muxes, retimers and monitor
 ===============================================
@@ -232,10 +267,12 @@ few lines each, grouped by block. A failure that is still open says so.
    2.5 mV trip error. vlo and vhi carry 500 fF.
 
 6.8 Monitor decision at the threshold stops the run
-   A comparator deciding within a fraction of a mV of its threshold collapses
-   the time step at ff with Gear and 5 ps steps, in the earlier monitor and
-   the 24-device one alike. A 40 nm latch and 8 fF hold nodes made it rarer.
-   The cause is still open. In lock vctrl sits far from both thresholds.
+   The latch regenerated in about 2.5 ps, under the loop runs' 5 ps step, and
+   an implicit integrator stepping over that faster growth collapsed the step
+   when a decision came from a tiny input difference. 8 fF on each latch
+   output brings the regeneration to about 10 ps. The bench runs at 5 ps
+   steps with the default charge tolerance and includes decisions within
+   25 uV of each trip point.
 
 6.9 PFD under the pump's gate load
    The earlier PFD driving sixteen 1.5 fF gates gave reset delays of 64, 87
@@ -244,8 +281,17 @@ few lines each, grouped by block. A failure that is still open says so.
    80/40-fin inverters (42.6, 53.9 and 34.4 ps). Its load must be matched to
    the restored 17-device cell, which takes the pulses on pass devices.
 
-7. Closed-loop bench
-====================
+6.10 Retimer of one and two fins
+   The first retimer missed the path-skew row at ss, 4.47 ps worst over 20
+   seeds with a sigma of 1.88 ps, with the clocked NMOS of the output stage
+   and the output PMOS setting most of it. Those devices and the stages that
+   drive them were widened (2 to 16 fins), which brought the skew to 1.35,
+   1.93 and 0.98 ps at tt, ss and ff. Sixteen fins on every device put a
+   glitch of over 100 mV on pa at every clock edge, so the sizes come from
+   one-device-at-a-time runs at ss.
+
+7. Closed-loop benches
+======================
 
 7.1 Kit buffer with 10 uOhm resistors
    The extracted BUFx2 and DFF cells hold 1e-5 Ohm resistors, which made the
@@ -271,3 +317,46 @@ few lines each, grouped by block. A failure that is still open says so.
 7.5 PFDs released before the bias settled
    The bias takes about 48 ns at tt to settle, and the first sequence released
    the PFDs at 14 ns. They are now released at 49 ns.
+
+7.6 Two Verilator libraries in one run
+   The settling run first loaded the loop logic and the behavioural dividers
+   as two vlnggen libraries, and ngspice crashed at the first time step. One
+   Verilator model now carries both, with one input vector and one output
+   vector.
+
+7.7 Release flops with an arbitrary power-up state
+   The kit flops that release the divider and the PFDs came out of the
+   operating point in either state, and one run left both PFDs free, so they
+   pumped up for 2 ns from the first reference edge and vctrl rose by 40 mV
+   before the loop had closed. Both flops are now cleared while the close
+   request is low.
+
+7.8 Breakpoints of a digital oscillator
+   The first behavioural oscillator was a digital one with a bridge to the
+   transistor blocks. Every edge set two breakpoints, after each of which
+   the step restarts small, so the settling run averaged 3.6 ps a step under
+   a 5 ps ceiling. A sine source sets none, and the run now averages 4.9 ps.
+
+7.9 Steps above 5 ps
+   With a step ceiling of 7 ps or more the settling deck stops within the
+   first nanosecond on a collapsed step, whatever the integration method,
+   tolerances or supply start. Leaving out blocks showed three contributors:
+   the monitor's latch (mended in 6.8), the extracted kit cells on the
+   reference and clock nets (the buffers and flops among them hold the
+   10 uOhm resistors of 7.1), and the PFD/DAC. The settling run therefore
+   keeps a 5 ps ceiling, and the cause in the last two is still open.
+
+7.10 Settled test against the code pattern
+   At a fractional part of 0.6 the cell code repeats every five cycles, and
+   the phase error carries that pattern at about 25 ps either side. An
+   8-cycle running mean kept part of it, so a run of 700 ns never counted as
+   settled. The mean now runs over 20 cycles.
+
+7.11 Static phase offset of the pump
+   The settling run at tt locked with the reference about 50 ps after the
+   charge-weighted feedback edge, where the ideal pump balances at zero. The
+   filter's leakage accounts for 0.2 ps of it, so the rest comes from the
+   cells' charge errors. Started 50 ps from the ideal balance, the loop took
+   over 400 ns to move 100 ps to its own lock point. The bench now finds the
+   lock point from the charge of its first comparisons and starts 50 ps from
+   that.
