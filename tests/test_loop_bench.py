@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from orpal.measure import MeasureError
 from orpal.loop_bench import (
     DEVICE_STEP_BUDGET,
     BenchError,
@@ -226,6 +227,7 @@ def test_phase_error_far_from_lock_pairs_phases():
 
 # Start in lock
 
+from orpal.measure import MeasureError
 from orpal.loop_bench import (  # noqa: E402
     CLOSE_EDGE,
     Corner,
@@ -336,3 +338,15 @@ def test_cpu_seconds_add_setup_and_analysis():
     assert (cost.seconds, cost.transient, cost.steps) == (26.0, 23.0, 4600)
     with pytest.raises(BenchError):
         cpu_seconds(log.replace("Netlist parsing time", "Netlist time"))
+
+
+def test_load_wave_drops_a_repeated_last_time(tmp_path):
+    from orpal.loop_bench import load_wave
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a)\n 0.0 0.1\n 1.0e-9 0.2\n 2.0e-9 0.3\n 2.0e-9 0.4\n")
+    wave = load_wave(path, ["v(a)"])
+    assert wave["time"].tolist() == [0.0, 1e-9, 2e-9]
+    assert wave["v(a)"].tolist() == [0.1, 0.2, 0.3]
+    path.write_text(" time v(a)\n 0.0 0.1\n 2.0e-9 0.2\n 1.0e-9 0.3\n")
+    with pytest.raises(MeasureError):
+        load_wave(path, ["v(a)"])

@@ -18,6 +18,7 @@ from orpal.loop_bench import (
     LoopSetup,
     close_time_ns,
     core_deck,
+    load_wave,
     mcode_at,
     prepare_start,
     run_ngspice,
@@ -281,7 +282,7 @@ def run_cycles(corner, cfac, folder, log=print):
         text = run_ngspice(deck, folder)
         cost.add(text)
         seconds, points = run_cost.add(text)
-        wave = measure.load_wrdata(folder / output, COLUMNS)
+        wave = load_wave(folder / output, COLUMNS)
         runs[name] = measure_run(wave, corner.vdd, setup.nint, rises, c1, c2)
         log(f"{name} run: first lag {runs[name].lags[0] * 1e12:.1f} ps, counts "
             f"{runs[name].counts.tolist()}, charge {runs[name].charge * 1e15:.2f} fC, "

@@ -101,15 +101,21 @@ CLOSE_LEAD = 1.0
 # step down instead, through every 0.15 fF wire load, at 1.5 ps on average
 # with 30 % of the time points rejected.
 SPICE_OPTIONS = "method=gear klu"
-STEP_PS = {"tt": 4.0, "ss": 4.0, "ff": 3.0}
+STEP_PS = {"tt": 4.0, "ss": 4.0, "ff": 2.5}
 
 # Every run ramps its supplies from zero in 50 ps, because the operating
 # point of the kit cells' extracted netlists does not converge at full
-# supply. The bias needs about 48 ns to settle from zero, so the core runs
+# supply. Runs that set node levels skip the operating point (uic), which
+# at zero supply failed with those levels held at ff; every other node then
+# starts at zero, as it would there. The bias needs about 48 ns to settle from zero, so the core runs
 # start its nodes, vctrl and c1 from .ic levels that the ramp carries to the
 # settled state (see bias_state). The core is enabled with the ramp, so the
 # ring starts with the supply and the bias is never disabled.
 T_ENABLE = 0.1
+
+# Every stop lies off the step grid. A run that ended on it took a last step
+# far below a femtosecond, on which Newton failed.
+OFF_GRID_NS = 0.0013
 
 
 def step_ps(corner):
@@ -365,7 +371,7 @@ def oscillator_deck(corner, band, vctrl, stop_ns=8.0):
 
 
 BIAS_PORTS = ["vbn", "vbp", "vmid", "vlo", "vhi"]
-BIAS_STOP_NS = 80.0
+BIAS_STOP_NS = 200.0
 BIAS_SETTLED = 2e-3
 BIAS_CHECK_NS = 12.0
 BIAS_READY_NS = 8.0
@@ -376,12 +382,13 @@ RAMP_TOLERANCE = 1e-3
 PARKED_CELLS = 14
 
 
-def bias_deck(corner, vctrl, stop_ns, initial=None, mid_load=True):
+def bias_deck(corner, vctrl, stop_ns, initial=None, core_loads=True):
     """The bias with the sixteen unit cells, one steering up and one down into vctrl.
 
-    mid_load puts the filter's 4 pF on vmid, as in the core. The bias's
-    start-up waits for vlo through that load, so the run that settles the
-    bias from zero leaves it out; it does not change the settled levels.
+    core_loads puts the fourteen other cells on vbn and vbp and the filter's
+    4 pF on vmid, as in the core. The bias's start-up waits for vlo through
+    that capacitor, so the run that settles the bias from zero leaves both
+    out; they do not change the settled levels.
     """
     step = step_ps(corner)
     lines = [
@@ -395,14 +402,14 @@ def bias_deck(corner, vctrl, stop_ns, initial=None, mid_load=True):
         "Vhigh    high 0 {vdd}",
         "Vzero    zero 0 0",
         "Xbias    vdd 0 en vbn vbp vmid vlo vhi bias",
-        *(["Cmid     vmid 0 {4p*cfac}"] if mid_load else []),
+        *(["Cmid     vmid 0 {4p*cfac}"] if core_loads else []),
         "Xup      vdd 0 vbn vbp en zero high zero zero zero out_up cp_cell",
         "Xdown    vdd 0 vbn vbp en zero zero high zero zero out_down cp_cell",
         *[f"Xpark{index} vdd 0 vbn vbp en zero zero zero zero zero out_park cp_cell"
-          for index in range(PARKED_CELLS)],
+          for index in range(PARKED_CELLS if core_loads else 0)],
         f"Vup      out_up 0 {vctrl:.6f}",
         f"Vdown    out_down 0 {vctrl:.6f}",
-        f"Vpark    out_park 0 {vctrl:.6f}",
+        *([f"Vpark    out_park 0 {vctrl:.6f}"] if core_loads else []),
         "",
     ]
     if initial:
@@ -412,7 +419,7 @@ def bias_deck(corner, vctrl, stop_ns, initial=None, mid_load=True):
                                            for name in names[start:start + 4]))
     lines += [
         f".options {SPICE_OPTIONS}",
-        f".tran {step}p {stop_ns}n 0 {5 * step}p",
+        f".tran {step}p {stop_ns + OFF_GRID_NS}n 0 {5 * step}p" + (" uic" if initial else ""),
         ".control",
         "run",
         "rusage all",
@@ -455,8 +462,26 @@ def _bias_nodes(folder, at_ns=None):
     return nodes
 
 
+def load_wave(path, columns):
+    """A wrdata file, with a repeated last time dropped.
+
+    The last step of a run can be shorter than the printed resolution, which
+    prints its time twice.
+    """
+    lines = pathlib.Path(path).read_text().splitlines()
+    kept, last = lines[:1], None
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0] != last:
+            kept.append(line)
+            last = fields[0]
+    pathlib.Path(path).write_text("\n".join(kept) + "\n")
+    return measure.load_wrdata(path, columns)
+
+
 def _cell_currents(folder, start_ns, stop_ns):
-    cells = measure.load_wrdata(folder / "cells.txt", ["i(vup)", "i(vdown)"])
+    path = folder / "cells.txt"
+    cells = load_wave(path, ["i(vup)", "i(vdown)"])
     window = (cells["time"] >= start_ns * 1e-9) & (cells["time"] <= stop_ns * 1e-9)
     if not np.any(window):
         raise BenchError(f"no cell current between {start_ns} and {stop_ns} ns")
@@ -473,7 +498,7 @@ def bias_state(corner, vctrl, folder, cost):
     before the first comparison of a core run.
     """
     deck = folder / "bias.sp"
-    deck.write_text(bias_deck(corner, vctrl, BIAS_STOP_NS, mid_load=False))
+    deck.write_text(bias_deck(corner, vctrl, BIAS_STOP_NS, core_loads=False))
     cost.add(run_ngspice(deck, folder))
     up, down = _cell_currents(folder, BIAS_STOP_NS - 5.0, BIAS_STOP_NS)
     if up <= 0 or down <= 0:
@@ -583,7 +608,7 @@ def core_deck(corner, setup, band, vctrl, rises, close_ns, stop_ns, initial, col
         lines.append(".ic " + " ".join(f"v({name})={held[name]:.6f}" for name in names[start:start + 4]))
     lines += [
         f".options {SPICE_OPTIONS}",
-        f".tran {step}p {stop_ns:.3f}n 0 {step}p",
+        f".tran {step}p {stop_ns + OFF_GRID_NS:.4f}n 0 {step}p uic",
         ".control",
         "run",
         "rusage all",
@@ -612,7 +637,7 @@ def oscillator_frequency(corner, band, vctrl, folder, cost=None):
     text = run_ngspice(deck, folder)
     if cost is not None:
         cost.add(text)
-    wave = measure.load_wrdata(folder / "osc.txt", ["v(ck_div)"])
+    wave = load_wave(folder / "osc.txt", ["v(ck_div)"])
     rises = measure.crossings(wave["time"], wave["v(ck_div)"], corner.vdd / 2, "rise")
     rises = rises[rises > OSC_FROM_NS * 1e-9]
     return 1.0 / measure.mean_period(rises, minimum=5)
@@ -776,7 +801,7 @@ def prepare_start(corner, setup, folder, log, cost):
     deck.write_text(core_deck(corner, setup, band, vctrl, rises, close - CLOSE_LEAD, RAMP_STOP_NS,
                               initial, WAVE_COLUMNS))
     cost.add(run_ngspice(deck, folder))
-    wave = measure.load_wrdata(folder / "loop.txt", WAVE_COLUMNS)
+    wave = load_wave(folder / "loop.txt", WAVE_COLUMNS)
     after = wave["time"] >= (RAMP_STOP_NS - 0.05) * 1e-9
     jump = float(np.mean(wave["v(vctrl)"][after])) - vctrl
     initial = {**initial, "vctrl": vctrl - jump}
@@ -787,7 +812,7 @@ def prepare_start(corner, setup, folder, log, cost):
     deck.write_text(core_deck(corner, setup, band, vctrl, rises, close - CLOSE_LEAD, stop,
                               initial, WAVE_COLUMNS))
     cost.add(run_ngspice(deck, folder))
-    wave = measure.load_wrdata(folder / "loop.txt", WAVE_COLUMNS)
+    wave = load_wave(folder / "loop.txt", WAVE_COLUMNS)
     lag = first_lag(wave, corner.vdd, close)
     log(f"alignment: first comparison lags the reference by {lag * 1e12:.1f} ps")
     return Start(band, vctrl, current, initial, lag)
@@ -821,7 +846,7 @@ def run_loop(corner, setup, folder, log=print):
     deck.write_text(core_deck(corner, setup, start.band, start.vctrl, rises, close - CLOSE_LEAD,
                               stop, start.initial, WAVE_COLUMNS))
     seconds, points = cost.add(run_ngspice(deck, folder))
-    wave = measure.load_wrdata(folder / "loop.txt", WAVE_COLUMNS)
+    wave = load_wave(folder / "loop.txt", WAVE_COLUMNS)
     figures = loop_figures(corner, setup, wave, close * 1e-9, stop * 1e-9, seconds, points,
                            start.band, start.vctrl)
     figures["cpu_minutes"] = cost.seconds / 60.0
