@@ -91,9 +91,11 @@ def divider_deck(corner, setup, period, release_ns, stop_ns):
         "Vzero    zero 0 0",
         "Xretime  vdd 0 ck da db pa pb retimer",
         "",
+        "* A 4 ps ceiling, as in the divider's own bench: at 5 ps the step can",
+        "* collapse on the clock net.",
         ".options abstol=1e-10 klu",
         ".control",
-        f"tran 5p {stop_ns:.3f}n 0 5p uic",
+        f"tran 4p {stop_ns:.3f}n 0 4p uic",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -115,7 +117,7 @@ def fit_dividers(corner, setup, behaviour, folder):
     """
     period = 1.0 / behaviour.frequency(behaviour.vctrl)
     release = 2.0 + 0.5 * period * 1e9
-    stop = release + (setup.nint + 8) * period * 1e9
+    stop = release + (2 * setup.nint + 6) * period * 1e9
     deck = folder / "divider.sp"
     deck.write_text(divider_deck(corner, setup, period, release, stop))
     seconds, _ = transient_cost(run_ngspice(deck, folder))
