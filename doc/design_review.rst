@@ -8,7 +8,8 @@ ORPAL design review table
 The plan was reviewed twice before design work, each time by reviewers who had
 only the specification and the plan. The first review gave findings R1 to R12,
 and the plan was changed for each. The second review gave cases S1 to S3, which
-were checked against the design as it stands. Every row names the test or run
+were checked against the design as it stands. A third review after the first
+loop was built gave findings T1 to T17. Every row names the test or run
 that covers it, or says that the part is not built yet. A case that is not built
 yet also stands in signoff/pending.
 
@@ -34,8 +35,8 @@ The table below lists the findings of the first review.
      - The divider output is high for exactly 2 VCO cycles, AND-OR muxes sit
        ahead of the retimers, and swapping runs only in lock.
      - divider bench (high_cycles), swap_mux bench (glitch with both inputs
-       low), behavioural loop with swap at N = 9.6. The transistor loop with
-       swap at N = 9.6 is a make target outside CI.
+       low), behavioural loop with swap at N = 9.6. A settling run with swap
+       at N = 9.6 is a make target outside CI (make loop-swap).
    * - R2
      - Band search by divider cycles resolves only 6.25 % in a 16-cycle
        window, so the search can end on a band that cannot reach the target.
@@ -81,8 +82,8 @@ The table below lists the findings of the first review.
      - Serious
      - Muxes ahead of the retimers, and identical loads and taps on both
        flop outputs.
-     - retimer bench (skew with identical loads and taps). The mismatch
-       bench and the model's spur are not built yet.
+     - retimer bench (skew with identical loads and taps), mismatch bench
+       (path skew at most 1.93 ps), and the model's spur with that skew.
    * - R8
      - The duty budget reaches 1.7 % at ss against 1.5 %.
      - Serious
@@ -94,29 +95,28 @@ The table below lists the findings of the first review.
      - Serious
      - The loop bench prints ms_per_step, and the typical-corner run stands
        alone up to 60 minutes.
-     - loop bench (ms_per_step). The finding held: the whole core needs about
-       80 CPU minutes (5 ps steps, about 4 Newton iterations a step, about
-       630 transistors), so the bench stops on its device-step budget in
-       sign-off and ``make loop`` runs it past the limit (the closed-loop
-       bench note, Section 2).
+     - The finding held (about 80 CPU minutes for the whole core), so the
+       lock rows take the two-run form of T1. The whole loop stays a make
+       target outside CI (make loop-whole).
    * - R10
      - Unit sources of the other blocks' size give 11 to 12.5 % mismatch.
      - Serious
      - Budget 2.5 % and build each source as a series stack of about 350
        fin-units.
-     - cp_cell bench (currents of a stacked cell). The mismatch bench is not
-       built yet.
+     - cp_cell bench (currents of a stacked cell) and mismatch bench (cell
+       sigma 1.77, 1.77 and 2.26 % at tt, ss and ff).
    * - R11
      - The jitter budget needs a ring FoM of -163 dB, and quantization noise
        with cancellation is 0.48 ps.
      - Minor
      - Budget lines of 1.3 ps and 0.5 ps.
-     - Not built yet (model jitter estimate).
+     - model bench: jitter estimate 1.50, 1.71 and 1.29 ps at tt, ss and ff.
    * - R12
      - Phase margin dips to 54 degrees at two corners.
      - Minor
      - The plan asks for 50 to 65 degrees over corners.
-     - Not built yet (model).
+     - The model runs the loop with each corner's measured gains; its phase
+       margin is not printed yet.
 
 3. Second review
 ================
@@ -138,11 +138,14 @@ design as built, and the last column gives its state.
        PFDs after a pa edge and before its pb edge gives a stable false lock
        at the right frequency with the charges balanced at +1.74 and -1.74 ns.
      - Serious
-     - When the loop closes, hold the divider in reset until pa and pb are
-       low, release both PFDs, then release the divider. The model keeps
-       each PFD's state apart and tests start-up over every divider phase.
-     - Not built yet (sequencer and model). The transistor loop bench starts
-       near lock with both PFDs released before the first pa edge.
+     - The loop closes on one request: a flop on the reference's rising edge
+       releases the divider, which resamples it on its own clock, and a flop
+       on the falling edge after it releases both PFDs before the first pa.
+     - The settling and ten-cycle benches close this way and check that no
+       first PFD pulse is wider than 2 Tvco plus the starting error; the
+       settling run's row lock_window fails a reference outside [pa, pb].
+       The model's lock time covers 16 divider start phases. The sequencer
+       in the logic is not built yet.
    * - S2
      - The range rows taken over the full control window pass on frequencies
        that the logic would reject as a calibration failure.
@@ -151,13 +154,141 @@ design as built, and the last column gives its state.
        monitor's threshold error.
      - Fixed in the osc bench, which takes both range figures over the inner
        window less 10 mV for the monitor (0.26 to 0.44 V). The range rows are
-       met at tt, ss and ff. Lock from reset at N = 9.6 and 15.6 at every
-       corner is not built yet.
+       met at tt, ss and ff. The model's lock time at N = 9.6 and 15.6 is met
+       at every corner with a sequencer of its own; with the logic's
+       sequencer it is not built yet.
    * - S3
      - A band step of 2.5 % while locked peaks at about 0.7 ns of phase
        error, so lock is declared lost.
      - Serious
-     - Slew the switched capacitance, or use sub-steps, so the phase error
-       stays under Tvco/4, and make lock held through a tracking step a
-       failing logic case.
-     - Not built yet (band tracking and logic bench).
+     - The band never steps in lock; a tracking input takes up the drift (T2).
+     - Not built yet (tracking input and logic).
+
+4. Third review
+===============
+
+The table below lists the findings of the review made after the first loop
+was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The whole transistor loop needs 88 CPU minutes a corner, three times
+       the 30-minute aim.
+     - Serious
+     - The two-run form at every corner: a settling run with behavioural
+       oscillator and dividers, and ten cycles on transistors alone.
+     - settle and cycles benches at tt, ss and ff, each printing
+       cpu_minutes (doc/loop_bench.rst).
+   * - T2
+     - The ring drifts by -15 to -18 % from -40 to 105 C, beyond the inner
+       window, and a band step in lock breaks the lock window.
+     - Serious
+     - A tracking input on the ring's starved ground stepped from the monitor.
+     - Not built yet; drift_lock stands in signoff/pending.
+   * - T3
+     - No row reads the block benches, so sign-off never runs them.
+     - Serious
+     - Rows of the project's own on each block bench's key figure.
+     - CI, through the block rows of signoff/orpal.toml (bias, clkbuf,
+       divider, delay_cell, swap_mux, retimer, loop_filter, vctrl_monitor).
+       The cp_cell and pfd rows come with their benches' present rework.
+   * - T4
+     - The ff corner collapses the step with real clock loads, the bias does
+       not converge at ff, and the monitor stops a run near a threshold.
+     - Serious
+     - Find each cause in the circuit.
+     - Bias start-up and headroom mended (doc/failures.rst, 4.12 and 4.13),
+       the monitor's latch slowed under the step (6.8), and the step
+       collapse traced to the kit's gate-tunnelling model under fast edges,
+       held off by a 4 ps ceiling at tt and ss and 2.5 ps at ff
+       (doc/loop_bench.rst, Section 4). The clock buffer bench keeps lumped
+       loads, since its oscillator run still collapses at ff with the real
+       ones.
+   * - T5
+     - Without a preset of the tracking voltage a search runs on a drifting
+       vtrk.
+     - Serious
+     - Bypass the DAC's RC while preset and search.
+     - Not built yet (tracking DAC).
+   * - T6
+     - Tracking at 0.3 % per 8 us is slower than the 1 ms sweep.
+     - Serious
+     - Eight bits at 0.2 % a code, a step at most every 2.5 us.
+     - Not built yet (tracking DAC and logic).
+   * - T7
+     - Pump cell and PFD are not loaded as in the loop, and up and down
+       differ by up to 6.7 % at ss.
+     - Serious
+     - Load the PFD with the real cells and match up and down within 2 %.
+     - The model takes the measured charges at each corner; its spur is met
+       at every corner (-41.0, -35.7 and -39.9 dBc at tt, ss and ff) with
+       +5.25 % up/down at ss. The pump cell and PFD rework is in progress.
+   * - T8
+     - A word change under N/64 drops lock.
+     - Serious
+     - A ramp of at most 0.2 % of N a microsecond, swapping stopped at the
+       first miss.
+     - Not built yet (logic).
+   * - T9
+     - Retimer devices of one and two fins may miss the path-skew row.
+     - Serious
+     - Size the retimer from the mismatch bench.
+     - mismatch bench: 1.35, 1.93 and 0.98 ps at tt, ss and ff after the
+       retimer was widened (doc/failures.rst, 6.10).
+   * - T10
+     - The settling run may take about an hour.
+     - Serious
+     - Time a 20 ns prefix first and set the bench's limits from it.
+     - settle bench's cpu_minutes at each corner (doc/loop_bench.rst).
+   * - T11
+     - A charge error on each pulse bends the cancellation.
+     - Serious
+     - Measure the charge at several widths and bring the DAC's gain within
+       1 % of one.
+     - The model takes the detector's extra charge against spacing at each
+       corner. The cp_cell bench's gain figure comes with its present
+       rework.
+   * - T12
+     - The committed core steps at 1.5 ps, not 5 ps.
+     - Serious
+     - Find what binds the step.
+     - The charge-tolerance workaround was the cause: without it and with a
+       4 ps ceiling the 20 ns prefix takes 5,120 steps instead of 13,302
+       (doc/loop_bench.rst, Section 4).
+   * - T13
+     - The first closed run fell into the false lock of S1.
+     - Serious
+     - Release the divider in step with a reference edge and both PFDs
+       after it; check the first pulses; the row lock_window.
+     - settle and cycles benches (their start checks), divider bench.
+   * - T14
+     - The divider's release reaches its flops asynchronously.
+     - Serious
+     - One clock flop resamples the release.
+     - divider bench: the first count is 8 at every phase of a release swept
+       over one period at tt, ss and ff.
+   * - T15
+     - A lost reference pulse reaches the false lock from lock.
+     - Serious
+     - The false-lock check in every closed-loop state.
+     - Not built yet (logic).
+   * - T16
+     - PFDs released on the divider's edge can split.
+     - Serious
+     - One flop releases both PFDs on the reference's falling edge.
+     - The loop level's PFD release flop; the settling and ten-cycle
+       benches' start checks.
+   * - T17
+     - A test of the reference outside [pa, pb] with vctrl settled also fires
+       on a good pull-in.
+     - Serious
+     - Recognize a false lock by its signature and keep vctrl on a rerun.
+     - Not built yet (logic).
