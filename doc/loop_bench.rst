@@ -197,7 +197,7 @@ cycles bench at one corner, on the schematic.
      - 0
    * - correction_ratio
      - 0.939
-     - 0.941
+     - 0.919
      - 0.918
    * - power_mw
      - 3.16
@@ -205,11 +205,11 @@ cycles bench at one corner, on the schematic.
      - 5.18
    * - ms_per_step
      - 22.7
-     - 29.5
+     - 22.6
      - 20.4
    * - cpu_minutes
      - 11.5
-     - 14.7
+     - 10.9
      - 16.4
    * - First errors
      - +50.1 and -49.8 ps
@@ -231,9 +231,9 @@ cycles bench at one corner, on the schematic.
 Every count matched nint + carry, in the same sequence of 16, 15, 16, 16,
 15, 16, 15, 16, 16, 15 in both runs. The charge follows the phase error
 with 92 to 94 % of the cells' current. The bench's budget is 12 CPU
-minutes a corner. tt meets it, while ss and ff take 15 and 16 minutes,
-nearly all of it in the two ten-cycle runs (12,300 steps of 4 ps at ss,
-19,500 of 2.5 ps at ff).
+minutes a corner. tt and ss meet it, while ff takes 16 minutes, nearly all
+of it in the two ten-cycle runs (19,500 steps of 2.5 ps each, against
+12,300 of 4 ps at tt and ss).
 
 The runs of the whole loop are listed below, each with ``signoff sim`` of
 the loop bench at tt on the schematic.
