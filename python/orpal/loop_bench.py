@@ -106,12 +106,12 @@ STEP_PS = {"tt": 4.0, "ss": 4.0, "ff": 2.5}
 # Every run ramps its supplies from zero in 50 ps, because the operating
 # point of the kit cells' extracted netlists does not converge at full
 # supply. Runs that set node levels skip the operating point (uic), which
-# at zero supply failed with those levels held at ff; every other node then
-# starts at zero, as it would there. The bias needs about 48 ns to settle from zero, so the core runs
-# start its nodes, vctrl and c1 from .ic levels that the ramp carries to the
-# settled state (see bias_state). The core is enabled with the ramp, so the
-# ring starts with the supply and the bias is never disabled.
-T_ENABLE = 0.1
+# failed at ff with those levels held, and every other node starts at zero
+# as it would there. The bias needs 48 ns at tt and over 100 ns at ss to
+# settle from zero, so the core runs start its nodes, vctrl and c1 from
+# levels that the ramp carries to the settled state (see bias_state). The
+# core is enabled with the ramp, so the ring starts with the supply and the
+# bias is never disabled.
 
 # Every stop lies off the step grid. A run that ended on it took a last step
 # far below a femtosecond, on which Newton failed.
