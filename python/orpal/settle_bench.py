@@ -12,14 +12,16 @@ from orpal.loop_bench import (
     ROOT,
     TREF,
     BenchError,
+    Cost,
+    bias_state,
     bits,
+    load_wave,
     find_band_and_vctrl,
     interpolated_phase_error,
     mcode_at,
     moving_mean,
     oscillator_frequency,
     run_ngspice,
-    transient_cost,
     write_spiceinit,
 )
 
@@ -53,12 +55,12 @@ class Behaviour:
 TUNING_OFFSETS = (-0.06, -0.03, 0.0, 0.03, 0.06)
 
 
-def fit_oscillator(corner, setup, folder, log):
-    band, vctrl = find_band_and_vctrl(corner, setup, folder, log)
+def fit_oscillator(corner, setup, folder, log, cost):
+    band, vctrl = find_band_and_vctrl(corner, setup, folder, log, cost)
     volts, hertz = [], []
     for offset in TUNING_OFFSETS:
         volts.append(vctrl + offset)
-        hertz.append(oscillator_frequency(corner, band, vctrl + offset, folder))
+        hertz.append(oscillator_frequency(corner, band, vctrl + offset, folder, cost))
         log(f"tuning: band {band}, {volts[-1]:.4f} V, {hertz[-1] / 1e9:.5f} GHz")
     if np.any(np.diff(hertz) <= 0):
         raise BenchError("the fitted tuning curve does not rise with vctrl")
@@ -91,11 +93,10 @@ def divider_deck(corner, setup, period, release_ns, stop_ns):
         "Vzero    zero 0 0",
         "Xretime  vdd 0 ck da db pa pb retimer",
         "",
-        "* A 4 ps ceiling, as in the divider's own bench: at 5 ps the step can",
-        "* collapse on the clock net.",
+        "* At 4 ps the step can collapse on the clock net at ff.",
         ".options abstol=1e-10 klu",
         ".control",
-        f"tran 4p {stop_ns:.3f}n 0 4p uic",
+        f"tran 2.5p {stop_ns:.3f}n 0 2.5p uic",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -107,7 +108,7 @@ def divider_deck(corner, setup, period, release_ns, stop_ns):
     return "\n".join(lines) + "\n"
 
 
-def fit_dividers(corner, setup, behaviour, folder):
+def fit_dividers(corner, setup, behaviour, folder, cost):
     """Clock to output delay of the transistor divider, and its first count.
 
     The behavioural divider counts nint + carry - 2 clock edges from the edge
@@ -120,7 +121,7 @@ def fit_dividers(corner, setup, behaviour, folder):
     stop = release + (2 * setup.nint + 6) * period * 1e9
     deck = folder / "divider.sp"
     deck.write_text(divider_deck(corner, setup, period, release, stop))
-    seconds, _ = transient_cost(run_ngspice(deck, folder))
+    cost.add(run_ngspice(deck, folder))
     wave = measure.load_wrdata(folder / "divider.txt", ["v(ck)", "v(rst)", "v(div)", "v(dly)"])
     level = corner.vdd / 2
     ck = measure.crossings(wave["time"], wave["v(ck)"], level, "rise")
@@ -143,7 +144,7 @@ def fit_dividers(corner, setup, behaviour, folder):
     skew = float(np.mean(dly[:1] - div[:1] - 2 * period))
     behaviour.divider_delay_s = delay
     return {"divider_delay_ps": delay * 1e12, "delay_cell_error_ps": skew * 1e12,
-            "first_count": first_count}, seconds
+            "first_count": first_count}
 
 
 # ----------------------------------------------------------------------------
@@ -157,19 +158,21 @@ def fit_dividers(corner, setup, behaviour, folder):
 # reference edge that takes it, one cycle after the logic's first edge. The
 # oscillator's phase is zero at time zero, so a run is placed against it by
 # the reference's delay alone.
-LOGIC_LEADS = (1.5, 2.5, 3.5, 4.5)
+LOGIC_LEADS = (1.5, 2.5, 3.5, 4.5, 5.5)
 
 
 def close_edge(lead):
     return int(round(lead + 1.5))
 
-# Steps: at most 5 ps, because some blocks stall the step above that (the
-# monitor's latch among them). Trapezoidal integration takes a fifth fewer
-# Newton iterations than Gear here and does not ring on these blocks, and a
-# relative tolerance of 3e-3 moves an edge by well under 0.1 ps. The 1 GOhm
-# shunts let the operating point at full supply converge.
-STEP_PS = 5
-SPICE_OPTIONS = "method=trap klu reltol=3e-3 vntol=1e-5 rshunt=1e9"
+# Steps: a ceiling of 5 ps at tt and ss and 3.5 ps at ff, because a step that
+# spans a whole fast clock edge of the kit buffers or the retimer collapses.
+# Trapezoidal integration takes a fifth fewer Newton iterations than Gear here
+# and does not ring on these blocks, and a relative tolerance of 3e-3 moves an
+# edge by well under 0.1 ps. The run starts from a supply ramp with set
+# levels, since the operating point at full supply fails at ss.
+STEP_PS = {"tt": 5.0, "ss": 5.0, "ff": 3.5}
+SPICE_OPTIONS = "method=trap klu reltol=3e-3 vntol=1e-5"
+RAMP_STOP_NS = 0.3
 
 WAVE_COLUMNS = ["v(ck)", "v(ref)", "v(pa)", "v(pb)", "v(vctrl)", "v(rst_div)",
                 "v(mcode3)", "v(mcode2)", "v(mcode1)", "v(mcode0)",
@@ -181,7 +184,12 @@ def _vector(name, high, low=0):
     return " ".join(f"{name}{index}" for index in range(high, low - 1, -1))
 
 
-def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead):
+def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead, initial):
+    """The loop level around the behavioural blocks, from a supply ramp.
+
+    initial holds the node levels set at the start (the bias, vctrl and the
+    filter's inner node), and every other node starts from zero.
+    """
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim")
     constants = (
@@ -200,12 +208,12 @@ def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead):
         f".include {ROOT / 'spice' / 'pfd_dac.sp'}",
         f".include {ROOT / 'spice' / 'orpal_loop.sp'}",
         "",
-        "Vdd      vdd       0 {vdd}",
+        "Vdd      vdd       0 PWL(0 0 50p {vdd})",
         "",
         "* Reference and controls, each through a 200 Ohm source impedance",
         f"Vref     ref_src 0 PULSE(0 {{vdd}} {ref_delay_ns:.6f}n 20p 20p 1.98n 4n)",
         "Rref     ref_src ref 200",
-        "Ven      en_src 0 {vdd}",
+        "Ven      en_src 0 PWL(0 0 50p {vdd})",
         "Ren      en_src en 200",
         f"Vclose   close_src 0 PWL(0 0 {close_ns:.6f}n 0 {close_ns + 0.02:.6f}n {{vdd}})",
         "Rclose   close_src close 200",
@@ -248,9 +256,15 @@ def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead):
         f"+ {_vector('lsel', 15)}",
         "+ lswap rst_div vctrl hi lo pa pb orpal_loop",
         "",
-        f".ic v(vctrl)={behaviour.vctrl:.6f} v(xloop.xfilter.c1)={behaviour.vctrl:.6f}",
+    ]
+    names = list(initial)
+    for start in range(0, len(names), 4):
+        lines.append(".ic " + " ".join(f"v({name})={initial[name]:.6f}"
+                                       for name in names[start:start + 4]))
+    step = STEP_PS[corner.name]
+    lines += [
         f".options {SPICE_OPTIONS}",
-        f".tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p",
+        f".tran {step}p {stop_ns:.3f}n 0 {step}p uic",
         ".control",
         "run",
         "rusage all",
@@ -317,8 +331,11 @@ def first_pulses(wave, vdd, start, stop):
     return widest
 
 
-# Guard kept between a release and the oscillator edge that samples it
+# Guard kept between a release and the oscillator edge that samples it, and
+# the largest start, in units of the asked error, taken when neither sign of
+# the asked error is in reach
 RELEASE_GUARD = 25e-12
+START_LIMIT = 2.0
 
 
 # Comparisons of the alignment run that place the lock point
@@ -351,23 +368,24 @@ def lock_point(corner, wave, closed_at, icp):
     return float(np.mean(points)), float(np.ptp(points)), error
 
 
-def align(corner, setup, behaviour, folder, lead, icp, log):
+def align(corner, setup, behaviour, folder, lead, icp, initial, cost, log):
     """Reference delay that starts the settling run the asked error from lock.
 
     Delaying the reference by s raises the first error by s, until the
     oscillator edge that samples the release passes it and the first count
     starts one edge earlier. So only delays of less than the distance from
     the release to that edge, and more than that less one period, are used.
-    The asked error may be either sign. Returns None when neither is in reach.
+    The asked error may be either sign. Returns None when no start within
+    START_LIMIT times the asked error is in reach.
     """
     frequency = behaviour.frequency(behaviour.vctrl)
     period = 1.0 / frequency
     close = REF_DELAY_NS * 1e-9 + (close_edge(lead) - 0.5) * TREF
     stop = (close + (ALIGN_COMPARISONS + 1.5) * TREF) * 1e9
     deck = folder / "align.sp"
-    deck.write_text(settle_deck(corner, setup, behaviour, REF_DELAY_NS, stop, lead))
-    seconds, _ = transient_cost(run_ngspice(deck, folder))
-    wave = measure.load_wrdata(folder / "settle.txt", WAVE_COLUMNS)
+    deck.write_text(settle_deck(corner, setup, behaviour, REF_DELAY_NS, stop, lead, initial))
+    cost.add(run_ngspice(deck, folder))
+    wave = load_wave(folder / "settle.txt", WAVE_COLUMNS)
     lock, spread, errors = lock_point(corner, wave, close + 0.5 * TREF, icp)
     error = errors[0]
     release = measure.crossings(wave["time"], wave["v(rst_div)"], corner.vdd / 2, "fall")
@@ -384,8 +402,14 @@ def align(corner, setup, behaviour, folder, lead, icp, log):
         f"reach {low * 1e12:.0f} to {high * 1e12:.0f} ps")
     for target in (lock + setup.phase_error, lock - setup.phase_error):
         if low <= target <= high:
-            return target, lock, target - error, seconds
-    return None, lock, None, seconds
+            return target, lock, target - error
+
+    # Failing that, the start in reach that is nearest the lock point, if it
+    # lies within twice the asked error of it
+    nearest = min(max(lock, low), high)
+    if setup.phase_error <= abs(nearest - lock) <= START_LIMIT * setup.phase_error:
+        return nearest, lock, nearest - error
+    return None, lock, None
 
 
 # ----------------------------------------------------------------------------
@@ -432,32 +456,53 @@ def model_step_error(corner, setup, behaviour, up, down, error, step):
                                   moving_mean(predicted, SETTLE_AVERAGE), step)
 
 
-def run_settle(corner, setup, folder, log=print, behaviour=None, divider=None):
+def start_levels(corner, setup, behaviour, folder, cost, log):
+    """Node levels that start the run with the bias settled and vctrl calibrated.
+
+    The bias levels come from the ten-cycle bench's bias runs. The supply
+    ramp couples vctrl up by several millivolts, so a short run measures the
+    jump and vctrl starts that much lower, the filter's inner node at the
+    calibrated level.
+    """
+    _, levels = bias_state(corner, behaviour.vctrl, folder, cost)
+    initial = {name.replace("xcore.xloop.", "xloop."): value for name, value in levels.items()}
+    initial.update({"vctrl": behaviour.vctrl, "xloop.xfilter.c1": behaviour.vctrl})
+    deck = folder / "ramp.sp"
+    deck.write_text(settle_deck(corner, setup, behaviour, REF_DELAY_NS, RAMP_STOP_NS,
+                                LOGIC_LEADS[0], initial))
+    cost.add(run_ngspice(deck, folder))
+    wave = load_wave(folder / "settle.txt", WAVE_COLUMNS)
+    after = wave["time"] >= (RAMP_STOP_NS - 0.05) * 1e-9
+    jump = float(np.mean(wave["v(vctrl)"][after])) - behaviour.vctrl
+    log(f"the supply ramp moves vctrl by {jump * 1e3:+.2f} mV")
+    initial["vctrl"] = behaviour.vctrl - jump
+    return initial
+
+
+def run_settle(corner, setup, folder, log=print):
     """Fit the behaviour, align the start, close the loop and measure it."""
     write_spiceinit(folder)
-    cpu = 0.0
-    if behaviour is None:
-        behaviour = fit_oscillator(corner, setup, folder, log)
-    if divider is None:
-        divider, cpu = fit_dividers(corner, setup, behaviour, folder)
+    cost = Cost()
+    behaviour = fit_oscillator(corner, setup, folder, log, cost)
+    divider = fit_dividers(corner, setup, behaviour, folder, cost)
     log(f"dividers: clock to div {divider['divider_delay_ps']:.1f} ps, dly against div "
         f"{divider['delay_cell_error_ps']:+.1f} ps from 2 Tvco, first count {divider['first_count']}")
     frequency = behaviour.frequency(behaviour.vctrl)
     period = 1.0 / frequency
     log(f"behavioural oscillator: band {behaviour.band}, {frequency / 1e9:.5f} GHz at "
         f"{behaviour.vctrl:.4f} V, {behaviour.kvco_hz_per_v / 1e9:.4f} GHz/V")
+    initial = start_levels(corner, setup, behaviour, folder, cost, log)
 
     # The 16 cells' current, for the lock point and the model
     up, down, seconds = pump_current(corner, folder)
-    cpu += seconds
+    cost.seconds += seconds
     icp = (up + down) / 2
 
     # Alignment: a short run of the same start, over its first comparisons,
     # gives the error that the settling run would start with and the error
     # of lock.
     for lead in LOGIC_LEADS:
-        target, lock, move, seconds = align(corner, setup, behaviour, folder, lead, icp, log)
-        cpu += seconds
+        target, lock, move = align(corner, setup, behaviour, folder, lead, icp, initial, cost, log)
         if move is not None:
             break
     else:
@@ -470,15 +515,13 @@ def run_settle(corner, setup, folder, log=print, behaviour=None, divider=None):
     close = delay + (close_edge(lead) - 0.5) * TREF
     stop = (close + CLOSED_NS * 1e-9) * 1e9
     deck = folder / "settle.sp"
-    deck.write_text(settle_deck(corner, setup, behaviour, delay * 1e9, stop, lead))
-    log_text = run_ngspice(deck, folder)
-    seconds, points = transient_cost(log_text)
-    cpu += seconds
-    wave = measure.load_wrdata(folder / "settle.txt", WAVE_COLUMNS)
+    deck.write_text(settle_deck(corner, setup, behaviour, delay * 1e9, stop, lead, initial))
+    seconds, points = cost.add(run_ngspice(deck, folder))
+    wave = load_wave(folder / "settle.txt", WAVE_COLUMNS)
     first_ref, first = _first_error(wave, corner.vdd, close + 0.5 * TREF)
     log(f"settling run: first phase error {first * 1e12:.1f} ps at {first_ref * 1e9:.2f} ns")
     if abs(first - target) > 15e-12:
-        raise BenchError(f"the settling run started {first * 1e12:.0f} ps from lock, "
+        raise BenchError(f"the settling run started {first * 1e12:.0f} ps from zero, "
                          f"not {target * 1e12:.0f} ps")
 
     # No PFD pulse of the first comparisons is wider than 2 Tvco plus the
@@ -495,7 +538,7 @@ def run_settle(corner, setup, folder, log=print, behaviour=None, divider=None):
     figures["step_error_pct"] = model_step_error(corner, setup, behaviour, up, down, error, step)
     figures.update({
         "lock_point_ps": lock * 1e12,
-        "icp_ua": (up + down) / 2 * 1e6,
+        "icp_ua": icp * 1e6,
         "first_error_ps": first * 1e12,
         "first_pulse_ps": widest * 1e12,
         "kvco_ghz_per_v": behaviour.kvco_hz_per_v / 1e9,
@@ -503,7 +546,7 @@ def run_settle(corner, setup, folder, log=print, behaviour=None, divider=None):
         "band": behaviour.band,
         "vctrl_start_v": behaviour.vctrl,
         "ms_per_step": seconds / points * 1e3,
-        "cpu_minutes": cpu / 60.0,
+        "cpu_minutes": cost.seconds / 60.0,
     })
     return figures, behaviour, wave
 

@@ -1,0 +1,118 @@
+=======================
+ORPAL settling run
+=======================
+
+1. Design
+=========
+
+The settling run (benches/settle.py with python/orpal/settle_bench.py) is the
+first half of the specification's two-run form of the lock rows. It runs the
+loop level of spice/orpal_loop.sp on transistors (bias, swap muxes, retimer,
+both PFDs, the 16 pump cells, loop filter, vctrl monitor, the release flops
+and every kit cell on a logic output) around a behavioural oscillator and
+behavioural dividers, with the loop logic of rtl/ co-simulated. It starts
+50 ps from lock at N = 15.6 (3.9 GHz) and runs until the loop has settled,
+plus 100 reference cycles, at every corner.
+
+The behavioural blocks are fitted at the run's own corner, as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Fit
+   * - Oscillator
+     - The band is searched at vctrl = 0.35 V and vctrl found by a secant,
+       from runs of the transistor oscillator with its clock buffer and clock
+       loads (python/orpal/loop_bench.py). Five more runs give the tuning
+       curve from 60 mV under to 60 mV over the lock point. An XSPICE sine
+       source follows that curve from vctrl, and a kit buffer makes the
+       retimer's clock from it. A sine source sets no breakpoints, so the
+       step is not cut at every edge.
+   * - Divider and delay cell
+     - One Verilator model (benches/settle/settle_dividers.sv) counts the
+       oscillator's edges as the transistor divider does: a release sampled
+       on one edge, a first count of nint + carry - 2 edges, then nint +
+       carry, div high for two cycles and dly two cycles later. A run of the
+       transistor divider and delay cell at the fitted frequency gives the
+       clock to output delay, which the model's outputs take, and checks the
+       first count against the model's. Kit buffers bring div and dly to the
+       muxes.
+
+The logic and the behavioural dividers share one Verilator model
+(benches/settle/settle_cosim.sv), because two vlnggen libraries in one run
+crash ngspice.
+
+2. Start
+========
+
+The run starts from the operating point at full supply with the bias
+enabled, so the bias is settled at time zero and vctrl and the filter's
+inner node start at the calibrated level. The logic's reset is released
+1.5 to 4.5 reference cycles before the close request. The close request is
+taken on the reference's rising edge k by the release flop of the loop
+level, and both PFDs are released on the falling edge after it.
+
+A short alignment run of the same start goes to the fourth comparison after
+the close. Its first comparison gives the error that the settling run would
+start with. The charge that each later comparison puts on the filter, read
+from both filter nodes, is the 16 cells' current times the phase error less
+that of the lock point, so the comparisons also give the lock point, which
+the pump's charge errors move away from zero. The settling run delays the
+reference, the close request and the logic's reset by the amount that puts
+its first comparison 50 ps from that lock point, less whole oscillator
+periods. Only delays that keep the release on the same oscillator edge are
+used, and if neither sign of the 50 ps is in reach, the logic's reset moves
+by one cycle, which changes the code of the first comparison.
+
+The run then checks that its first error is within 15 ps of the one asked
+for, and that no PFD pulse of the first comparisons is wider than 2 Tvco
+plus the starting error, which a false start would exceed.
+
+3. Figures
+==========
+
+The phase error of each cycle is the reference edge less the charge-weighted
+feedback edge, ((16 - m) early + m late)/16. The run has settled when a
+20-cycle running mean of it stays within 2 ps of its mean over the last 100
+cycles. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - freq_error_ppm
+     - Frequency of the oscillator's edges over the last 100 cycles, from a
+       least-squares fit, against N times the reference
+   * - window_misses
+     - Cycles of the last 100 whose reference edge lies outside [pa, pb]
+   * - step_error_pct
+     - Rms difference of the run's phase error and the loop model's over the
+       first 64 cycles, both as 20-cycle running means, in % of the step.
+       The model (python/orpal/model.py) takes the fitted Kvco, the 16 cells'
+       up and down current from an undrawn pump on its bias, and the corner's
+       filter
+   * - settle_ns, phase_offset_ps, lock_point_ps
+     - Settling time after the close, final mean phase error, and the lock
+       point found by the alignment run
+   * - ms_per_step, cpu_minutes
+     - CPU time of a step of the settling run, and ngspice's CPU time of
+       every run of the bench
+
+4. Step and run time
+====================
+
+The run integrates with trap at a 5 ps ceiling, a relative tolerance of
+3e-3 and 1 GOhm shunts, which let the operating point at full supply
+converge. At ceilings of 7 ps and more the deck stops on a collapsed step
+within the first nanosecond (doc/failures.rst, 7.9). With the sine source
+the run averages 4.9 ps a step and about 3.4 Newton iterations a step.
+
+5. Runs
+=======
+
+The runs of the bench are listed below, each with ``signoff sim`` of the
+settle bench on the schematic.
