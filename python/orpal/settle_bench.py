@@ -13,6 +13,7 @@ from orpal.loop_bench import (
     TREF,
     BenchError,
     Cost,
+    _pwl,
     bias_state,
     bits,
     load_wave,
@@ -21,6 +22,7 @@ from orpal.loop_bench import (
     mcode_at,
     moving_mean,
     oscillator_frequency,
+    reference_points,
     run_ngspice,
     write_spiceinit,
 )
@@ -151,18 +153,12 @@ def fit_dividers(corner, setup, behaviour, folder, cost):
 # Deck
 # ----------------------------------------------------------------------------
 
-# Sequence: the run starts from the operating point at full supply with the
-# bias enabled, so its currents are settled at time zero. The logic's reset
-# is released a whole number of reference cycles and a half before the close
-# request, and the close request comes half a reference period before the
-# reference edge that takes it, one cycle after the logic's first edge. The
-# oscillator's phase is zero at time zero, so a run is placed against it by
-# the reference's delay alone.
-LOGIC_LEADS = (1.5, 2.5, 3.5, 4.5, 5.5)
-
-
-def close_edge(lead):
-    return int(round(lead + 1.5))
+# Sequence: the run starts from a supply ramp with the bias levels set, so
+# the bias is settled from the start. The logic's reset is released 1.5
+# reference cycles before the close request, and the close request comes
+# half a reference period before the reference edge CLOSE_EDGE that takes it.
+LOGIC_LEAD = 1.5
+CLOSE_EDGE = 3
 
 # Steps: a ceiling of 5 ps at tt and ss and 3.5 ps at ff, because a step that
 # spans a whole fast clock edge of the kit buffers or the retimer collapses.
@@ -184,11 +180,13 @@ def _vector(name, high, low=0):
     return " ".join(f"{name}{index}" for index in range(high, low - 1, -1))
 
 
-def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead, initial):
+def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
     """The loop level around the behavioural blocks, from a supply ramp.
 
     initial holds the node levels set at the start (the bias, vctrl and the
-    filter's inner node), and every other node starts from zero.
+    filter's inner node), and every other node starts from zero. The
+    reference's edges after the one that takes the close request move by
+    shift_ns, which sets the error of the first comparison.
     """
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim")
@@ -197,8 +195,10 @@ def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead, ini
         + bits(setup.nint, 4)
         + [int(setup.dwa), int(setup.lut), int(setup.swap), int(setup.cancel)]
     )
-    close_ns = ref_delay_ns + (close_edge(logic_lead) - 0.5) * TREF * 1e9
-    logic_ns = close_ns - logic_lead * TREF * 1e9
+    close_ns = REF_DELAY_NS + (CLOSE_EDGE - 0.5) * TREF * 1e9
+    logic_ns = close_ns - LOGIC_LEAD * TREF * 1e9
+    rises = REF_DELAY_NS + np.arange(int(stop_ns * 1e-9 / TREF) + 2) * TREF * 1e9
+    rises[CLOSE_EDGE + 1:] += shift_ns
     tuning_v = " ".join(f"{value:.6f}" for value in behaviour.tuning_v)
     tuning_hz = " ".join(f"{value:.6e}" for value in behaviour.tuning_hz)
     lines = [
@@ -211,7 +211,7 @@ def settle_deck(corner, setup, behaviour, ref_delay_ns, stop_ns, logic_lead, ini
         "Vdd      vdd       0 PWL(0 0 50p {vdd})",
         "",
         "* Reference and controls, each through a 200 Ohm source impedance",
-        f"Vref     ref_src 0 PULSE(0 {{vdd}} {ref_delay_ns:.6f}n 20p 20p 1.98n 4n)",
+        *_pwl("Vref", "ref_src 0", reference_points(rises)),
         "Rref     ref_src ref 200",
         "Ven      en_src 0 PWL(0 0 50p {vdd})",
         "Ren      en_src en 200",
@@ -331,85 +331,23 @@ def first_pulses(wave, vdd, start, stop):
     return widest
 
 
-# Guard kept between a release and the oscillator edge that samples it, and
-# the largest start, in units of the asked error, taken when neither sign of
-# the asked error is in reach
-RELEASE_GUARD = 25e-12
-START_LIMIT = 2.0
+def close_time():
+    """Rising edge of the reference that takes the close request, in s."""
+    return REF_DELAY_NS * 1e-9 + CLOSE_EDGE * TREF
 
 
-# Comparisons of the alignment run that place the lock point
-ALIGN_COMPARISONS = 4
-
-
-def lock_point(corner, wave, closed_at, icp):
-    """Phase error at which the pump's charge balances, from the first comparisons.
-
-    The charge that each comparison puts on the filter is -Icp times its
-    phase error less that of the lock point, whatever the cell code, so every
-    comparison gives the lock point. The charge is read from both filter
-    nodes half a reference period after each edge, when every pulse is over.
-    The first comparison is left out, because its cells start from the dump
-    in which they were parked until the release.
-    """
-    ref, error = interpolated_phase_error(wave, corner.vdd, closed_at)
-    if error.size < ALIGN_COMPARISONS:
-        raise BenchError("too few comparisons in the alignment run")
-    ref, error = ref[:ALIGN_COMPARISONS], error[:ALIGN_COMPARISONS]
-    c1 = 43e-12 * corner_factor("cfac")
-    c2 = 3.3e-12 * corner_factor("cfac")
-    instants = np.concatenate([[ref[0] - TREF / 2], ref + TREF / 2])
-    if instants[-1] > wave["time"][-1]:
-        raise BenchError("the alignment run ends before its last comparison is over")
-    stored = (c1 * np.interp(instants, wave["time"], wave["v(xloop.xfilter.c1)"])
-              + c2 * np.interp(instants, wave["time"], wave["v(vctrl)"]))
-    charge = np.diff(stored)
-    points = (error + charge / icp)[1:]
-    return float(np.mean(points)), float(np.ptp(points)), error
-
-
-def align(corner, setup, behaviour, folder, lead, icp, initial, cost, log):
-    """Reference delay that starts the settling run the asked error from lock.
-
-    Delaying the reference by s raises the first error by s, until the
-    oscillator edge that samples the release passes it and the first count
-    starts one edge earlier. So only delays of less than the distance from
-    the release to that edge, and more than that less one period, are used.
-    The asked error may be either sign. Returns None when no start within
-    START_LIMIT times the asked error is in reach.
-    """
-    frequency = behaviour.frequency(behaviour.vctrl)
-    period = 1.0 / frequency
-    close = REF_DELAY_NS * 1e-9 + (close_edge(lead) - 0.5) * TREF
-    stop = (close + (ALIGN_COMPARISONS + 1.5) * TREF) * 1e9
+def align(corner, setup, behaviour, folder, icp, initial, cost, log):
+    """First comparison's error and the lock point, from a short run of the start."""
+    close = close_time()
+    stop = (close + (ALIGN_COMPARISONS + 1) * TREF) * 1e9
     deck = folder / "align.sp"
-    deck.write_text(settle_deck(corner, setup, behaviour, REF_DELAY_NS, stop, lead, initial))
+    deck.write_text(settle_deck(corner, setup, behaviour, stop, initial))
     cost.add(run_ngspice(deck, folder))
     wave = load_wave(folder / "settle.txt", WAVE_COLUMNS)
-    lock, spread, errors = lock_point(corner, wave, close + 0.5 * TREF, icp)
-    error = errors[0]
-    release = measure.crossings(wave["time"], wave["v(rst_div)"], corner.vdd / 2, "fall")
-    release = release[release > close]
-    if release.size == 0:
-        raise BenchError("the divider was not released in the alignment run")
-
-    # The behavioural oscillator rises through mid-supply at whole cycles
-    sampling = np.ceil(release[0] * frequency) / frequency
-    room = sampling - release[0]
-    low, high = error + room - period + RELEASE_GUARD, error + room - RELEASE_GUARD
-    log(f"alignment, logic lead {lead} cycles: first phase error {error * 1e12:.1f} ps, "
-        f"lock point {lock * 1e12:.1f} ps (spread {spread * 1e12:.1f} ps), "
-        f"reach {low * 1e12:.0f} to {high * 1e12:.0f} ps")
-    for target in (lock + setup.phase_error, lock - setup.phase_error):
-        if low <= target <= high:
-            return target, lock, target - error
-
-    # Failing that, the start in reach that is nearest the lock point, if it
-    # lies within twice the asked error of it
-    nearest = min(max(lock, low), high)
-    if setup.phase_error <= abs(nearest - lock) <= START_LIMIT * setup.phase_error:
-        return nearest, lock, nearest - error
-    return None, lock, None
+    lock, spread, errors = lock_point(corner, wave, close, icp)
+    log(f"alignment: first phase error {errors[0] * 1e12:.1f} ps, lock point "
+        f"{lock * 1e12:.1f} ps (spread {spread * 1e12:.1f} ps)")
+    return errors[0], lock
 
 
 # ----------------------------------------------------------------------------
@@ -468,8 +406,7 @@ def start_levels(corner, setup, behaviour, folder, cost, log):
     initial = {name.replace("xcore.xloop.", "xloop."): value for name, value in levels.items()}
     initial.update({"vctrl": behaviour.vctrl, "xloop.xfilter.c1": behaviour.vctrl})
     deck = folder / "ramp.sp"
-    deck.write_text(settle_deck(corner, setup, behaviour, REF_DELAY_NS, RAMP_STOP_NS,
-                                LOGIC_LEADS[0], initial))
+    deck.write_text(settle_deck(corner, setup, behaviour, RAMP_STOP_NS, initial))
     cost.add(run_ngspice(deck, folder))
     wave = load_wave(folder / "settle.txt", WAVE_COLUMNS)
     after = wave["time"] >= (RAMP_STOP_NS - 0.05) * 1e-9
@@ -500,29 +437,24 @@ def run_settle(corner, setup, folder, log=print):
 
     # Alignment: a short run of the same start, over its first comparisons,
     # gives the error that the settling run would start with and the error
-    # of lock.
-    for lead in LOGIC_LEADS:
-        target, lock, move = align(corner, setup, behaviour, folder, lead, icp, initial, cost, log)
-        if move is not None:
-            break
-    else:
-        raise BenchError("no start of the logic brings the first comparison within reach "
-                         f"of {setup.phase_error * 1e12:.0f} ps from the lock point")
-
-    # The settling run delays everything of the bench by the move, less
-    # whole oscillator periods, which leave the oscillator's phase alone.
-    delay = REF_DELAY_NS * 1e-9 + (move % period)
-    close = delay + (close_edge(lead) - 0.5) * TREF
+    # of lock. The settling run then moves the reference's edges after the
+    # close edge, so that its first comparison is the asked error from lock,
+    # of the sign that needs the smaller move.
+    error, lock = align(corner, setup, behaviour, folder, icp, initial, cost, log)
+    target = min((lock + setup.phase_error, lock - setup.phase_error),
+                 key=lambda value: abs(value - error))
+    close = close_time()
     stop = (close + CLOSED_NS * 1e-9) * 1e9
     deck = folder / "settle.sp"
-    deck.write_text(settle_deck(corner, setup, behaviour, delay * 1e9, stop, lead, initial))
+    deck.write_text(settle_deck(corner, setup, behaviour, stop, initial,
+                                (target - error) * 1e9))
     seconds, points = cost.add(run_ngspice(deck, folder))
     wave = load_wave(folder / "settle.txt", WAVE_COLUMNS)
-    first_ref, first = _first_error(wave, corner.vdd, close + 0.5 * TREF)
+    first_ref, first = _first_error(wave, corner.vdd, close)
     log(f"settling run: first phase error {first * 1e12:.1f} ps at {first_ref * 1e9:.2f} ns")
-    if abs(first - target) > 15e-12:
-        raise BenchError(f"the settling run started {first * 1e12:.0f} ps from zero, "
-                         f"not {target * 1e12:.0f} ps")
+    if abs(first - target) > 5e-12:
+        raise BenchError(f"the settling run started {first * 1e12:.1f} ps from zero, "
+                         f"not {target * 1e12:.1f} ps")
 
     # No PFD pulse of the first comparisons is wider than 2 Tvco plus the
     # starting error, which a false start would exceed.
@@ -530,10 +462,10 @@ def run_settle(corner, setup, folder, log=print):
     if widest > 2 * period + abs(first) + 5e-12:
         raise BenchError(f"a first PFD pulse lasts {widest * 1e12:.0f} ps, over "
                          f"2 Tvco plus the starting error")
-    figures = settle_figures(corner, setup, wave, close + 0.5 * TREF, stop * 1e-9)
+    figures = settle_figures(corner, setup, wave, close, stop * 1e-9)
 
     # The model on the same step, with this corner's pump and oscillator
-    _, error = interpolated_phase_error(wave, corner.vdd, close + 0.5 * TREF)
+    _, error = interpolated_phase_error(wave, corner.vdd, close)
     step = first - figures["phase_offset_ps"] * 1e-12
     figures["step_error_pct"] = model_step_error(corner, setup, behaviour, up, down, error, step)
     figures.update({
