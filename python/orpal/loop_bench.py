@@ -853,20 +853,31 @@ def run_loop(corner, setup, folder, log=print):
     return figures
 
 
-def loop_figures(corner, setup, wave, closed_at, stop, seconds, points, band, vctrl):
-    """The figures of a closed-loop run."""
-    ref, error = interpolated_phase_error(wave, corner.vdd, closed_at + TREF)
-    smooth = moving_mean(error, SETTLE_AVERAGE)
-    smooth_time = ref[SETTLE_AVERAGE - 1:]
+def settling(ref, error, stop, average, tolerance=SETTLE_TOLERANCE):
+    """Settling time and final mean of a phase error, against the last FINAL_CYCLES.
+
+    The run has settled when a running mean over `average` cycles stays
+    within tolerance of the mean over the last FINAL_CYCLES cycles, and that
+    must happen before those cycles begin.
+    """
+    smooth = moving_mean(error, average)
+    smooth_time = ref[average - 1:]
     window_start = stop - FINAL_CYCLES * TREF
     final = float(np.mean(error[ref >= window_start]))
     try:
-        settled = measure.settle_time(smooth_time, smooth - final, SETTLE_TOLERANCE)
-    except measure.MeasureError as error:
-        raise BenchError(f"the phase error never settled: {error}") from error
+        settled = measure.settle_time(smooth_time, smooth - final, tolerance)
+    except measure.MeasureError as failure:
+        raise BenchError(f"the phase error never settled: {failure}") from failure
     if settled > window_start:
         raise BenchError(f"settled at {settled * 1e9:.0f} ns, less than {FINAL_CYCLES} "
                          "reference cycles before the end of the run")
+    return settled, final, window_start
+
+
+def loop_figures(corner, setup, wave, closed_at, stop, seconds, points, band, vctrl):
+    """The figures of a closed-loop run."""
+    ref, error = interpolated_phase_error(wave, corner.vdd, closed_at + TREF)
+    settled, final, window_start = settling(ref, error, stop, SETTLE_AVERAGE)
 
     vco = measure.crossings(wave["time"], wave["v(ck_out)"], corner.vdd / 2, "rise")
     frequency_error = measure.frequency_error_ppm(vco, setup.target_hz, window_start, stop)

@@ -22,6 +22,7 @@ from orpal.loop_bench import (
     mcode_at,
     moving_mean,
     oscillator_frequency,
+    settling,
     reference_points,
     run_ngspice,
     write_spiceinit,
@@ -287,9 +288,7 @@ def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
 # the cell code's pattern at a fractional part of 0.6 (five cycles), which
 # would otherwise ripple through it.
 REF_DELAY_NS = 0.5
-SETTLE_TOLERANCE = 2e-12
 SETTLE_AVERAGE = 20
-FINAL_CYCLES = 100
 CLOSED_NS = 700.0
 
 
@@ -485,17 +484,7 @@ def run_settle(corner, setup, folder, log=print):
 
 def settle_figures(corner, setup, wave, closed_at, stop):
     ref, error = interpolated_phase_error(wave, corner.vdd, closed_at)
-    smooth = moving_mean(error, SETTLE_AVERAGE)
-    smooth_time = ref[SETTLE_AVERAGE - 1:]
-    window_start = stop - FINAL_CYCLES * TREF
-    final = float(np.mean(error[ref >= window_start]))
-    try:
-        settled = measure.settle_time(smooth_time, smooth - final, SETTLE_TOLERANCE)
-    except measure.MeasureError as failure:
-        raise BenchError(f"the phase error never settled: {failure}") from failure
-    if settled > window_start:
-        raise BenchError(f"settled at {settled * 1e9:.0f} ns, less than {FINAL_CYCLES} "
-                         "reference cycles before the end of the run")
+    settled, final, window_start = settling(ref, error, stop, SETTLE_AVERAGE)
 
     time = wave["time"]
     vco = measure.crossings(time, wave["v(ck)"], corner.vdd / 2, "rise")
