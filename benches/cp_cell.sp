@@ -1,266 +1,250 @@
+ORPAL cp_cell bench
 * ----------------------------------------------------------------------------
-* cp_cell.sp    Unit cell currents, pulse charge and input load
+* cp_cell.sp    Unit cell charge, up and down match, DAC gain
 * ----------------------------------------------------------------------------
-* One cell on its own bias, out held by a source. Each kit buffer is fed by a
-* DC source in series with a pulse source, so alter sets the operating points
-* and the pulses run only in the transient. cell_sigma_est_pct is gm/Id times
-* 20 mV over the square root of the bottom device's 1800 fins, an estimate
-* ahead of the mismatch bench.
 
-Vdd   vdd 0 {vdd}
+.param tvco=256.41p
 
-* enable and bias
-Ven   en_in 0 {vdd}
-Xben  0 vdd en_in en HB1xp67_ASAP7_75t_R
+Vdd vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* ref rises at 7, 11, 15, 19 and 23 ns. Against each edge pa leads and pb
+* lags by the widths below, and each stays high two VCO cycles, as in the
+* loop. The sources are inverted because each drives a kit inverter.
+*
+*   cycle       1      2      3      4      5
+*   pa lead   0.10   0.60   1.10   1.60   2.20   Tvco
+*   pb lag    2.20   1.60   1.10   0.60   0.10   Tvco
+
+Vref ref_n 0 PWL(0p {vdd} 6991p {vdd} 7009p 0 8991p 0 9009p {vdd}
++ 10991p {vdd} 11009p 0 12991p 0 13009p {vdd} 14991p {vdd} 15009p 0 16991p 0
++ 17009p {vdd} 18991p {vdd} 19009p 0 20991p 0 21009p {vdd} 22991p {vdd}
++ 23009p 0 24991p 0 25009p {vdd})
+Vpa  pa_n  0 PWL(0p {vdd} 6965.4p {vdd} 6983.4p 0 7478.2p 0 7496.2p {vdd}
++ 10837.2p {vdd} 10855.2p 0 11350p 0 11368p {vdd} 14708.9p {vdd} 14726.9p 0
++ 15221.8p 0 15239.8p {vdd} 18580.7p {vdd} 18598.7p 0 19093.6p 0 19111.6p {vdd}
++ 22426.9p {vdd} 22444.9p 0 22939.7p 0 22957.7p {vdd})
+Vpb  pb_n  0 PWL(0p {vdd} 7555.1p {vdd} 7573.1p 0 8067.9p 0 8085.9p {vdd}
++ 11401.3p {vdd} 11419.3p 0 11914.1p 0 11932.1p {vdd} 15273.1p {vdd}
++ 15291.1p 0 15785.9p 0 15803.9p {vdd} 19144.8p {vdd} 19162.8p 0 19657.7p 0
++ 19675.7p {vdd} 23016.6p {vdd} 23034.6p 0 23529.5p 0 23547.5p {vdd})
+Vrst rst_n 0 PWL(0p 0 491p 0 509p {vdd})
+
+Xdrive_ref 0 vdd ref_n ref INVx1_ASAP7_75t_R
+Xdrive_pa  0 vdd pa_n  pa  INVx1_ASAP7_75t_R
+Xdrive_pb  0 vdd pb_n  pb  INVx1_ASAP7_75t_R
+Xdrive_rst 0 vdd rst_n rst INVx1_ASAP7_75t_R
+
+* static levels through 1 kOhm, as from a logic output
+Ven   en_in  0 {vdd}
+Vlow  low_in 0 0
+Vhigh hi_in  0 {vdd}
+Ren   en_in  en   1k
+Rlow  low_in sel0 1k
+Rhigh hi_in  sel1 1k
+
+* ----------------------------------------------------------------------------
+* Bias, detectors and sixteen cells
+* ----------------------------------------------------------------------------
+* The cells are split eight and eight as at code 8. A pair of cells under
+* test, one on each path, sits at each of three control levels on its own
+* source, and the other ten share one source at mid-window.
+
 Xbias vdd 0 en vbn vbp vmid vlo vhi bias
+Xpfd_a vdd 0 ref pa rst up_a dn_a pfd
+Xpfd_b vdd 0 ref pb rst up_b dn_b pfd
 
-* source gates, each through a 0 V source moved by 1 mV for gm/Id
-Vgn   vbn gn 0
-Vgp   vbp gp 0
+Xa25 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b o25a cp_cell
+Xb25 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b o25b cp_cell
+Xa35 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b o35a cp_cell
+Xb35 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b o35b cp_cell
+Xa45 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b o45a cp_cell
+Xb45 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b o45b cp_cell
+Xla1 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
+Xla2 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
+Xla3 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
+Xla4 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
+Xla5 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
+Xlb1 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
+Xlb2 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
+Xlb3 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
+Xlb4 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
+Xlb5 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
 
-* inputs
-Vsel  sel_in 0 0
-Vua   ua_dc 0 0
-Vda   da_dc 0 0
-Vub   ub_dc 0 0
-Vdb   db_dc 0 0
-Vpua  ua_in ua_dc pulse(0 {vdd} 2n 20p 20p 256p 100n)
-Vpda  da_in da_dc pulse(0 {vdd} 6n 20p 20p 256p 100n)
-Xbsel 0 vdd sel_in sel  HB1xp67_ASAP7_75t_R
-Xbua  0 vdd ua_in  ua_b HB1xp67_ASAP7_75t_R
-Xbda  0 vdd da_in  da_b HB1xp67_ASAP7_75t_R
-Xbub  0 vdd ub_dc  up_b HB1xp67_ASAP7_75t_R
-Xbdb  0 vdd db_dc  dn_b HB1xp67_ASAP7_75t_R
+Vo25a o25a  0 0.25
+Vo25b o25b  0 0.25
+Vo35a o35a  0 0.35
+Vo35b o35b  0 0.35
+Vo45a o45a  0 0.45
+Vo45b o45b  0 0.45
+Voload oload 0 0.35
 
-* AC probes in series with up_a and dn_a
-Vcin  ua_b up_a dc 0 ac 1
-Vcdn  da_b dn_a dc 0 ac 0
-
-* cell under test, out held
-Xcell vdd 0 gn gp en sel up_a dn_a up_b dn_b out cp_cell
-Vout  out 0 0.35
-
-* rshunt gives the islands behind an open select a DC level. Without it the
-* fast corner's operating point fails once sel moves.
-.options abstol=1e-10 chgtol=1e-16 rshunt=1e12
+.options abstol=1e-10
 
 .control
 set noaskquit
+let failures = 0
+let tvco = 256.41e-12
 
-* held currents, path a
-op
-let vs = v(vdd)
-set vs = "$&vs"
-alter vua dc = $vs
-alter vout dc = 0.2
-op
-let tmp = i(vout)
-set iu20 = "$&tmp"
-alter vout dc = 0.35
-op
-let tmp = i(vout)
-set iu35 = "$&tmp"
-alter vout dc = 0.5
-op
-let tmp = i(vout)
-set iu50 = "$&tmp"
-alter vua dc = 0
-alter vda dc = $vs
-op
-let tmp = -i(vout)
-set id50 = "$&tmp"
-alter vout dc = 0.35
-op
-let tmp = -i(vout)
-set id35 = "$&tmp"
-alter vout dc = 0.2
-op
-let tmp = -i(vout)
-set id20 = "$&tmp"
-alter vda dc = 0
+* ----------------------------------------------------------------------------
+* Pulse charge
+* ----------------------------------------------------------------------------
+* The operating point falls back to a transient from rest if Newton, gmin
+* and source stepping all fail, which they do at ff and -40 C in the bias.
 
-* held currents, path b
-* sel is moved on its own first, which the fast corner needs to converge.
-alter vout dc = 0.35
-alter vsel dc = $vs
-op
-alter vub dc = $vs
-op
-let tmp = i(vout)
-set iub = "$&tmp"
-alter vub dc = 0
-alter vdb dc = $vs
-op
-let tmp = -i(vout)
-set idb = "$&tmp"
-alter vdb dc = 0
-alter vout dc = 0.5
+optran 1 1 1 100p 300n 0
+tran 2p 25.5n 0 2p
+let half = 0.5*v(vdd)[0]
 
-* idle, every pulse low, at both window ends
-op
-let tmp = abs(i(vout))
-set l50 = "$&tmp"
-alter vout dc = 0.2
-op
-let tmp = abs(i(vout))
-set l20 = "$&tmp"
-
-* the other path's pulses held on
-alter vua dc = $vs
-alter vda dc = $vs
-op
-let tmp = abs(i(vout))
-set o20 = "$&tmp"
-alter vout dc = 0.5
-op
-let tmp = abs(i(vout))
-set o50 = "$&tmp"
-alter vua dc = 0
-alter vda dc = 0
-alter vsel dc = 0
-
-* disabled with both selected pulses held on
-alter ven dc = 0
-alter vua dc = $vs
-alter vda dc = $vs
-alter vout dc = 0.35
-op
-let tmp = abs(i(vout))
-set loff = "$&tmp"
-let tmp = v(vbn)
-set vbn_off = "$&tmp"
-let tmp = v(vbp)
-set vbp_off = "$&tmp"
-alter ven dc = $vs
-alter vda dc = 0
-
-* gm/Id of both sources
-op
-let tmp = i(vout)
-set iu0 = "$&tmp"
-alter vgp dc = -1m
-op
-let tmp = i(vout)
-set iu1 = "$&tmp"
-alter vgp dc = 0
-alter vua dc = 0
-alter vda dc = $vs
-op
-let tmp = -i(vout)
-set id0 = "$&tmp"
-alter vgn dc = -1m
-op
-let tmp = -i(vout)
-set id1 = "$&tmp"
-alter vgn dc = 0
-alter vda dc = 0
-
-let iu20 = $iu20
-let iu35 = $iu35
-let iu50 = $iu50
-let id20 = $id20
-let id35 = $id35
-let id50 = $id50
-let iub = $iub
-let idb = $idb
-let l20 = $l20
-let l50 = $l50
-let o20 = $o20
-let o50 = $o50
-let loff = $loff
-let iu0 = $iu0
-let iu1 = $iu1
-let id0 = $id0
-let id1 = $id1
-let vbn_off = $vbn_off
-let vbp_off = $vbp_off
-let m20 = 200 * (iu20 - id20) / (iu20 + id20)
-let m35 = 200 * (iu35 - id35) / (iu35 + id35)
-let m50 = 200 * (iu50 - id50) / (iu50 + id50)
-let mb = 200 * (iub - idb) / (iub + idb)
-let worst = m20
-if abs(m35) > abs(worst)
-  let worst = m35
+* Widths are taken at the PFD pins.
+let lead = vector(5)
+let lag = vector(5)
+let k = 0
+while k < 5
+  let from = 6e-9 + 4e-9*k
+  let t_ref = -1
+  let t_pa = -1
+  let t_pb = -1
+  meas tran t_ref WHEN v(ref)=$&half RISE=1 TD=$&from
+  meas tran t_pa  WHEN v(pa)=$&half  RISE=1 TD=$&from
+  meas tran t_pb  WHEN v(pb)=$&half  RISE=1 TD=$&t_ref
+  if (t_ref < 0) | (t_pa < 0) | (t_pb < 0)
+    let failures = failures + 1
+  end
+  let lead[k] = t_ref - t_pa
+  let lag[k] = t_pb - t_ref
+  let k = k + 1
 end
-if abs(m50) > abs(worst)
-  let worst = m50
+
+* Each cycle's charge is taken over 4 ns around its ref edge, less that of
+* an idle window before the first edge. A failed INTEG keeps its old value,
+* so each starts at 1 C and is tested.
+foreach level 25 35 45
+  let q_idle_a = 1
+  let q_idle_b = 1
+  meas tran q_idle_a INTEG i(vo{$level}a) FROM=1.5n TO=5.5n
+  meas tran q_idle_b INTEG i(vo{$level}b) FROM=1.5n TO=5.5n
+  let qa_$level = vector(5)
+  let qb_$level = vector(5)
+  let k = 0
+  while k < 5
+    let from = 5.5e-9 + 4e-9*k
+    let to = from + 4e-9
+    let qa = 1
+    let qb = 1
+    meas tran qa INTEG i(vo{$level}a) FROM=$&from TO=$&to
+    meas tran qb INTEG i(vo{$level}b) FROM=$&from TO=$&to
+    if (abs(qa) > 1e-12) | (abs(qb) > 1e-12) | (abs(q_idle_a) > 1e-12) | (abs(q_idle_b) > 1e-12)
+      let failures = failures + 1
+    end
+    let qa_{$level}[k] = qa - q_idle_a
+    let qb_{$level}[k] = qb - q_idle_b
+    let k = k + 1
+  end
 end
-let i_up_ua = 1e6 * iu35
-let i_dn_ua = 1e6 * id35
-let i_up_20_ua = 1e6 * iu20
-let i_up_50_ua = 1e6 * iu50
-let i_dn_20_ua = 1e6 * id20
-let i_dn_50_ua = 1e6 * id50
-let i_up_b_ua = 1e6 * iub
-let i_dn_b_ua = 1e6 * idb
-let path_b_pct = 100 * (iub + idb - iu35 - id35) / (iu35 + id35)
-let leak_na = 1e9 * max(l20, l50)
-let leak_other_na = 1e9 * max(o20, o50)
-let leak_off_na = 1e9 * loff
-let gmid_up = 1e3 * (iu1 - iu0) / iu0
-let gmid_dn = 1e3 * (id1 - id0) / id0
-let gmid = max(gmid_up, gmid_dn)
-let sigma_est = 100 * gmid * 0.02 / sqrt(1800)
-echo "i_up_ua = $&i_up_ua"
-echo "i_dn_ua = $&i_dn_ua"
-echo "i_up_20_ua = $&i_up_20_ua"
-echo "i_up_50_ua = $&i_up_50_ua"
-echo "i_dn_20_ua = $&i_dn_20_ua"
-echo "i_dn_50_ua = $&i_dn_50_ua"
-echo "i_up_b_ua = $&i_up_b_ua"
-echo "i_dn_b_ua = $&i_dn_b_ua"
-echo "up_dn_mismatch_20_pct = $&m20"
-echo "up_dn_mismatch_35_pct = $&m35"
-echo "up_dn_mismatch_50_pct = $&m50"
-echo "up_dn_mismatch_pct = $&worst"
-echo "path_b_pct = $&path_b_pct"
-echo "leak_na = $&leak_na"
-echo "leak_other_na = $&leak_other_na"
-echo "leak_off_na = $&leak_off_na"
-echo "vbn_off_v = $&vbn_off"
-echo "vbp_off_v = $&vbp_off"
-echo "cell_gm_id = $&gmid"
-echo "cell_sigma_est_pct = $&sigma_est"
 
-* input capacitance of up_a and dn_a at 1 GHz, pulse gate off and on
-alter vua dc = 0
-ac lin 1 1g 1g
-let cin_off = 1e15 * imag(i(vcin) / v(up_a)) / (2 * pi * 1e9)
-echo "cin_up_a_off_ff = $&cin_off"
-alter vua dc = $vs
-ac lin 1 1g 1g
-let cin_on = 1e15 * imag(i(vcin) / v(up_a)) / (2 * pi * 1e9)
-echo "cin_up_a_on_ff = $&cin_on"
-alter vua dc = 0
-alter vcin acmag = 0
-alter vcdn acmag = 1
-ac lin 1 1g 1g
-let cdn_off = 1e15 * imag(i(vcdn) / v(dn_a)) / (2 * pi * 1e9)
-echo "cin_dn_a_off_ff = $&cdn_off"
-alter vda dc = $vs
-ac lin 1 1g 1g
-let cdn_on = 1e15 * imag(i(vcdn) / v(dn_a)) / (2 * pi * 1e9)
-echo "cin_dn_a_on_ff = $&cdn_on"
-alter vda dc = 0
+* ----------------------------------------------------------------------------
+* Currents, fixed charge and DAC gain at each level
+* ----------------------------------------------------------------------------
+* A line fitted to each path's charge against width gives the pulse current
+* and the fixed charge, counted positive when it adds to the pulse. The
+* balance (16 - m) Qa(x) + m Qb(2 Tvco - x) = 0 is solved for the lead x at
+* codes 4 to 12 on the measured charges, joined by straight lines, by Newton
+* steps from the solution on the fitted lines. The DAC gain is the slope of x
+* against m over Tvco/8, and the bow is the widest departure from that line
+* in codes.
 
-* 256 ps pulses, up at 2 ns and down at 6 ns
-tran 1p 10n 0 1p
-let qo = integ(i(vout))
-linearize qo
-let leak = (qo[1800] - qo[1000]) / 0.8n
-let charge_up_fc = 1e15 * (qo[5800] - qo[1800] - 4n * leak)
-let charge_dn_fc = -1e15 * (qo[9800] - qo[5800] - 4n * leak)
-let ideal_up_fc = 1e15 * $iu35 * 256p
-let ideal_dn_fc = 1e15 * $id35 * 256p
-let charge_up_err_pct = 100 * (charge_up_fc / ideal_up_fc - 1)
-let charge_dn_err_pct = 100 * (charge_dn_fc / ideal_dn_fc - 1)
-echo "charge_up_fc = $&charge_up_fc"
-echo "charge_dn_fc = $&charge_dn_fc"
-echo "ideal_up_fc = $&ideal_up_fc"
-echo "ideal_dn_fc = $&ideal_dn_fc"
-echo "charge_up_err_pct = $&charge_up_err_pct"
-echo "charge_dn_err_pct = $&charge_dn_err_pct"
+let codes = vector(9) + 4
+let code_mean = mean(codes)
+let worst_match = 0
+let worst_gain = 1
+let worst_bow = 0
+let worst_fixed_up = 0
+let worst_fixed_dn = 0
+let lead_mean = mean(lead)
+let lag_mean = mean(lag)
+let lead_var = mean((lead - lead_mean)^2)
+let lag_var = mean((lag - lag_mean)^2)
 
+foreach level 25 35 45
+  let qa = qa_{$level}
+  let qb = qb_{$level}
+  let i_dn = -mean((lead - lead_mean)*(qa - mean(qa)))/lead_var
+  let i_up = mean((lag - lag_mean)*(qb - mean(qb)))/lag_var
+  let fixed_dn = -(mean(qa) + i_dn*lead_mean)
+  let fixed_up = mean(qb) - i_up*lag_mean
+  let match = 200*(i_up - i_dn)/(i_up + i_dn)
+
+  let balance = vector(9)
+  let j = 0
+  while j < 9
+    let m = codes[j]
+    let x = (m*(2*tvco*i_up + fixed_up) - (16 - m)*fixed_dn)/((16 - m)*i_dn + m*i_up)
+    let step = 0
+    while step < 4
+      let y = 2*tvco - x
+      let seg = 0
+      while (seg < 3) & (x > lead[seg + 1])
+        let seg = seg + 1
+      end
+      let slope_a = (qa[seg + 1] - qa[seg])/(lead[seg + 1] - lead[seg])
+      let charge_a = qa[seg] + slope_a*(x - lead[seg])
+      let seg = 0
+      while (seg < 3) & (y < lag[seg + 1])
+        let seg = seg + 1
+      end
+      let slope_b = (qb[seg + 1] - qb[seg])/(lag[seg + 1] - lag[seg])
+      let charge_b = qb[seg] + slope_b*(y - lag[seg])
+      let residue = (16 - m)*charge_a + m*charge_b
+      let x = x - residue/((16 - m)*slope_a - m*slope_b)
+      let step = step + 1
+    end
+    if (abs(residue) > 1e-21) | (x < lead[0]) | (x > lead[4])
+      let failures = failures + 1
+    end
+    let balance[j] = x
+    let j = j + 1
+  end
+  let slope = mean((codes - code_mean)*(balance - mean(balance)))/mean((codes - code_mean)^2)
+  let line = mean(balance) + slope*(codes - code_mean)
+  let gain = slope/(tvco/8)
+  let bow = 100*vecmax(abs(balance - line))/(tvco/8)
+
+  let i_up_ua = 1e6*i_up
+  let i_dn_ua = 1e6*i_dn
+  let fixed_up_fc = 1e15*fixed_up
+  let fixed_dn_fc = 1e15*fixed_dn
+  echo "i_up_{$level}_ua = $&i_up_ua"
+  echo "i_dn_{$level}_ua = $&i_dn_ua"
+  echo "up_down_{$level}_pct = $&match"
+  echo "charge_fixed_up_{$level}_fc = $&fixed_up_fc"
+  echo "charge_fixed_dn_{$level}_fc = $&fixed_dn_fc"
+  echo "dac_gain_{$level} = $&gain"
+  echo "dac_bow_{$level}_pct = $&bow"
+  if abs(match) > abs(worst_match)
+    let worst_match = match
+  end
+  if abs(gain - 1) > abs(worst_gain - 1)
+    let worst_gain = gain
+  end
+  if bow > worst_bow
+    let worst_bow = bow
+  end
+  if abs(fixed_up_fc) > abs(worst_fixed_up)
+    let worst_fixed_up = fixed_up_fc
+  end
+  if abs(fixed_dn_fc) > abs(worst_fixed_dn)
+    let worst_fixed_dn = fixed_dn_fc
+  end
+end
+echo "up_down_pct = $&worst_match"
+echo "charge_fixed_up_fc = $&worst_fixed_up"
+echo "charge_fixed_dn_fc = $&worst_fixed_dn"
+echo "dac_gain = $&worst_gain"
+echo "dac_bow_pct = $&worst_bow"
+echo "measure_failures = $&failures"
 .endc
 
 .end

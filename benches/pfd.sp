@@ -36,12 +36,38 @@ Xdrive_rst 0 vdd rst_n rst INVx1_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 * Device and load
 * ----------------------------------------------------------------------------
-* Each output drives one gate input of all 16 pump cells. Until the cell is
-* final, each input is modelled as 1.5 fF of gate and one wire load.
+* The outputs drive the a inputs of sixteen pump cells on their own bias,
+* eight selecting this detector and eight the other, as at code 8. The b
+* inputs are held low through 1 kOhm.
 
 Xdut vdd 0 ref fb rst up dn pfd
-Cup up 0 {16*(1.5f+cwire)}
-Cdn dn 0 {16*(1.5f+cwire)}
+
+Ven   en_in  0 {vdd}
+Vlow  low_in 0 0
+Vhigh hi_in  0 {vdd}
+Ren   en_in  en   1k
+Rlow  low_in sel0 1k
+Rhigh hi_in  sel1 1k
+Roff  low_in off  1k
+Vout  out 0 0.35
+
+Xbias vdd 0 en vbn vbp vmid vlo vhi bias
+Xcell0  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
+Xcell1  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
+Xcell2  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
+Xcell3  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
+Xcell4  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
+Xcell5  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
+Xcell6  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
+Xcell7  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
+Xcell8  vdd 0 vbn vbp en sel1 up dn off off out cp_cell
+Xcell9  vdd 0 vbn vbp en sel1 up dn off off out cp_cell
+Xcell10 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
+Xcell11 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
+Xcell12 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
+Xcell13 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
+Xcell14 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
+Xcell15 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
 
 * Branch currents of these models carry noise near the default abstol of
 * 1 pA, which stalls the time step at source edges, so abstol is 100 pA.
@@ -49,9 +75,11 @@ Cdn dn 0 {16*(1.5f+cwire)}
 .options abstol=1e-10
 
 .control
-* The DC operating point can diverge to NaN on these models at ff and -40 C,
-* so the run starts from zero with uic and rst holds the PFD clear meanwhile.
-tran 1p 45n 0 2p uic
+* Newton, gmin and source stepping can all diverge to NaN in the bias at ff
+* and -40 C, so the operating point falls back to a transient from rest.
+* rst holds the PFD clear at the start.
+optran 1 1 1 100p 300n 0
+tran 1p 45n 0 2p
 
 * ----------------------------------------------------------------------------
 * Pulse widths

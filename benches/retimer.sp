@@ -18,32 +18,59 @@ Vdd vdd 0 {vdd}
 * ck runs at 3.9 GHz. da rises 60 ps after ck edge 1 of every 16, as the
 * divider and mux deliver it, and stays high two cycles. db is the same two
 * cycles later. ref rises one cycle after pa and one before pb, as in lock at
-* m = 8. The sources are inverted because each drives a kit inverter.
+* m = 8. rst holds both PFDs clear through the first period, whose flop
+* outputs can glitch while the run starts. The sources are inverted because
+* each drives a kit inverter.
 
 Vck  ck_n  0 PULSE({vdd} 0 {tvco-9p} 18p 18p {tvco/2-18p} {tvco})
 Vda  da_n  0 PULSE({vdd} 0 {tvco+51p} 18p 18p {2*tvco-18p} {tref})
 Vdb  db_n  0 PULSE({vdd} 0 {3*tvco+51p} 18p 18p {2*tvco-18p} {tref})
 Vref ref_n 0 PULSE({vdd} 0 {3*tvco-9p} 18p 18p {tref/2-18p} {tref})
+Vrst rst_n 0 PWL(0 0 1791p 0 1809p {vdd})
 
 Xdrive_ck  0 vdd ck_n  ck  INVx1_ASAP7_75t_R
 Xdrive_da  0 vdd da_n  da  INVx1_ASAP7_75t_R
 Xdrive_db  0 vdd db_n  db  INVx1_ASAP7_75t_R
 Xdrive_ref 0 vdd ref_n ref INVx1_ASAP7_75t_R
+Xdrive_rst 0 vdd rst_n rst INVx1_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
 * Device and loads
 * ----------------------------------------------------------------------------
-* The lock-window tap is taken as one kit inverter input on each output. Each
-* PFD drives the pump load of its own bench, 1.5 fF of gate per cell input.
+* The lock-window tap is taken as one kit inverter input on each output. The
+* detectors drive sixteen pump cells on their own bias, split eight and
+* eight between them as at code 8, as in the loop.
 
 Xdut vdd 0 ck da db pa pb retimer
 
-Xpfd_a vdd 0 ref pa 0 up_a dn_a pfd
-Xpfd_b vdd 0 ref pb 0 up_b dn_b pfd
-Cup_a up_a 0 {16*(1.5f+cwire)}
-Cdn_a dn_a 0 {16*(1.5f+cwire)}
-Cup_b up_b 0 {16*(1.5f+cwire)}
-Cdn_b dn_b 0 {16*(1.5f+cwire)}
+Xpfd_a vdd 0 ref pa rst up_a dn_a pfd
+Xpfd_b vdd 0 ref pb rst up_b dn_b pfd
+
+Ven   en_in  0 {vdd}
+Vlow  low_in 0 0
+Vhigh hi_in  0 {vdd}
+Ren   en_in  en   1k
+Rlow  low_in sel0 1k
+Rhigh hi_in  sel1 1k
+Vout  out 0 0.35
+
+Xbias vdd 0 en vbn vbp vmid vlo vhi bias
+Xcell0  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
+Xcell1  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
+Xcell2  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
+Xcell3  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
+Xcell4  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
+Xcell5  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
+Xcell6  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
+Xcell7  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
+Xcell8  vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
+Xcell9  vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
+Xcell10 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
+Xcell11 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
+Xcell12 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
+Xcell13 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
+Xcell14 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
+Xcell15 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
 
 Xtap_a 0 vdd pa tap_a INVx1_ASAP7_75t_R
 Xtap_b 0 vdd pb tap_b INVx1_ASAP7_75t_R
@@ -54,9 +81,10 @@ Xtap_b 0 vdd pb tap_b INVx1_ASAP7_75t_R
 .options abstol=1e-10
 
 .control
-* The DC operating point can diverge to NaN on these models at ff and -40 C,
-* so the run starts from zero with uic.
-tran 0.5p 8.2n 0 1p uic
+* Newton, gmin and source stepping can all diverge to NaN in the bias at ff
+* and -40 C, so the operating point falls back to a transient from rest.
+optran 1 1 1 100p 300n 0
+tran 0.5p 8.2n 0 1p
 
 * ----------------------------------------------------------------------------
 * Clock to Q
@@ -117,6 +145,36 @@ if quiet_b > quiet_a
   let quiet = 1000*quiet_b
 end
 echo "quiet_output_max_mv = $&quiet"
+
+* ----------------------------------------------------------------------------
+* Detector pulses under the cell load
+* ----------------------------------------------------------------------------
+* In the second period pa leads ref by one cycle and pb trails it by one, so
+* up_a and dn_b are the reset pulses and dn_a and up_b the wide ones.
+
+let widths = vector(4)
+let k = 0
+foreach pulse up_a dn_b dn_a up_b
+  let width = -1
+  meas tran width TRIG v($pulse) VAL=$&half RISE=1 TD=$&period TARG v($pulse) VAL=$&half FALL=1 TD=$&period
+  if width < 0
+    let failures = failures + 1
+  end
+  let widths[k] = 1e12*width
+  let k = k + 1
+end
+let reset_a = widths[0]
+let reset_b = widths[1]
+let wide_a = widths[2]
+let wide_b = widths[3]
+let reset_narrowest = min(reset_a, reset_b)
+let reset_widest = max(reset_a, reset_b)
+echo "reset_pulse_a_ps = $&reset_a"
+echo "reset_pulse_b_ps = $&reset_b"
+echo "wide_pulse_a_ps = $&wide_a"
+echo "wide_pulse_b_ps = $&wide_b"
+echo "reset_pulse_min_ps = $&reset_narrowest"
+echo "reset_pulse_max_ps = $&reset_widest"
 echo "measure_failures = $&failures"
 .endc
 

@@ -2,44 +2,53 @@
 * cp_cell.sp    Unit charge-pump cell, 6.25 uA steered
 * ----------------------------------------------------------------------------
 * The sources never switch off. Between pulses each one is steered into a
-* dump that parks its drain near mid-window, so that the 1800-fin sources
-* never collapse and p and q move little when the cell turns on. A pulse
-* then delivers Iu times its width and no fixed charge. Each source is a
-* wide bottom device that sets the current and its mismatch, under a low-Vt
-* top device on the same gate.
+* dump that parks its drain near mid-window, so a pulse moves p and q by
+* little and the source current in a pulse is its held current. Each source
+* is a wide bottom device that sets the current and its mismatch, under a
+* low-Vt top device on the same gate, as copied in the bias.
+*
+* Every cell takes an up and a down pulse from its detector in every cycle,
+* one of them the reset pulse, so the charge a pulse adds at its edges is
+* the same on both paths and does not move the DAC's gain. The muxes are
+* transmission gates, so m and k reach both rails and no node is left to
+* leakage between pulses.
 
 .subckt cp_cell vdd vss vbn vbp en sel up_a dn_a up_b dn_b out
 
 * up source
-NP1 pm  vbp  vdd  vdd pmos_rvt  l=40n nfin=1800 $ 1800 fins: sigma(I)/I 2.3 % at ff, gm/Id 49
-NP2 p   vbp  pm   vdd pmos_slvt l=20n nfin=80   $ self-cascode, keeps the 20 fF of NP1 off p
+NP1 pm   vbp  vdd  vdd pmos_rvt  l=40n nfin=1811 $ 1800 fins for sigma(I)/I 1.9 %, 0.6 % more centres up on down in pulses
+NP2 p    vbp  pm   vdd pmos_slvt l=40n nfin=160  $ 40 nm halves the current step when p moves, keeps NP1 off p
 
 * down source
-NN1 nm  vbn  vss  vss nmos_rvt  l=40n nfin=1800 $ 1800 fins: sigma(I)/I 2.3 % at ff, gm/Id 49
-NN2 q   vbn  nm   vss nmos_slvt l=20n nfin=80   $ self-cascode, keeps NN1 off q
+NN1 nm   vbn  vss  vss nmos_rvt  l=40n nfin=1800 $ 1800 fins: sigma(I)/I 1.9 % at gm/Id 39
+NN2 q    vbn  nm   vss nmos_slvt l=40n nfin=160  $ as NP2
 
 * path select
-NIP seln sel vdd  vdd pmos_rvt  l=20n nfin=2    $ static, minimum
-NIN seln sel vss  vss nmos_rvt  l=20n nfin=2    $ static, minimum
+NIP seln sel  vdd  vdd pmos_rvt  l=20n nfin=2    $ static, minimum
+NIN seln sel  vss  vss nmos_rvt  l=20n nfin=2    $ static, minimum
 
-* pulse mux, a on sel low, b on sel high
-NAA m   sel  up_a vdd pmos_slvt l=20n nfin=4    $ 4 fins: m rises in 10 ps into 5 fF
-NAB m   seln up_b vdd pmos_slvt l=20n nfin=4    $ matched to NAA
-NBA k   sel  dn_a vdd pmos_slvt l=20n nfin=4    $ matched to NAA
-NBB k   seln dn_b vdd pmos_slvt l=20n nfin=4    $ matched to NAA
+* pulse muxes, a on sel low, b on sel high
+NAP m    sel  up_a vdd pmos_slvt l=20n nfin=2    $ 2 fins: m follows up_a within 5 ps
+NAN m    seln up_a vss nmos_slvt l=20n nfin=2    $ matched to NAP
+NBP m    seln up_b vdd pmos_slvt l=20n nfin=2    $ matched to NAP
+NBN m    sel  up_b vss nmos_slvt l=20n nfin=2    $ matched to NAP
+NCP k    sel  dn_a vdd pmos_slvt l=20n nfin=2    $ matched to NAP
+NCN k    seln dn_a vss nmos_slvt l=20n nfin=2    $ matched to NAP
+NDP k    seln dn_b vdd pmos_slvt l=20n nfin=2    $ matched to NAP
+NDN k    sel  dn_b vss nmos_slvt l=20n nfin=2    $ matched to NAP
 
 * up steering
-NU  p   m    o    vss nmos_slvt l=20n nfin=48   $ 48 fins: 10 mV drop at 0.5 V out, slow corner
-NUD vss m    p    vdd pmos_slvt l=20n nfin=8    $ slvt parks p near out, halving the charge it adds
+NU  p    m    o    vss nmos_slvt l=20n nfin=8    $ 8 fins: wider adds edge charge the reset pulse misses
+NUD vss  m    p    vdd pmos_lvt  l=20n nfin=2    $ follower parks p at 0.36 to 0.39 V over corners
 
 * down steering
-NKP kn  k    vdd  vdd pmos_rvt  l=20n nfin=2    $ drives the dump gate only
-NKN kn  k    vss  vss nmos_rvt  l=20n nfin=2    $ drives the dump gate only
-ND  o   k    q    vss nmos_lvt  l=20n nfin=8    $ source free to fall, 8 fins ample
-NDD vdd kn   q    vss nmos_rvt  l=20n nfin=4    $ follower, parks q near vdd - 0.3 V
+NKP kn   k    vdd  vdd pmos_rvt  l=20n nfin=2    $ drives the dump gate only
+NKN kn   k    vss  vss nmos_rvt  l=20n nfin=2    $ drives the dump gate only
+ND  o    k    q    vss nmos_lvt  l=20n nfin=8    $ source free to fall, 8 fins ample
+NDD vdd  kn   q    vss nmos_rvt  l=20n nfin=4    $ follower parks q at 0.33 to 0.39 V over corners
 
 * enable
-NE  o   en   out  vss nmos_slvt l=20n nfin=96   $ static gate, wide for a 7 mV drop at 0.5 V
+NE  o    en   out  vss nmos_slvt l=20n nfin=96   $ static gate, wide for a 7 mV drop at 0.5 V
 
 Cwvbn  vbn  vss {cwire}
 Cwvbp  vbp  vss {cwire}

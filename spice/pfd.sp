@@ -17,7 +17,7 @@
 * ----------------------------------------------------------------------------
 
 Npu1 xu   ref   vdd  vdd pmos_rvt  l=60n nfin=1    $ 60 nm: weak, so clear wins while ref is low
-Nnu1 xu   clear vss  vss nmos_slvt l=36n nfin=4    $ 36 nm: sets the reset delay
+Nnu1 xu   clear vss  vss nmos_slvt l=36n nfin=3    $ 3 fins, 36 nm: sets the reset delay, 34 ps at ff
 Nnu2 xu   rst   vss  vss nmos_rvt  l=20n nfin=2    $ 2 fins: overrides Npu1 under rst
 Npu3 yu   xu    vdd  vdd pmos_slvt l=20n nfin=16   $ 16 fins: ends the pulse into 120 fins of gate
 Nnu3 yu   ref   yu_s vss nmos_slvt l=20n nfin=8    $ 8 fins: light load on ref and fb
@@ -30,7 +30,7 @@ Nnu5 up   yu    vss  vss nmos_slvt l=20n nfin=40   $ 40 fins: slower fall narrow
 * ----------------------------------------------------------------------------
 
 Npd1 xd   fb    vdd  vdd pmos_rvt  l=60n nfin=1    $ as Npu1
-Nnd1 xd   clear vss  vss nmos_slvt l=36n nfin=4    $ as Nnu1
+Nnd1 xd   clear vss  vss nmos_slvt l=36n nfin=3    $ as Nnu1
 Nnd2 xd   rst   vss  vss nmos_rvt  l=20n nfin=2    $ as Nnu2
 Npd3 yd   xd    vdd  vdd pmos_slvt l=20n nfin=16   $ as Npu3
 Nnd3 yd   fb    yd_s vss nmos_slvt l=20n nfin=8    $ as Nnu3
