@@ -330,6 +330,10 @@ def first_pulses(wave, vdd, start, stop):
     return widest
 
 
+# Comparisons of the alignment run that place the lock point
+ALIGN_COMPARISONS = 4
+
+
 def close_time():
     """Rising edge of the reference that takes the close request, in s."""
     return REF_DELAY_NS * 1e-9 + CLOSE_EDGE * TREF
