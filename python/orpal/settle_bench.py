@@ -334,6 +334,32 @@ def first_pulses(wave, vdd, start, stop):
 ALIGN_COMPARISONS = 4
 
 
+def lock_point(corner, wave, closed_at, icp):
+    """Phase error at which the pump's charge balances, from the first comparisons.
+
+    The charge that each comparison puts on the filter is -Icp times its
+    phase error less that of the lock point, whatever the cell code, so every
+    comparison gives the lock point. The charge is read from both filter
+    nodes half a reference period after each edge, when every pulse is over.
+    The first comparison is left out, because its cells start from the dump
+    in which they were parked until the release.
+    """
+    ref, error = interpolated_phase_error(wave, corner.vdd, closed_at)
+    if error.size < ALIGN_COMPARISONS:
+        raise BenchError("too few comparisons in the alignment run")
+    ref, error = ref[:ALIGN_COMPARISONS], error[:ALIGN_COMPARISONS]
+    c1 = 43e-12 * corner_factor("cfac")
+    c2 = 3.3e-12 * corner_factor("cfac")
+    instants = np.concatenate([[ref[0] - TREF / 2], ref + TREF / 2])
+    if instants[-1] > wave["time"][-1]:
+        raise BenchError("the alignment run ends before its last comparison is over")
+    stored = (c1 * np.interp(instants, wave["time"], wave["v(xloop.xfilter.c1)"])
+              + c2 * np.interp(instants, wave["time"], wave["v(vctrl)"]))
+    charge = np.diff(stored)
+    points = (error + charge / icp)[1:]
+    return float(np.mean(points)), float(np.ptp(points)), error
+
+
 def close_time():
     """Rising edge of the reference that takes the close request, in s."""
     return REF_DELAY_NS * 1e-9 + CLOSE_EDGE * TREF
