@@ -39,13 +39,13 @@ NDN k    sel  dn_b vss nmos_slvt l=20n nfin=2    $ matched to NAP
 
 * up steering
 NU  p    m    o    vss nmos_slvt l=20n nfin=8    $ 8 fins: wider adds edge charge the reset pulse misses
-NUD vss  m    p    vdd pmos_lvt  l=20n nfin=2    $ follower parks p at 0.36 to 0.39 V over corners
+NUD vss  m    p    vdd pmos_lvt  l=20n nfin=2    $ follower parks p at 0.31 to 0.35 V over corners
 
 * down steering
 NKP kn   k    vdd  vdd pmos_rvt  l=20n nfin=2    $ drives the dump gate only
 NKN kn   k    vss  vss nmos_rvt  l=20n nfin=2    $ drives the dump gate only
 ND  o    k    q    vss nmos_lvt  l=20n nfin=8    $ source free to fall, 8 fins ample
-NDD vdd  kn   q    vss nmos_rvt  l=20n nfin=4    $ follower parks q at 0.33 to 0.39 V over corners
+NDD vdd  kn   q    vss nmos_rvt  l=20n nfin=4    $ follower parks q at 0.34 to 0.38 V over corners
 
 * enable
 NE  o    en   out  vss nmos_slvt l=20n nfin=96   $ static gate, wide for a 7 mV drop at 0.5 V
