@@ -188,6 +188,30 @@ few lines each, grouped by block. A failure that is still open says so.
    ramps the supply with uic, has one bias per filter, and presets at 3 us,
    after vmid has settled through about 59 kOhm and its 4 pF hold.
 
+4.15 Up pulses under real PFD pulses
+   The PMOS pass muxes let the up switch's gate fall slowly, so the up node
+   parked 130 mV under out and the slow self-cascode node took that level.
+   Under real PFD pulses the up current was 10 % under down at tt, with a
+   bow of 6 to 8 %. Transmission-gate muxes and a two-fin lvt park device
+   give -0.3 % at mid-window.
+
+4.16 Up against down across the window
+   With fixed park levels the pulses follow the output conductance of the
+   20 nm top devices, which gave 5.3 % of drift across the window at tt and
+   8.5 % at ss. 40 nm top devices halved it. The bias copies must follow
+   them, and ss is still open at 7.0 %, 6.4 % of it from the copies.
+
+4.17 DAC gain at the low end of the window
+   A fixed charge per pulse does not move the gain, because every cell gets
+   an up and a down pulse each cycle. At 0.25 V, though, the reset pulse does
+   not finish the park nodes' charge exchange, which gives a gain of 0.985
+   at ss. A park level that tracks out is the intended fix, and it is open.
+
+4.18 Operating point with cells on the bias at ff
+   Newton, gmin and source stepping diverge at the bias core once cells load
+   vbn and vbp at ff, even with a single cell. The pump benches take a
+   transient operating point, and the cause in the bias is open.
+
 5. Divider and delay cell
 =========================
 
@@ -290,6 +314,11 @@ few lines each, grouped by block. A failure that is still open says so.
    glitch of over 100 mV on pa at every clock edge, so the sizes come from
    one-device-at-a-time runs at ss.
 
+6.11 PFD reset under the real cells
+   The cells load each PFD output less than the 1.5 fF a gate that the PFD
+   was sized for, so the narrowest pulse fell to 29.2 ps at ff. Three-fin
+   clear devices give 33.7 to 52.9 ps over corners.
+
 7. Closed-loop benches
 ======================
 
@@ -360,3 +389,13 @@ few lines each, grouped by block. A failure that is still open says so.
    over 400 ns to move 100 ps to its own lock point. The bench now finds the
    lock point from the charge of its first comparisons and starts 50 ps from
    that.
+
+7.12 Whole-core step held at 1.5 ps
+   The closed-loop benches held ngspice's charge tolerance at 1e-16 to avoid
+   a collapse of the step. That put truncation control on every 0.15 fF wire
+   load, so the core stepped at 1.5 ps with 31 % of time points rejected, at
+   20 CPU s a ns. The collapse itself comes from a step that spans a whole
+   clock edge of the buffer or a flop, where Newton fails under the kit's
+   gate-tunnelling model, and not from the band bank's floating nodes. The
+   default tolerance with a step ceiling of 4 ps (2.5 ps at ff) gives 3.9 ps
+   steps, 0.2 % rejected and 6.3 CPU s a ns.

@@ -47,26 +47,26 @@ crash ngspice.
 2. Start
 ========
 
-The run starts from the operating point at full supply with the bias
-enabled, so the bias is settled at time zero and vctrl and the filter's
-inner node start at the calibrated level. The logic's reset is released
-1.5 to 4.5 reference cycles before the close request. The close request is
-taken on the reference's rising edge k by the release flop of the loop
-level, and both PFDs are released on the falling edge after it.
+The run starts from a 50 ps supply ramp. The bias nodes start from the
+levels that the ten-cycle bench's bias runs find at the corner, so the bias is
+settled from the start, and vctrl starts at the calibrated level less the
+few millivolts that the ramp couples onto it, which a 0.3 ns run measures.
+The logic's reset is released 1.5 reference cycles before the close request.
+The close request is taken on the reference's rising edge k by the release
+flop of the loop level, and both PFDs are released on the falling edge after
+it.
 
 A short alignment run of the same start goes to the fourth comparison after
 the close. Its first comparison gives the error that the settling run would
 start with. The charge that each later comparison puts on the filter, read
 from both filter nodes, is the 16 cells' current times the phase error less
 that of the lock point, so the comparisons also give the lock point, which
-the pump's charge errors move away from zero. The settling run delays the
-reference, the close request and the logic's reset by the amount that puts
-its first comparison 50 ps from that lock point, less whole oscillator
-periods. Only delays that keep the release on the same oscillator edge are
-used, and if neither sign of the 50 ps is in reach, the logic's reset moves
-by one cycle, which changes the code of the first comparison.
+the pump's charge errors move away from zero. The settling run then moves the
+reference's edges after edge k, so that its first comparison lies 50 ps from
+that lock point, on the side that needs the smaller move. Nothing before the
+first comparison changes.
 
-The run then checks that its first error is within 15 ps of the one asked
+The run then checks that its first error is within 5 ps of the one asked
 for, and that no PFD pulse of the first comparisons is wider than 2 Tvco
 plus the starting error, which a false start would exceed.
 
@@ -105,11 +105,11 @@ cycles. The figures are listed below.
 4. Step and run time
 ====================
 
-The run integrates with trap at a 5 ps ceiling, a relative tolerance of
-3e-3 and 1 GOhm shunts, which let the operating point at full supply
-converge. At ceilings of 7 ps and more the deck stops on a collapsed step
-within the first nanosecond (doc/failures.rst, 7.9). With the sine source
-the run averages 4.9 ps a step and about 3.4 Newton iterations a step.
+The run integrates with trap and a relative tolerance of 3e-3, at a step
+ceiling of 5 ps at tt and ss and 3.5 ps at ff. At ceilings of 7 ps and more
+the deck stops on a collapsed step within the first nanosecond
+(doc/failures.rst, 7.9). With the sine source the run averages 4.9 ps a step
+at tt and about 3.4 Newton iterations a step.
 
 5. Runs
 =======
