@@ -289,7 +289,7 @@ def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
 # would otherwise ripple through it.
 REF_DELAY_NS = 0.5
 SETTLE_AVERAGE = 20
-CLOSED_NS = 700.0
+CLOSED_NS = 800.0
 
 
 def _first_error(wave, vdd, closed_at):
