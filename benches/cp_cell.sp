@@ -150,7 +150,7 @@ end
 * ----------------------------------------------------------------------------
 * A line fitted to each path's charge against width gives the pulse current
 * and the fixed charge, counted positive when it adds to the pulse. The
-* balance (16 - m) Qa(x) + m Qb(2 Tvco - x) = 0 is solved for the lead x at
+* balance (16 - m) Qa(x) + m Qb(2 Tvco - x) = 0 is solved for the early phase's advance x at
 * codes 4 to 12 on the measured charges, joined by straight lines, by Newton
 * steps from the solution on the fitted lines. The DAC gain is the slope of x
 * against m over Tvco/8, and the bow is the widest departure from that line
