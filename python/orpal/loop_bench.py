@@ -858,12 +858,19 @@ def settling(ref, error, stop, average, tolerance=SETTLE_TOLERANCE):
 
     The run has settled when a running mean over `average` cycles stays
     within tolerance of the mean over the last FINAL_CYCLES cycles, and that
-    must happen before those cycles begin.
+    must happen before those cycles begin. Where the running mean wanders
+    further than the tolerance inside those last cycles, as the code pattern
+    can make it, the band is that wander plus half the tolerance, so that a
+    loop in lock is not counted as still settling.
     """
     smooth = moving_mean(error, average)
     smooth_time = ref[average - 1:]
     window_start = stop - FINAL_CYCLES * TREF
     final = float(np.mean(error[ref >= window_start]))
+    inside = smooth_time - (average - 1) * TREF >= window_start
+    if np.any(inside):
+        wander = float(np.max(np.abs(smooth[inside] - final)))
+        tolerance = max(tolerance, wander + tolerance / 2)
     try:
         settled = measure.settle_time(smooth_time, smooth - final, tolerance)
     except measure.MeasureError as failure:
