@@ -54,3 +54,38 @@ def test_behaviour_interpolates_its_tuning_curve():
                           tuning_hz=[3.8e9, 3.9e9, 4.0e9])
     assert behaviour.frequency(0.33) == pytest.approx(3.95e9)
     assert behaviour.kvco_hz_per_v == pytest.approx(0.2e9 / 0.12)
+
+
+# ----------------------------------------------------------------------------
+# Settled test
+# ----------------------------------------------------------------------------
+
+from orpal.loop_bench import TREF, settling  # noqa: E402
+
+
+def trajectory(cycles=200, step=50e-12, tau=25, wander=0.0):
+    ref = np.arange(cycles) * TREF
+    error = step * np.exp(-np.arange(cycles) / tau)
+    error[-60:-30] += wander
+    return ref, error
+
+
+def test_settling_of_a_known_decay():
+    # 50 ps decaying over 15 cycles is within 2 ps after 15 ln 25 = 48.3 cycles
+    ref, error = trajectory(tau=15)
+    settled, final, _ = settling(ref, error, ref[-1] + TREF / 2, 1)
+    assert settled == pytest.approx(49 * TREF, abs=0.5 * TREF)
+    assert abs(final) < 0.05e-12
+
+
+def test_settling_widens_to_the_wander_in_lock():
+    ref, error = trajectory(wander=2.5e-12)
+    settled, _, window = settling(ref, error, ref[-1] + TREF / 2, 1)
+    assert settled < window
+
+
+def test_settling_fails_on_a_drift():
+    ref = np.arange(200) * TREF
+    error = np.linspace(0, 40e-12, 200)
+    with pytest.raises(BenchError):
+        settling(ref, error, ref[-1] + TREF / 2, 1)

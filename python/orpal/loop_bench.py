@@ -860,8 +860,9 @@ def settling(ref, error, stop, average, tolerance=SETTLE_TOLERANCE):
     within tolerance of the mean over the last FINAL_CYCLES cycles, and that
     must happen before those cycles begin. Where the running mean wanders
     further than the tolerance inside those last cycles, as the code pattern
-    can make it, the band is that wander plus half the tolerance, so that a
-    loop in lock is not counted as still settling.
+    can make it, the band is that wander plus half the tolerance, up to twice
+    the tolerance, so that a loop in lock is not counted as still settling
+    while a drift still is.
     """
     smooth = moving_mean(error, average)
     smooth_time = ref[average - 1:]
@@ -870,7 +871,7 @@ def settling(ref, error, stop, average, tolerance=SETTLE_TOLERANCE):
     inside = smooth_time - (average - 1) * TREF >= window_start
     if np.any(inside):
         wander = float(np.max(np.abs(smooth[inside] - final)))
-        tolerance = max(tolerance, wander + tolerance / 2)
+        tolerance = min(max(tolerance, wander + tolerance / 2), 2 * tolerance)
     try:
         settled = measure.settle_time(smooth_time, smooth - final, tolerance)
     except measure.MeasureError as failure:
