@@ -399,3 +399,21 @@ few lines each, grouped by block. A failure that is still open says so.
    gate-tunnelling model, and not from the band bank's floating nodes. The
    default tolerance with a step ceiling of 4 ps (2.5 ps at ff) gives 3.9 ps
    steps, 0.2 % rejected and 6.3 CPU s a ns.
+
+7.13 Settled test against the loop's own wander
+   In the first settling runs in CI, at tt and ss, the loop locked with
+   -2.1 and -5.5 ppm over the last 100 cycles and no window miss, but the
+   bench failed them as unsettled (at 417 and 785 ns, against a window from
+   412 ns). The 20-cycle running mean of the phase error wanders by up to
+   2.2 ps in lock, because the code pattern is not exactly periodic, which a
+   fixed 2 ps band cannot hold. The band now widens to that wander over the
+   last 100 cycles plus 1 ps, at most 4 ps, and the same runs settle at 381
+   and 369 ns.
+
+7.14 Lock point from far comparisons
+   The alignment run's first comparisons lie 100 to 400 ps from lock, where
+   each PFD fires the other output and the cells' fixed charge per pulse
+   (about 9 fC for 16 cells) changes side. The lock point read there was
+   41 ps at tt against the 70 ps that the run settled to, so the start was
+   80 ps from lock rather than 50 ps, and the tail took longer. The figures
+   print both, and the start is open to a second alignment near lock.
