@@ -110,6 +110,39 @@ few lines each, grouped by block. A failure that is still open says so.
    The loop bench met the same collapse at vctrl and runs with a charge
    tolerance of 1e-16.
 
+3A.6 Collapsed step under the real clock load
+   With the divider, delay cell and retimer on ck_div, band 0 at tt stopped
+   on a collapsed step at 0.57 ns with 14.5 ps steps, and at 1.75 ns under
+   an 8 ps ceiling. With nothing on ck_div the same collapse came at tt, ss
+   and ff (steps of 14.5, 25 and 7.8 ps), while the 2.5 fF stand-in ran at
+   every corner. As in 7.12, a step that spans a fast edge on the clock net
+   or in the flops fails Newton under the kit's gate-tunnelling model. The
+   runs on the real load step at most 4 ps, or 1/170 of the period of band 0
+   at 0.26 V where that is shorter (2.5 ps at ff), and none has stopped at
+   tt, ss or ff.
+
+3A.7 Real clock load over the CPU budget
+   The real load makes a step about three times as costly (8.7 ms against
+   2.7 ms at tt), and the ceiling multiplies the steps of the slow bands, so
+   the whole sweep on the real load was estimated at 9 to 17 CPU minutes a
+   corner against 6. The bench now surveys the 192 points with the stand-in
+   and repeats on the real load only the runs that set a figure, about 20 a
+   corner. At tt the real load moved the mean frequency by 0.002 % from the
+   stand-in in band 0, and by 0.004 % from no load at all in band 32 (over
+   18 cycles), so the survey picks the same runs.
+
+3A.8 Frequency read before the ring had settled
+   The bench took the mean of rising edges 3 to 7, which in band 63 fall
+   from 0.44 ns while the ring settles over about 0.7 ns, so fmax read
+   0.2 % low at tt. A fixed settling time of 0.7 ns alone then left the
+   first cycle in the window of the slow bands at ss, where the gain read 38
+   to 49 %/V. The ring now settles for two cycles and at least 0.7 ns. At 55
+   steps a cycle the period alternates by about 0.1 % from cycle to cycle
+   (not at 1.5 ps steps), so the mean is taken over two cycles. An error of
+   0.1 % in one frequency moves an overlap by 2 to 3 points: the worst pair
+   at tt (bands 59 and 60) reads 39.8 %, against 42.2 % from runs of 20
+   cycles at 1.5 ps steps on the stand-in.
+
 4. Charge pump, bias and loop filter
 ====================================
 
