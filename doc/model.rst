@@ -399,3 +399,63 @@ model --corner tt). python3 benches/model.py --without-mismatch runs it with
 ideal cells and no skew for a quick look, prints mismatch_included = 0 and
 exits with status 1, so that its figures never stand for the corner. The
 model's own tests are in tests/test_model.py.
+
+9. Planted fault
+================
+
+The faults check plants tests/faults/filter_resistor_decade.patch in a copy
+of the project. The patch types the filter resistor R1 of
+spice/loop_filter.sp as 35k in place of 3.5k. The bench reads R1 from that
+subcircuit (Section 5), so the model's loop gets ten times the proportional
+gain, its crossover moves past the C2 pole and the phase margin at 3.2 GHz
+falls to 9 to 12 degrees. The peaking lifts the tones near the crossover,
+and frac_spur fails at every corner. The jitter and lock rows stay within
+their limits, so the fault is entered with fails = "spec:frac_spur".
+
+The table below compares the model's figures without and with the fault.
+Both come from one run of signoff run --only faults at commit da098d3, on a
+configuration cut down to the model bench and its rows. The clean figures
+are from its run without the fault, the faulty ones from the planted copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - spur_dbc, clean (dBc)
+     - -50.29
+     - -40.49
+     - -43.90
+   * - spur_dbc, with the fault (dBc)
+     - -34.00
+     - -33.38
+     - -30.56
+   * - Worst word and offset, with the fault
+     - N = 9.6, 7.54 MHz
+     - N = 9.6, 6.71 MHz
+     - N = 10.37, 10.60 MHz
+   * - Phase margin at 3.2 GHz, clean and with the fault (degrees)
+     - 60.1, 10.0
+     - 58.9, 8.6
+     - 58.8, 12.3
+   * - jitter_ps with the fault (ps)
+     - 3.95
+     - 4.58
+     - 3.43
+   * - lock_us with the fault (µs)
+     - 1.324
+     - 1.584
+     - 1.284
+   * - CPU with the fault, ngspice and Python (minutes)
+     - 2.41 + 1.58
+     - 3.41 + 1.68
+     - 4.03 + 1.85
+
+The copy runs only the row that the fault names, so the fault costs three
+runs of the model bench, about 15 CPU minutes. In a whole sign-off run the
+clean figures come from the run's own spec check. Note that signoff run
+--only faults on its own first runs every row without the fault, the
+settling and ten-cycle runs included.
