@@ -7,13 +7,27 @@
 * own edges and duty. A short search picks the band nearest 3.9 GHz at
 * vctrl = 0.35 V and one secant step on vctrl brings it to 3.9 GHz.
 *
+* ck_div drives the real divider (nint = 15, carry and rst low), delay cell
+* and retimer, as in the core. They have their own supply, so the buffer's
+* power holds only the charge that their clock inputs draw. Their input load
+* changes with the count, so every figure is a mean over the 15 cycles of
+* one division, taken after five cycles of settling.
+*
+* Every run steps at most 2.5 ps, the ceiling that holds at ff, at every
+* corner. A longer step can span a whole clock edge in the flops, where
+* Newton fails under the kit's gate-tunnelling model and the run stops on a
+* collapsed step. The runs are short, so one ceiling costs little.
+*
 * Figures
-*   ckbuf_delay_ps    osc to ck_div at vdd/2, mean of rising and falling
-*   ckout_delay_ps    osc to ck_out at vdd/2, mean of rising and falling
-*   clkbuf_power_mw   buffer supply, loads included
-*   duty_out_pct      high time of ck_out over its period
-*   duty_div_pct      high time of ck_div over its period
-*   duty_osc_pct      high time of osc over its period
+*   ckbuf_delay_ps          osc to ck_div at vdd/2, mean of rising and falling
+*   ckout_delay_ps          osc to ck_out at vdd/2, mean of rising and falling
+*   ckbuf_delay_spread_ps   largest less smallest cycle delay to ck_div
+*   clkbuf_power_mw         buffer supply, loads included
+*   duty_out_pct            high time of ck_out over its period
+*   duty_div_pct            high time of ck_div over its period
+*   duty_osc_pct            high time of osc over its period
+*   failed_runs             search runs that gave no frequency
+*   cpu_minutes             ngspice's analysis time over every run, from rusage
 
 * ----------------------------------------------------------------------------
 * Supplies, control and logic inputs
@@ -21,6 +35,7 @@
 
 Vvco    vdd_vco   0 {vdd}
 Vbuf    vdd_buf   0 {vdd}
+Vload   vdd_load  0 {vdd}
 Vbench  vdd_bench 0 {vdd}
 
 Vctrl   vctrl_src 0 0.35
@@ -49,9 +64,13 @@ Xband0  0 vdd_bench lband0 band0 BUFx2_ASAP7_75t_R
 Xvco    vdd_vco 0 en vctrl band5 band4 band3 band2 band1 band0 osc vco
 Xdut    vdd_buf 0 osc ck_div ck_out clkbuf
 
-* Clock inputs of the divider, delay cell and retimer on ck_div, and the
-* input charge of the INVx8 repeater of the duty corrector on ck_out
-Cdiv    ck_div 0 2.5f
+* Clock stages on ck_div. The retimer takes div and dly straight, as the
+* swap mux passes them with swap low.
+Xdivider vdd_load 0 ck_div 0 vdd_load vdd_load vdd_load vdd_load 0 div divider
+Xdelay   vdd_load 0 ck_div div dly delay_cell
+Xretime  vdd_load 0 ck_div div dly pa pb retimer
+
+* Input charge of the INVx8 repeater of the duty corrector on ck_out
 Cout    ck_out 0 4.5f
 
 * Interface wiring, as in the core
@@ -87,7 +106,8 @@ let vc = 0.35
 let step = 0
 let freq = 0
 let period = 1/3.9e9
-let tstep = period/50
+let ceiling = 2.5p
+let tstep = ceiling
 let tstop = 0
 let ta = -1
 let tb = -1
@@ -123,7 +143,6 @@ while pass < 5
   alter cctrl ic = $&vc
   if pass = 0
     let period = 1/1.5e9
-    let tstep = 5p
   end
   let tstop = 7.6*period + 0.1n
   tran $&tstep $&tstop 0 $&tstep uic
@@ -146,7 +165,6 @@ while pass < 5
     if step < 0
       let period = period*exp(-0.03*step)
     end
-    let tstep = period/50
     if pass = 4
       let step = 0
     end
@@ -167,44 +185,87 @@ while pass < 5
 end
 
 * ----------------------------------------------------------------------------
-* Measurement
+* Measurement over one division
 * ----------------------------------------------------------------------------
 
 alter vctrl dc = $&vc
 alter cctrl ic = $&vc
-let tstop = 10.6*period + 0.1n
+let tstop = 21.6*period + 0.1n
 tran $&tstep $&tstop 0 $&tstep uic
 
-meas tran t_osc_rise when v(osc)=$&half rise=4 > /dev/null
-meas tran t_osc_next when v(osc)=$&half rise=8 > /dev/null
-meas tran t_osc_fall when v(osc)=$&half fall=1 td=$&t_osc_rise > /dev/null
-meas tran t_div_rise when v(ck_div)=$&half rise=1 td=$&t_osc_rise > /dev/null
-meas tran t_div_fall when v(ck_div)=$&half fall=1 td=$&t_osc_fall > /dev/null
-meas tran t_div_next when v(ck_div)=$&half rise=1 td=$&t_div_fall > /dev/null
-meas tran t_out_rise when v(ck_out)=$&half rise=1 td=$&t_osc_rise > /dev/null
-meas tran t_out_fall when v(ck_out)=$&half fall=1 td=$&t_osc_fall > /dev/null
-meas tran t_out_next when v(ck_out)=$&half rise=1 td=$&t_out_fall > /dev/null
-meas tran t_osc_back when v(osc)=$&half rise=1 td=$&t_osc_fall > /dev/null
-meas tran ibuf avg i(vbuf) from=$&t_osc_rise to=$&t_osc_next > /dev/null
+* The window opens at the sixth rising edge of osc, well after the divider's
+* start-up edges, and holds exactly one division.
+let first = 6
+let ncycle = 15
+let cycle = 0
+let edge = 0
+let delay = 0
+let delay_min = 1
+let delay_max = -1
+let sum_div = 0
+let sum_out = 0
+let sum_duty_out = 0
+let sum_duty_div = 0
+let sum_duty_osc = 0
+* Edges of each cycle
+while cycle < ncycle
+  let edge = first + cycle
+  meas tran t_osc_rise when v(osc)=$&half rise=$&edge > /dev/null
+  meas tran t_osc_fall when v(osc)=$&half fall=1 td=$&t_osc_rise > /dev/null
+  meas tran t_osc_back when v(osc)=$&half rise=1 td=$&t_osc_fall > /dev/null
+  meas tran t_div_rise when v(ck_div)=$&half rise=1 td=$&t_osc_rise > /dev/null
+  meas tran t_div_fall when v(ck_div)=$&half fall=1 td=$&t_osc_fall > /dev/null
+  meas tran t_div_next when v(ck_div)=$&half rise=1 td=$&t_div_fall > /dev/null
+  meas tran t_out_rise when v(ck_out)=$&half rise=1 td=$&t_osc_rise > /dev/null
+  meas tran t_out_fall when v(ck_out)=$&half fall=1 td=$&t_osc_fall > /dev/null
+  meas tran t_out_next when v(ck_out)=$&half rise=1 td=$&t_out_fall > /dev/null
+  let delay = 0.5*((t_div_rise - t_osc_rise) + (t_div_fall - t_osc_fall))
+  if delay < delay_min
+    let delay_min = delay
+  end
+  if delay > delay_max
+    let delay_max = delay
+  end
+  let sum_div = sum_div + delay
+  let sum_out = sum_out + 0.5*((t_out_rise - t_osc_rise) + (t_out_fall - t_osc_fall))
+  let sum_duty_out = sum_duty_out + (t_out_fall - t_out_rise)/(t_out_next - t_out_rise)
+  let sum_duty_div = sum_duty_div + (t_div_fall - t_div_rise)/(t_div_next - t_div_rise)
+  let sum_duty_osc = sum_duty_osc + (t_osc_fall - t_osc_rise)/(t_osc_back - t_osc_rise)
+  let cycle = cycle + 1
+end
 
-let osc_ghz = 4e-9/(t_osc_next - t_osc_rise)
-let ckbuf_delay_ps = 0.5e12*((t_div_rise - t_osc_rise) + (t_div_fall - t_osc_fall))
-let ckout_delay_ps = 0.5e12*((t_out_rise - t_osc_rise) + (t_out_fall - t_osc_fall))
+* Means over the division
+let last = first + ncycle
+meas tran t_start when v(osc)=$&half rise=$&first > /dev/null
+meas tran t_end when v(osc)=$&half rise=$&last > /dev/null
+meas tran ibuf avg i(vbuf) from=$&t_start to=$&t_end > /dev/null
+
+let osc_ghz = 1e-9*ncycle/(t_end - t_start)
+let ckbuf_delay_ps = 1e12*sum_div/ncycle
+let ckout_delay_ps = 1e12*sum_out/ncycle
+let ckbuf_delay_spread_ps = 1e12*(delay_max - delay_min)
 let clkbuf_power_mw = -1e3*ibuf*vsup
-let duty_out_pct = 100*(t_out_fall - t_out_rise)/(t_out_next - t_out_rise)
-let duty_div_pct = 100*(t_div_fall - t_div_rise)/(t_div_next - t_div_rise)
-let duty_osc_pct = 100*(t_osc_fall - t_osc_rise)/(t_osc_back - t_osc_rise)
+let duty_out_pct = 100*sum_duty_out/ncycle
+let duty_div_pct = 100*sum_duty_div/ncycle
+let duty_osc_pct = 100*sum_duty_osc/ncycle
+
+* Analysis time
+rusage time > clkbuf_cost.txt
+compose cost values `cut -d "=" -f 2 clkbuf_cost.txt`
+let cpu_minutes = cost/60
 
 echo "band_code = $&code"
 echo "vctrl_v = $&vc"
 echo "osc_ghz = $&osc_ghz"
 echo "ckbuf_delay_ps = $&ckbuf_delay_ps"
 echo "ckout_delay_ps = $&ckout_delay_ps"
+echo "ckbuf_delay_spread_ps = $&ckbuf_delay_spread_ps"
 echo "clkbuf_power_mw = $&clkbuf_power_mw"
 echo "duty_out_pct = $&duty_out_pct"
 echo "duty_div_pct = $&duty_div_pct"
 echo "duty_osc_pct = $&duty_osc_pct"
 echo "failed_runs = $&failures"
+echo "cpu_minutes = $&cpu_minutes"
 echo "clkbuf bench complete"
 .endc
 
