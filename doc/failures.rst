@@ -108,7 +108,8 @@ few lines each, grouped by block. A failure that is still open says so.
    time at ff on a collapsed step at vctrl, which no tolerance change cured.
    The bench loads ck_div with an equal 2.5 fF, and the cause is still open.
    The loop bench met the same collapse at vctrl and runs with a charge
-   tolerance of 1e-16.
+   tolerance of 1e-16. The step ceiling of 3A.6 replaced the stand-in with
+   the real load in every oscillator bench run that sets a figure.
 
 3A.6 Collapsed step under the real clock load
    With the divider, delay cell and retimer on ck_div, band 0 at tt stopped
