@@ -15,18 +15,20 @@ Xben  0 vdd en_in en HB1xp67_ASAP7_75t_R
 Xbias vdd 0 en vbn vbp vmid vlo vhi bias
 
 * gate load of sixteen cells
-NLN1  lnm vbn 0   0   nmos_rvt  l=40n nfin=28800 $ sixteen NN1
-NLN2  ln  vbn lnm 0   nmos_slvt l=20n nfin=1280  $ sixteen NN2
-NLP1  lpm vbp vdd vdd pmos_rvt  l=40n nfin=28800 $ sixteen NP1
-NLP2  lp  vbp lpm vdd pmos_slvt l=20n nfin=1280  $ sixteen NP2
+NLN1  lnm vbn 0   0   nmos_rvt  l=160n nfin=7200 $ sixteen NN1
+NLN2  ln  vbn lnm 0   nmos_slvt l=40n  nfin=640  $ sixteen NN2
+NLP1  lpm vbp vdd vdd pmos_rvt  l=160n nfin=7200 $ sixteen NP1
+NLP2  lp  vbp lpm vdd pmos_slvt l=40n  nfin=640  $ sixteen NP2
+NLGN  0   vbn 0   0   nmos_rvt  l=160n nfin=400  $ sixteen NGB, gate only
+NLGP  vdd vbp vdd vdd pmos_rvt  l=160n nfin=400  $ sixteen NHB, gate only
 Vln   ln  0 0.35
 Vlp   lp  0 0.35
 
 * replica currents at mid-window
-NRN1  rnm vbn 0   0   nmos_rvt  l=40n nfin=1800  $ one NN1
-NRN2  rn  vbn rnm 0   nmos_slvt l=20n nfin=80    $ one NN2
-NRP1  rpm vbp vdd vdd pmos_rvt  l=40n nfin=1800  $ one NP1
-NRP2  rp  vbp rpm vdd pmos_slvt l=20n nfin=80    $ one NP2
+NRN1  rnm vbn 0   0   nmos_rvt  l=160n nfin=450  $ one NN1
+NRN2  rn  vbn rnm 0   nmos_slvt l=40n  nfin=40   $ one NN2
+NRP1  rpm vbp vdd vdd pmos_rvt  l=160n nfin=450  $ one NP1
+NRP2  rp  vbp rpm vdd pmos_slvt l=40n  nfin=40   $ one NP2
 Vrn   rn  0 0.35
 Vrp   rp  0 0.35
 

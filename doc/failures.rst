@@ -246,6 +246,56 @@ few lines each, grouped by block. A failure that is still open says so.
    vbn and vbp at ff, even with a single cell. The pump benches take a
    transient operating point, and the cause in the bias is open.
 
+4.19 Bias copies behind the cell's top devices
+   The bias copies of the top devices were still 20 nm long after the cell's
+   moved to 40 nm. Copies at the cell's length brought the worst up against
+   down at ss from 7.0 to 5.3 %, and the bias bench's replicas still gave up
+   5.0 % over down at 0.35 V at ss. Figures in 4.19 to 4.24 come from the
+   schematic, through ``signoff sim signoff/orpal.toml BENCH --corner C`` on
+   the cp_cell, bias and pfd testbenches, unless they name a trial run.
+
+4.20 Diode copies out of saturation when hot
+   A diode copy runs at Vds = Vgs. With bottom devices of 1800 fins at 40 nm,
+   the up copy sat at 0.10 V at ss and 105 C, about three thermal voltages,
+   and lost about 5 % of its current against the cell at mid-window. RZ could
+   not follow this over temperature, because it held the down copy's drain at
+   0.21 V at ss but 0.11 V at ff. The bottom devices are now 450 fins at
+   160 nm, the same gate area, which lifts Vsg to 0.18 V at ss. The replicas
+   agree within 0.65 % at every corner, and RZ is 20 kOhm.
+
+4.21 Fixed park levels
+   With p parked near 0.31 V and q near 0.34 V at ss, a pulse moved them by up
+   to 170 mV. Each pulse exchanged up to 0.47 fC with out at its edges, and the
+   node inside each source, which settles over several hundred picoseconds,
+   held its park state through the short pulses, so the pulsed current
+   followed the top device's own output conductance. Up against down drifted
+   by 5 % across the window at ss, against 2.9 % in a DC trial run, and that
+   difference times the fixed charge, with the reset pulse not finishing the
+   exchange, gave a gain of 0.985 at ss and 0.988 at ff. Each dump is now
+   held at out by a follower pair (NG with NUD for p, NH with NDD for q)
+   behind a switch matched to the pulse switch. p and q park within 32 mV of
+   their pulse levels at every corner, and the worst fixed charge fell from
+   0.73 to 0.19 fC.
+
+4.22 Park offset through the top devices
+   The remaining park offset still moves the current of a short pulse through
+   the top device while the inner node holds. In trial runs of the cp_cell
+   testbench's deck with top devices of 160 fins, up against down at
+   mid-window was -1.3 % at ss and +1.4 % at tt, and with 80 fins it reached
+   +2.0 % at ff. Top devices of 40 fins keep every corner and control level
+   within -1.3 to +0.8 %.
+
+4.23 Dump switch drivers in the reset pulse
+   With two-fin inverters on mn and kn, the dump switches' gate charge reached
+   out late in the 34 ps reset pulse at ff, and the gain at 0.25 V was 0.9896.
+   Four-fin inverters give 0.9996 there.
+
+4.24 Follower bias in the bias bench's load
+   The cells' follower bias devices were first added to the bias bench's gate
+   load with their drains on the 0.35 V load sources. Near zero supply those
+   drains sat above vdd, the devices conducted backwards, and the supply sweep
+   stopped at 0.02 V at ff. They are now gate-only loads.
+
 5. Divider and delay cell
 =========================
 
@@ -451,3 +501,22 @@ few lines each, grouped by block. A failure that is still open says so.
    41 ps at tt against the 70 ps that the run settled to, so the start was
    80 ps from lock rather than 50 ps, and the tail took longer. The figures
    print both, and the start is open to a second alignment near lock.
+
+7.15 Settling run over its CPU budget
+   The settling run needs about 50 CPU minutes at tt and ss and more at ff,
+   against 25. Its 597 FinFET devices take 80 % of the time in their model
+   evaluation, at about 3.3 Newton iterations a step, and the step is pinned
+   at its ceiling. Three attempts to raise the ceiling failed. A ceiling of
+   8 ps ran the ss alignment run (32.5 ns) in two thirds of the time, but the
+   tt alignment run stopped on a collapsed step at 2.1 ns; 10 ps stopped at
+   0.3 ns at ss, and 4 ps at ff stopped at 3.0 ns. Tolerances moved nothing
+   (vntol 1e-4, abstol 1e-9, trtol 1 or 3). The collapse comes back with a
+   single inverter of the kit's devices driven by a 3.9 GHz sine through
+   100 Ohm at a 20 ps ceiling, under trap and gear, with xmu 0.1 to 0.4,
+   gmin 1e-9, rshunt, cshunt, itl4 = 100 and a charge tolerance down to
+   1e-16, and with backward Euler. ngspice names the inverter's input as the
+   node that does not converge. The same inverter runs at 20 ps with 1 fF on
+   its output, so the collapse lives on nodes that hold only the devices' own
+   capacitance and the 0.15 fF wire load, as the retimer's and the kit
+   cells' inner nodes do. The ceilings stay at 5 ps (3.5 ps at ff), and the
+   budget is open in the pending list.

@@ -32,20 +32,20 @@ NS3 c   s   vss vss nmos_rvt  l=40n  nfin=1    $ one fin, 11 to 24 uA of kick
 
 * vbn, a double copy of the cell's down source as a diode
 NO1 vbn c   vdd vdd pmos_lvt  l=100n nfin=16   $ twice NC3, charges the cell gates faster
-NR1 nr  vbn vss vss nmos_rvt  l=40n  nfin=3600 $ two copies of NN1
-NR2 vbn vbn nr  vss nmos_slvt l=20n  nfin=160  $ two copies of NN2
+NR1 nr  vbn vss vss nmos_rvt  l=160n nfin=900  $ two copies of NN1
+NR2 vbn vbn nr  vss nmos_slvt l=40n  nfin=80   $ two copies of NN2
 
 * vbp, an up copy as a diode loaded by a down copy, both doubled
-* The up copy sits at Vsd = Vsg, below the cell's Vsd at mid-window. RZ
-* lowers the drain of the down copy to the same level, so that both copies
-* lose the same share of current and up matches down at mid-window. A
+* The 160 nm bottom devices hold the up copy's Vsd = Vsg at 0.18 to 0.30 V
+* over corners, so it saturates as the cell's source does at mid-window, and
+* RZ keeps the down copy's drain at 0.18 to 0.25 V, saturated as well. A
 * follower loop that held both drains at mid-window took 400 ns to recover
 * from the supply ramp, because its compensation node was pegged at vdd.
-NQ1 qp  vbp vdd vdd pmos_rvt  l=40n  nfin=3600 $ two copies of NP1
-NQ2 vbp vbp qp  vdd pmos_slvt l=20n  nfin=160  $ two copies of NP2
-RZ  vbp z   {30k*rfac}
-NK2 z   vbn kn  vss nmos_slvt l=20n  nfin=160  $ two copies of NN2
-NK1 kn  vbn vss vss nmos_rvt  l=40n  nfin=3600 $ two copies of NN1
+NQ1 qp  vbp vdd vdd pmos_rvt  l=160n nfin=900  $ two copies of NP1
+NQ2 vbp vbp qp  vdd pmos_slvt l=40n  nfin=80   $ two copies of NP2
+RZ  vbp z   {20k*rfac}                          $ 20 k: down copy's drain near the up copy's Vsd
+NK2 z   vbn kn  vss nmos_slvt l=40n  nfin=80   $ two copies of NN2
+NK1 kn  vbn vss vss nmos_rvt  l=160n nfin=900  $ two copies of NN1
 
 * thresholds
 NO2 vhi c   vdd vdd pmos_lvt  l=100n nfin=8    $ matched to NC3

@@ -2,53 +2,64 @@
 * cp_cell.sp    Unit charge-pump cell, 6.25 uA steered
 * ----------------------------------------------------------------------------
 * The sources never switch off. Between pulses each one is steered into a
-* dump that parks its drain near mid-window, so a pulse moves p and q by
-* little and the source current in a pulse is its held current. Each source
-* is a wide bottom device that sets the current and its mismatch, under a
-* low-Vt top device on the same gate, as copied in the bias.
+* dump that a follower pair holds at out, so p and q stay where a pulse
+* takes them. A pulse then adds little charge at its edges, and the slow
+* node inside each source keeps its level, so the current in a short pulse
+* is the held current. Each source is a long bottom device that sets the
+* current and its mismatch, under a low-Vt top device on the same gate, as
+* copied in the bias.
 *
 * Every cell takes an up and a down pulse from its detector in every cycle,
-* one of them the reset pulse, so the charge a pulse adds at its edges is
-* the same on both paths and does not move the DAC's gain. The muxes are
-* transmission gates, so m and k reach both rails and no node is left to
-* leakage between pulses.
+* one of them the reset pulse, so what charge a pulse still adds at its
+* edges is the same on both paths. The muxes are transmission gates, so m
+* and k reach both rails and no node is left to leakage between pulses.
 
 .subckt cp_cell vdd vss vbn vbp en sel up_a dn_a up_b dn_b out
 
 * up source
-NP1 pm   vbp  vdd  vdd pmos_rvt  l=40n nfin=1811 $ 1800 fins for sigma(I)/I 1.9 %, 0.6 % more centres up on down in pulses
-NP2 p    vbp  pm   vdd pmos_slvt l=40n nfin=160  $ 40 nm halves the current step when p moves, keeps NP1 off p
+NP1 pm   vbp  vdd  vdd pmos_rvt  l=160n nfin=450  $ gate area of 1800 fins at 40 nm for mismatch, 160 nm so a diode copy saturates
+NP2 p    vbp  pm   vdd pmos_slvt l=40n  nfin=40   $ 40 fins: least spread of up on down over corners
 
 * down source
-NN1 nm   vbn  vss  vss nmos_rvt  l=40n nfin=1800 $ 1800 fins: sigma(I)/I 1.9 % at gm/Id 39
-NN2 q    vbn  nm   vss nmos_slvt l=40n nfin=160  $ as NP2
+NN1 nm   vbn  vss  vss nmos_rvt  l=160n nfin=450  $ as NP1
+NN2 q    vbn  nm   vss nmos_slvt l=40n  nfin=40   $ as NP2
 
 * path select
-NIP seln sel  vdd  vdd pmos_rvt  l=20n nfin=2    $ static, minimum
-NIN seln sel  vss  vss nmos_rvt  l=20n nfin=2    $ static, minimum
+NIP seln sel  vdd  vdd pmos_rvt  l=20n  nfin=2    $ static, minimum
+NIN seln sel  vss  vss nmos_rvt  l=20n  nfin=2    $ static, minimum
 
 * pulse muxes, a on sel low, b on sel high
-NAP m    sel  up_a vdd pmos_slvt l=20n nfin=2    $ 2 fins: m follows up_a within 5 ps
-NAN m    seln up_a vss nmos_slvt l=20n nfin=2    $ matched to NAP
-NBP m    seln up_b vdd pmos_slvt l=20n nfin=2    $ matched to NAP
-NBN m    sel  up_b vss nmos_slvt l=20n nfin=2    $ matched to NAP
-NCP k    sel  dn_a vdd pmos_slvt l=20n nfin=2    $ matched to NAP
-NCN k    seln dn_a vss nmos_slvt l=20n nfin=2    $ matched to NAP
-NDP k    seln dn_b vdd pmos_slvt l=20n nfin=2    $ matched to NAP
-NDN k    sel  dn_b vss nmos_slvt l=20n nfin=2    $ matched to NAP
+NAP m    sel  up_a vdd pmos_slvt l=20n  nfin=2    $ 2 fins: m follows up_a within 5 ps
+NAN m    seln up_a vss nmos_slvt l=20n  nfin=2    $ matched to NAP
+NBP m    seln up_b vdd pmos_slvt l=20n  nfin=2    $ matched to NAP
+NBN m    sel  up_b vss nmos_slvt l=20n  nfin=2    $ matched to NAP
+NCP k    sel  dn_a vdd pmos_slvt l=20n  nfin=2    $ matched to NAP
+NCN k    seln dn_a vss nmos_slvt l=20n  nfin=2    $ matched to NAP
+NDP k    seln dn_b vdd pmos_slvt l=20n  nfin=2    $ matched to NAP
+NDN k    sel  dn_b vss nmos_slvt l=20n  nfin=2    $ matched to NAP
 
 * up steering
-NU  p    m    o    vss nmos_slvt l=20n nfin=8    $ 8 fins: wider adds edge charge the reset pulse misses
-NUD vss  m    p    vdd pmos_lvt  l=20n nfin=2    $ follower parks p at 0.31 to 0.35 V over corners
+* The dump sits at o less NG's Vgs plus NUD's Vsg. The two are of opposite
+* types, so it follows out to within 32 mV over corners rather than exactly.
+NMP mn   m    vdd  vdd pmos_rvt  l=20n  nfin=4    $ 4 fins: NUS's gate charge settles within a 34 ps reset pulse
+NMN mn   m    vss  vss nmos_rvt  l=20n  nfin=4    $ as NMP
+NU  p    m    o    vss nmos_slvt l=20n  nfin=8    $ 8 fins: 7 to 30 mV from p to o in a pulse
+NUS pd   mn   p    vss nmos_slvt l=20n  nfin=8    $ matched to NU, so p drops the same parked
+NUD vss  gu   pd   vdd pmos_slvt l=20n  nfin=15   $ 15 fins: p parks 28 mV under to 32 mV over its pulse level
+NG  vdd  o    gu   vss nmos_slvt l=20n  nfin=1    $ one fin, near NUD's current density
+NGB gu   vbn  vss  vss nmos_rvt  l=160n nfin=25   $ 0.35 uA for the follower
 
 * down steering
-NKP kn   k    vdd  vdd pmos_rvt  l=20n nfin=2    $ drives the dump gate only
-NKN kn   k    vss  vss nmos_rvt  l=20n nfin=2    $ drives the dump gate only
-ND  o    k    q    vss nmos_lvt  l=20n nfin=8    $ source free to fall, 8 fins ample
-NDD vdd  kn   q    vss nmos_rvt  l=20n nfin=4    $ follower parks q at 0.34 to 0.38 V over corners
+NKP kn   k    vdd  vdd pmos_rvt  l=20n  nfin=4    $ as NMP
+NKN kn   k    vss  vss nmos_rvt  l=20n  nfin=4    $ as NMP
+ND  o    k    q    vss nmos_slvt l=20n  nfin=8    $ slvt keeps q at o up to 0.45 V
+NDS qd   kn   q    vss nmos_slvt l=20n  nfin=8    $ matched to ND
+NDD vdd  gd   qd   vss nmos_slvt l=20n  nfin=16   $ 16 fins: q parks 25 mV under to 17 mV over its pulse level
+NH  vss  o    gd   vdd pmos_slvt l=20n  nfin=1    $ as NG
+NHB gd   vbp  vdd  vdd pmos_rvt  l=160n nfin=25   $ as NGB
 
 * enable
-NE  o    en   out  vss nmos_slvt l=20n nfin=96   $ static gate, wide for a 7 mV drop at 0.5 V
+NE  o    en   out  vss nmos_slvt l=20n  nfin=96   $ static gate, wide for a 7 mV drop at 0.5 V
 
 Cwvbn  vbn  vss {cwire}
 Cwvbp  vbp  vss {cwire}
@@ -67,6 +78,11 @@ Cwm    m    vss {cwire}
 Cwk    k    vss {cwire}
 Cwkn   kn   vss {cwire}
 Cwo    o    vss {cwire}
+Cwpd   pd   vss {cwire}
+Cwgu   gu   vss {cwire}
+Cwmn   mn   vss {cwire}
+Cwqd   qd   vss {cwire}
+Cwgd   gd   vss {cwire}
 Cwout  out  vss {cwire}
 
 .ends cp_cell
