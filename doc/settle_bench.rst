@@ -106,10 +106,13 @@ cycles. The figures are listed below.
 ====================
 
 The run integrates with trap and a relative tolerance of 3e-3, at a step
-ceiling of 5 ps at tt and ss and 3.5 ps at ff. At ceilings of 7 ps and more
-the deck stops on a collapsed step within the first nanosecond
-(doc/failures.rst, 7.9). With the sine source the run averages 4.9 ps a step
-at tt and about 3.4 Newton iterations a step.
+ceiling of 5 ps at tt and ss and 3.5 ps at ff. With the sine source the run
+averages 4.9 ps a step at tt and about 3.3 Newton iterations a step, and 80 %
+of its time goes to the evaluation of its 597 FinFET devices. A ceiling of
+8 ps stopped the tt alignment run at 2.1 ns on a collapsed step, and 4 ps
+stopped the ff one at 3.0 ns (doc/failures.rst, 7.9 and 7.15), so the run
+cannot be made shorter by its step. It needs 50 to 90 CPU minutes a corner,
+against a budget of 25, and the budget stands open in signoff/pending.
 
 5. Runs
 =======
