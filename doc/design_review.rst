@@ -209,9 +209,12 @@ was built.
        the monitor's latch slowed under the step (6.8), and the step
        collapse traced to the kit's gate-tunnelling model under fast edges,
        held off by a 4 ps ceiling at tt and ss and 2.5 ps at ff
-       (doc/loop_bench.rst, Section 4). The clock buffer bench keeps lumped
-       loads, since its oscillator run still collapses at ff with the real
-       ones.
+       (doc/loop_bench.rst, Section 4). The osc and clkbuf benches drive
+       the real divider, delay cell and retimer from ck_div under the same
+       ceilings, and no run has stopped at any corner (doc/failures.rst,
+       3A.6 and 3A.7). The bias bench converges at every corner, but an
+       operating point with cells on the bias at ff still diverges, so the
+       pump benches start from a transient (4.18).
    * - T5
      - Without a preset of the tracking voltage a search runs on a drifting
        vtrk.
@@ -228,9 +231,12 @@ was built.
        differ by up to 6.7 % at ss.
      - Serious
      - Load the PFD with the real cells and match up and down within 2 %.
-     - The model takes the measured charges at each corner; its spur is met
-       at every corner (-41.0, -35.7 and -39.9 dBc at tt, ss and ff) with
-       +5.25 % up/down at ss. The pump cell and PFD rework is in progress.
+     - The PFD, retimer and cp_cell benches load the PFD with sixteen real
+       cells. With the dumps held at out and 160 nm bottom sources, the
+       cp_cell bench gives up against down within -0.55, -1.31 and +0.74 %
+       at tt, ss and ff (doc/failures.rst, 4.19 to 4.24), and the model's
+       spur is -50.3, -42.9 and -48.6 dBc (doc/model.rst, Section 6). The
+       unit-cell mismatch row now misses at tt and ff and is pending.
    * - T8
      - A word change under N/64 drops lock.
      - Serious
@@ -247,15 +253,19 @@ was built.
      - The settling run may take about an hour.
      - Serious
      - Time a 20 ns prefix first and set the bench's limits from it.
-     - settle bench's cpu_minutes at each corner (doc/loop_bench.rst).
+     - The settle bench prints its cpu_minutes at each corner. It needs 50
+       to 90 CPU minutes a corner against 25, because the step cannot rise
+       above its ceiling (doc/failures.rst, 7.15), and the budget is open in
+       the pending list.
    * - T11
      - A charge error on each pulse bends the cancellation.
      - Serious
      - Measure the charge at several widths and bring the DAC's gain within
        1 % of one.
-     - The model takes the detector's extra charge against spacing at each
-       corner. The cp_cell bench's gain figure comes with its present
-       rework.
+     - The cp_cell bench measures the charge at several widths and prints
+       the DAC's gain and bow; the gain is 1.003, 1.003 and 0.995 at tt, ss
+       and ff (row pump_dac_gain), and the model takes the detector's extra
+       charge against spacing at each corner.
    * - T12
      - The committed core steps at 1.5 ps, not 5 ps.
      - Serious

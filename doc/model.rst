@@ -201,7 +201,7 @@ seeds 1 and 2 come from python/orpal/mismatch.py, and R, C1 and C2 from the
 loop filter subcircuit with the corner's rfac and cfac.
 
 The parameters below were printed by signoff sim signoff/orpal.toml model
---corner tt, ss and ff at commit 5c31248, on the schematics.
+--corner tt, ss and ff at commit 9d0a310, on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -224,33 +224,33 @@ The parameters below were printed by signoff sim signoff/orpal.toml model
      - 63, 0.313 V, 27.0 %/V
      - 22, 0.341 V, 30.6 %/V
    * - Cell up current (µA)
-     - 6.158
-     - 5.273
-     - 7.776
+     - 6.182
+     - 4.799
+     - 8.163
    * - Cell down current (µA)
-     - 6.254
-     - 5.004
-     - 8.166
+     - 6.186
+     - 4.779
+     - 8.173
    * - Up/down difference (%)
-     - -1.54
-     - +5.25
-     - -4.90
+     - -0.06
+     - +0.41
+     - -0.12
    * - Extra charge a cell, up event (fC)
-     - 0.188
-     - -0.033
-     - 0.608
+     - -0.105
+     - -0.118
+     - -0.114
    * - Extra charge a cell, down event (fC)
-     - 0.237
-     - 0.042
-     - 0.525
+     - -0.109
+     - -0.144
+     - -0.102
    * - Reset pulse (ps)
-     - 39.5
-     - 49.6
-     - 32.2
+     - 44.7
+     - 55.9
+     - 36.6
    * - Cell sigma, seed 1 (%)
-     - 1.34
-     - 1.65
-     - 1.65
+     - 2.58
+     - 1.95
+     - 3.38
    * - Path skew, b less a, worst of seeds 1 and 2 (ps)
      - -0.97
      - -1.60
@@ -260,13 +260,13 @@ The parameters below were printed by signoff sim signoff/orpal.toml model
      - 4.20 kOhm, 51.6 pF, 3.96 pF
      - 2.80 kOhm, 34.4 pF, 2.64 pF
    * - Unity-gain bandwidth at 3.2 GHz (MHz)
-     - 4.09
-     - 3.78
-     - 4.39
+     - 4.08
+     - 3.55
+     - 4.49
    * - Phase margin at 3.2 GHz (degrees)
      - 60.1
-     - 58.9
-     - 58.7
+     - 59.3
+     - 58.8
    * - Edge noise a retimed edge (fs rms)
      - 171
      - 375
@@ -291,69 +291,74 @@ included, and the Python time of the model is given beside it.
      - ss
      - ff
    * - spur_dbc (dBc)
-     - -40.97
-     - -35.70
-     - -39.89
+     - -50.26
+     - -42.91
+     - -48.64
    * - Worst word, offset
-     - 10.003907, 0.961 MHz
-     - 10.003907, 0.961 MHz
-     - 10.003907, 0.992 MHz
+     - 10.37, 10.6 MHz
+     - 10.003907, 1.007 MHz
+     - 10.37, 10.6 MHz
    * - Jitter, oscillator (ps)
      - 0.613
-     - 0.839
-     - 0.325
+     - 0.862
+     - 0.322
    * - Jitter, pump (ps)
-     - 1.251
-     - 1.393
-     - 1.076
+     - 1.282
+     - 1.454
+     - 1.129
    * - Jitter, filter resistor (ps)
-     - 0.230
-     - 0.280
-     - 0.179
+     - 0.231
+     - 0.291
+     - 0.177
    * - Jitter, buffer and retimer (ps)
      - 0.045
-     - 0.094
-     - 0.034
+     - 0.092
+     - 0.035
    * - Jitter, quantization (ps)
-     - 0.499
-     - 0.416
-     - 0.599
+     - 0.495
+     - 0.414
+     - 0.596
    * - jitter_ps (ps)
-     - 1.50
-     - 1.71
-     - 1.29
+     - 1.52
+     - 1.77
+     - 1.33
    * - lock_us (µs)
-     - 1.184
-     - 1.384
      - 1.224
+     - 1.444
+     - 1.244
    * - Slowest lock
      - N = 15.6
      - N = 15.6
      - N = 15.6
    * - qn_reduction_db (dB)
-     - 22.7
+     - 22.6
      - 22.8
-     - 22.3
+     - 22.4
    * - cpu_minutes, ngspice
-     - 1.91
-     - 2.55
-     - 2.15
+     - 3.46
+     - 3.67
+     - 5.11
    * - model_cpu_minutes, Python
-     - 1.01
-     - 0.77
-     - 0.69
+     - 1.83
+     - 1.84
+     - 1.81
 
-Every row of the model is met at every corner. The worst spur is a near-integer
-word at every corner (N = 10 + 2^-8, 0.96 MHz), where the code sweeps slowly
-over the whole range of m and the pump's errors come through as a tone inside
-the loop's bandwidth. At ss it leaves 0.7 dB to the limit, and the cause is the
-cell's up/down difference of +5.25 %. The other near-integer words follow
-within 2 to 3 dB (−37.6 to −37.9 dBc at N = 12 + 1 to 3 × 2^-8 at ss), and the
-words away from an integer stay below −47 dBc. The pump's noise sets most of
-the jitter. Its density with every cell on is about 40 times the cells' own
-thermal noise at 1 MHz, which points to the shared bias. The lock time is the
-model's own sequencer, preset 0.2 µs, band search 0.576 µs and 64 lock cycles
-included, and the slowest run needed no band step after the search.
+Every row of the model is met at every corner, with 7.9 dB to the spur
+limit at ss. The runs were made under the machine's load from other runs, so
+their CPU minutes read high. Since the pump cell's dumps follow out
+(design failures 4.19 to 4.24), up and down agree within 0.5 % and the extra
+charge a pulse is about -0.11 fC at every corner. The near-integer word
+N = 10 + 2^-8 is still the worst at ss (1.0 MHz), where the code sweeps
+slowly over the whole range of m and the cells' mismatch comes through as a
+tone inside the loop's bandwidth, while at tt and ff the worst tone sits at
+10.6 MHz at N = 10.37. The cell sigma of seed 1 has grown with the cell's
+smaller fin count, and the mismatch bench's unit-cell row is open in the
+pending list. The pump's noise sets
+most of the jitter, and its density with every cell on is about 40 times
+the cells' own thermal noise at 1 MHz, which points to the shared bias. The
+lock time is the model's own sequencer, preset 0.2 µs, band search 0.576 µs
+and 64 lock cycles included, and the slowest run needed no band step after
+the search.
 
 Figure 1 shows the phase noise of each source at tt, from the same run
 (python3 python/orpal/noise.py on its phase_noise.csv).

@@ -388,7 +388,9 @@ def bias_deck(corner, vctrl, stop_ns, initial=None, core_loads=True):
     core_loads puts the fourteen other cells on vbn and vbp and the filter's
     4 pF on vmid, as in the core. The bias's start-up waits for vlo through
     that capacitor, so the run that settles the bias from zero leaves both
-    out; they do not change the settled levels.
+    out; they do not change the settled levels. The step keeps the core
+    runs' ceiling, since the cells' enable inverters collapse the step at
+    20 ps during the supply ramp.
     """
     step = step_ps(corner)
     lines = [
@@ -419,7 +421,7 @@ def bias_deck(corner, vctrl, stop_ns, initial=None, core_loads=True):
                                            for name in names[start:start + 4]))
     lines += [
         f".options {SPICE_OPTIONS}",
-        f".tran {step}p {stop_ns + OFF_GRID_NS}n 0 {5 * step}p" + (" uic" if initial else ""),
+        f".tran {step}p {stop_ns + OFF_GRID_NS}n 0 {step}p" + (" uic" if initial else ""),
         ".control",
         "run",
         "rusage all",
