@@ -180,8 +180,13 @@ rejected, 22.9 ms a step). At ff the 4 ps ceiling collapsed at 0.40 ns.
 5. Runs so far
 ==============
 
-The ten-cycle bench gave the figures below, each from ``signoff sim`` of the
-cycles bench at one corner, on the schematic.
+The ten-cycle bench gave the figures below on the schematic at commit
+017c9a0, with the pump cell's follower-held dumps. The tt and ss columns come
+from the sign-off run of a clean clone's ``.ci/run``, and the ff column from
+``signoff sim`` of the cycles bench at commit 1a81b88, since the ff bench ran
+past its 40-minute time-out in that run. Every core of the machine was busy
+during these runs, which roughly doubles the ms a step and the CPU minutes
+against an idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -196,44 +201,44 @@ cycles bench at one corner, on the schematic.
      - 0
      - 0
    * - correction_ratio
-     - 0.939
-     - 0.919
-     - 0.918
+     - 0.983
+     - 0.979
+     - 1.007
    * - power_mw
-     - 3.16
-     - 2.01
-     - 5.18
+     - 3.19
+     - 2.03
+     - 5.22
    * - ms_per_step
-     - 22.7
-     - 22.6
-     - 20.4
+     - 54.5
+     - 54.0
+     - 46.0
    * - cpu_minutes
-     - 11.5
-     - 10.9
-     - 16.4
+     - 28.9
+     - 28.3
+     - 39.6
    * - First errors
-     - +50.1 and -49.8 ps
-     - +50.1 and -49.8 ps
-     - +49.8 and -50.1 ps
+     - +50.0 and -49.9 ps
+     - +50.1 and -49.9 ps
+     - +49.8 and -50.0 ps
    * - Widest first pulse
-     - 443 ps
-     - 449 ps
-     - 434 ps
+     - 452 ps
+     - 458 ps
+     - 441 ps
    * - Band, vctrl
-     - 45, 0.2962 V
+     - 45, 0.2961 V
      - 63, 0.3132 V
      - 22, 0.3415 V
    * - Unit cell current
-     - 6.286 uA
-     - 5.201 uA
-     - 8.148 uA
+     - 6.185 uA
+     - 4.830 uA
+     - 8.138 uA
 
 Every count matched nint + carry, in the same sequence of 16, 15, 16, 16,
 15, 16, 15, 16, 16, 15 in both runs. The charge follows the phase error
-with 92 to 94 % of the cells' current. The bench's budget is 12 CPU
-minutes a corner. tt and ss meet it, while ff takes 16 minutes, nearly all
-of it in the two ten-cycle runs (19,500 steps of 2.5 ps each, against
-12,300 of 4 ps at tt and ss).
+with 98 to 101 % of the cells' current, against 92 to 94 % with the earlier cell
+whose dumps were parked at fixed levels. The bench's budget is 12 CPU
+minutes a corner, and it is missed at every corner with the new cell's 128
+more devices and a busy machine (signoff/pending, ci_cpu_budget).
 
 The runs of the whole loop are listed below, each with ``signoff sim`` of
 the loop bench at tt on the schematic.

@@ -111,11 +111,86 @@ averages 4.9 ps a step at tt and about 3.3 Newton iterations a step, and 80 %
 of its time goes to the evaluation of its 597 FinFET devices. A ceiling of
 8 ps stopped the tt alignment run at 2.1 ns on a collapsed step, and 4 ps
 stopped the ff one at 3.0 ns (doc/failures.rst, 7.9 and 7.15), so the run
-cannot be made shorter by its step. It needs 50 to 90 CPU minutes a corner,
+cannot be made shorter by its step. It needs about 50 CPU minutes a corner on
+an idle machine and over 110 with every core busy,
 against a budget of 25, and the budget stands open in signoff/pending.
 
 5. Runs
 =======
 
-The runs of the bench are listed below, each with ``signoff sim`` of the
-settle bench on the schematic.
+The settling run gave the figures below on the schematic, from the sign-off
+run of a clean clone's ``.ci/run`` at commit 017c9a0 (the pump cell with
+follower-held dumps). Every core of the machine was busy for the first hour
+of these runs, so their ms a step and CPU minutes read high against an idle
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - freq_error_ppm
+     - -0.18
+     - -2.01
+     - not finished
+   * - window_misses
+     - 0
+     - 0
+     - not finished
+   * - step_error_pct
+     - 5.7
+     - 7.6
+     - not finished
+   * - settle_ns
+     - 360
+     - 328
+     - not finished
+   * - lock_point_ps
+     - -25.3
+     - -26.6
+     - not finished
+   * - first_error_ps
+     - -76.1
+     - -77.1
+     - not finished
+   * - phase_offset_ps
+     - -19.8
+     - -21.2
+     - not finished
+   * - phase_rms_ps
+     - 16.8
+     - 16.8
+     - not finished
+   * - vctrl_final_v
+     - 0.2959
+     - 0.3132
+     - not finished
+   * - ms_per_step
+     - 36.6
+     - 36.1
+     - not finished
+   * - cpu_minutes
+     - 113.1
+     - 111.3
+     - not finished
+
+At tt and ss the loop settled within 360 and 328 ns of the close, with no
+window miss and a frequency error of -0.18 and -2.01 ppm over the last 100
+cycles, and the model followed the run's first 64 cycles within 5.7 and
+7.6 % of the step. The lock point sits about 25 ps before the reference
+with the new cell, against +41 ps with the cell whose dumps were parked at
+fixed levels, so each run started 50 ps further out, at -76 and -77 ps. The
+ff run of the same sign-off had not finished when this table was written,
+after 102 CPU minutes of its roughly 233,000 steps at 3.5 ps, so its column
+is open.
+
+Figure 1 shows vctrl and the phase error of each cycle in the tt run of the
+table, drawn by python/orpal/plot_loop.py from its settle.txt.
+
+.. figure:: plots/lock_transient.png
+
+   Figure 1. Lock transient of the settling run at tt, schematic, commit
+   017c9a0.

@@ -13,15 +13,17 @@ logic in SystemVerilog and the measurements in Python.
 ## 1. Block diagram
 
 The signal path is shown below. Every analog block is transistors, each logic
-output enters the analog netlist through a kit buffer, and the logic acts on the
-reference's falling edge.
+output enters the analog netlist through a kit cell, and the logic acts on the
+reference's falling edge. The loop closes on one request: a flop on the
+reference's rising edge releases the divider, which resamples the release on
+its own clock, and a flop on the falling edge after it releases both PFDs.
 
 ```
  ref ─────────────────────────────────────────────────────────────────────────────┐
                                                                                   ▼
  ┌► vco ► clkbuf ─┬ ck_div ► divider ► delay_cell ► swap_mux ► retimer ► 2 x pfd ► 16 x cp_cell ► loop_filter ┐
  │  ▲ band        │           ▲ carry  (2 Tvco)     ▲ swap     pa, pb            ▲ sel[15:0]        ▲ preset  │
- │  │             │           │                     │                            │                  │         │
+ │  │             │           │ release             │                            │                  │         │
  │  └─────────────┼───────────┴──── loop logic (accumulator, gain LUT, ΣΔ, DWA, LFSR) ─────────────┘         │
  │                └ ck_out ► spine (duty corrector, not built yet)                                            │
  └──────────────────────────────────────────────── vctrl ◄───────────────────────────────────────────────────┘
@@ -35,56 +37,85 @@ cancelled in the pump itself.
 
 ## 2. Results
 
-The closed loop has been run on behavioural blocks with the real logic, and
-every block has its own bench on transistors. The whole transistor loop has not
-yet been run to a settled lock, and its rows stay open in signoff/pending with
-the reason. The figures below are from the schematic at the typical corner
-(tt, 0.70 V, 25 C) unless a column says otherwise; each names the command that
-made it.
+Every figure below comes from `signoff sim signoff/orpal.toml BENCH --corner C`
+on the schematics (nothing is drawn), at tt (0.70 V, 25 C), ss (0.665 V,
+105 C) and ff (0.735 V, -40 C). The column Source says whether a figure comes
+from a block bench on transistors, from the settling run (behavioural
+oscillator and dividers around every other block on transistors), from the
+ten-cycle run (the whole core on transistors) or from the sampled loop model.
+Rows still open stand in signoff/pending with their reason.
 
-### 2.1 Closed loop
+### 2.1 Closed loop and model
 
-The behavioural loop co-simulates the real logic with ideal-model oscillator,
-dividers, PFDs and cells (`make behavioural`, doc/behavioural_loop.rst).
+The lock rows take the specification's two-run form (doc/settle_bench.rst,
+doc/loop_bench.rst), and the model is described in doc/model.rst. The
+behavioural loop's runs with the real logic, which show the cancellation and
+its latency, are given in doc/behavioural_loop.rst.
 
-| Figure | Value | Source |
-|---|---|---|
-| Frequency error at N = 15.6, last 100 reference cycles | -0.45 ppm | behavioural, `run_loop.py lock` |
-| Phase wander, cancellation on / off | 10.5 / 73.5 ps rms | behavioural, `run_loop.py lock cancel_off` |
-| Phase wander, code one cycle late / early | 126 / 129 ps rms | behavioural, `run_loop.py latency_plus latency_minus` |
-| Swap changes at N = 9.6 with both phases low | 205 of 205 | behavioural, `run_loop.py swap` |
-| Closed transistor loop at tt | not settled yet | doc/loop_bench.rst |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.18 ppm | -2.01 ppm | not finished yet | settling run |
+| lock_window: reference outside [pa, pb], last 100 cycles | 0 | 0 | 0 | not finished yet | settling run |
+| model_agreement: model against the run on its starting step | 20 % | 5.7 % | 7.6 % | not finished yet | settling run and model |
+| lock_count: cycles with a wrong VCO count | 0 | 0 | 0 | 0 | ten-cycle run |
+| lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.983 | 0.979 | 1.007 | ten-cycle run |
+| power: whole core in lock at 3.9 GHz | 35 mW | 3.19 mW | 2.03 mW | 5.22 mW | ten-cycle run |
+| frac_spur: worst of 28 words | -35 dBc | -50.3 dBc | -42.9 dBc | -48.6 dBc | model |
+| rms_jitter: 10 kHz to 100 MHz at 3.2 GHz, estimate from device noise | 5 ps | 1.52 ps | 1.77 ps | 1.33 ps | model |
+| lock_time: reset to lock, band search included | 3 us | 1.22 us | 1.44 us | 1.24 us | model, own sequencer |
+| qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.6 dB | 22.8 dB | 22.4 dB | model |
+
+The settling and ten-cycle figures come from the sign-off run of a clean
+clone's `.ci/run` at commit 017c9a0, except the ten-cycle run at ff, which
+ran past that run's time-out and was repeated alone at commit 1a81b88. The
+settling run at ff had not finished when this table was written. The model
+figures come from `signoff sim` of the model bench at commit 9d0a310. The power
+figure holds the core alone, without the duty corrector and spine driver,
+which are not built yet. The jitter is an estimate from simulated
+sensitivities and device noise, since ngspice has no periodic noise analysis
+and its devices are silent in transient.
 
 ### 2.2 Blocks
 
 The oscillator's tuning curves are drawn in doc/plots/tuning_curves.png.
 
-| Block | Figure | tt | ss | ff | Command |
-|---|---|---|---|---|---|
-| vco | lowest and highest frequency, inner window 0.26 to 0.44 V | 1.26, 6.58 GHz | 0.72, 4.02 GHz | 2.33, 10.98 GHz | `... osc --corner C` |
-| vco | worst overlap of adjacent bands | 43 % | 41 % | 46 % | same |
-| vco | drift from -40 to 105 C at fixed band and vctrl | -16.2 % | -15.2 % | -17.6 % | same |
-| vco | Kvco/f over the bands at tt | 27 to 32 %/V | | | same |
-| clkbuf | delay osc to ck_div at 3.9 GHz | 33.1 ps | 40.4 ps | 27.1 ps | `... clkbuf --corner C` |
-| divider | ratio at nint = 12, 15 + carry | 12, 16.0 | 12, 16.0 | 12, 16.0 | `signoff sim signoff/orpal.toml divider --corner C` |
-| divider | div high, VCO cycles | 2.02 | 2.03 | 2.01 | same |
-| delay_cell | delay at 3.9 GHz, Tvco | 1.998 | 1.999 | 1.997 | `... delay_cell --corner C` |
-| retimer | skew between pa and pb | 0.10 ps | 0.11 ps | 0.11 ps | `... retimer --corner C` |
-| retimer | clock to Q | 17.0 ps | 23.7 ps | 12.4 ps | same |
-| swap_mux | glitch on a swap with both inputs low | 1.8 mV | 1.8 mV | 2.1 mV | `... swap_mux --corner C` |
-| loop_filter | both nodes from vmid 0.2 us after preset | 1.7 mV | 2.6 mV | 1.4 mV | `... loop_filter --corner C` |
-| loop_filter | preset pull-up drive | 0.92 mA | 0.59 mA | 1.46 mA | same |
+| Block | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| vco | lowest and highest frequency, inner window 0.26 to 0.44 V, real clock load | 1.26, 6.60 GHz | 0.72, 4.03 GHz | 2.33, 11.05 GHz |
+| vco | worst overlap of adjacent bands | 39.8 % | 36.3 % | 39.6 % |
+| vco | drift from -40 to 105 C at fixed band and vctrl | -16.4 % | -15.3 % | -17.4 % |
+| clkbuf | delay from the oscillator to ck_div under the divider, delay cell and retimer | 35.3 ps | 42.3 ps | 29.6 ps |
+| clkbuf | supply power at 3.9 GHz | 0.020 mW | 0.017 mW | 0.023 mW |
+| mismatch | unit-cell current sigma over mean, 20 seeds (limit 3 %, open) | 3.20 % | 2.50 % | 4.11 % |
+| mismatch | path skew, worst of 20 seeds, swap held | 1.35 ps | 1.93 ps | 0.98 ps |
+| cp_cell | pulsed up against down, worst over vctrl 0.25 to 0.45 V | -0.55 % | -1.31 % | 0.74 % |
+| cp_cell | DAC gain, worst over vctrl | 1.003 | 1.003 | 0.995 |
+| pfd | reset pulse under sixteen cells | 40.8 to 43.4 ps | 50.4 to 53.7 ps | 34.0 to 36.0 ps |
+| bias | vbn over a supply of 0.665 to 0.735 V | 0.17 % | 0.26 % | 0.14 % |
+| divider | ratio at nint = 12 and at 15 + carry | 12.000, 15.999 | 12.000, 15.999 | 12.000, 15.999 |
+| divider | div high, VCO cycles | 2.018 | 2.024 | 2.013 |
+| divider | first count over a release swept across one period | 8 to 8 | 8 to 8 | 8 to 8 |
+| delay_cell | delay at 3.9 GHz, Tvco | 1.9975 | 1.9985 | 1.9969 |
+| retimer | skew between pa and pb, equal loads | 0.26 ps | 0.24 ps | 0.29 ps |
+| retimer | rising clock to Q | 11.8 ps | 15.8 ps | 8.8 ps |
+| swap_mux | glitch on a swap with both inputs low | 1.8 mV | 1.9 mV | 2.1 mV |
+| loop_filter | both nodes from vmid 0.2 us after preset | 1.40 mV | 2.16 mV | 1.23 mV |
+| loop_filter | preset pull-up drive | 0.97 mA | 0.63 mA | 1.50 mA |
+| vctrl_monitor | worst trip error | 0.72 mV | 0.62 mV | 0.97 mV |
 
 ## 3. Use
 
-Two commands cover the work. Both need the tools of Section 4.
+The commands below cover the work. All need the tools of Section 4.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the logic library, runs the closed transistor loop at the typical corner (about an hour) and draws doc/plots/lock_transient.png. |
-| `make test` | Builds the logic library, runs the Python and logic tests, then `signoff run` on each configuration in signoff/. |
+| `make test` | Builds the logic libraries, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. |
+| `make loop` | Runs the settling run and the ten-cycle run at tt and draws doc/plots/lock_transient.png from the settling run (about an hour of CPU on an idle machine). |
+| `make loop-whole` | Runs the whole transistor loop at tt until settled plus 100 cycles (about 80 minutes of CPU). |
+| `make loop-swap` | Runs the settling run at N = 9.6 with swapping. |
+| `make behavioural` | Runs the behavioural loop with the real logic. |
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the packages that the build uses and calls `make test`.
 
 ## 4. Tools
 
@@ -100,11 +131,11 @@ every part not built yet, with its reason.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the PFD/DAC and core levels |
-| benches/ | one bench a block, and the closed-loop bench |
+| spice/ | one subcircuit a block, and the PFD/DAC, loop and core levels |
+| benches/ | one bench a block, the settling, ten-cycle, model and mismatch benches, and the settling run's behavioural dividers |
 | rtl/ | loop logic and its co-simulation wrapper |
-| python/orpal/ | measurements, loop bench, generators and plots |
+| python/orpal/ | measurements, bench drivers, the loop model, generators and plots |
 | sim/behavioural/ | the behavioural closed loop |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
-| doc/ | datasheet notes, design review table, design failures, plots |
+| doc/ | bench notes, model, design review table, design failures, plots |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
