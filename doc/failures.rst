@@ -520,3 +520,11 @@ few lines each, grouped by block. A failure that is still open says so.
    capacitance and the 0.15 fF wire load, as the retimer's and the kit
    cells' inner nodes do. The ceilings stay at 5 ps (3.5 ps at ff), and the
    budget is open in the pending list.
+
+7.16 Last edge of the ff settling run
+   The settling run at ff in CI locked at about -14 ps from 100 ns on, but
+   its record stopped between an early pa and its pb. That pa paired with
+   the previous cycle's pb, its cycle read -1231 ps, and the bench found the
+   run never settled. A last pa more than a quarter of a reference period
+   after the last pb is now dropped. Read again with this rule, the same
+   waveform gives +3.18 ppm, no window miss and settling at 284 ns.

@@ -183,9 +183,11 @@ cycles, and the model followed the run's first 64 cycles within 5.7 and
 7.6 % of the step. The lock point sits about 25 ps before the reference
 with the new cell, against +41 ps with the cell whose dumps were parked at
 fixed levels, so each run started 50 ps further out, at -76 and -77 ps. The
-ff run of the same sign-off had not finished when this table was written,
-after 102 CPU minutes of its roughly 233,000 steps at 3.5 ps, so its column
-is open.
+ff run of the same sign-off failed on the last cycle of its record, which
+the phase error read as -1231 ps (doc/failures.rst, 7.16). Read again after
+that fix, its waveform gives +3.18 ppm, no window miss, settling at 284 ns
+and a final offset of -13.8 ps. Its model agreement was not computed, so the
+ff column of the table is left open.
 
 Figure 1 shows vctrl and the phase error of each cycle in the tt run of the
 table, drawn by python/orpal/plot_loop.py from its settle.txt.

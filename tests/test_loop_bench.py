@@ -77,6 +77,17 @@ def test_phase_error_of_known_offset_and_sign(offset):
     assert np.median(error) == pytest.approx(offset, abs=1.5e-12)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_phase_error_drops_an_early_edge_cut_off_by_the_end(swap):
+    codes = [8, 6, 10, 4] * 6
+    wave, _ = lock_wave(lambda k: 20e-12, codes, cycles=len(codes), swap=swap)
+    last_pa = np.flatnonzero(np.diff(wave["v(pa)"]) > 0)[-1]
+    stop = last_pa + int(1.5 * TVCO / 1e-12) if not swap else last_pa + 10
+    cut = {name: values[:stop] for name, values in wave.items()}
+    _, error = interpolated_phase_error(cut, VDD, 0.0)
+    assert np.max(np.abs(error - 20e-12)) < 1.5e-12
+
+
 def test_phase_error_rejects_code_out_of_range():
     codes = [8, 3, 8, 8] * 4
     wave, _ = lock_wave(lambda k: 0.0, codes, cycles=len(codes))

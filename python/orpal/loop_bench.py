@@ -716,6 +716,11 @@ def interpolated_phase_error(wave, vdd, start):
     pa = pa[pa > start]
     if ref.size < 2 or pa.size < 2 or pb.size < 2:
         raise BenchError("too few reference or phase edges")
+
+    # A run can stop between an early pa and its pb, so that last pa has
+    # no partner in the record and would pair with the previous cycle's pb.
+    if pa[-1] - pb[-1] > TREF / 4:
+        pa = pa[:-1]
     partner = pa + measure.phase_error_series(pa, pb)
     early, late = np.minimum(pa, partner), np.maximum(pa, partner)
     m = mcode_at(wave, early, vdd)

@@ -54,8 +54,8 @@ its latency, are given in doc/behavioural_loop.rst.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.18 ppm | -2.01 ppm | not finished yet | settling run |
-| lock_window: reference outside [pa, pb], last 100 cycles | 0 | 0 | 0 | not finished yet | settling run |
+| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.18 ppm | -2.01 ppm | +3.18 ppm (re-read) | settling run |
+| lock_window: reference outside [pa, pb], last 100 cycles | 0 | 0 | 0 | 0 (re-read) | settling run |
 | model_agreement: model against the run on its starting step | 20 % | 5.7 % | 7.6 % | not finished yet | settling run and model |
 | lock_count: cycles with a wrong VCO count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.983 | 0.979 | 1.007 | ten-cycle run |
@@ -68,7 +68,10 @@ its latency, are given in doc/behavioural_loop.rst.
 The settling and ten-cycle figures come from the sign-off run of a clean
 clone's `.ci/run` at commit 017c9a0, except the ten-cycle run at ff, which
 ran past that run's time-out and was repeated alone at commit 1a81b88. The
-settling run at ff had not finished when this table was written. The model
+settling run at ff failed in that run on a measurement fault at the end of
+its record (doc/failures.rst, 7.16); its ff figures marked re-read come from
+the same waveform read again after the fix, and its model agreement there
+was not computed. The model
 figures come from `signoff sim` of the model bench at commit 9d0a310. The power
 figure holds the core alone, without the duty corrector and spine driver,
 which are not built yet. The jitter is an estimate from simulated
