@@ -17,7 +17,7 @@
 .subckt cp_cell vdd vss vbn vbp en sel up_a dn_a up_b dn_b out
 
 * up source
-NP1 pm   vbp  vdd  vdd pmos_rvt  l=160n nfin=450  $ gate area of 1800 fins at 40 nm for mismatch, 160 nm so a diode copy saturates
+NP1 pm   vbp  vdd  vdd pmos_rvt  l=160n nfin=450  $ 160 nm so a diode copy saturates at ss; area of 1800 fins at 40 nm, but the mismatch bench counts fins only
 NP2 p    vbp  pm   vdd pmos_slvt l=40n  nfin=40   $ 40 fins: least spread of up on down over corners
 
 * down source
