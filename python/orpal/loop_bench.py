@@ -99,8 +99,10 @@ CLOSE_LEAD = 1.0
 # nothing; the ceiling keeps every edge at two steps or more. The fast
 # corner's edges need the shorter one. A charge tolerance of 1e-16 held the
 # step down instead, through every 0.15 fF wire load, at 1.5 ps on average
-# with 30 % of the time points rejected.
-SPICE_OPTIONS = "method=gear klu"
+# with 30 % of the time points rejected. The tolerances are those of the
+# settling run, which take a twelfth fewer Newton iterations than the
+# defaults here.
+SPICE_OPTIONS = "method=gear klu reltol=3e-3 vntol=1e-5 abstol=1e-9"
 STEP_PS = {"tt": 4.0, "ss": 4.0, "ff": 2.5}
 
 # Every run ramps its supplies from zero in 50 ps, because the operating
