@@ -19,8 +19,8 @@ NLN1  lnm vbn 0   0   nmos_rvt  l=160n nfin=7200 $ sixteen NN1
 NLN2  ln  vbn lnm 0   nmos_slvt l=40n  nfin=640  $ sixteen NN2
 NLP1  lpm vbp vdd vdd pmos_rvt  l=160n nfin=7200 $ sixteen NP1
 NLP2  lp  vbp lpm vdd pmos_slvt l=40n  nfin=640  $ sixteen NP2
-NLGN  0   vbn 0   0   nmos_rvt  l=160n nfin=400  $ sixteen NGB, gate only
-NLGP  vdd vbp vdd vdd pmos_rvt  l=160n nfin=400  $ sixteen NHB, gate only
+NLGN  0   vbn 0   0   nmos_rvt  l=160n nfin=1600 $ the pump's NGB, gate only
+NLGP  vdd vbp vdd vdd pmos_rvt  l=160n nfin=1600 $ the pump's NHB, gate only
 Vln   ln  0 0.35
 Vlp   lp  0 0.35
 

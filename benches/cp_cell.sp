@@ -56,22 +56,57 @@ Xbias vdd 0 en vbn vbp vmid vlo vhi bias
 Xpfd_a vdd 0 ref pa rst up_a dn_a pfd
 Xpfd_b vdd 0 ref pb rst up_b dn_b pfd
 
-Xa25 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b o25a cp_cell
-Xb25 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b o25b cp_cell
-Xa35 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b o35a cp_cell
-Xb35 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b o35b cp_cell
-Xa45 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b o45a cp_cell
-Xb45 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b o45b cp_cell
-Xla1 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
-Xla2 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
-Xla3 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
-Xla4 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
-Xla5 vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b oload cp_cell
-Xlb1 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
-Xlb2 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
-Xlb3 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
-Xlb4 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
-Xlb5 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b oload cp_cell
+Xa25 vdd 0 vbn vbp sel0 sel1 gu25 gd25 up_a dn_a up_b dn_b p25a cp_cell
+Xb25 vdd 0 vbn vbp sel1 sel0 gu25 gd25 up_a dn_a up_b dn_b p25b cp_cell
+Xa35 vdd 0 vbn vbp sel0 sel1 gu35 gd35 up_a dn_a up_b dn_b p35a cp_cell
+Xb35 vdd 0 vbn vbp sel1 sel0 gu35 gd35 up_a dn_a up_b dn_b p35b cp_cell
+Xa45 vdd 0 vbn vbp sel0 sel1 gu45 gd45 up_a dn_a up_b dn_b p45a cp_cell
+Xb45 vdd 0 vbn vbp sel1 sel0 gu45 gd45 up_a dn_a up_b dn_b p45b cp_cell
+Xla1 vdd 0 vbn vbp sel0 sel1 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xla2 vdd 0 vbn vbp sel0 sel1 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xla3 vdd 0 vbn vbp sel0 sel1 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xla4 vdd 0 vbn vbp sel0 sel1 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xla5 vdd 0 vbn vbp sel0 sel1 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xlb1 vdd 0 vbn vbp sel1 sel0 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xlb2 vdd 0 vbn vbp sel1 sel0 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xlb3 vdd 0 vbn vbp sel1 sel0 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xlb4 vdd 0 vbn vbp sel1 sel0 guload gdload up_a dn_a up_b dn_b pload cp_cell
+Xlb5 vdd 0 vbn vbp sel1 sel0 guload gdload up_a dn_a up_b dn_b pload cp_cell
+
+* ----------------------------------------------------------------------------
+* Pump-level switches and level shifters
+* ----------------------------------------------------------------------------
+* The pump's enable switch and level shifters are copied here scaled to the
+* cells they serve. Each cell under test has its own one-cell enable switch,
+* so its charge is read alone on its own source. The pair at each control
+* level shares a two-cell level shifter, driven from the a cell's pump node,
+* so a dump switching on one path kicks the other's gate level as in the
+* pump. The ten load cells share one pump node, switch and shifter.
+
+NE25a  p25a  en   o25a  0   nmos_slvt l=20n  nfin=96
+NE25b  p25b  en   o25b  0   nmos_slvt l=20n  nfin=96
+NE35a  p35a  en   o35a  0   nmos_slvt l=20n  nfin=96
+NE35b  p35b  en   o35b  0   nmos_slvt l=20n  nfin=96
+NE45a  p45a  en   o45a  0   nmos_slvt l=20n  nfin=96
+NE45b  p45b  en   o45b  0   nmos_slvt l=20n  nfin=96
+NEload pload en   oload 0   nmos_slvt l=20n  nfin=960
+
+NG25   vdd   p25a  gu25   0   nmos_slvt l=20n  nfin=8
+NGB25  gu25  vbn   0      0   nmos_rvt  l=160n nfin=200
+NH25   0     p25a  gd25   vdd pmos_slvt l=20n  nfin=8
+NHB25  gd25  vbp   vdd    vdd pmos_rvt  l=160n nfin=200
+NG35   vdd   p35a  gu35   0   nmos_slvt l=20n  nfin=8
+NGB35  gu35  vbn   0      0   nmos_rvt  l=160n nfin=200
+NH35   0     p35a  gd35   vdd pmos_slvt l=20n  nfin=8
+NHB35  gd35  vbp   vdd    vdd pmos_rvt  l=160n nfin=200
+NG45   vdd   p45a  gu45   0   nmos_slvt l=20n  nfin=8
+NGB45  gu45  vbn   0      0   nmos_rvt  l=160n nfin=200
+NH45   0     p45a  gd45   vdd pmos_slvt l=20n  nfin=8
+NHB45  gd45  vbp   vdd    vdd pmos_rvt  l=160n nfin=200
+NGload vdd   pload guload 0   nmos_slvt l=20n  nfin=40
+NGBload guload vbn 0      0   nmos_rvt  l=160n nfin=1000
+NHload 0     pload gdload vdd pmos_slvt l=20n  nfin=40
+NHBload gdload vbp vdd    vdd pmos_rvt  l=160n nfin=1000
 
 Vo25a o25a  0 0.25
 Vo25b o25b  0 0.25

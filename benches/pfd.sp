@@ -38,7 +38,8 @@ Xdrive_rst 0 vdd rst_n rst INVx1_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 * The outputs drive the a inputs of sixteen pump cells on their own bias,
 * eight selecting this detector and eight the other, as at code 8. The b
-* inputs are held low through 1 kOhm.
+* inputs are held low through 1 kOhm. The cells share the pump's own enable
+* switch and level shifters.
 
 Xdut vdd 0 ref fb rst up dn pfd
 
@@ -52,22 +53,28 @@ Roff  low_in off  1k
 Vout  out 0 0.35
 
 Xbias vdd 0 en vbn vbp vmid vlo vhi bias
-Xcell0  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
-Xcell1  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
-Xcell2  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
-Xcell3  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
-Xcell4  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
-Xcell5  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
-Xcell6  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
-Xcell7  vdd 0 vbn vbp en sel0 up dn off off out cp_cell
-Xcell8  vdd 0 vbn vbp en sel1 up dn off off out cp_cell
-Xcell9  vdd 0 vbn vbp en sel1 up dn off off out cp_cell
-Xcell10 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
-Xcell11 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
-Xcell12 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
-Xcell13 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
-Xcell14 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
-Xcell15 vdd 0 vbn vbp en sel1 up dn off off out cp_cell
+Xcell0  vdd 0 vbn vbp sel0 sel1 gu gd up dn off off pump cp_cell
+Xcell1  vdd 0 vbn vbp sel0 sel1 gu gd up dn off off pump cp_cell
+Xcell2  vdd 0 vbn vbp sel0 sel1 gu gd up dn off off pump cp_cell
+Xcell3  vdd 0 vbn vbp sel0 sel1 gu gd up dn off off pump cp_cell
+Xcell4  vdd 0 vbn vbp sel0 sel1 gu gd up dn off off pump cp_cell
+Xcell5  vdd 0 vbn vbp sel0 sel1 gu gd up dn off off pump cp_cell
+Xcell6  vdd 0 vbn vbp sel0 sel1 gu gd up dn off off pump cp_cell
+Xcell7  vdd 0 vbn vbp sel0 sel1 gu gd up dn off off pump cp_cell
+Xcell8  vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
+Xcell9  vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
+Xcell10 vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
+Xcell11 vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
+Xcell12 vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
+Xcell13 vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
+Xcell14 vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
+Xcell15 vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
+
+NE  pump en   out  0   nmos_slvt l=20n  nfin=1536
+NG  vdd  pump gu   0   nmos_slvt l=20n  nfin=64
+NGB gu   vbn  0    0   nmos_rvt  l=160n nfin=1600
+NH  0    pump gd   vdd pmos_slvt l=20n  nfin=64
+NHB gd   vbp  vdd  vdd pmos_rvt  l=160n nfin=1600
 
 * Branch currents of these models carry noise near the default abstol of
 * 1 pA, which stalls the time step at source edges, so abstol is 100 pA.

@@ -39,7 +39,8 @@ Xdrive_rst 0 vdd rst_n rst INVx1_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 * The lock-window tap is taken as one kit inverter input on each output. The
 * detectors drive sixteen pump cells on their own bias, split eight and
-* eight between them as at code 8, as in the loop.
+* eight between them as at code 8, with the pump's own enable switch and
+* level shifters, as in the loop.
 
 Xdut vdd 0 ck da db pa pb retimer
 
@@ -55,22 +56,28 @@ Rhigh hi_in  sel1 1k
 Vout  out 0 0.35
 
 Xbias vdd 0 en vbn vbp vmid vlo vhi bias
-Xcell0  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
-Xcell1  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
-Xcell2  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
-Xcell3  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
-Xcell4  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
-Xcell5  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
-Xcell6  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
-Xcell7  vdd 0 vbn vbp en sel0 up_a dn_a up_b dn_b out cp_cell
-Xcell8  vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
-Xcell9  vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
-Xcell10 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
-Xcell11 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
-Xcell12 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
-Xcell13 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
-Xcell14 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
-Xcell15 vdd 0 vbn vbp en sel1 up_a dn_a up_b dn_b out cp_cell
+Xcell0  vdd 0 vbn vbp sel0 sel1 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell1  vdd 0 vbn vbp sel0 sel1 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell2  vdd 0 vbn vbp sel0 sel1 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell3  vdd 0 vbn vbp sel0 sel1 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell4  vdd 0 vbn vbp sel0 sel1 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell5  vdd 0 vbn vbp sel0 sel1 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell6  vdd 0 vbn vbp sel0 sel1 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell7  vdd 0 vbn vbp sel0 sel1 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell8  vdd 0 vbn vbp sel1 sel0 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell9  vdd 0 vbn vbp sel1 sel0 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell10 vdd 0 vbn vbp sel1 sel0 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell11 vdd 0 vbn vbp sel1 sel0 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell12 vdd 0 vbn vbp sel1 sel0 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell13 vdd 0 vbn vbp sel1 sel0 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell14 vdd 0 vbn vbp sel1 sel0 gu gd up_a dn_a up_b dn_b pump cp_cell
+Xcell15 vdd 0 vbn vbp sel1 sel0 gu gd up_a dn_a up_b dn_b pump cp_cell
+
+NE  pump en   out  0   nmos_slvt l=20n  nfin=1536
+NG  vdd  pump gu   0   nmos_slvt l=20n  nfin=64
+NGB gu   vbn  0    0   nmos_rvt  l=160n nfin=1600
+NH  0    pump gd   vdd pmos_slvt l=20n  nfin=64
+NHB gd   vbp  vdd  vdd pmos_rvt  l=160n nfin=1600
 
 Xtap_a 0 vdd pa tap_a INVx1_ASAP7_75t_R
 Xtap_b 0 vdd pb tap_b INVx1_ASAP7_75t_R

@@ -296,6 +296,18 @@ few lines each, grouped by block. A failure that is still open says so.
    drains sat above vdd, the devices conducted backwards, and the supply sweep
    stopped at 0.02 V at ff. They are now gate-only loads.
 
+4.25 Shared level shifters at one cell's current
+   Once the cells shared one pump node, one enable switch and one level
+   shifter a direction, the cp_cell testbench gave a DAC gain of 0.9954 at
+   tt and 0.9939 at ss, against 1.003 with a shifter in every cell. The
+   figures come from ``signoff sim`` of that testbench on the schematic,
+   with the shifters at 0.35 uA a cell. The cells on one path kick gu and gd
+   when their dumps switch, and the other path's cells, parked on the same
+   levels, carried the kick into their next pulse. Driving the shifters
+   from the held output instead of the pump node moved the gain by less than
+   0.1 %, and four times the follower current gave 0.9991 to 1.0004 at ss
+   in a trial run of the same deck. The shifters now run 1.4 uA a cell.
+
 5. Divider and delay cell
 =========================
 

@@ -13,8 +13,13 @@
 * one of them the reset pulse, so what charge a pulse still adds at its
 * edges is the same on both paths. The muxes are transmission gates, so m
 * and k reach both rails and no node is left to leakage between pulses.
+*
+* The cells meet at the pump node o, behind one enable switch in the pump,
+* which also makes the dump followers' gate levels gu and gd once for all
+* sixteen cells. Each cell keeps its own dump followers, so no dump current
+* passes between cells.
 
-.subckt cp_cell vdd vss vbn vbp en sel up_a dn_a up_b dn_b out
+.subckt cp_cell vdd vss vbn vbp sel seln gu gd up_a dn_a up_b dn_b o
 
 * up source
 NP1 pm   vbp  vdd  vdd pmos_rvt  l=160n nfin=450  $ 160 nm so a diode copy saturates at ss; area of 1800 fins at 40 nm, but the mismatch bench counts fins only
@@ -23,10 +28,6 @@ NP2 p    vbp  pm   vdd pmos_slvt l=40n  nfin=40   $ 40 fins: least spread of up 
 * down source
 NN1 nm   vbn  vss  vss nmos_rvt  l=160n nfin=450  $ as NP1
 NN2 q    vbn  nm   vss nmos_slvt l=40n  nfin=40   $ as NP2
-
-* path select
-NIP seln sel  vdd  vdd pmos_rvt  l=20n  nfin=2    $ static, minimum
-NIN seln sel  vss  vss nmos_rvt  l=20n  nfin=2    $ static, minimum
 
 * pulse muxes, a on sel low, b on sel high
 NAP m    sel  up_a vdd pmos_slvt l=20n  nfin=2    $ 2 fins: m follows up_a within 5 ps
@@ -39,15 +40,14 @@ NDP k    seln dn_b vdd pmos_slvt l=20n  nfin=2    $ matched to NAP
 NDN k    sel  dn_b vss nmos_slvt l=20n  nfin=2    $ matched to NAP
 
 * up steering
-* The dump sits at o less NG's Vgs plus NUD's Vsg. The two are of opposite
-* types, so it follows out to within 32 mV over corners rather than exactly.
+* The dump sits at o less the Vgs of the pump's NG plus NUD's Vsg. The two
+* are of opposite types, so it follows out to within 32 mV over corners
+* rather than exactly.
 NMP mn   m    vdd  vdd pmos_rvt  l=20n  nfin=4    $ 4 fins: NUS's gate charge settles within a 34 ps reset pulse
 NMN mn   m    vss  vss nmos_rvt  l=20n  nfin=4    $ as NMP
 NU  p    m    o    vss nmos_slvt l=20n  nfin=8    $ 8 fins: 7 to 30 mV from p to o in a pulse
 NUS pd   mn   p    vss nmos_slvt l=20n  nfin=8    $ matched to NU, so p drops the same parked
 NUD vss  gu   pd   vdd pmos_slvt l=20n  nfin=15   $ 15 fins: p parks 28 mV under to 32 mV over its pulse level
-NG  vdd  o    gu   vss nmos_slvt l=20n  nfin=1    $ one fin, near NUD's current density
-NGB gu   vbn  vss  vss nmos_rvt  l=160n nfin=25   $ 0.35 uA for the follower
 
 * down steering
 NKP kn   k    vdd  vdd pmos_rvt  l=20n  nfin=4    $ as NMP
@@ -55,16 +55,11 @@ NKN kn   k    vss  vss nmos_rvt  l=20n  nfin=4    $ as NMP
 ND  o    k    q    vss nmos_slvt l=20n  nfin=8    $ slvt keeps q at o up to 0.45 V
 NDS qd   kn   q    vss nmos_slvt l=20n  nfin=8    $ matched to ND
 NDD vdd  gd   qd   vss nmos_slvt l=20n  nfin=16   $ 16 fins: q parks 25 mV under to 17 mV over its pulse level
-NH  vss  o    gd   vdd pmos_slvt l=20n  nfin=1    $ as NG
-NHB gd   vbp  vdd  vdd pmos_rvt  l=160n nfin=25   $ as NGB
-
-* enable
-NE  o    en   out  vss nmos_slvt l=20n  nfin=96   $ static gate, wide for a 7 mV drop at 0.5 V
 
 Cwvbn  vbn  vss {cwire}
 Cwvbp  vbp  vss {cwire}
-Cwen   en   vss {cwire}
 Cwsel  sel  vss {cwire}
+Cwseln seln vss {cwire}
 Cwupa  up_a vss {cwire}
 Cwdna  dn_a vss {cwire}
 Cwupb  up_b vss {cwire}
@@ -73,7 +68,6 @@ Cwpm   pm   vss {cwire}
 Cwp    p    vss {cwire}
 Cwnm   nm   vss {cwire}
 Cwq    q    vss {cwire}
-Cwseln seln vss {cwire}
 Cwm    m    vss {cwire}
 Cwk    k    vss {cwire}
 Cwkn   kn   vss {cwire}
@@ -83,6 +77,5 @@ Cwgu   gu   vss {cwire}
 Cwmn   mn   vss {cwire}
 Cwqd   qd   vss {cwire}
 Cwgd   gd   vss {cwire}
-Cwout  out  vss {cwire}
 
 .ends cp_cell

@@ -6,7 +6,9 @@
 * dividers. The settling run wraps this level in behavioural oscillator and
 * dividers, and the core wraps it in the transistor ones, so both runs share
 * every device here. Logic inputs (l*) enter through kit cells: the selects
-* through two-device inverters and swap through the four-device buffer.
+* through two-device inverters and swap through the four-device buffer. The
+* pump cells take each select in both polarities, from its inverter and
+* from the logic's own output cell.
 
 * The loop closes on the logic's close request. A flop on the reference's
 * rising edge k drives the divider's release, so that the first pa and pb
@@ -58,6 +60,7 @@ Xrel_pfd   vss vdd refb    released released vdd rst_pfd  DFFASRHQNx1_ASAP7_75t_
 Xbias    vdd vss en vbn vbp vmid vlo vhi                    bias
 Xpfd_dac vdd vss ck div dly swap ref rst_pfd vbn vbp en
 + sel_n15 sel_n14 sel_n13 sel_n12 sel_n11 sel_n10 sel_n9 sel_n8 sel_n7 sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0
++ lsel15 lsel14 lsel13 lsel12 lsel11 lsel10 lsel9 lsel8 lsel7 lsel6 lsel5 lsel4 lsel3 lsel2 lsel1 lsel0
 + vctrl pa pb pfd_dac
 Xfilter  vdd vss vctrl preset vmid                           loop_filter
 Xmonitor vdd vss refb vctrl vlo vhi hi lo                    vctrl_monitor

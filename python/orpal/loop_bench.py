@@ -384,15 +384,41 @@ RAMP_TOLERANCE = 1e-3
 PARKED_CELLS = 14
 
 
+def pump_switch(name, cells, node, out, enable="en"):
+    """The pump's enable switch, scaled to the cells it serves."""
+    return [f"NE{name}  {node} {enable} {out} 0 nmos_slvt l=20n nfin={96 * cells}"]
+
+
+def pump_shifters(name, cells, node, gate_up, gate_down):
+    """The pump's two level shifters, scaled to the cells whose dump followers they drive."""
+    return [
+        f"NG{name}  vdd {node} {gate_up} 0 nmos_slvt l=20n nfin={4 * cells}",
+        f"NGB{name} {gate_up} vbn 0 0 nmos_rvt l=160n nfin={100 * cells}",
+        f"NH{name}  0 {node} {gate_down} vdd pmos_slvt l=20n nfin={4 * cells}",
+        f"NHB{name} {gate_down} vbp vdd vdd pmos_rvt l=160n nfin={100 * cells}",
+    ]
+
+
+def pump_parts(name, cells, node, out, gate_up, gate_down):
+    """Switch and level shifters for a bench that holds fewer cells than the pump on one output.
+
+    The pump's own are sized for its sixteen cells. A copy with fins in
+    proportion gives each cell the switch drop and the follower gate
+    impedance that it sees in the pump.
+    """
+    return pump_switch(name, cells, node, out) + pump_shifters(name, cells, node, gate_up, gate_down)
+
+
 def bias_deck(corner, vctrl, stop_ns, initial=None, core_loads=True):
     """The bias with the sixteen unit cells, one steering up and one down into vctrl.
 
     core_loads puts the fourteen other cells on vbn and vbp and the filter's
-    4 pF on vmid, as in the core. The bias's start-up waits for vlo through
+    4 pF on vmid, as in the core. Each output has its own copy of the pump's
+    switch and level shifters, scaled to its cells, so the up and down
+    currents are read apart. The bias's start-up waits for vlo through
     that capacitor, so the run that settles the bias from zero leaves both
     out; they do not change the settled levels. The step keeps the core
-    runs' ceiling, since the cells' enable inverters collapse the step at
-    20 ps during the supply ramp.
+    runs' ceiling, which a 20 ps step collapsed during the supply ramp.
     """
     step = step_ps(corner)
     lines = [
@@ -407,10 +433,14 @@ def bias_deck(corner, vctrl, stop_ns, initial=None, core_loads=True):
         "Vzero    zero 0 0",
         "Xbias    vdd 0 en vbn vbp vmid vlo vhi bias",
         *(["Cmid     vmid 0 {4p*cfac}"] if core_loads else []),
-        "Xup      vdd 0 vbn vbp en zero high zero zero zero out_up cp_cell",
-        "Xdown    vdd 0 vbn vbp en zero zero high zero zero out_down cp_cell",
-        *[f"Xpark{index} vdd 0 vbn vbp en zero zero zero zero zero out_park cp_cell"
+        "Xup      vdd 0 vbn vbp zero high gu_up gd_up high zero zero zero pump_up cp_cell",
+        "Xdown    vdd 0 vbn vbp zero high gu_down gd_down zero high zero zero pump_down cp_cell",
+        *pump_parts("up", 1, "pump_up", "out_up", "gu_up", "gd_up"),
+        *pump_parts("down", 1, "pump_down", "out_down", "gu_down", "gd_down"),
+        *[f"Xpark{index} vdd 0 vbn vbp zero high gu_park gd_park zero zero zero zero pump_park cp_cell"
           for index in range(PARKED_CELLS if core_loads else 0)],
+        *(pump_parts("park", PARKED_CELLS, "pump_park", "out_park", "gu_park", "gd_park")
+          if core_loads else []),
         f"Vup      out_up 0 {vctrl:.6f}",
         f"Vdown    out_down 0 {vctrl:.6f}",
         *([f"Vpark    out_park 0 {vctrl:.6f}"] if core_loads else []),

@@ -10,7 +10,8 @@ import re
 import numpy as np
 
 from orpal import measure
-from orpal.loop_bench import BenchError, _logical_lines, run_ngspice, transient_cost, write_spiceinit
+from orpal.loop_bench import (BenchError, _logical_lines, pump_shifters, pump_switch, run_ngspice,
+                               transient_cost, write_spiceinit)
 
 # The kit has no mismatch models. Every FinFET gets its own delvtrand, drawn
 # from a normal distribution of 20 mV over the square root of its fin count,
@@ -264,6 +265,12 @@ def cell_deck(corner, draw):
     Each drawn cell is placed twice, once with its up input held on and once
     with its down input, so one operating point gives both currents. The
     bias sees two pumps of gates, which draw no current at DC.
+
+    Every placement reaches its held output through a one-cell copy of the
+    pump's enable switch, and one level shifter pair of the pump's own size,
+    driven from the held level, sets the dump followers' gates of all of
+    them. These pump-level parts are common to the pump's cells, so they are
+    not drawn, and the dumps carry no measured current.
     """
     kit = "HB1xp67_ASAP7_75t_R"
     lines = [
@@ -279,12 +286,16 @@ def cell_deck(corner, draw):
         f"Xbon   0 vdd on_in  on  {draw.place(kit, 'xbon')}",
         f"Xboff  0 vdd off_in off {draw.place(kit, 'xboff')}",
         f"Xbias  vdd 0 en vbn vbp vmid vlo vhi {draw.place('bias', 'xbias')}",
+        f"Vheld  held 0 {VCTRL}",
+        *pump_shifters("", CELLS, "held", "gu", "gd"),
     ]
     for cell in range(CELLS):
         name = draw.place("cp_cell", f"xcell{cell}")
         lines += [
-            f"Xup{cell} vdd 0 vbn vbp en off on  off off off up{cell} {name}",
-            f"Xdn{cell} vdd 0 vbn vbp en off off on  off off dn{cell} {name}",
+            f"Xup{cell} vdd 0 vbn vbp off on gu gd on  off off off pup{cell} {name}",
+            f"Xdn{cell} vdd 0 vbn vbp off on gu gd off on  off off pdn{cell} {name}",
+            *pump_switch(f"up{cell}", 1, f"pup{cell}", f"up{cell}"),
+            *pump_switch(f"dn{cell}", 1, f"pdn{cell}", f"dn{cell}"),
             f"Vup{cell} up{cell} 0 {VCTRL}",
             f"Vdn{cell} dn{cell} 0 {VCTRL}",
         ]

@@ -12,7 +12,7 @@ import threading
 import numpy as np
 
 from orpal import measure
-from orpal.loop_bench import BenchError, run_ngspice, write_spiceinit
+from orpal.loop_bench import BenchError, pump_parts, run_ngspice, write_spiceinit
 
 PARALLEL_RUNS = 2
 
@@ -303,6 +303,7 @@ def detector_deck(corner, vctrl):
         "Ven    en_in  0 {vdd}",
         "Vlow   low    0 0",
         "Xben   0 vdd en_in en HB1xp67_ASAP7_75t_R",
+        "Xbhigh 0 vdd en_in on  HB1xp67_ASAP7_75t_R",
         "Xblow  0 vdd low   off HB1xp67_ASAP7_75t_R",
         "Xbias  vdd 0 en vbn vbp vmid vlo vhi bias",
         "",
@@ -314,9 +315,11 @@ def detector_deck(corner, vctrl):
         "Xdfb   0 vdd fb_n  fb  INVx1_ASAP7_75t_R",
         "Xdrst  0 vdd rst_n rst INVx1_ASAP7_75t_R",
         "",
-        "* detector, one cell on path a, and the gate load of the other 15",
+        "* detector, one cell on path a with the pump's switch and level shifters",
+        "* scaled to it, and the gate load of the other 15",
         "Xpfd   vdd 0 ref fb rst up dn pfd",
-        "Xcell  vdd 0 vbn vbp en off up dn off off out cp_cell",
+        "Xcell  vdd 0 vbn vbp off on gu gd up dn off off pump cp_cell",
+        *pump_parts("", 1, "pump", "out", "gu", "gd"),
         "Cup    up 0 {15*(1.5f+cwire)}",
         "Cdn    dn 0 {15*(1.5f+cwire)}",
         f"Vout   out 0 {vctrl:.4f}",
@@ -422,11 +425,13 @@ def pump_noise_deck(corner, vctrl, cells, state, nodesets=None):
     lines = _title(corner, f"ORPAL pump current noise, {cells} cells, {state} on") + [
         f"Vdd    vdd 0 {supply}",
         f"Ven    en  0 {supply}",
+        f"Von    on  0 {supply}",
         "Voff   off 0 0",
         f"Vup    up  0 {on if state == 'up' else 0}",
         f"Vdn    dn  0 {on if state == 'down' else 0}",
         "Xbias  vdd 0 en vbn vbp vmid vlo vhi bias",
-        *[f"Xcell{cell} vdd 0 vbn vbp en off up dn off off out cp_cell" for cell in range(cells)],
+        *[f"Xcell{cell} vdd 0 vbn vbp off on gu gd up dn off off pump cp_cell" for cell in range(cells)],
+        *pump_parts("", cells, "pump", "out", "gu", "gd"),
         f"Vout   out 0 dc {vctrl:.4f} ac 1",
         "Hsense sense 0 Vout 1",
         ".options abstol=1e-10 rshunt=1e12 sparse",
@@ -446,7 +451,7 @@ def final_nodes(path):
     """Node voltages at the last point of a wrdata file of every vector."""
     time, _ = read_columns(path, [])
     rows = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
-    fixed = {"time", "vdd", "en", "off", "up", "dn", "out", "sense"}
+    fixed = {"time", "vdd", "en", "on", "off", "up", "dn", "out", "sense"}
     return {name: float(value) for name, value in zip(rows[0], rows[-1])
             if "#" not in name and name.lower() not in fixed}
 
