@@ -233,8 +233,8 @@ was built.
      - Load the PFD with the real cells and match up and down within 2 %.
      - The PFD, retimer and cp_cell benches load the PFD with sixteen real
        cells. With the dumps held at out and 160 nm bottom sources, the
-       cp_cell bench gives up against down within -0.55, -1.31 and +0.74 %
-       at tt, ss and ff (doc/failures.rst, 4.19 to 4.24), and the model's
+       cp_cell bench gives up against down within -0.43, -0.96 and +0.74 %
+       at tt, ss and ff (doc/failures.rst, 4.19 to 4.25), and the model's
        spur is -50.3, -42.9 and -48.6 dBc (doc/model.rst, Section 6). The
        unit-cell mismatch row now misses at tt and ff and is pending.
    * - T8

@@ -80,7 +80,16 @@ and its devices are silent in transient.
 
 ### 2.2 Blocks
 
-The oscillator's tuning curves are drawn in doc/plots/tuning_curves.png.
+The oscillator's tuning curves are drawn in doc/plots/tuning_curves.png. The
+cp_cell, pfd and mismatch figures come from `signoff sim` on the schematic at
+commit 30a00d6, where the sixteen cells share one pump node, enable switch and
+pair of level shifters (22 devices a cell, 357 in the pump, against 29 and
+464 before). The settling, ten-cycle and model figures of Section 2.1 predate
+that commit, and the model bench at tt gives the same spur, jitter and lock
+time on it. The cell sigma rose by about 8 % because the seeds now draw a
+22-device cell in another order. The same seeds give the bottom devices an
+offset spread 7 to 11 % wider than before, while the mean current moved by
+0.1 %.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -89,11 +98,11 @@ The oscillator's tuning curves are drawn in doc/plots/tuning_curves.png.
 | vco | drift from -40 to 105 C at fixed band and vctrl | -16.4 % | -15.3 % | -17.4 % |
 | clkbuf | delay from the oscillator to ck_div under the divider, delay cell and retimer | 35.3 ps | 42.3 ps | 29.6 ps |
 | clkbuf | supply power at 3.9 GHz | 0.020 mW | 0.017 mW | 0.023 mW |
-| mismatch | unit-cell current sigma over mean, 20 seeds (limit 3 %, open) | 3.20 % | 2.50 % | 4.11 % |
+| mismatch | unit-cell current sigma over mean, 20 seeds (limit 3 %, open) | 3.47 % | 2.71 % | 4.41 % |
 | mismatch | path skew, worst of 20 seeds, swap held | 1.35 ps | 1.93 ps | 0.98 ps |
-| cp_cell | pulsed up against down, worst over vctrl 0.25 to 0.45 V | -0.55 % | -1.31 % | 0.74 % |
-| cp_cell | DAC gain, worst over vctrl | 1.003 | 1.003 | 0.995 |
-| pfd | reset pulse under sixteen cells | 40.8 to 43.4 ps | 50.4 to 53.7 ps | 34.0 to 36.0 ps |
+| cp_cell | pulsed up against down, worst over vctrl 0.25 to 0.45 V | -0.43 % | -0.96 % | 0.74 % |
+| cp_cell | DAC gain, worst over vctrl | 0.998 | 0.998 | 0.997 |
+| pfd | reset pulse under sixteen cells | 40.8 to 43.4 ps | 50.4 to 53.7 ps | 33.9 to 36.0 ps |
 | bias | vbn over a supply of 0.665 to 0.735 V | 0.17 % | 0.26 % | 0.14 % |
 | divider | ratio at nint = 12 and at 15 + carry | 12.000, 15.999 | 12.000, 15.999 | 12.000, 15.999 |
 | divider | div high, VCO cycles | 2.018 | 2.024 | 2.013 |
