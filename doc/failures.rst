@@ -234,12 +234,17 @@ few lines each, grouped by block. A failure that is still open says so.
    20 nm top devices, which gave 5.3 % of drift across the window at tt and
    8.5 % at ss. 40 nm top devices halved it. The bias copies must follow
    them, and ss is still open at 7.0 %, 6.4 % of it from the copies.
+   Closed by 4.19 to 4.22: up against down now stays within -0.96 to
+   +0.74 % over the window at every corner (cp_cell testbench, schematic,
+   commit e42e5dd).
 
 4.17 DAC gain at the low end of the window
    A fixed charge per pulse does not move the gain, because every cell gets
    an up and a down pulse each cycle. At 0.25 V, though, the reset pulse does
    not finish the park nodes' charge exchange, which gives a gain of 0.985
    at ss. A park level that tracks out is the intended fix, and it is open.
+   Closed by the follower-held dumps of 4.21: the gain is now 0.997 to
+   0.998 at every corner (cp_cell testbench, schematic, commit e42e5dd).
 
 4.18 Operating point with cells on the bias at ff
    Newton, gmin and source stepping diverge at the bias core once cells load
