@@ -120,12 +120,22 @@ STEP_PS = {"tt": 4.0, "ss": 4.0, "ff": 2.5}
 OFF_GRID_NS = 0.0013
 
 
+# The bias settling from zero with no pump load ran at 20 ps at tt and ss,
+# but its supply ramp collapsed the step at 20 ps on the enable net at ff,
+# where 10 ps ran.
+BIAS_STEP_PS = {"tt": 20.0, "ss": 20.0, "ff": 10.0}
+
+
+def _corner_value(table, corner):
+    key = corner.name if corner.name in table else corner.name[:2]
+    if key not in table:
+        raise BenchError(f"no step ceiling for corner {corner.name}")
+    return table[key]
+
+
 def step_ps(corner):
     """Step ceiling of a corner, by its process letters."""
-    key = corner.name if corner.name in STEP_PS else corner.name[:2]
-    if key not in STEP_PS:
-        raise BenchError(f"no step ceiling for corner {corner.name}")
-    return STEP_PS[key]
+    return _corner_value(STEP_PS, corner)
 
 
 # ----------------------------------------------------------------------------
@@ -417,10 +427,12 @@ def bias_deck(corner, vctrl, stop_ns, initial=None, core_loads=True):
     switch and level shifters, scaled to its cells, so the up and down
     currents are read apart. The bias's start-up waits for vlo through
     that capacitor, so the run that settles the bias from zero leaves both
-    out; they do not change the settled levels. The step keeps the core
-    runs' ceiling, which a 20 ps step collapsed during the supply ramp.
+    out; they do not change the settled levels. Runs that start from set
+    levels keep the core runs' ceiling, which a 20 ps step collapsed during
+    the supply ramp. The run from zero settles for 200 ns on the bias alone
+    and takes BIAS_STEP_PS, four to five times fewer steps.
     """
-    step = step_ps(corner)
+    step = step_ps(corner) if initial else _corner_value(BIAS_STEP_PS, corner)
     lines = [
         "* ORPAL bias and unit cells",
         f".include {corner.header}",
