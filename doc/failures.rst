@@ -545,3 +545,24 @@ few lines each, grouped by block. A failure that is still open says so.
    run never settled. A last pa more than a quarter of a reference period
    after the last pb is now dropped. Read again with this rule, the same
    waveform gives +3.18 ppm, no window miss and settling at 284 ns.
+
+7.17 Settling run over its CPU budget, second round
+   A profile of an 8 ns prefix of the tt alignment deck puts 72 % of the
+   run's CPU in the model's evaluation, with the step pinned at its ceiling.
+   Each attempt below ran that deck (32.5 ns) or its ff twin. Holding 5 ps
+   with breakpoints for the first 12 ns and allowing 6, 7 or 8 ps after it,
+   the step collapsed at 13.2, 12.6 and 14.1 ns, just after the release. At
+   ff, ceilings of 4, 4.5 and 5 ps collapsed at 3.0, 0.8 and 1.1 ns, the
+   middle one on the enable net, which is again a node driven through a
+   resistor into gates. Clock edges from a digital oscillator set a
+   breakpoint at every edge and took 15 % more steps and 31 % more Newton
+   iterations at 5 ps. A sine squared up by a tanh before the clock buffer
+   made the run about ten times slower. With the retimer's clock held still the
+   run took 2.2 Newton iterations a step against 3.2 and a fifth less CPU,
+   so the clock path costs that fifth, but the retimer must run. The kit's
+   model compiled again from its Verilog-A at the highest optimization level
+   took the same iterations and no less time. A current tolerance of 1 nA
+   took 7 % fewer iterations and is kept, and the settling run's tolerances
+   took 8 % less CPU in the ten-cycle run. The pump then lost 107 of its 464
+   devices (4.25), and the bias run from zero now steps at 20 ps (10 ps at
+   ff). The budget stays open in the pending list.
