@@ -86,7 +86,10 @@ NHB gd   vbp  vdd  vdd pmos_rvt  l=160n nfin=1600
 * and -40 C, so the operating point falls back to a transient from rest.
 * rst holds the PFD clear at the start.
 optran 1 1 1 100p 300n 0
-tran 1p 45n 0 2p
+
+* The step sits at its 2 ps ceiling throughout, so the run stops at 41.6 ns,
+* 0.5 ns after the last pulse read (up after the clear).
+tran 1p 41.6n 0 2p
 
 * ----------------------------------------------------------------------------
 * Pulse widths
