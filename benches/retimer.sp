@@ -91,7 +91,10 @@ Xtap_b 0 vdd pb tap_b INVx1_ASAP7_75t_R
 * Newton, gmin and source stepping can all diverge to NaN in the bias at ff
 * and -40 C, so the operating point falls back to a transient from rest.
 optran 1 1 1 100p 300n 0
-tran 0.5p 8.2n 0 1p
+
+* The last edge read, pb falling in the second period, comes near 5.7 ns at
+* ss, and the step sits at its 1 ps ceiling, so the run stops at 6 ns.
+tran 0.5p 6n 0 1p
 
 * ----------------------------------------------------------------------------
 * Clock to Q
@@ -135,13 +138,15 @@ echo "skew_fall_ps = $&skew_fall"
 * ----------------------------------------------------------------------------
 * Outputs while the inputs stay low
 * ----------------------------------------------------------------------------
-* From 8 to 15 cycles into the second period both inputs are low and the
-* flops are clocked seven times, so any clock feedthrough shows here.
+* From 8 to 15 cycles into the first period both inputs are low and the
+* flops are clocked seven times, so any clock feedthrough shows here. The
+* outputs have settled from the run's start by then, and the PFDs are out
+* of reset with no edge to come, as in the same cycles of the second period.
 
 let quiet_a = -1
 let quiet_b = -1
-let from = period + 8*256.41e-12
-let to = period + 15*256.41e-12
+let from = 8*256.41e-12
+let to = 15*256.41e-12
 meas tran quiet_a MAX v(pa) FROM=$&from TO=$&to
 meas tran quiet_b MAX v(pb) FROM=$&from TO=$&to
 if (quiet_a < 0) | (quiet_b < 0)
