@@ -5,7 +5,9 @@
 * drivers see the real vmid output resistance and gate leakage. The supply
 * ramps from zero in 50 ps and the biases start up by themselves. vmid sees
 * the string's lower 59 kOhm and 4 pF, about 0.24 us at tt, so preset rises
-* through a kit buffer only at 3 us, and both nodes are read 0.2 us later. The drive is the peak current that each driver puts into its
+* through a kit buffer only at 2.2 us, and both nodes are read 0.2 us later.
+* At ss vmid then moves by under 0.1 mV up to 3 us, and the preset error by
+* under 0.01 mV. The drive is the peak current that each driver puts into its
 * own node. Two more filters on a third bias, held at 0.2 V and 0.5 V with
 * preset low, give the off leakage just before preset.
 
@@ -14,7 +16,7 @@ Xbias_lo vdd 0 vdd vbn_lo vbp_lo vmid_lo vlo_lo vhi_lo bias
 Xbias_hi vdd 0 vdd vbn_hi vbp_hi vmid_hi vlo_hi vhi_hi bias
 Xbias_k  vdd 0 vdd vbn_k  vbp_k  vmid_k  vlo_k  vhi_k  bias
 Vdd   vdd 0 dc {vdd} pwl(0 0 50p {vdd})
-Vpin  pin 0 pulse(0 {vdd} 3u 20p 20p 1u 4u)
+Vpin  pin 0 pulse(0 {vdd} 2.2u 20p 20p 1u 4u)
 Xbuf  0 vdd pin preset HB1xp67_ASAP7_75t_R
 Vpoff poff 0 0
 Xboff 0 vdd poff presetoff HB1xp67_ASAP7_75t_R
@@ -40,11 +42,11 @@ Vk5 vk5 0 0.5
 set noaskquit
 save all @c.xlo.c1[i] @c.xlo.c2[i] @r.xlo.r1[i] @c.xhi.c1[i] @c.xhi.c2[i] @r.xhi.r1[i]
 
-tran 20p 3.202u 0 200p uic
+tran 20p 2.402u 0 200p uic
 
 * off leakage, preset low
-meas tran leak2 avg i(vk2) from=2.9u to=2.99u
-meas tran leak5 avg i(vk5) from=2.9u to=2.99u
+meas tran leak2 avg i(vk2) from=2.1u to=2.19u
+meas tran leak5 avg i(vk5) from=2.1u to=2.19u
 let leak = abs(leak2)
 if abs(leak5) > leak
   let leak = abs(leak5)
@@ -53,12 +55,12 @@ let driver_leak_na = leak * 1e9
 echo "driver_leak_na = $&driver_leak_na"
 
 * preset from both ends
-meas tran vlo_v find v(vlo_ctrl) at=3.2u
-meas tran vlo_c find v(xlo.c1)   at=3.2u
-meas tran vhi_v find v(vhi_ctrl) at=3.2u
-meas tran vhi_c find v(xhi.c1)   at=3.2u
-meas tran mid_lo find v(vmid_lo) at=3.2u
-meas tran mid_hi find v(vmid_hi) at=3.2u
+meas tran vlo_v find v(vlo_ctrl) at=2.4u
+meas tran vlo_c find v(xlo.c1)   at=2.4u
+meas tran vhi_v find v(vhi_ctrl) at=2.4u
+meas tran vhi_c find v(xhi.c1)   at=2.4u
+meas tran mid_lo find v(vmid_lo) at=2.4u
+meas tran mid_hi find v(vmid_hi) at=2.4u
 let err_v = 1e3 * max(abs(vlo_v - mid_lo), abs(vhi_v - mid_hi))
 let err_c = 1e3 * max(abs(vlo_c - mid_lo), abs(vhi_c - mid_hi))
 
@@ -67,10 +69,10 @@ let ilo_v = abs(@c.xlo.c2[i] + @r.xlo.r1[i])
 let ilo_c = abs(@c.xlo.c1[i] - @r.xlo.r1[i])
 let ihi_v = abs(@c.xhi.c2[i] + @r.xhi.r1[i])
 let ihi_c = abs(@c.xhi.c1[i] - @r.xhi.r1[i])
-meas tran pk_lo_v max ilo_v from=3u to=3.2u
-meas tran pk_lo_c max ilo_c from=3u to=3.2u
-meas tran pk_hi_v max ihi_v from=3u to=3.2u
-meas tran pk_hi_c max ihi_c from=3u to=3.2u
+meas tran pk_lo_v max ilo_v from=2.2u to=2.4u
+meas tran pk_lo_c max ilo_c from=2.2u to=2.4u
+meas tran pk_hi_v max ihi_v from=2.2u to=2.4u
+meas tran pk_hi_c max ihi_c from=2.2u to=2.4u
 let drive = pk_lo_v
 if pk_lo_c < drive
   let drive = pk_lo_c

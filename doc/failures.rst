@@ -220,7 +220,11 @@ few lines each, grouped by block. A failure that is still open says so.
 4.14 Loop filter bench at ff
    The operating point under .ic failed with the bias in the deck. The bench
    ramps the supply with uic, has one bias per filter, and presets at 3 us,
-   after vmid has settled through about 59 kOhm and its 4 pF hold.
+   after vmid has settled through about 59 kOhm and its 4 pF hold. The
+   preset now rises at 2.2 us to save a quarter of the run. In `signoff sim`
+   runs of the bench on the schematic at ss, at commit a5c0dd7 and with the
+   earlier preset, the preset error moved by 0.002 mV and the drive by
+   0.001 mA.
 
 4.15 Up pulses under real PFD pulses
    The PMOS pass muxes let the up switch's gate fall slowly, so the up node
