@@ -53,8 +53,9 @@ Cmux_dly dly 0 {0.73f+cwire}
 .control
 * The DC operating point of the floating TSPC nodes does not converge, so the
 * run starts from zero with uic. rst holds the divider until 3.5 cycles, so
-* div rises at cycles 14, 26 and 38, and the rise at 14 is measured.
-tran 5p 11n 0 5p uic
+* div rises at cycles 14 and 26. The rise at 14 is measured and the power is
+* read up to the rise at 26, so each run stops two cycles after that.
+tran 5p 7.2n 0 5p uic
 
 let half = 0.5*v(vdd)[0]
 let failures = 0
@@ -106,7 +107,7 @@ echo "measure_failures_3g9 = $&failures"
 
 alterparam tck=416.67p
 reset
-tran 5p 18n 0 5p uic
+tran 5p 11.7n 0 5p uic
 
 let half = 0.5*v(vdd)[0]
 let failures = 0
