@@ -46,8 +46,9 @@ Cwtap_b tap_b 0 {cwire}
 
 .control
 * The DC operating point can diverge to NaN on these models at ff and -40 C,
-* so the run starts from zero with uic.
-tran 0.5p 12.4n 0 1p uic
+* so the run starts from zero with uic. It stops at 11 ns, after the last
+* glitch window, since the step sits at its 1 ps ceiling.
+tran 0.5p 11n 0 1p uic
 
 * ----------------------------------------------------------------------------
 * Delays
