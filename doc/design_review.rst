@@ -253,10 +253,11 @@ was built.
      - The settling run may take about an hour.
      - Serious
      - Time a 20 ns prefix first and set the bench's limits from it.
-     - The settle bench prints its cpu_minutes at each corner. It needs 50
-       to 90 CPU minutes a corner against 25, because the step cannot rise
-       above its ceiling (doc/failures.rst, 7.15), and the budget is open in
-       the pending list.
+     - The settle bench prints its cpu_minutes at each corner. In CI at
+       commit a617ab0 it took 83, 85 and 116 CPU minutes at tt, ss and ff
+       on a busy machine against 25, because the step cannot rise above its ceiling
+       (doc/failures.rst, 7.15 and 7.17), and the budget is open in the
+       pending list.
    * - T11
      - A charge error on each pulse bends the cancellation.
      - Serious

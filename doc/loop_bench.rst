@@ -181,12 +181,11 @@ rejected, 22.9 ms a step). At ff the 4 ps ceiling collapsed at 0.40 ns.
 ==============
 
 The ten-cycle bench gave the figures below on the schematic at commit
-017c9a0, with the pump cell's follower-held dumps. The tt and ss columns come
-from the sign-off run of a clean clone's ``.ci/run``, and the ff column from
-``signoff sim`` of the cycles bench at commit 1a81b88, since the ff bench ran
-past its 40-minute time-out in that run. Every core of the machine was busy
-during these runs, which roughly doubles the ms a step and the CPU minutes
-against an idle machine.
+a617ab0, with the shared pump node (22 devices a cell) and the settling run's
+tolerances. They come from the sign-off run of a clean clone's ``.ci/run``
+at that commit. Every core of the machine was busy for the first hour of
+that run, which roughly doubles the ms a step and the CPU minutes against an
+idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -201,25 +200,25 @@ against an idle machine.
      - 0
      - 0
    * - correction_ratio
-     - 0.983
-     - 0.979
-     - 1.007
+     - 0.984
+     - 0.978
+     - 1.002
    * - power_mw
-     - 3.19
-     - 2.03
-     - 5.22
+     - 3.21
+     - 2.05
+     - 5.25
    * - ms_per_step
-     - 54.5
-     - 54.0
-     - 46.0
+     - 44.5
+     - 45.3
+     - 39.3
    * - cpu_minutes
-     - 28.9
-     - 28.3
-     - 39.6
+     - 23.6
+     - 23.5
+     - 33.5
    * - First errors
-     - +50.0 and -49.9 ps
+     - +49.9 and -50.1 ps
      - +50.1 and -49.9 ps
-     - +49.8 and -50.0 ps
+     - +49.9 and -50.0 ps
    * - Widest first pulse
      - 452 ps
      - 458 ps
@@ -235,10 +234,11 @@ against an idle machine.
 
 Every count matched nint + carry, in the same sequence of 16, 15, 16, 16,
 15, 16, 15, 16, 16, 15 in both runs. The charge follows the phase error
-with 98 to 101 % of the cells' current, against 92 to 94 % with the earlier cell
-whose dumps were parked at fixed levels. The bench's budget is 12 CPU
-minutes a corner, and it is missed at every corner with the new cell's 128
-more devices and a busy machine (signoff/pending, ci_cpu_budget).
+with 98 to 100 % of the cells' current. With the cell of 29 devices the same
+bench gave 0.983, 0.979 and 1.007 at 28.9, 28.3 and 39.6 CPU minutes on an
+equally busy machine (commit 017c9a0, and 1a81b88 at ff). The bench's budget
+is 12 CPU minutes a corner, and it is still missed at every corner
+(signoff/pending, ci_cpu_budget).
 
 The runs of the whole loop are listed below, each with ``signoff sim`` of
 the loop bench at tt on the schematic.

@@ -105,23 +105,31 @@ cycles. The figures are listed below.
 4. Step and run time
 ====================
 
-The run integrates with trap and a relative tolerance of 3e-3, at a step
-ceiling of 5 ps at tt and ss and 3.5 ps at ff. With the sine source the run
-averages 4.9 ps a step at tt and about 3.3 Newton iterations a step, and 80 %
-of its time goes to the evaluation of its 597 FinFET devices. A ceiling of
-8 ps stopped the tt alignment run at 2.1 ns on a collapsed step, and 4 ps
-stopped the ff one at 3.0 ns (doc/failures.rst, 7.9 and 7.15), so the run
-cannot be made shorter by its step. It needs about 50 CPU minutes a corner on
-an idle machine and over 110 with every core busy,
-against a budget of 25, and the budget stands open in signoff/pending.
+The run integrates with trap, a relative tolerance of 3e-3 and a current
+tolerance of 1 nA, at a step ceiling of 5 ps at tt and ss and 3.5 ps at ff.
+With the sine source the run averages 4.9 ps a step at tt and about 3.25
+Newton iterations a step, and about 72 % of its CPU goes to the evaluation
+of its 618 FinFET devices, 357 of them in the pump. Raised ceilings
+collapsed the step at every corner in two rounds of attempts
+(doc/failures.rst, 7.15 and 7.17), so the run cannot be made shorter by its
+step. The retimer's clock path costs about a fifth of the run, because the
+kit buffer and the two flops switch in every oscillator cycle, and the
+retimer must run on transistors.
+
+The pump's shared node and level shifters took 107 devices out of the run
+and 5 % of its Newton iterations. The settling run at tt took 4,726 s for
+167,040 steps at commit e42e5dd on a machine running 3 to 9 other jobs, against
+6,143 s for 167,825 steps at commit 017c9a0 with every core busy. The
+budget of 25 CPU minutes a corner is still missed, by about two to four
+times, and it stands open in signoff/pending.
 
 5. Runs
 =======
 
 The settling run gave the figures below on the schematic, from the sign-off
-run of a clean clone's ``.ci/run`` at commit 017c9a0 (the pump cell with
-follower-held dumps). Every core of the machine was busy for the first hour
-of these runs, so their ms a step and CPU minutes read high against an idle
+run of a clean clone's ``.ci/run`` at commit a617ab0 (the shared pump node,
+22 devices a cell). Every core of the machine was busy for the first hour of
+these runs, so their ms a step and CPU minutes read high against an idle
 machine.
 
 .. list-table::
@@ -133,61 +141,58 @@ machine.
      - ss
      - ff
    * - freq_error_ppm
-     - -0.18
-     - -2.01
-     - not finished
+     - -0.17
+     - -2.27
+     - +2.39
    * - window_misses
      - 0
      - 0
-     - not finished
+     - 0
    * - step_error_pct
-     - 5.7
+     - 5.5
      - 7.6
-     - not finished
+     - 3.4
    * - settle_ns
-     - 360
-     - 328
-     - not finished
+     - 372
+     - 324
+     - 280
    * - lock_point_ps
-     - -25.3
+     - -26.2
      - -26.6
-     - not finished
+     - -15.3
    * - first_error_ps
-     - -76.1
-     - -77.1
-     - not finished
+     - -76.9
+     - -77.0
+     - -65.4
    * - phase_offset_ps
      - -19.8
-     - -21.2
-     - not finished
+     - -21.0
+     - -13.6
    * - phase_rms_ps
      - 16.8
      - 16.8
-     - not finished
+     - 16.9
    * - vctrl_final_v
      - 0.2959
      - 0.3132
-     - not finished
+     - 0.3416
    * - ms_per_step
-     - 36.6
-     - 36.1
-     - not finished
+     - 26.6
+     - 27.5
+     - 25.9
    * - cpu_minutes
-     - 113.1
-     - 111.3
-     - not finished
+     - 83.1
+     - 85.3
+     - 115.7
 
-At tt and ss the loop settled within 360 and 328 ns of the close, with no
-window miss and a frequency error of -0.18 and -2.01 ppm over the last 100
-cycles, and the model followed the run's first 64 cycles within 5.7 and
-7.6 % of the step. The lock point sits about 25 ps before the reference
-with the new cell, against +41 ps with the cell whose dumps were parked at
-fixed levels, so each run started 50 ps further out, at -76 and -77 ps. The
-ff run of the same sign-off failed on the last cycle of its record, which
-the phase error read as -1231 ps (doc/failures.rst, 7.16). Read again after
-that fix, its waveform gives +3.18 ppm, no window miss, settling at 284 ns
-and a final offset of -13.8 ps. Its model agreement was not computed, so the
-ff column of the table is left open.
+At tt and ss the loop settled within 372 and 324 ns of the close, with no
+window miss and a frequency error of -0.17 and -2.27 ppm over the last 100
+cycles, and the model followed the run's first 64 cycles within 5.5 and
+7.6 % of the step. At ff it settled within 280 ns, with +2.39 ppm, no
+window miss and 3.4 %. The lock point sits about 26 ps before the reference
+at tt and ss and 15 ps at ff, and each run starts 50 ps beyond it (first
+errors of -76.9, -77.0 and -65.4 ps). With the cell of 29 devices the same runs gave -0.18 and -2.01 ppm, 5.7 and
+7.6 %, at 113 and 111 CPU minutes (commit 017c9a0).
 
 Figure 1 shows vctrl and the phase error of each cycle in the tt run of the
 table, drawn by python/orpal/plot_loop.py from its settle.txt.
@@ -195,4 +200,4 @@ table, drawn by python/orpal/plot_loop.py from its settle.txt.
 .. figure:: plots/lock_transient.png
 
    Figure 1. Lock transient of the settling run at tt, schematic, commit
-   017c9a0.
+   a617ab0.

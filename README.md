@@ -54,25 +54,20 @@ its latency, are given in doc/behavioural_loop.rst.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.18 ppm | -2.01 ppm | +3.18 ppm (re-read) | settling run |
-| lock_window: reference outside [pa, pb], last 100 cycles | 0 | 0 | 0 | 0 (re-read) | settling run |
-| model_agreement: model against the run on its starting step | 20 % | 5.7 % | 7.6 % | not finished yet | settling run and model |
+| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.17 ppm | -2.27 ppm | +2.39 ppm | settling run |
+| lock_window: reference outside [pa, pb], last 100 cycles | 0 | 0 | 0 | 0 | settling run |
+| model_agreement: model against the run on its starting step | 20 % | 5.5 % | 7.6 % | 3.4 % | settling run and model |
 | lock_count: cycles with a wrong VCO count | 0 | 0 | 0 | 0 | ten-cycle run |
-| lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.983 | 0.979 | 1.007 | ten-cycle run |
-| power: whole core in lock at 3.9 GHz | 35 mW | 3.19 mW | 2.03 mW | 5.22 mW | ten-cycle run |
-| frac_spur: worst of 28 words | -35 dBc | -50.3 dBc | -42.9 dBc | -48.6 dBc | model |
+| lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.984 | 0.978 | 1.002 | ten-cycle run |
+| power: whole core in lock at 3.9 GHz | 35 mW | 3.21 mW | 2.05 mW | 5.25 mW | ten-cycle run |
+| frac_spur: worst of 28 words | -35 dBc | -50.3 dBc | -43.1 dBc | -48.6 dBc | model |
 | rms_jitter: 10 kHz to 100 MHz at 3.2 GHz, estimate from device noise | 5 ps | 1.52 ps | 1.77 ps | 1.33 ps | model |
 | lock_time: reset to lock, band search included | 3 us | 1.22 us | 1.44 us | 1.24 us | model, own sequencer |
-| qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.6 dB | 22.8 dB | 22.4 dB | model |
+| qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.6 dB | 22.7 dB | 22.3 dB | model |
 
-The settling and ten-cycle figures come from the sign-off run of a clean
-clone's `.ci/run` at commit 017c9a0, except the ten-cycle run at ff, which
-ran past that run's time-out and was repeated alone at commit 1a81b88. The
-settling run at ff failed in that run on a measurement fault at the end of
-its record (doc/failures.rst, 7.16); its ff figures marked re-read come from
-the same waveform read again after the fix, and its model agreement there
-was not computed. The model
-figures come from `signoff sim` of the model bench at commit 9d0a310. The power
+The settling, ten-cycle and model figures come from the sign-off run of a
+clean clone's `.ci/run` at commit a617ab0, where the sixteen cells share one
+pump node, enable switch and pair of level shifters. The power
 figure holds the core alone, without the duty corrector and spine driver,
 which are not built yet. The jitter is an estimate from simulated
 sensitivities and device noise, since ngspice has no periodic noise analysis
@@ -84,9 +79,7 @@ The oscillator's tuning curves are drawn in doc/plots/tuning_curves.png. The
 cp_cell, pfd and mismatch figures come from `signoff sim` on the schematic at
 commit 30a00d6, where the sixteen cells share one pump node, enable switch and
 pair of level shifters (22 devices a cell, 357 in the pump, against 29 and
-464 before). The settling, ten-cycle and model figures of Section 2.1 predate
-that commit, and the model bench at tt gives the same spur, jitter and lock
-time on it. The cell sigma rose by about 8 % because the seeds now draw a
+464 before). The cell sigma rose by about 8 % because the seeds now draw a
 22-device cell in another order. The same seeds give the bottom devices an
 offset spread 7 to 11 % wider than before, while the mean current moved by
 0.1 %.
@@ -122,7 +115,7 @@ The commands below cover the work. All need the tools of Section 4.
 | Command | What it does |
 |---|---|
 | `make test` | Builds the logic libraries, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. |
-| `make loop` | Runs the settling run and the ten-cycle run at tt and draws doc/plots/lock_transient.png from the settling run (about an hour of CPU on an idle machine). |
+| `make loop` | Runs the settling run and the ten-cycle run at tt and draws doc/plots/lock_transient.png from the settling run (about 105 CPU minutes on a busy machine). |
 | `make loop-whole` | Runs the whole transistor loop at tt until settled plus 100 cycles (about 80 minutes of CPU). |
 | `make loop-swap` | Runs the settling run at N = 9.6 with swapping. |
 | `make behavioural` | Runs the behavioural loop with the real logic. |
