@@ -120,8 +120,9 @@ The pump's shared node and level shifters took 107 devices out of the run
 and 5 % of its Newton iterations. The settling run at tt took 4,726 s for
 167,040 steps at commit e42e5dd on a machine running 3 to 9 other jobs, against
 6,143 s for 167,825 steps at commit 017c9a0 with every core busy. The
-budget of 25 CPU minutes a corner is still missed, by about two to four
-times, and it stands open in signoff/pending.
+budget of 25 CPU minutes a corner is still missed, by three to five
+times in CI on a busy machine (Section 5), and it stands open in
+signoff/pending.
 
 5. Runs
 =======
