@@ -116,8 +116,9 @@ step. The retimer's clock path costs about a fifth of the run, because the
 kit buffer and the two flops switch in every oscillator cycle, and the
 retimer must run on transistors.
 
-The pump's shared node and level shifters took 107 devices out of the run
-and 5 % of its Newton iterations. The settling run at tt took 4,726 s for
+The pump's shared node and level shifters took 107 devices out of the run,
+and with the current tolerance the run takes 5 % fewer Newton iterations a
+step. The settling run at tt took 4,726 s for
 167,040 steps at commit e42e5dd on a machine running 3 to 9 other jobs, against
 6,143 s for 167,825 steps at commit 017c9a0 with every core busy. The
 budget of 25 CPU minutes a corner is still missed, by three to five

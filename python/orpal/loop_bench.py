@@ -100,8 +100,8 @@ CLOSE_LEAD = 1.0
 # corner's edges need the shorter one. A charge tolerance of 1e-16 held the
 # step down instead, through every 0.15 fF wire load, at 1.5 ps on average
 # with 30 % of the time points rejected. The tolerances are those of the
-# settling run, which take a twelfth fewer Newton iterations than the
-# defaults here.
+# settling run, which took 7 % fewer Newton iterations and 8 % less CPU
+# than the defaults on a 14 ns prefix of the tt ten-cycle run.
 SPICE_OPTIONS = "method=gear klu reltol=3e-3 vntol=1e-5 abstol=1e-9"
 STEP_PS = {"tt": 4.0, "ss": 4.0, "ff": 2.5}
 
@@ -120,9 +120,9 @@ STEP_PS = {"tt": 4.0, "ss": 4.0, "ff": 2.5}
 OFF_GRID_NS = 0.0013
 
 
-# The bias settling from zero with no pump load ran at 20 ps at tt and ss,
-# but its supply ramp collapsed the step at 20 ps on the enable net at ff,
-# where 10 ps ran.
+# The bias settling from zero without the parked cells ran at 20 ps at tt
+# and ss, but its supply ramp collapsed the step at 20 ps on the enable net
+# at ff, where 10 ps ran.
 BIAS_STEP_PS = {"tt": 20.0, "ss": 20.0, "ff": 10.0}
 
 
@@ -429,8 +429,8 @@ def bias_deck(corner, vctrl, stop_ns, initial=None, core_loads=True):
     that capacitor, so the run that settles the bias from zero leaves both
     out; they do not change the settled levels. Runs that start from set
     levels keep the core runs' ceiling, which a 20 ps step collapsed during
-    the supply ramp. The run from zero settles for 200 ns on the bias alone
-    and takes BIAS_STEP_PS, four to five times fewer steps.
+    the supply ramp. The run from zero settles the bias and the two measured
+    cells for 200 ns at BIAS_STEP_PS, four to five times fewer steps.
     """
     step = step_ps(corner) if initial else _corner_value(BIAS_STEP_PS, corner)
     lines = [

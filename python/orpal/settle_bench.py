@@ -167,8 +167,8 @@ CLOSE_EDGE = 3
 # and does not ring on these blocks, and a relative tolerance of 3e-3 moves an
 # edge by well under 0.1 ps. The run starts from a supply ramp with set
 # levels, since the operating point at full supply fails at ss. A current
-# tolerance of 1 nA, 350 times under the smallest bias current of the
-# blocks, saves a Newton iteration in about every fourteenth step.
+# tolerance of 1 nA, under a thousandth of a unit cell's current, took 7 %
+# fewer Newton iterations on the tt alignment deck.
 STEP_PS = {"tt": 5.0, "ss": 5.0, "ff": 3.5}
 SPICE_OPTIONS = "method=trap klu reltol=3e-3 vntol=1e-5 abstol=1e-9"
 RAMP_STOP_NS = 0.3
