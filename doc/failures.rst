@@ -570,3 +570,27 @@ few lines each, grouped by block. A failure that is still open says so.
    took 8 % less CPU in the ten-cycle run. The pump then lost 107 of its 464
    devices (4.25), and the bias run from zero now steps at 20 ps (10 ps at
    ff). The budget stays open in the pending list.
+
+7.18 Settling run over its CPU budget, third round
+   Runs of the tt and ff alignment decks of CI at commit a617ab0 held the
+   step at its ceiling with breakpoints (5 ps at tt, 3.5 ps at ff, and 4 ps
+   in the ten-cycle deck) through the release, up to 18 ns, and let it grow
+   after it. Every run collapsed after the hold: at tt with 6, 7 and 8 ps at
+   26.1, 18.2 and 18.1 ns, at ff with 4.5 and 5 ps at 18.4 and 18.1 ns, and
+   the ten-cycle deck with 5 and 6 ps at 20.7 ns and earlier. The hold also
+   cost steps, because the step restarts small after every breakpoint
+   (1.1 ps on average over the 18 ns). Gear at ff with 4, 4.5 and 5 ps, and
+   trap at 4 ps without a hold, collapsed within the first 3 ns. A single
+   kit inverter driven at 3.9 GHz through 100 Ohm runs at 10 ps with 0.15 fF
+   on its output and collapses at 15 ps and above, at the same time whatever
+   the iteration limit (3 to 20). The same inverter with the gate-tunnelling
+   current switched off (igcmod = 0 in a copy of the model card, never used
+   in a bench) runs at 20 ps. Once a step fails, no smaller step succeeds.
+   ngspice's transient loop, as read in its source, retries a failed step
+   from the last Newton iterate of the failed one, and the kit's model has no
+   voltage limiting, which is the likely cause (not traced in a run). The
+   ceilings stay at 5 ps and 3.5 ps. The ff settling run, whose steps are the
+   shortest, now stops at 720 ns after the close instead of 800 ns (it
+   settled after 280 ns), and the bench runs its tuning points, divider fit,
+   bias runs and cell currents side by side. The CPU budget stays open in
+   the pending list.

@@ -110,11 +110,20 @@ tolerance of 1 nA, at a step ceiling of 5 ps at tt and ss and 3.5 ps at ff.
 With the sine source the run averages 4.9 ps a step at tt and about 3.25
 Newton iterations a step, and about 72 % of its CPU goes to the evaluation
 of its 618 FinFET devices, 357 of them in the pump. Raised ceilings
-collapsed the step at every corner in two rounds of attempts
-(doc/failures.rst, 7.15 and 7.17), so the run cannot be made shorter by its
-step. The retimer's clock path costs about a fifth of the run, because the
+collapsed the step at every corner in three rounds of attempts
+(doc/failures.rst, 7.15, 7.17 and 7.18), also when the ceiling was held
+through the release and raised only after it, so the run cannot be made
+shorter by its step. The retimer's clock path costs about a fifth of the run, because the
 kit buffer and the two flops switch in every oscillator cycle, and the
 retimer must run on transistors.
+
+The closed run lasts 800 ns at tt and ss and 720 ns at ff, the settling
+time and the last 100 cycles with 28 ns (tt) and 40 ns (ff) to spare. Its
+decks keep only the vectors that the bench reads, where ngspice would keep
+every node at every step (about 7 GB in the ff run), and the tt alignment
+deck ran 5 % faster with an unchanged waveform. The bench runs its tuning
+points, divider fit, bias runs and cell currents side by side, which
+shortens its wall time but not its CPU time.
 
 The pump's shared node and level shifters took 107 devices out of the run,
 and with the current tolerance the run takes 5 % fewer Newton iterations a

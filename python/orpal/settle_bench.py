@@ -2,6 +2,7 @@
 # settle_bench.py    settling run with behavioural oscillator and dividers
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import dataclasses
 import os
 
@@ -25,6 +26,7 @@ from orpal.loop_bench import (
     settling,
     reference_points,
     run_ngspice,
+    save_lines,
     write_spiceinit,
 )
 
@@ -60,10 +62,22 @@ TUNING_OFFSETS = (-0.06, -0.03, 0.0, 0.03, 0.06)
 
 def fit_oscillator(corner, setup, folder, log, cost):
     band, vctrl = find_band_and_vctrl(corner, setup, folder, log, cost)
+
+    # The tuning points run side by side, each in a folder of its own
+    def tune(index):
+        points = folder / f"tuning{index}"
+        write_spiceinit(points)
+        own = Cost()
+        hertz = oscillator_frequency(corner, band, vctrl + TUNING_OFFSETS[index], points, own)
+        return hertz, own
+
+    with concurrent.futures.ThreadPoolExecutor(len(TUNING_OFFSETS)) as pool:
+        results = list(pool.map(tune, range(len(TUNING_OFFSETS))))
     volts, hertz = [], []
-    for offset in TUNING_OFFSETS:
+    for offset, (value, own) in zip(TUNING_OFFSETS, results):
+        cost.merge(own)
         volts.append(vctrl + offset)
-        hertz.append(oscillator_frequency(corner, band, vctrl + offset, folder, cost))
+        hertz.append(value)
         log(f"tuning: band {band}, {volts[-1]:.4f} V, {hertz[-1] / 1e9:.5f} GHz")
     if np.any(np.diff(hertz) <= 0):
         raise BenchError("the fitted tuning curve does not rise with vctrl")
@@ -265,6 +279,7 @@ def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
         lines.append(".ic " + " ".join(f"v({name})={initial[name]:.6f}"
                                        for name in names[start:start + 4]))
     step = STEP_PS[corner.name]
+    lines += save_lines(WAVE_COLUMNS)
     lines += [
         f".options {SPICE_OPTIONS}",
         f".tran {step}p {stop_ns:.3f}n 0 {step}p uic",
@@ -291,7 +306,13 @@ def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
 # would otherwise ripple through it.
 REF_DELAY_NS = 0.5
 SETTLE_AVERAGE = 20
-CLOSED_NS = 800.0
+
+# Closed run: the settling time, then the last 100 cycles (400 ns). The
+# loop settled after 372, 324 and 280 ns at tt, ss and ff in CI at commit
+# a617ab0, so tt keeps 28 ns to spare and ff, whose steps are the shortest,
+# stops at 40 ns to spare. ss keeps the tt length, because its frequency
+# error still drifts by a few ppm after 700 ns.
+CLOSED_NS = {"tt": 800.0, "ss": 800.0, "ff": 720.0}
 
 
 def _first_error(wave, vdd, closed_at):
@@ -425,7 +446,7 @@ def model_step_error(corner, setup, behaviour, up, down, error, step):
                                   moving_mean(predicted, SETTLE_AVERAGE), step)
 
 
-def start_levels(corner, setup, behaviour, folder, cost, log):
+def start_levels(corner, setup, behaviour, levels, folder, cost, log):
     """Node levels that start the run with the bias settled and vctrl calibrated.
 
     The bias levels come from the ten-cycle bench's bias runs. The supply
@@ -433,7 +454,6 @@ def start_levels(corner, setup, behaviour, folder, cost, log):
     jump and vctrl starts that much lower, the filter's inner node at the
     calibrated level.
     """
-    _, levels = bias_state(corner, behaviour.vctrl, folder, cost)
     initial = {name.replace("xcore.xloop.", "xloop."): value for name, value in levels.items()}
     initial.update({"vctrl": behaviour.vctrl, "xloop.xfilter.c1": behaviour.vctrl})
     deck = folder / "ramp.sp"
@@ -447,24 +467,45 @@ def start_levels(corner, setup, behaviour, folder, cost, log):
     return initial
 
 
+def _bias_levels(corner, vctrl, folder):
+    own = Cost()
+    _, levels = bias_state(corner, vctrl, folder, own)
+    return levels, own
+
+
+def _dividers(corner, setup, behaviour, folder):
+    own = Cost()
+    return fit_dividers(corner, setup, behaviour, folder, own), own
+
+
 def run_settle(corner, setup, folder, log=print):
     """Fit the behaviour, align the start, close the loop and measure it."""
     write_spiceinit(folder)
     cost = Cost()
     behaviour = fit_oscillator(corner, setup, folder, log, cost)
-    divider = fit_dividers(corner, setup, behaviour, folder, cost)
+
+    # The divider fit, the bias runs and the 16 cells' current (for the lock
+    # point and the model) need only the oscillator's fit, so they run side
+    # by side. Their decks and records have names of their own.
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        divider_job = pool.submit(_dividers, corner, setup, behaviour, folder)
+        bias_job = pool.submit(_bias_levels, corner, behaviour.vctrl, folder)
+        pump_job = pool.submit(pump_current, corner, folder)
+        divider, divider_cost = divider_job.result()
+        levels, bias_cost = bias_job.result()
+        up, down, seconds = pump_job.result()
+    cost.merge(divider_cost)
+    cost.merge(bias_cost)
+    cost.seconds += seconds
+    icp = (up + down) / 2
+
     log(f"dividers: clock to div {divider['divider_delay_ps']:.1f} ps, dly against div "
         f"{divider['delay_cell_error_ps']:+.1f} ps from 2 Tvco, first count {divider['first_count']}")
     frequency = behaviour.frequency(behaviour.vctrl)
     period = 1.0 / frequency
     log(f"behavioural oscillator: band {behaviour.band}, {frequency / 1e9:.5f} GHz at "
         f"{behaviour.vctrl:.4f} V, {behaviour.kvco_hz_per_v / 1e9:.4f} GHz/V")
-    initial = start_levels(corner, setup, behaviour, folder, cost, log)
-
-    # The 16 cells' current, for the lock point and the model
-    up, down, seconds = pump_current(corner, folder)
-    cost.seconds += seconds
-    icp = (up + down) / 2
+    initial = start_levels(corner, setup, behaviour, levels, folder, cost, log)
 
     # Alignment: a short run of the same start, over its first comparisons,
     # gives the error that the settling run would start with and the error
@@ -475,7 +516,7 @@ def run_settle(corner, setup, folder, log=print):
     target = min((lock + setup.phase_error, lock - setup.phase_error),
                  key=lambda value: abs(value - error))
     close = close_time()
-    stop = (close + CLOSED_NS * 1e-9) * 1e9
+    stop = (close + CLOSED_NS[corner.name] * 1e-9) * 1e9
     deck = folder / "settle.sp"
     deck.write_text(settle_deck(corner, setup, behaviour, stop, initial,
                                 (target - error) * 1e9))
