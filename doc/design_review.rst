@@ -254,10 +254,10 @@ was built.
      - Serious
      - Time a 20 ns prefix first and set the bench's limits from it.
      - The settle bench prints its cpu_minutes at each corner. In CI at
-       commit a617ab0 it took 83, 85 and 116 CPU minutes at tt, ss and ff
-       on a busy machine against 25, because the step cannot rise above its ceiling
-       (doc/failures.rst, 7.15 and 7.17), and the budget is open in the
-       pending list.
+       commit 6dee862 it took 86, 85 and 104 CPU minutes at tt, ss and ff
+       against 25, because the step cannot rise above its ceiling
+       (doc/failures.rst, 7.15, 7.17 and 7.18), and the budget is open in
+       the pending list.
    * - T11
      - A charge error on each pulse bends the cancellation.
      - Serious

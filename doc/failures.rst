@@ -592,5 +592,11 @@ few lines each, grouped by block. A failure that is still open says so.
    ceilings stay at 5 ps and 3.5 ps. The ff settling run, whose steps are the
    shortest, now stops at 720 ns after the close instead of 800 ns (it
    settled after 280 ns), and the bench runs its tuning points, divider fit,
-   bias runs and cell currents side by side. The CPU budget stays open in
-   the pending list.
+   bias runs and cell currents side by side. A sine squared up by XSPICE's
+   limit model before the clock buffer, so that the buffer's input stays
+   flat between edges, made the tt alignment deck about fifty times slower.
+   Decks that keep only the vectors their bench reads ran the tt alignment
+   deck 5 % faster with the same waveform, and are kept. CI at commit
+   6dee862 then took 6,765 s of wall time on 8 cores against 7,643 s, with
+   the ff settling bench at 104 CPU minutes against 116. The CPU budget
+   stays open in the pending list.

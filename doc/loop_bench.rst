@@ -181,11 +181,11 @@ rejected, 22.9 ms a step). At ff the 4 ps ceiling collapsed at 0.40 ns.
 ==============
 
 The ten-cycle bench gave the figures below on the schematic at commit
-a617ab0, with the shared pump node (22 devices a cell) and the settling run's
-tolerances. They come from the sign-off run of a clean clone's ``.ci/run``
-at that commit. Every core of the machine was busy for the first hour of
-that run, which roughly doubles the ms a step and the CPU minutes against an
-idle machine.
+6dee862, with the shared pump node (22 devices a cell) and the settling run's
+tolerances, its decks keeping only the vectors that the bench reads. They
+come from the sign-off run of a clean clone's ``.ci/run`` at that commit,
+where six to eight cores of the machine were busy throughout these runs.
+Every figure but the CPU time is the same as at commit a617ab0.
 
 .. list-table::
    :header-rows: 1
@@ -208,13 +208,13 @@ idle machine.
      - 2.05
      - 5.25
    * - ms_per_step
-     - 44.5
-     - 45.3
-     - 39.3
+     - 40.9
+     - 40.0
+     - 36.5
    * - cpu_minutes
-     - 23.6
-     - 23.5
-     - 33.5
+     - 22.1
+     - 21.5
+     - 31.5
    * - First errors
      - +49.9 and -50.1 ps
      - +50.1 and -49.9 ps
@@ -235,8 +235,8 @@ idle machine.
 Every count matched nint + carry, in the same sequence of 16, 15, 16, 16,
 15, 16, 15, 16, 16, 15 in both runs. The charge follows the phase error
 with 98 to 100 % of the cells' current. With the cell of 29 devices the same
-bench gave 0.983, 0.979 and 1.007 at 28.9, 28.3 and 39.6 CPU minutes on an
-equally busy machine (commit 017c9a0, and 1a81b88 at ff). The bench's budget
+bench gave 0.983, 0.979 and 1.007 at 28.9, 28.3 and 39.6 CPU minutes on a
+busier machine (commit 017c9a0, and 1a81b88 at ff). The bench's budget
 is 12 CPU minutes a corner, and it is still missed at every corner
 (signoff/pending, ci_cpu_budget).
 

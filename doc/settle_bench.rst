@@ -138,10 +138,12 @@ signoff/pending.
 =======
 
 The settling run gave the figures below on the schematic, from the sign-off
-run of a clean clone's ``.ci/run`` at commit a617ab0 (the shared pump node,
-22 devices a cell). Every core of the machine was busy for the first hour of
-these runs, so their ms a step and CPU minutes read high against an idle
-machine.
+run of a clean clone's ``.ci/run`` at commit 6dee862 (the shared pump node,
+22 devices a cell, the ff run stopped 720 ns after the close). The runs at
+tt and ss and the first 720 ns at ff are the same as at commit a617ab0,
+where the ff run went on to 800 ns and gave +2.39 ppm. All eight cores of
+the machine were busy for the first 15 minutes of these runs, and four short
+runs of an experiment shared it for about 3 minutes later on.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +156,7 @@ machine.
    * - freq_error_ppm
      - -0.17
      - -2.27
-     - +2.39
+     - -0.88
    * - window_misses
      - 0
      - 0
@@ -162,11 +164,11 @@ machine.
    * - step_error_pct
      - 5.5
      - 7.6
-     - 3.4
+     - 3.3
    * - settle_ns
      - 372
      - 324
-     - 280
+     - 284
    * - lock_point_ps
      - -26.2
      - -26.6
@@ -178,35 +180,39 @@ machine.
    * - phase_offset_ps
      - -19.8
      - -21.0
-     - -13.6
+     - -13.7
    * - phase_rms_ps
      - 16.8
      - 16.8
-     - 16.9
+     - 17.9
    * - vctrl_final_v
      - 0.2959
      - 0.3132
      - 0.3416
    * - ms_per_step
-     - 26.6
      - 27.5
-     - 25.9
+     - 26.9
+     - 25.7
    * - cpu_minutes
-     - 83.1
-     - 85.3
-     - 115.7
+     - 86.2
+     - 84.5
+     - 104.2
 
 At tt and ss the loop settled within 372 and 324 ns of the close, with no
 window miss and a frequency error of -0.17 and -2.27 ppm over the last 100
 cycles, and the model followed the run's first 64 cycles within 5.5 and
-7.6 % of the step. At ff it settled within 280 ns, with +2.39 ppm, no
-window miss and 3.4 %. The lock point sits about 26 ps before the reference
+7.6 % of the step. At ff it settled within 284 ns, with -0.88 ppm, no
+window miss and 3.3 %. The lock point sits about 26 ps before the reference
 at tt and ss and 15 ps at ff, and each run starts 50 ps beyond it (first
-errors of -76.9, -77.0 and -65.4 ps). With the cell of 29 devices the same runs gave -0.18 and -2.01 ppm, 5.7 and
+errors of -76.9, -77.0 and -65.4 ps). The ff bench took 104 CPU minutes
+against 116 at commit a617ab0, and its tuning, divider, bias and cell runs
+took 10 minutes of wall time before the alignment run against 13. With the
+cell of 29 devices the runs at tt and ss gave -0.18 and -2.01 ppm, 5.7 and
 7.6 %, at 113 and 111 CPU minutes (commit 017c9a0).
 
-Figure 1 shows vctrl and the phase error of each cycle in the tt run of the
-table, drawn by python/orpal/plot_loop.py from its settle.txt.
+Figure 1 shows vctrl and the phase error of each cycle in the tt run at
+commit a617ab0, whose figures are those of the table, drawn by
+python/orpal/plot_loop.py from its settle.txt.
 
 .. figure:: plots/lock_transient.png
 

@@ -54,9 +54,9 @@ its latency, are given in doc/behavioural_loop.rst.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.17 ppm | -2.27 ppm | +2.39 ppm | settling run |
+| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.17 ppm | -2.27 ppm | -0.88 ppm | settling run |
 | lock_window: reference outside [pa, pb], last 100 cycles | 0 | 0 | 0 | 0 | settling run |
-| model_agreement: model against the run on its starting step | 20 % | 5.5 % | 7.6 % | 3.4 % | settling run and model |
+| model_agreement: model against the run on its starting step | 20 % | 5.5 % | 7.6 % | 3.3 % | settling run and model |
 | lock_count: cycles with a wrong VCO count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.984 | 0.978 | 1.002 | ten-cycle run |
 | power: whole core in lock at 3.9 GHz | 35 mW | 3.21 mW | 2.05 mW | 5.25 mW | ten-cycle run |
@@ -66,8 +66,9 @@ its latency, are given in doc/behavioural_loop.rst.
 | qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.6 dB | 22.7 dB | 22.3 dB | model |
 
 The settling, ten-cycle and model figures come from the sign-off run of a
-clean clone's `.ci/run` at commit a617ab0, where the sixteen cells share one
-pump node, enable switch and pair of level shifters. The power
+clean clone's `.ci/run` at commit 6dee862, where the sixteen cells share one
+pump node, enable switch and pair of level shifters, and the ff settling run
+stops 720 ns after the close. The power
 figure holds the core alone, without the duty corrector and spine driver,
 which are not built yet. The jitter is an estimate from simulated
 sensitivities and device noise, since ngspice has no periodic noise analysis
@@ -115,7 +116,7 @@ The commands below cover the work. All need the tools of Section 4.
 | Command | What it does |
 |---|---|
 | `make test` | Builds the logic libraries, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. |
-| `make loop` | Runs the settling run and the ten-cycle run at tt and draws doc/plots/lock_transient.png from the settling run (about 105 CPU minutes on a busy machine). |
+| `make loop` | Runs the settling run and the ten-cycle run at tt and draws doc/plots/lock_transient.png from the settling run (about 110 CPU minutes). |
 | `make loop-whole` | Runs the whole transistor loop at tt until settled plus 100 cycles (about 80 minutes of CPU). |
 | `make loop-swap` | Runs the settling run at N = 9.6 with swapping. |
 | `make behavioural` | Runs the behavioural loop with the real logic. |
