@@ -115,7 +115,7 @@ The commands below cover the work. All need the tools of Section 4.
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds the logic libraries, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. |
+| `make test` | Builds the logic libraries, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (about 450 CPU minutes, 113 minutes of wall time on 8 cores at commit 6dee862). |
 | `make loop` | Runs the settling run and the ten-cycle run at tt and draws doc/plots/lock_transient.png from the settling run (about 110 CPU minutes). |
 | `make loop-whole` | Runs the whole transistor loop at tt until settled plus 100 cycles (about 80 minutes of CPU). |
 | `make loop-swap` | Runs the settling run at N = 9.6 with swapping. |
