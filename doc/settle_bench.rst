@@ -118,12 +118,14 @@ kit buffer and the two flops switch in every oscillator cycle, and the
 retimer must run on transistors.
 
 The closed run lasts 800 ns at tt and ss and 720 ns at ff, the settling
-time and the last 100 cycles with 28 ns (tt) and 40 ns (ff) to spare. Its
+time and the last 100 cycles with 28 ns (tt) and 36 ns (ff) to spare. Its
 decks keep only the vectors that the bench reads, where ngspice would keep
 every node at every step (about 7 GB in the ff run), and the tt alignment
-deck ran 5 % faster with an unchanged waveform. The bench runs its tuning
-points, divider fit, bias runs and cell currents side by side, which
-shortens its wall time but not its CPU time.
+deck ran 5 % faster with an unchanged waveform (two runs of the deck of CI
+at commit a617ab0 on an idle machine). The bench runs its tuning points,
+divider fit, bias runs and cell currents side by side, which shortens its
+wall time but not its CPU time, and takes the tuning point at vctrl from
+the search's last run.
 
 The pump's shared node and level shifters took 107 devices out of the run,
 and with the current tolerance the run takes 5 % fewer Newton iterations a

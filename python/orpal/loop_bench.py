@@ -317,8 +317,9 @@ def save_lines(columns, per_line=6):
     """A .save card for the columns that a run writes out.
 
     Only these vectors are kept, instead of every node at every step: the
-    ff settling run held about 7 GB of them, and the tt alignment deck ran
-    5 % faster with the card, its waveform unchanged.
+    ff settling run of CI at commit a617ab0 held about 7 GB of them, and
+    its tt alignment deck ran 5 % faster with the card, its waveform
+    unchanged.
     """
     columns = list(columns)
     lines = [".save " + " ".join(columns[:per_line])]
@@ -710,7 +711,11 @@ def oscillator_frequency(corner, band, vctrl, folder, cost=None):
 
 
 def find_band_and_vctrl(corner, setup, folder, log, cost=None):
-    """Binary band search at mid-window, then a secant on vctrl, as the logic would."""
+    """Binary band search at mid-window, then a secant on vctrl, as the logic would.
+
+    Returns the band, vctrl and the frequency measured there (None where
+    the setup gives vctrl, so that nothing was measured at it).
+    """
     target = setup.target_hz
     middle = 0.35
     if setup.band is None:
@@ -728,7 +733,7 @@ def find_band_and_vctrl(corner, setup, folder, log, cost=None):
         band = setup.band
 
     if setup.vctrl is not None:
-        return band, setup.vctrl
+        return band, setup.vctrl, None
     v0, v1 = middle - 0.03, middle + 0.03
     f0 = oscillator_frequency(corner, band, v0, folder, cost)
     f1 = oscillator_frequency(corner, band, v1, folder, cost)
@@ -746,7 +751,7 @@ def find_band_and_vctrl(corner, setup, folder, log, cost=None):
             break
     if not 0.2 <= v1 <= 0.5:
         raise BenchError(f"band {band} needs vctrl = {v1:.3f} V, outside the control window")
-    return band, v1
+    return band, v1, f1
 
 
 # ----------------------------------------------------------------------------
@@ -859,7 +864,7 @@ def prepare_start(corner, setup, folder, log, cost):
     every later run repeats exactly, so moving the reference edges after the
     close edge sets the starting phase error of those runs.
     """
-    band, vctrl = find_band_and_vctrl(corner, setup, folder, log, cost)
+    band, vctrl, _ = find_band_and_vctrl(corner, setup, folder, log, cost)
     log(f"start state: band {band}, vctrl {vctrl:.4f} V")
     current, initial = bias_state(corner, vctrl, folder, cost)
     log(f"unit cell current {current * 1e6:.3f} uA")

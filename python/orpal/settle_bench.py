@@ -61,10 +61,13 @@ TUNING_OFFSETS = (-0.06, -0.03, 0.0, 0.03, 0.06)
 
 
 def fit_oscillator(corner, setup, folder, log, cost):
-    band, vctrl = find_band_and_vctrl(corner, setup, folder, log, cost)
+    band, vctrl, found = find_band_and_vctrl(corner, setup, folder, log, cost)
 
-    # The tuning points run side by side, each in a folder of its own
+    # The tuning points run side by side, each in a folder of its own. The
+    # search has already measured the one at vctrl.
     def tune(index):
+        if TUNING_OFFSETS[index] == 0.0 and found is not None:
+            return found, Cost()
         points = folder / f"tuning{index}"
         write_spiceinit(points)
         own = Cost()
@@ -307,11 +310,11 @@ def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
 REF_DELAY_NS = 0.5
 SETTLE_AVERAGE = 20
 
-# Closed run: the settling time, then the last 100 cycles (400 ns). The
-# loop settled after 372, 324 and 280 ns at tt, ss and ff in CI at commit
-# a617ab0, so tt keeps 28 ns to spare and ff, whose steps are the shortest,
-# stops at 40 ns to spare. ss keeps the tt length, because its frequency
-# error still drifts by a few ppm after 700 ns.
+# Closed run: the settling time, then the last 100 cycles (400 ns). In CI
+# at commit 6dee862 the loop settled after 372, 324 and 284 ns at tt, ss
+# and ff, so tt keeps 28 ns to spare and ff, whose steps are the shortest,
+# 36 ns. ss keeps the tt length, because its frequency error still drifts
+# (-6.4 ppm over the last 100 cycles at 700 ns, -2.3 ppm at 800 ns).
 CLOSED_NS = {"tt": 800.0, "ss": 800.0, "ff": 720.0}
 
 
