@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/orpal.toml
 LOOPDIR := $(BUILD)/loop
-.PHONY: all test pytest signoff loop loop-whole loop-swap behavioural clean
+.PHONY: all test pytest signoff loop loop-whole loop-swap behavioural crossings clean
 
 all: test
 
@@ -82,6 +82,14 @@ loop-swap: cosim
 
 behavioural: cosim
 	$(PYTHON) sim/behavioural/run_loop.py
+
+# ----------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ----------------------------------------------------------------------------
+
+# Each block bench at the crossings; writes doc/crossings.rst
+crossings:
+	$(PYTHON) python/orpal/crossings.py --out $(BUILD)/crossings $(if $(BENCHES),$(addprefix --bench ,$(BENCHES)))
 
 clean:
 	rm -rf $(BUILD)
