@@ -112,7 +112,7 @@ def run_one(bench, crossing, folder):
     cpu = usage.ru_utime + usage.ru_stime
     done = subprocess.CompletedProcess(command, process.returncode, log.read_text(), "")
     last = (done.stdout.strip().splitlines() or [""])[-1]
-    if done.returncode != 0 or "SIGNOFF ERROR" in done.stdout:
+    if "SIGNOFF ERROR" in done.stdout:
         return Result(bench, crossing, [], error=f"run failed (exit {done.returncode}): {last}",
                       cpu_s=cpu)
     try:
@@ -120,7 +120,9 @@ def run_one(bench, crossing, folder):
     except CrossingError as error:
         return Result(bench, crossing, [], error=str(error), cpu_s=cpu)
     if not rows:
-        return Result(bench, crossing, [], error="run printed no row", cpu_s=cpu)
+        return Result(bench, crossing, [], error=f"run printed no row (exit {done.returncode})",
+                      cpu_s=cpu)
+    # A missed or unmeasured row makes signoff sim exit 1; the rows say which
     return Result(bench, crossing, rows, cpu_s=cpu)
 
 
@@ -224,7 +226,8 @@ def main(argv=None):
         for row, status, rest in result.missed:
             print(f"    {row} {status}: {rest}")
     write_report(load(folder), pathlib.Path(args.report), folder)
-    failed = [result for result in results if result.error and not result.error.startswith("not run")]
+    failed = [result for result in results
+              if result.missed or (result.error and not result.error.startswith("not run"))]
     return 1 if failed else 0
 
 
