@@ -8,6 +8,11 @@ RTL_INCLUDES := rtl/gain_lut_table.svh
 COSIM_DIR    := $(BUILD)/cosim
 COSIM_LIB    := $(COSIM_DIR)/orpal_loop_cosim.so
 
+LOGIC_SOURCES := $(filter-out rtl/orpal_loop_cosim.sv,$(RTL_SOURCES)) \
+                 rtl/regs.sv rtl/sequencer.sv rtl/vco_counter.sv rtl/band_search.sv \
+                 rtl/loop_release.sv rtl/lock_detect.sv rtl/track.sv rtl/word_ramp.sv \
+                 rtl/duty_trim.sv rtl/orpal_logic.sv
+
 .PHONY: cosim cosim-smoke gain-lut logic-lint logic-test
 
 cosim: $(COSIM_LIB)
@@ -33,6 +38,7 @@ gain-lut:
 
 logic-lint:
 	verilator --lint-only -Wall -Irtl --top-module orpal_loop_cosim $(RTL_SOURCES)
+	verilator --lint-only -Wall -Irtl --top-module orpal_logic $(LOGIC_SOURCES)
 
 logic-test:
 	$(PYTHON) -m pytest -q tests/test_logic.py
