@@ -12,8 +12,10 @@ LOGIC_SOURCES := $(filter-out rtl/orpal_loop_cosim.sv,$(RTL_SOURCES)) \
                  rtl/regs.sv rtl/sequencer.sv rtl/vco_counter.sv rtl/band_search.sv \
                  rtl/loop_release.sv rtl/lock_detect.sv rtl/track.sv rtl/word_ramp.sv \
                  rtl/duty_trim.sv rtl/orpal_logic.sv
+LOGIC_COSIM_DIR := $(BUILD)/cosim_logic
+LOGIC_COSIM_LIB := $(LOGIC_COSIM_DIR)/orpal_logic_cosim.so
 
-.PHONY: cosim cosim-smoke gain-lut logic-lint logic-test
+.PHONY: cosim cosim-smoke cosim-logic gain-lut logic-lint logic-test
 
 cosim: $(COSIM_LIB)
 
@@ -29,6 +31,18 @@ $(COSIM_LIB): $(RTL_SOURCES) $(RTL_INCLUDES)
 	    < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 
+# The whole logic top, built the same way into a library of its own
+cosim-logic: $(LOGIC_COSIM_LIB)
+
+$(LOGIC_COSIM_LIB): $(LOGIC_SOURCES) rtl/orpal_logic_cosim.sv $(RTL_INCLUDES)
+	rm -rf $(LOGIC_COSIM_DIR)
+	mkdir -p $(LOGIC_COSIM_DIR)
+	ln -s $(CURDIR)/rtl/orpal_logic_cosim.sv $(LOGIC_COSIM_DIR)/orpal_logic_cosim.v
+	cd $(LOGIC_COSIM_DIR) && ngspice vlnggen -- --top-module orpal_logic_cosim --build-jobs 2 \
+	    -I$(CURDIR)/rtl orpal_logic_cosim.v $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) \
+	    < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(LOGIC_COSIM_DIR)/vlnggen.log; exit 1; }
+
 cosim-smoke: $(COSIM_LIB)
 	sed 's|\$$ROOT|$(CURDIR)|g' tests/cases/cosim_smoke.sp > $(COSIM_DIR)/cosim_smoke.sp
 	cd $(COSIM_DIR) && ngspice -b cosim_smoke.sp
@@ -39,6 +53,8 @@ gain-lut:
 logic-lint:
 	verilator --lint-only -Wall -Irtl --top-module orpal_loop_cosim $(RTL_SOURCES)
 	verilator --lint-only -Wall -Irtl --top-module orpal_logic $(LOGIC_SOURCES)
+	verilator --lint-only -Wall -Irtl --top-module orpal_logic_cosim $(LOGIC_SOURCES) \
+	    rtl/orpal_logic_cosim.sv
 
 logic-test:
 	$(PYTHON) -m pytest -q tests/test_logic.py
