@@ -44,6 +44,8 @@ module band_search (
     logic [4:0] cycle;
     logic       gate;
     logic [9:0] count;
+    logic [9:0] count_start;
+    logic [9:0] cycles;
     logic       keep;
     logic       decide;
 
@@ -62,8 +64,9 @@ module band_search (
     // A step sets the trial bit, waits SETTLE_CYCLES, gates the counter for
     // COUNT_CYCLES and takes the count three cycles later, once the Gray
     // code has passed both reference flops. The bit is kept while the VCO
-    // is not fast, count <= 16*N with N = word/2^20.
-    assign keep   = {count, 16'd0} <= {2'd0, word};
+    // is not fast, cycles <= 16*N with N = word/2^20.
+    assign cycles = count - count_start;
+    assign keep   = {cycles, 16'd0} <= {2'd0, word};
     assign decide = running && cycle == STEP_CYCLES - 5'd1;
 
     logic [4:0] outside;
@@ -76,15 +79,16 @@ module band_search (
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            running    <= 1'b0;
-            done       <= 1'b0;
-            bit_index  <= 3'd5;
-            cycle      <= '0;
-            gate       <= 1'b0;
-            band       <= BAND_MID;
-            last_count <= '0;
-            band_step  <= 1'b0;
-            end_fail   <= 1'b0;
+            running     <= 1'b0;
+            done        <= 1'b0;
+            bit_index   <= 3'd5;
+            cycle       <= '0;
+            gate        <= 1'b0;
+            band        <= BAND_MID;
+            last_count  <= '0;
+            count_start <= '0;
+            band_step   <= 1'b0;
+            end_fail    <= 1'b0;
         end else begin
             band_step <= 1'b0;
             end_fail  <= 1'b0;
@@ -106,8 +110,10 @@ module band_search (
                 cycle <= decide ? 5'd0 : cycle + 5'd1;
                 gate  <= cycle >= SETTLE_CYCLES - 5'd1
                          && cycle < SETTLE_CYCLES + COUNT_CYCLES - 5'd1;
+                if (cycle == SETTLE_CYCLES - 5'd1)
+                    count_start <= count;
                 if (decide) begin
-                    last_count <= count;
+                    last_count <= cycles;
                     if (!keep)
                         band[bit_index] <= 1'b0;
                     if (bit_index == 3'd0) begin
@@ -147,10 +153,13 @@ module band_search (
             outside    <= '0;
             outside_hi <= 1'b0;
             holdoff    <= '0;
-        end else if (!stepping || step_due) begin
+        end else if (!stepping) begin
             outside    <= '0;
             outside_hi <= 1'b0;
             holdoff    <= '0;
+        end else if (step_due) begin
+            outside <= '0;
+            holdoff <= 7'd1;
         end else begin
             if (holdoff != STEP_HOLDOFF)
                 holdoff <= holdoff + 7'd1;

@@ -77,6 +77,7 @@ module sequencer (
     logic        next_closed;
     logic        armed;
     logic        next_armed;
+    logic        trimmed;
     logic [11:0] waited;
 
     assign loop_closed = state == LOCK || state == TRIM || state == RUN;
@@ -104,7 +105,7 @@ module sequencer (
                         next_rerun = 1'b0;
                     end
             CLOSE:  if (count == CLOSE_CYCLES - 12'd1) next = LOCK;
-            LOCK:   if (locked) next = trim_en && !trim_ovr_en ? TRIM : RUN;
+            LOCK:   if (locked) next = trim_en && !trim_ovr_en && !trimmed ? TRIM : RUN;
             TRIM:   if (lost && relock_en)
                         next = LOCK;
                     else if (trim_done)
@@ -168,6 +169,7 @@ module sequencer (
             rerun         <= 1'b0;
             armed         <= 1'b0;
             waited        <= '0;
+            trimmed       <= 1'b0;
             lock          <= 1'b0;
             loss_event    <= 1'b0;
             bias_en       <= 1'b0;
@@ -189,6 +191,12 @@ module sequencer (
             rerun      <= next_rerun;
             armed      <= next_armed;
             waited     <= next_armed && armed ? waited + 12'd1 : 12'd0;
+
+            // The trim search runs once a calibration, so relocks keep the code
+            if (next == PRESET || next == RESET)
+                trimmed <= 1'b0;
+            else if (state == TRIM && next == RUN)
+                trimmed <= 1'b1;
             lock       <= next_lock;
             loss_event <= lost || (lock && loop_closed && false_lock);
 

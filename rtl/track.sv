@@ -59,10 +59,10 @@ module track (
                 outside <= '0;
                 if (outside_hi && trk != 8'd255) begin
                     trk     <= trk + 8'd1;
-                    holdoff <= '0;
+                    holdoff <= 10'd1;
                 end else if (!outside_hi && trk != 8'd0) begin
                     trk     <= trk - 8'd1;
-                    holdoff <= '0;
+                    holdoff <= 10'd1;
                 end
             end
         end

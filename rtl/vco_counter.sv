@@ -14,7 +14,6 @@ module vco_counter (
 
     logic       gate_meta;
     logic       gate_vco;
-    logic       gate_last;
     logic [9:0] binary;
     logic [9:0] binary_next;
     logic [9:0] gray;
@@ -26,23 +25,21 @@ module vco_counter (
     // ------------------------------------------------------------------------
 
     // Counts the VCO edges at which the resynchronized gate is high. Both
-    // ends of the gate pass the same two flops, so the count is the number
-    // of VCO edges inside the gate to within one.
-    assign binary_next = !gate_vco ? binary
-                       : !gate_last ? 10'd1
-                       : binary + 10'd1;
+    // ends of the gate pass the same two flops, so the count grows by the
+    // number of VCO edges inside the gate to within one. It is never cleared,
+    // so its Gray code changes by one bit a VCO cycle, and the reference side
+    // takes the difference of the counts before and after the gate.
+    assign binary_next = gate_vco ? binary + 10'd1 : binary;
 
     always_ff @(posedge ck_vco or negedge rst_n) begin
         if (!rst_n) begin
             gate_meta <= 1'b0;
             gate_vco  <= 1'b0;
-            gate_last <= 1'b0;
             binary    <= '0;
             gray      <= '0;
         end else begin
             gate_meta <= gate;
             gate_vco  <= gate_meta;
-            gate_last <= gate_vco;
             binary    <= binary_next;
             gray      <= binary_next ^ (binary_next >> 1);
         end
