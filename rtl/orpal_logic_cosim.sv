@@ -1,15 +1,22 @@
 // ----------------------------------------------------------------------------
-// orpal_logic_cosim.sv    loop logic top with one vector each way
+// orpal_logic_cosim.sv    loop logic top in vectors for d_cosim
 // ----------------------------------------------------------------------------
 
 `timescale 1ps/1ps
 
+// The shim of vlnggen sets and reads port bits through a 32-bit int, so no
+// port may be wider than 32 bits. The logic's ports therefore go in two input
+// and three output vectors. vlnggen lists vectors of up to 16 bits ahead of
+// wider ones, and the ports are declared here in the order it gives them.
+
 module orpal_logic_cosim (
-    input  logic [33:0] din,
-    output logic [63:0] dout
+    input  logic [11:0] din_analog,
+    input  logic [20:0] din_port,
+    output logic [15:0] dout_read,
+    output logic [31:0] dout_loop,
+    output logic [20:0] dout_codes
 );
 
-    logic [15:0] reg_rdata;
     logic        bias_en;
     logic        osc_en;
     logic        preset;
@@ -29,22 +36,22 @@ module orpal_logic_cosim (
     logic        cal_fail;
 
     orpal_logic core (
-        .\ref      (din[0]),
-        .ck_vco    (din[1]),
-        .rst_n     (din[2]),
-        .reg_we    (din[3]),
-        .reg_addr  (din[7:4]),
-        .reg_wdata (din[23:8]),
-        .reg_rdata (reg_rdata),
-        .pa        (din[24]),
-        .pb        (din[25]),
-        .up_a      (din[26]),
-        .dn_a      (din[27]),
-        .up_b      (din[28]),
-        .dn_b      (din[29]),
-        .mon_hi    (din[30]),
-        .mon_lo    (din[31]),
-        .duty_hi   (din[32]),
+        .\ref      (din_analog[0]),
+        .ck_vco    (din_analog[1]),
+        .rst_n     (din_analog[2]),
+        .reg_we    (din_port[0]),
+        .reg_addr  (din_port[4:1]),
+        .reg_wdata (din_port[20:5]),
+        .reg_rdata (dout_read),
+        .pa        (din_analog[3]),
+        .pb        (din_analog[4]),
+        .up_a      (din_analog[5]),
+        .dn_a      (din_analog[6]),
+        .up_b      (din_analog[7]),
+        .dn_b      (din_analog[8]),
+        .mon_hi    (din_analog[9]),
+        .mon_lo    (din_analog[10]),
+        .duty_hi   (din_analog[11]),
         .bias_en   (bias_en),
         .osc_en    (osc_en),
         .preset    (preset),
@@ -64,13 +71,8 @@ module orpal_logic_cosim (
         .cal_fail  (cal_fail)
     );
 
-    // The shim of vlnggen takes vectors of 64 bits at most, so the read data
-    // comes out 11 bits at a time and din[33] picks the upper bits.
-    logic [10:0] read_field;
-
-    assign read_field = din[33] ? {6'd0, reg_rdata[15:11]} : reg_rdata[10:0];
-
-    assign dout = {read_field, cal_fail, lock, trim_half, trim, trk_fast, trk, band, osc_en,
-                   bias_en, preset, cp_en, pfd_rst_n, div_rst_n, nint_q, swap, carry, sel};
+    assign dout_loop  = {trim_half, cal_fail, lock, trk_fast, osc_en, bias_en, preset, cp_en,
+                         pfd_rst_n, div_rst_n, nint_q, swap, carry, sel};
+    assign dout_codes = {trim, trk, band};
 
 endmodule
