@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tests" / "cases" / "logic_units_tb.sv"
 
 # Checks each testbench must report
-CHECKS = {"tb_vco_counter": 12, "tb_lock_detect": 8, "tb_sequence": 40}
+CHECKS = {"tb_vco_counter": 12, "tb_lock_detect": 8, "tb_sequence": 43}
 
 # One slip a designer could make in each module, which its testbench must find
 MUTATIONS = {

@@ -368,6 +368,16 @@ module tb_sequence;
     always @(negedge ref_clk)
         cycle++;
 
+    // First lock, in cycles from the release of reset
+    int first_lock;
+
+    initial begin
+        wait (rst_n === 1'b1);
+        first_lock = cycle;
+        wait (lock === 1'b1);
+        first_lock = cycle - first_lock;
+    end
+
     // Release times of the first closing
     realtime div_release;
     realtime pfd_release;
@@ -490,6 +500,7 @@ module tb_sequence;
         expect_value("LOCK cycles", lock_cycles, 65);
         expect_value("TRIM cycles", trim_cycles, 226);
         expect_value("trim after search", trim, 89);
+        expect_value("lock from reset release", first_lock, 300);
 
         // Divider on the first VCO edge after a rising edge, PFDs 2 ns later
         expect_value("div_rst_n within a VCO period of the rising edge",
@@ -585,6 +596,16 @@ module tb_sequence;
         expect_value("band at FAIL", band, 0);
         reg_addr = 4'd11;
         #1 expect_value("COUNTS band steps", reg_rdata[15:8], 7);
+
+        // Band override: no search, the band follows BAND_OVR
+        write(4'd5, 16'd20);
+        write(4'd0, 16'h037f);
+        write_word(15, 'h9999a);
+        wait_state(4, 100, cycles);
+        wait_state(5, 10, cycles);
+        expect_value("SEARCH cycles with override", cycles, 2);
+        expect_value("band with override", band, 20);
+        write(4'd0, 16'h033f);
 
         // No lock: FAIL 2500 cycles after the search
         write_word(12, 'h4cccd);
