@@ -215,7 +215,7 @@ its locked phase lies 0.1 Tvco away from that of the cancelled loop.
 A code applied one reference cycle late or early raises the phase wander to
 126 ps and 128 ps, 12 times the cancelled figure and more than the
 uncancelled one, because the code then follows the residue of the wrong edge.
-This confirms the latency given in "ORPAL loop logic", Section 2. The code
+This confirms the latency given in "ORPAL loop logic", Section 8. The code
 made from the residue of falling edge k must reach the cells at rising edge
 k+2, and the logic does so.
 

@@ -6,8 +6,9 @@ ORPAL loop logic
 =========
 
 The loop logic dithers the divider and sets the charge-pump cells each
-reference cycle. A 20-bit accumulator with its LSB held high gives the carry
-to the divider (M = nint + carry). Its residue, with the gain LUT's first
+reference cycle, and it runs the synthesizer from reset to lock and keeps it
+there. A 20-bit accumulator with its LSB held high gives the carry to the
+divider (M = nint + carry). Its residue, with the gain LUT's first
 difference added, drives a first-order Sigma-Delta that sets the count m of
 late-path cells, 4 to 12. Data-weighted averaging (DWA) rotates the m cells
 over the 16, and a 28-bit LFSR swaps the two paths, with every select
@@ -15,11 +16,20 @@ inverted while the swap is high. The design follows Meninger and Perrott,
 "A Fractional-N Frequency Synthesizer Architecture Utilizing a Mismatch
 Compensated PFD/DAC Structure", Sections II, II-A and II-B.
 
-The logic is synthesisable SystemVerilog in rtl/, one module a file. Every
-register acts on the rising edge of clk, which is the inverted reference, so
-all outputs change just after the reference's falling edge, 2 ns away from the
-PFDs and the divider's terminal count. Reset (rst_n low) is asynchronous and
-clears every register to the value in Section 4.
+Around this loop core, a sequencer takes the synthesizer through bias,
+oscillator start, preset of the loop filter, band search, closing of the loop
+and lock, then trims the spine duty and keeps the loop in run. A register
+block holds the controls and the divider word, and the word takes effect only
+through its shadow copy.
+
+The logic is synthesisable SystemVerilog in rtl/, one module a file, with
+orpal_logic as its top. Almost every register acts on the falling edge of the
+reference, so that all outputs change 2 ns away from the PFDs and the
+divider's terminal count. The lock window and the PFD outputs are sampled on
+the rising edge, and the VCO-cycle counter of the band search and the
+divider's release flop run on the VCO clock. Reset (rst_n low) is
+asynchronous and clears every register of every module to the value given in
+Section 10.
 
 The modules are listed below.
 
@@ -55,12 +65,660 @@ The modules are listed below.
      - rtl/loop_logic.sv
      - the modules above and the nint register
      - 4
+   * - regs
+     - rtl/regs.sv
+     - register port, staging and shadow word, search word, status
+     - 113
+   * - sequencer
+     - rtl/sequencer.sv
+     - states, cycle counts, lock, failure and module enables
+     - 46
+   * - band_search
+     - rtl/band_search.sv
+     - binary band search, band steps before lock
+     - 52
+   * - vco_counter
+     - rtl/vco_counter.sv
+     - VCO cycles in a gate, Gray handover to the reference
+     - 42
+   * - loop_release
+     - rtl/loop_release.sv
+     - divider and PFD release when the loop closes
+     - 4
+   * - lock_detect
+     - rtl/lock_detect.sv
+     - lock window, loss of lock, false-lock signature
+     - 36
+   * - track
+     - rtl/track.sv
+     - tracking DAC code from the vctrl monitor
+     - 24
+   * - word_ramp
+     - rtl/word_ramp.sv
+     - ramp of the divider word, swap hold
+     - 25
+   * - duty_trim
+     - rtl/duty_trim.sv
+     - successive approximation and tracking of the duty trim
+     - 21
+   * - orpal_logic
+     - rtl/orpal_logic.sv
+     - the top, vctrl monitor samples
+     - 2
    * - orpal_loop_cosim
      - rtl/orpal_loop_cosim.sv
-     - one input and one output vector for d_cosim
+     - loop_logic in one input and one output vector for d_cosim
+     - 0
+   * - orpal_logic_cosim
+     - rtl/orpal_logic_cosim.sv
+     - orpal_logic in vectors of at most 32 bits for d_cosim
      - 0
 
-2. Latency
+2. Ports
+========
+
+The ports of orpal_logic are listed below. The reference port is declared as
+the escaped identifier ``\ref``, because ref is a keyword of SystemVerilog.
+Its name in the netlist and to VPI is ref, so a cocotb bench reaches it as
+``dut.ref``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 62
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - ref
+     - in
+     - 1
+     - 250 MHz reference
+   * - ck_vco
+     - in
+     - 1
+     - VCO clock (ck_div)
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - reg_we
+     - in
+     - 1
+     - register write strobe, taken on the falling reference edge
+   * - reg_addr
+     - in
+     - 4
+     - register address
+   * - reg_wdata
+     - in
+     - 16
+     - write data
+   * - reg_rdata
+     - out
+     - 16
+     - read data of reg_addr, combinational from the registers
+   * - pa, pb
+     - in
+     - 1 each
+     - retimer outputs, sampled on the rising reference edge
+   * - up_a, dn_a, up_b, dn_b
+     - in
+     - 1 each
+     - PFD outputs of the path fed by pa (a) and by pb (b), sampled on the
+       rising reference edge
+   * - mon_hi, mon_lo
+     - in
+     - 1 each
+     - vctrl above 0.45 V, vctrl below 0.25 V, sampled on the falling edge
+   * - duty_hi
+     - in
+     - 1
+     - spine duty above 50 %, two-flop synchronized
+   * - bias_en
+     - out
+     - 1
+     - bias generator enable
+   * - osc_en
+     - out
+     - 1
+     - oscillator enable
+   * - preset
+     - out
+     - 1
+     - loop-filter preset to vmid (0.35 V)
+   * - cp_en
+     - out
+     - 1
+     - charge-pump cells enabled, high while the PFDs are released
+   * - band
+     - out
+     - 6
+     - oscillator band, frequency rising with the code
+   * - trk
+     - out
+     - 8
+     - tracking DAC code, frequency rising with the code, mid-scale 128
+   * - trk_fast
+     - out
+     - 1
+     - bypass of the tracking DAC's RC, high in PRESET and SEARCH
+   * - div_rst_n
+     - out
+     - 1
+     - release of the divider, delay cell and retimers, from one flop on
+       the VCO clock
+   * - pfd_rst_n
+     - out
+     - 1
+     - release of both PFDs, from one flop on the falling reference edge
+   * - nint_q
+     - out
+     - 4
+     - divider integer word
+   * - carry
+     - out
+     - 1
+     - divider carry
+   * - sel
+     - out
+     - 16
+     - cell selects, 1 puts the cell on the late path b
+   * - swap
+     - out
+     - 1
+     - path swap to the muxes
+   * - trim
+     - out
+     - 7
+     - duty trim code, duty rising with the code
+   * - trim_half
+     - out
+     - 1
+     - half a trim step added in the corrector, during the last decision
+       of the trim search only
+   * - lock
+     - out
+     - 1
+     - lock status
+   * - cal_fail
+     - out
+     - 1
+     - calibration failure status
+
+3. Registers
+============
+
+The registers are 16 bits wide and are written on the falling reference edge
+while reg_we is high. Reads of the addresses not listed return 0. The
+register map is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 36 8 34
+
+   * - Addr
+     - Name
+     - Bits
+     - Access
+     - Reset
+   * - 0
+     - CTRL
+     - 9:0, see the next table
+     - rw
+     - 0x033F
+   * - 1
+     - NINT
+     - 3:0 staged nint
+     - rw
+     - 15
+   * - 2
+     - FRAC_LO
+     - 15:0 staged frac[15:0]
+     - rw
+     - 0x999A
+   * - 3
+     - FRAC_HI
+     - 3:0 staged frac[19:16]
+     - rw
+     - 0x9
+   * - 4
+     - APPLY
+     - a write of any value copies the staging word into the shadow word
+     - w
+     - reads 0
+   * - 5
+     - BAND_OVR
+     - 5:0 band override
+     - rw
+     - 32
+   * - 6
+     - TRIM_OVR
+     - 6:0 trim override
+     - rw
+     - 64
+   * - 8
+     - STATUS
+     - 3:0 state, 4 lock, 5 loss, 6 cal_fail, 7 trk_end, 8 false_lock_seen
+     - r
+     - 0
+   * - 9
+     - BAND_TRIM
+     - 5:0 band, 14:8 trim
+     - r
+     - 0x4020
+   * - 10
+     - TRACK
+     - 7:0 trk
+     - r
+     - 128
+   * - 11
+     - COUNTS
+     - 7:0 losses of lock, 15:8 band steps, both saturating at 255
+     - r
+     - 0
+   * - 12
+     - SEARCH
+     - 9:0 VCO cycles counted in the last search step
+     - r
+     - 0
+
+The shadow word resets to the staging word's reset value, N = 15.6 (nint 15,
+frac 0x9999A), so the loop starts and locks from reset with no write. The
+fields of CTRL are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 76
+
+   * - Bit
+     - Field
+     - Function when set
+   * - 0
+     - enable
+     - runs the sequence, and low holds it in RESET
+   * - 1
+     - cancel_en
+     - m = 4 + q, and m = 8 when clear
+   * - 2
+     - lut_en
+     - gain LUT correction
+   * - 3
+     - dwa_en
+     - DWA rotation, and the m lowest cells when clear
+   * - 4
+     - swap_en
+     - path swap from the LFSR while lock is high (Section 6.5)
+   * - 5
+     - relock_en
+     - a loss of lock in RUN or TRIM returns to LOCK
+   * - 6
+     - band_ovr_en
+     - band = BAND_OVR, no search and no band steps
+   * - 7
+     - trim_ovr_en
+     - trim = TRIM_OVR, no trim search and no trim tracking
+   * - 8
+     - track_en
+     - tracking code stepped in LOCK and RUN
+   * - 9
+     - trim_en
+     - trim search in TRIM and trim tracking in RUN
+
+The status fields behave as follows. loss is set at every loss of lock and
+cleared by a write to APPLY. false_lock_seen is set when the false-lock
+signature has been seen for 8 cycles and is cleared only by reset. trk_end
+is high while trk is 0 or 255. Both counts are cleared only by reset, and the
+count of band steps holds the steps taken before lock (Section 6.2).
+
+4. Sequence
+===========
+
+4.1 States
+----------
+
+The sequencer moves through the states below on the falling reference edge.
+The cycle counts are reference cycles (4 ns) and are localparams of
+rtl/sequencer.sv, rtl/band_search.sv, rtl/lock_detect.sv, rtl/track.sv and
+rtl/duty_trim.sv. The measured count is the time spent in the state in the
+testbench tb_sequence, with the reference inside the window from the first
+edge after the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 46 14 24
+
+   * - Code
+     - State
+     - Outputs and action
+     - Cycles
+     - Leaves for
+   * - 0
+     - RESET
+     - everything off, divider and PFDs in reset
+     - while enable is low
+     - BIAS
+   * - 1
+     - BIAS
+     - bias_en
+     - 8
+     - OSC_ON
+   * - 2
+     - OSC_ON
+     - bias_en, osc_en
+     - 8
+     - PRESET
+   * - 3
+     - PRESET
+     - preset, trk = 128, trk_fast
+     - 50
+     - SEARCH, or FAIL for nint < 9
+   * - 4
+     - SEARCH
+     - preset, trk = 128, trk_fast, six search steps (Section 6.1)
+     - 164
+     - CLOSE
+   * - 5
+     - CLOSE
+     - loop open for 2 cycles, then the release (Section 5.1)
+     - 4
+     - LOCK
+   * - 6
+     - LOCK
+     - loop closed, band steps, tracking, lock count
+     - 65 or more
+     - TRIM after the first lock of a calibration, else RUN
+   * - 7
+     - TRIM
+     - lock high, trim search
+     - 226
+     - RUN
+   * - 8
+     - RUN
+     - lock high, tracking, trim tracking, swap
+     - -
+     - LOCK on a loss with relock_en
+   * - 9
+     - FAIL
+     - cal_fail, bias and oscillator on, loop open, preset off
+     - -
+     - PRESET on APPLY
+
+In CLOSE, preset stays high until the release, except in a rerun after a
+false lock. From reset with the reset word, lock is declared 300 cycles
+(1.2 µs) after reset is released, plus the time the loop takes to bring the
+reference into the window.
+
+4.2 Events in every state
+-------------------------
+
+The rules below override the table of Section 4.1, in the order given, so
+the last rule that applies wins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Event
+     - Action
+   * - false-lock signature for 8 cycles in LOCK, TRIM or RUN
+     - CLOSE, rerun with vctrl kept (no preset), lock low
+   * - end-band failure in LOCK (Section 6.2)
+     - FAIL
+   * - no lock 2500 cycles (10 µs) after the search
+     - FAIL
+   * - APPLY in PRESET, SEARCH or FAIL
+     - PRESET
+   * - APPLY in CLOSE, LOCK, TRIM or RUN with a far word
+     - PRESET
+   * - enable low
+     - RESET
+
+The time-out runs from the end of the search until the first lock of that
+calibration, through any rerun of the closing, and is not armed after a
+relock. A false-lock rerun while lock is high counts as a loss of lock.
+
+4.3 Word changes
+----------------
+
+A write to APPLY copies the staging word into the shadow word on the same
+edge. The 24-bit word {nint, frac} is compared with the word of the last
+band search, which is taken from the shadow word during SEARCH and resets to
+the reset word. A word is far when it differs from that word by more than
+its 1/64 (word >> 6), or when its nint is below 9. The action depends on the
+state, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - State at APPLY
+     - Action
+   * - RESET, BIAS, OSC_ON
+     - the word is taken, the sequence goes on
+   * - PRESET, SEARCH
+     - restart at PRESET with the new word
+   * - CLOSE, LOCK, TRIM, RUN
+     - a far word restarts at PRESET, and any other word is ramped
+       (Section 6.5)
+   * - FAIL
+     - restart at PRESET
+
+A restart at PRESET runs the whole sequence from there, and PRESET fails at
+once for an nint below 9. Small changes are each compared with the word of
+the last search, so a series of them restarts the sequence once their sum
+passes 1/64.
+
+4.4 Lock and loss of lock
+-------------------------
+
+Lock is declared in LOCK when the reference has been inside [pa, pb] for 64
+rising edges in a row (Section 5.2), and it stays high in TRIM and RUN. Four
+misses in the last 16 cycles while lock is high are a loss of lock: lock goes
+low, the loss bit is set and the count of losses rises. With relock_en the
+sequencer returns to LOCK with the loop closed and vctrl kept, and declares
+lock again after 64 cycles in the window. It then goes on to RUN, since the
+trim search runs only once after each band search, unless a loss cut it
+short. Without relock_en the
+sequencer stays in RUN with lock low until a restart, or until relock_en is
+set. A loss in TRIM without relock_en lets the trim search finish, and RUN
+follows with lock low.
+
+5. Closing the loop
+===================
+
+5.1 Release
+-----------
+
+The divider, delay cell and retimers are held in reset from reset until the
+release, and both PFDs and the cells as well. The release runs as listed
+below, where edge k is the first rising reference edge after the close
+request.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Edge
+     - Event
+   * - third falling edge in CLOSE
+     - The sequencer raises its close request and drops preset.
+   * - rising edge k
+     - The release flop of loop_release takes the close request.
+   * - first VCO edge after edge k
+     - div_rst_n rises from one flop on ck_vco, so every divider, delay-cell
+       and retimer flop leaves reset on that VCO edge and the first pa and pb
+       fall near rising edge k+1.
+   * - falling edge after edge k
+     - pfd_rst_n and cp_en rise from one flop each, 2 ns after edge k, so both
+       PFDs start on the same reference edge, k+1.
+   * - next falling edge
+     - The sequencer enters LOCK and the lock detector starts to count.
+
+A rerun after a false lock drops the close request on its first edge, so
+div_rst_n falls on the VCO edge after the next rising edge and pfd_rst_n on
+the falling edge after that. Both are held for two reference cycles before the
+release above, and vctrl keeps its value because preset stays low.
+
+5.2 Lock window and false-lock signature
+----------------------------------------
+
+pa, pb, up_a, dn_a, up_b, dn_b and the swap bit are sampled together on the
+rising reference edge. The swap bit is the one the muxes held at that edge,
+set on the falling edge before it. The early phase is pa and the late phase
+pb while swap is low, and the reverse while it is high. The PFD of the early
+phase is a while swap is low and b while it is high.
+
+The reference is inside the window when the early phase is high and the late
+phase low at the rising edge. The false-lock signature is the late phase's
+PFD pumping down (its dn high) while the early phase's PFD is idle (up and dn
+both low) at the rising edge. Both results are moved to the falling edge by
+one flop, and the counts below run only in LOCK, TRIM and RUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Count
+     - Rule
+   * - lock
+     - 64 edges in a row inside the window, any miss restarts the count
+   * - loss of lock
+     - 4 or more misses among the last 16 edges
+   * - false lock
+     - 8 edges in a row with the signature, whatever relock_en says
+
+6. Calibration and tracking
+===========================
+
+6.1 Band search
+---------------
+
+The search runs one step for each band bit from bit 5 down, starting from
+band 32. A step sets its trial bit, waits 8 cycles for the oscillator to
+settle, counts VCO cycles during a gate of 16 cycles, and takes the count 3
+cycles after the gate closes, once the Gray code has passed both reference
+flops (Section 7). A step is therefore 27 cycles, and the search 162 cycles
+plus one to start and one to hand over to the sequencer. The trial bit is
+kept when the count is at most 16 N, with N = word/2^20 of the shadow word, so
+the search ends on the fastest band that is not fast at vctrl = 0.35 V.
+
+The VCO counter is never cleared, so that its Gray code changes by one bit a
+VCO cycle, also at the start of a gate. The search takes the difference of
+the counts before and after the gate, modulo 1024. The gate passes two flops
+on ck_vco at each end, so the difference is the count of VCO edges in the
+gate to within one (0.4 % at 3.9 GHz, 0.65 % at 2.4 GHz). The SEARCH register
+holds the count of the last step.
+
+With band_ovr_en set, the search is skipped (SEARCH lasts two cycles), the
+band follows BAND_OVR in every state, and no band steps are taken.
+
+6.2 Band steps before lock
+--------------------------
+
+In LOCK only, the band steps by one while vctrl stays outside the inner
+window. The monitor must report the same side for 16 falling edges in a row,
+and 64 cycles must have passed since the last step or since LOCK was entered.
+mon_hi (vctrl high, the ring slow) raises the band and mon_lo lowers it. Both
+monitor outputs high at once count as inside. A step that would pass band 63
+or band 0 is instead the end-band failure, and the sequencer goes to FAIL.
+Steps are never taken in TRIM or RUN.
+
+6.3 Tracking
+------------
+
+During PRESET and SEARCH the tracking code is held at 128 and trk_fast is
+high, so vtrk has settled before the first count. In LOCK and RUN with
+track_en set, 16 falling edges in a row on one side of the inner window step
+the code by one, up for mon_hi and down for mon_lo, and the 16 checks then
+start again. Steps are at least 625 cycles (2.5 µs) apart. The hold-off
+restarts at every preset, so the first step comes at the earliest 625 cycles
+after the search and leaves the pull-in to the band steps. At 0 or 255 the
+code stops, trk_end is set and the loop stays closed. The code is kept
+through a rerun or a relock.
+
+6.4 Duty trim
+-------------
+
+The duty rises with the trim code, and duty_hi high means the duty is too
+high. In TRIM, with trim_en set and trim_ovr_en clear, a successive
+approximation sets each bit from bit 6 down, starting from code 64. Each
+decision waits 32 cycles (DUTY_SETTLE) and then clears the trial bit if
+duty_hi is high. trim_half is high during the decision of bit 0 only, so the
+last decision is made half a step up and the result is rounded rather than
+truncated. In RUN the code then steps by one every 32 cycles, down while
+duty_hi is high and up while it is low, so it alternates between the two
+codes either side of 50 %. The search takes 7 x 32 cycles and runs once after
+each band search. With trim_ovr_en set, trim follows TRIM_OVR and TRIM is
+skipped.
+
+6.5 Word ramp and swap hold
+---------------------------
+
+The word that drives the accumulator and nint_q follows the shadow word at
+once outside CLOSE, LOCK, TRIM and RUN. In those states it moves toward the
+shadow word by at most word >> 17 LSB a cycle, which is 1.9e-3 of N a
+microsecond. A change of 1/64 of N therefore takes about 2,048 cycles (8.2 µs). The
+combined 24-bit word ramps through nint changes as one number.
+
+The swap bit follows the LFSR only while swap_en and lock are high and no
+hold is set. The hold is set by the first miss of the lock window in any
+closed-loop state and is cleared when the window has held 64 edges in a row
+again, which is the lock condition. The hold therefore stops swapping during
+a word ramp as soon as the phase leaves the window.
+
+7. Clock domains and crossings
+==============================
+
+The logic has three clock domains: the falling reference edge, the rising
+reference edge and ck_vco. Every crossing is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 50
+
+   * - Signal
+     - From, to
+     - Crossing
+   * - gate of the VCO counter
+     - falling ref, ck_vco
+     - two flops on ck_vco (vco_counter)
+   * - Gray count
+     - ck_vco, falling ref
+     - two flops on the falling edge, read 3 cycles after the gate closes,
+       when the count has stopped
+   * - close request
+     - falling ref, rising ref
+     - same clock, half-cycle path of 2 ns
+   * - release to div_rst_n
+     - rising ref, ck_vco
+     - one flop by design, so that its latency in the first divider count
+       is fixed; it resolves within one VCO period
+   * - release to pfd_rst_n, cp_en
+     - rising ref, falling ref
+     - same clock, half-cycle path of 2 ns
+   * - pa, pb, up_a, dn_a, up_b, dn_b
+     - asynchronous, rising ref
+     - one flop on the rising edge, then a second on the falling edge, a
+       synchronizer with a half cycle of resolution time
+   * - swap for the window
+     - falling ref, rising ref
+     - same clock, half-cycle path of 2 ns
+   * - mon_hi, mon_lo
+     - monitor clocked by the reference, falling ref
+     - one flop, as the comparators are settled at the falling edge
+   * - duty_hi
+     - asynchronous, falling ref
+     - two flops (duty_trim)
+   * - reg_we, reg_addr, reg_wdata
+     - falling ref
+     - synchronous, set up by the driver before the falling edge
+   * - rst_n
+     - asynchronous
+     - asserted asynchronously, and must be released away from the falling
+       reference edge; the VCO-clock flops leave reset with their inputs low
+
+8. Latency
 ==========
 
 The divider samples the carry and loads M at its terminal count. The carry
@@ -92,17 +750,17 @@ There is exactly one register stage from the residue to the selects. A code
 one cycle early or late misses the edge lead by 8*frac steps, which the latency
 test detects.
 
-3. Modules
-==========
+9. Loop core
+============
 
-3.1 Accumulator
+9.1 Accumulator
 ---------------
 
 The word added each cycle is frac with its LSB forced high, so every word has
 the full period of 2^20 cycles. From a zero residue, the first n cycles give
 exactly floor(n*(frac | 1)/2^20) carries.
 
-3.2 Gain LUT
+9.2 Gain LUT
 ------------
 
 The cells sink 1 - m/16 of Icp from the early edge to the reference and source
@@ -131,7 +789,7 @@ regenerates it). The table's figures are given below.
      - entry(r_k) - entry(r_k-1), 5-bit signed, zero with lut_en low or nint
        outside 9 to 15
 
-3.3 Sigma-Delta modulator
+9.3 Sigma-Delta modulator
 -------------------------
 
 The modulator works in units of 2^-20 Tvco, so one code step (Tvco/8) is 2^17.
@@ -141,7 +799,7 @@ cancel_en high and 8 with it low. The clipped part can only come from the LUT
 correction, which is a first difference, so it is paid back on later cycles and
 the 23-bit signed state never overflows.
 
-3.4 DWA and swap
+9.4 DWA and swap
 ----------------
 
 The selected cells are pointer to pointer + m - 1, modulo 16, and the pointer
@@ -151,17 +809,18 @@ The selects, swap and mcode are registered together, and the registered
 selects are inverted while swap is high, so that m cells stay on the late path
 when the muxes exchange the phases.
 
-3.5 LFSR
+9.5 LFSR
 --------
 
 The LFSR is a Fibonacci register whose new LSB is state[27] XOR state[24], and
 its output is state[27]. The seed is 28'h9E3779B. The all-zero state, which
-only an upset can reach, reloads the seed. swap = swap_en AND state[27].
+only an upset can reach, reloads the seed. The swap request to dwa is the gated swap_en of Section 6.5
+AND state[27].
 
-4. Registers
-============
+10. Reset values
+================
 
-The registers and their reset values are listed below.
+The registers of the loop core and their reset values are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -212,8 +871,68 @@ The registers and their reset values are listed below.
      - 4
      - 0
 
-5. Co-simulation wrapper
-========================
+Every register of the other modules resets to 0 except those listed below.
+In particular the sequencer starts in RESET, lock and cal_fail are low, and
+div_rst_n and pfd_rst_n hold the divider and the PFDs in reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 12 44
+
+   * - Register
+     - Module
+     - Bits
+     - Reset value
+   * - ctrl
+     - regs
+     - 10
+     - 10'h33F
+   * - staged_nint, staged_frac_hi, staged_frac_lo
+     - regs
+     - 24
+     - 15, 4'h9, 16'h999A
+   * - word, search_word
+     - regs
+     - 24 each
+     - 24'hF9999A (N = 15.6)
+   * - band_ovr
+     - regs
+     - 6
+     - 32
+   * - trim_ovr
+     - regs
+     - 7
+     - 64
+   * - band
+     - band_search
+     - 6
+     - 32
+   * - bit_index
+     - band_search
+     - 3
+     - 5
+   * - trk
+     - track
+     - 8
+     - 128
+   * - word
+     - word_ramp
+     - 24
+     - 24'hF9999A
+   * - trim
+     - duty_trim
+     - 7
+     - 64
+   * - bit_index
+     - duty_trim
+     - 3
+     - 6
+
+11. Co-simulation wrappers
+==========================
+
+11.1 Loop core
+--------------
 
 orpal_loop_cosim has one input vector din[29:0] and one output vector
 dout[25:0], because vlnggen reorders scalar ports. Its clock is the inverse of
@@ -277,8 +996,130 @@ The output bits are listed below.
      - nint_q
      - registered integer word to the divider
 
-6. Use in an ngspice deck
-=========================
+11.2 Whole logic
+----------------
+
+orpal_logic_cosim carries every port of orpal_logic. ngspice's vlnggen shim
+sets and reads port bits through a 32-bit int, and a 64-bit output vector was
+seen to repeat its lower half in its upper half, so no vector may be wider
+than 32 bits. The ports therefore go in two input vectors and three output
+vectors. vlnggen places vectors of up to 16 bits ahead of wider ones, and the
+wrapper declares them in the order that its inputs.h and outputs.h give. The
+d_cosim input list is din_analog[11] down to din_analog[0], then din_port[20]
+down to din_port[0]. The output list is dout_read[15] down to dout_read[0],
+then dout_loop[31] down to dout_loop[0], then dout_codes[20] down to
+dout_codes[0]. The input bits are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Bits
+     - Signal
+     - Meaning
+   * - din_analog[0]
+     - ref
+     - 250 MHz reference
+   * - din_analog[1]
+     - ck_vco
+     - VCO clock
+   * - din_analog[2]
+     - rst_n
+     - asynchronous reset, active low
+   * - din_analog[3], [4]
+     - pa, pb
+     - retimer outputs
+   * - din_analog[5], [6]
+     - up_a, dn_a
+     - PFD a outputs
+   * - din_analog[7], [8]
+     - up_b, dn_b
+     - PFD b outputs
+   * - din_analog[9], [10]
+     - mon_hi, mon_lo
+     - vctrl monitor
+   * - din_analog[11]
+     - duty_hi
+     - duty detector
+   * - din_port[0]
+     - reg_we
+     - register write strobe
+   * - din_port[4:1]
+     - reg_addr
+     - register address
+   * - din_port[20:5]
+     - reg_wdata
+     - write data
+
+The output bits are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Bits
+     - Signal
+     - Meaning
+   * - dout_read[15:0]
+     - reg_rdata
+     - read data
+   * - dout_loop[15:0]
+     - sel
+     - cell selects
+   * - dout_loop[16]
+     - carry
+     - divider carry
+   * - dout_loop[17]
+     - swap
+     - path swap
+   * - dout_loop[21:18]
+     - nint_q
+     - divider integer word
+   * - dout_loop[22]
+     - div_rst_n
+     - divider release
+   * - dout_loop[23]
+     - pfd_rst_n
+     - PFD release
+   * - dout_loop[24]
+     - cp_en
+     - cell enable
+   * - dout_loop[25]
+     - preset
+     - loop-filter preset
+   * - dout_loop[26]
+     - bias_en
+     - bias enable
+   * - dout_loop[27]
+     - osc_en
+     - oscillator enable
+   * - dout_loop[28]
+     - trk_fast
+     - tracking DAC RC bypass
+   * - dout_loop[29]
+     - lock
+     - lock status
+   * - dout_loop[30]
+     - cal_fail
+     - calibration failure
+   * - dout_loop[31]
+     - trim_half
+     - half trim step
+   * - dout_codes[5:0]
+     - band
+     - oscillator band
+   * - dout_codes[13:6]
+     - trk
+     - tracking code
+   * - dout_codes[20:14]
+     - trim
+     - duty trim code
+
+make cosim-logic builds build/cosim_logic/orpal_logic_cosim.so, and
+tests/cases/logic_cosim_smoke.sp shows a deck that drives it.
+
+12. Use in an ngspice deck
+==========================
 
 make cosim builds build/cosim/orpal_loop_cosim.so with ngspice's vlnggen
 script. A deck loads it with the d_cosim code model, and signoff replaces
@@ -327,8 +1168,8 @@ holds only when both node lists are in MSB-first order, and carry_delay_ps, the
 time from the reference's falling edge to the carry edge (26 ps with the delays
 above).
 
-7. Build and verification
-=========================
+13. Build and verification
+==========================
 
 The make targets of rtl/rtl.mk are listed below.
 
@@ -342,10 +1183,13 @@ The make targets of rtl/rtl.mk are listed below.
      - build/cosim/orpal_loop_cosim.so through vlnggen (Verilator)
    * - cosim-smoke
      - runs tests/cases/cosim_smoke.sp on the library
+   * - cosim-logic
+     - build/cosim_logic/orpal_logic_cosim.so through vlnggen (Verilator)
    * - gain-lut
      - rewrites rtl/gain_lut_table.svh from its generator
    * - logic-lint
-     - Verilator lint with every warning on
+     - Verilator lint with every warning on, of orpal_loop_cosim,
+       orpal_logic and orpal_logic_cosim
    * - logic-test
      - the tests of tests/test_logic.py
 
@@ -388,3 +1232,48 @@ designer could make, which must fail. The tests are listed below.
    * - co-simulation
      - the smoke deck in ngspice, and a failure with the input nodes in
        LSB-first order
+
+The whole logic has the tests below, which need Icarus (iverilog and vvp)
+and, for the co-simulation test, ngspice with vlnggen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Test
+     - Known answer
+   * - reset (tests/test_logic_reset.py)
+     - no unknown output bit of orpal_logic in reset and 8 cycles after it,
+       with ck_vco running and with ck_vco stopped, the read data taken at
+       every address; 48 unknown bits on a copy of rtl/ with the band left
+       out of reset (tests/faults/logic_band_reset.patch); an exception, not
+       a count, for a compile error, a crash or a missing final line
+   * - VCO counter (tb_vco_counter)
+     - count of VCO edges in the gate within one, equal on both sides of the
+       handover, at 1.2 to 5.5 GHz, and one Gray bit a VCO edge
+   * - lock detector (tb_lock_detect)
+     - lock after 64 edges in the window and not 63, with and without swap,
+       loss on 4 misses in 16 and not on 3 in 16 or 4 in 17, false lock after
+       8 cycles of the signature and not 7
+   * - sequence (tb_sequence)
+     - the cycle counts of Section 4.1, lock 300 cycles after reset, band 30
+       for N = 15.6 and 17 for N = 12.3 with the testbench's oscillator, the
+       release timing of Section 5.1, a false-lock rerun without preset, a
+       loss and relock, a ramped word at word >> 17 a cycle, a far word, a
+       failure for nint = 8 and the restart from it, two tracking steps 625
+       cycles apart, seven band steps 64 cycles apart down to band 0 and the
+       end-band failure, the band override, and the time-out 2500 cycles
+       after the search
+   * - co-simulation (tests/test_logic_cosim.py)
+     - vector order in vlnggen's headers as in Section 11.2, and in ngspice
+       the reset values, bias_en, osc_en and trk_fast on the falling edges of
+       11, 43 and 75 ns, a register write read back, and band 0 from a
+       search against a 4 GHz clock; the reference on the wrong bit must fail
+
+Each unit testbench prints one line per check and a final failure count, and
+its pytest case also runs it on a copy of rtl/ with one slip (a binary
+handover, a lock count of 63, a preset of 49 cycles), which it must find.
+python/orpal/logic_reset.py is the reset test's runner. It returns the count
+of unknown output bits and prints ``unknown_outputs = N`` when run as a
+script.
+
