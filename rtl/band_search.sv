@@ -48,6 +48,10 @@ module band_search (
     logic [9:0] cycles;
     logic       keep;
     logic       decide;
+    logic [4:0] outside;
+    logic       outside_hi;
+    logic [6:0] holdoff;
+    logic       step_due;
 
     vco_counter vco_counter (
         .ref_clk (ref_clk),
@@ -68,11 +72,6 @@ module band_search (
     assign cycles = count - count_start;
     assign keep   = {cycles, 16'd0} <= {2'd0, word};
     assign decide = running && cycle == STEP_CYCLES - 5'd1;
-
-    logic [4:0] outside;
-    logic       outside_hi;
-    logic [6:0] holdoff;
-    logic       step_due;
 
     assign step_due = stepping && !override_en && outside == OUTSIDE_CHECKS
                       && holdoff == STEP_HOLDOFF;

@@ -70,6 +70,7 @@ module regs (
     logic [3:0]  staged_frac_hi;
     logic [23:0] staged;
     logic [23:0] search_word;
+    logic [24:0] distance;
     logic        loss_seen;
     logic        false_lock_seen;
     logic [7:0]  loss_count;
@@ -125,8 +126,6 @@ module regs (
 
     // A new word more than N/64 from the searched one, or an integer word
     // below 9, needs a new band search.
-    logic [24:0] distance;
-
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             search_word <= WORD_RESET;
