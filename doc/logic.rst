@@ -1191,7 +1191,8 @@ The make targets of rtl/rtl.mk are listed below.
      - Verilator lint with every warning on, of orpal_loop_cosim,
        orpal_logic and orpal_logic_cosim
    * - logic-test
-     - the tests of tests/test_logic.py
+     - the tests of tests/test_logic.py, test_logic_reset.py,
+       test_logic_units.py and test_logic_cosim.py
 
 tests/test_logic.py runs the testbenches of tests/cases/logic_tb.sv in Icarus
 and holds their traces to the checks of python/orpal/logic_checks.py. Each

@@ -57,4 +57,5 @@ logic-lint:
 	    rtl/orpal_logic_cosim.sv
 
 logic-test:
-	$(PYTHON) -m pytest -q tests/test_logic.py
+	$(PYTHON) -m pytest -q tests/test_logic.py tests/test_logic_reset.py tests/test_logic_units.py \
+	    tests/test_logic_cosim.py
