@@ -445,7 +445,11 @@ edge after the release.
      - PRESET on APPLY
 
 In CLOSE, preset stays high until the release, except in a rerun after a
-false lock. From reset with the reset word, lock is declared 300 cycles
+false lock. When the sequencer leaves CLOSE, LOCK, TRIM or RUN for an open
+state, the PFDs and cells return to reset one cycle later, through the
+release flops of Section 5.1. preset is the sequencer's preset request gated
+by cp_en, so after a restart from a closed loop it is high for the last 49
+cycles of PRESET and never drives against the pump. From reset with the reset word, lock is declared 300 cycles
 (1.2 µs) after reset is released, plus the time the loop takes to bring the
 reference into the window.
 
@@ -1265,6 +1269,14 @@ and, for the co-simulation test, ngspice with vlnggen.
        cycles apart, seven band steps 64 cycles apart down to band 0 and the
        end-band failure, the band override, and the time-out 2500 cycles
        after the search
+   * - random (tb_random)
+     - four runs of 10,000 cycles between resets with random window,
+       PFD, monitor and duty inputs and random register writes (seed 11),
+       every state reached, and on every cycle: no unknown output, lock only
+       in TRIM and RUN, cal_fail exactly in FAIL, trk_fast exactly in PRESET
+       and SEARCH with trk at 128, never preset with cp_en, cp_en equal to
+       pfd_rst_n and high only in or one cycle after a closed-loop state, swap
+       only after a cycle of lock, trim_half only in TRIM
    * - co-simulation (tests/test_logic_cosim.py)
      - vector order in vlnggen's headers as in Section 11.2, and in ngspice
        the reset values, bias_en, osc_en and trk_fast on the falling edges of
@@ -1273,7 +1285,8 @@ and, for the co-simulation test, ngspice with vlnggen.
 
 Each unit testbench prints one line per check and a final failure count, and
 its pytest case also runs it on a copy of rtl/ with one slip (a binary
-handover, a lock count of 63, a preset of 49 cycles), which it must find.
+handover, a lock count of 63, a preset of 49 cycles, preset not gated by
+cp_en), which it must find.
 python/orpal/logic_reset.py is the reset test's runner. It returns the count
 of unknown output bits and prints ``unknown_outputs = N`` when run as a
 script.

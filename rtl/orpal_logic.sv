@@ -110,6 +110,7 @@ module orpal_logic (
 
     logic        mon_hi_q;
     logic        mon_lo_q;
+    logic        preset_request;
 
     // ------------------------------------------------------------------------
     // Monitor samples
@@ -186,7 +187,7 @@ module orpal_logic (
         .state         (state),
         .bias_en       (bias_en),
         .osc_en        (osc_en),
-        .preset        (preset),
+        .preset        (preset_request),
         .calibrating   (calibrating),
         .close         (close),
         .closed        (closed),
@@ -232,6 +233,11 @@ module orpal_logic (
         .pfd_rst_n (pfd_rst_n),
         .cp_en     (cp_en)
     );
+
+    // A restart from a closed loop raises the preset request one cycle before
+    // the PFDs and cells are back in reset, so the preset waits for cp_en to
+    // fall and never drives against the pump.
+    assign preset = preset_request && !cp_en;
 
     lock_detect lock_detect (
         .ref_clk    (ref_clk),

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tests" / "cases" / "logic_units_tb.sv"
 
 # Checks each testbench must report
-CHECKS = {"tb_vco_counter": 12, "tb_lock_detect": 8, "tb_sequence": 43}
+CHECKS = {"tb_vco_counter": 12, "tb_lock_detect": 8, "tb_sequence": 43, "tb_random": 1}
 
 # One slip a designer could make in each module, which its testbench must find
 MUTATIONS = {
@@ -21,6 +21,8 @@ MUTATIONS = {
                        "gray      <= binary_next;"),
     "tb_lock_detect": ("lock_detect.sv", "LOCK_CYCLES      = 7'd64;", "LOCK_CYCLES      = 7'd63;"),
     "tb_sequence": ("sequencer.sv", "PRESET_CYCLES = 12'd50;", "PRESET_CYCLES = 12'd49;"),
+    "tb_random": ("orpal_logic.sv", "assign preset = preset_request && !cp_en;",
+                  "assign preset = preset_request;"),
 }
 
 

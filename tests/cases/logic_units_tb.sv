@@ -618,3 +618,179 @@ module tb_sequence;
     end
 
 endmodule
+
+// ----------------------------------------------------------------------------
+// Random inputs and register writes against invariants
+// ----------------------------------------------------------------------------
+
+module tb_random;
+
+    logic        ref_clk;
+    logic        ck_vco;
+    logic        rst_n;
+    logic        reg_we;
+    logic [3:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    logic [15:0] reg_rdata;
+    logic        pa, pb, up_a, dn_a, up_b, dn_b, mon_hi, mon_lo, duty_hi;
+    logic        bias_en, osc_en, preset, cp_en, trk_fast, div_rst_n, pfd_rst_n;
+    logic        carry, swap, trim_half, lock, cal_fail;
+    logic [5:0]  band;
+    logic [7:0]  trk;
+    logic [3:0]  nint_q;
+    logic [15:0] sel;
+    logic [6:0]  trim;
+
+    int          failures;
+    int          seed;
+    int          window_odds;
+    logic        lock_before;
+    logic        closed_before;
+    logic [3:0]  state;
+    int          visits [10];
+    int          visited;
+
+    orpal_logic dut (
+        .\ref      (ref_clk),
+        .ck_vco    (ck_vco),
+        .rst_n     (rst_n),
+        .reg_we    (reg_we),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_rdata (reg_rdata),
+        .pa        (pa),
+        .pb        (pb),
+        .up_a      (up_a),
+        .dn_a      (dn_a),
+        .up_b      (up_b),
+        .dn_b      (dn_b),
+        .mon_hi    (mon_hi),
+        .mon_lo    (mon_lo),
+        .duty_hi   (duty_hi),
+        .bias_en   (bias_en),
+        .osc_en    (osc_en),
+        .preset    (preset),
+        .cp_en     (cp_en),
+        .band      (band),
+        .trk       (trk),
+        .trk_fast  (trk_fast),
+        .div_rst_n (div_rst_n),
+        .pfd_rst_n (pfd_rst_n),
+        .nint_q    (nint_q),
+        .carry     (carry),
+        .sel       (sel),
+        .swap      (swap),
+        .trim      (trim),
+        .trim_half (trim_half),
+        .lock      (lock),
+        .cal_fail  (cal_fail)
+    );
+
+    initial begin
+        ref_clk = 1'b0;
+        forever begin
+            #2000 ref_clk = 1'b1;
+            #2000 ref_clk = 1'b0;
+        end
+    end
+
+    initial begin
+        ck_vco = 1'b0;
+        forever #131 ck_vco = ~ck_vco;
+    end
+
+    assign state = dut.state;
+
+    task automatic fail(input string rule);
+        if (failures < 20)
+            $display("FAIL %0t %s: state %0d", $time, rule, state);
+        failures++;
+    endtask
+
+    // Inputs change between the edges, mostly in the window
+    always @(negedge ref_clk) begin
+        #500;
+        pa      = $urandom(seed) % 100 < window_odds;
+        pb      = $urandom(seed) % 100 >= window_odds;
+        up_a    = $urandom(seed) % 8 == 0;
+        dn_a    = $urandom(seed) % 8 == 0;
+        up_b    = $urandom(seed) % 8 == 0;
+        dn_b    = $urandom(seed) % 4 == 0;
+        mon_hi  = $urandom(seed) % 16 == 0;
+        mon_lo  = $urandom(seed) % 16 == 0;
+        duty_hi = $urandom(seed) % 2 == 0;
+        reg_we  = $urandom(seed) % 200 == 0;
+        reg_addr  = 4'($urandom(seed));
+        reg_wdata = 16'($urandom(seed));
+        if (reg_addr == 4'd0)
+            reg_wdata = reg_wdata | 16'h0001;
+        if ($urandom(seed) % 1000 == 0)
+            window_odds = $urandom(seed) % 2 == 0 ? 100 : 90;
+    end
+
+    // Invariants on every falling edge, just before it
+    always @(posedge ref_clk) begin
+        #1500;
+        if (rst_n) begin
+            if (^{reg_rdata, bias_en, osc_en, preset, cp_en, band, trk, trk_fast, div_rst_n,
+                  pfd_rst_n, nint_q, carry, sel, swap, trim, trim_half, lock, cal_fail} === 1'bx)
+                fail("unknown output");
+            if (state > 4'd9)
+                fail("state code");
+            if (lock && state != 4'd7 && state != 4'd8)
+                fail("lock outside TRIM and RUN");
+            if (cal_fail != (state == 4'd9))
+                fail("cal_fail and FAIL");
+            if (trk_fast != (state == 4'd3 || state == 4'd4))
+                fail("trk_fast outside PRESET and SEARCH");
+            if ((state == 4'd3 || state == 4'd4) && trk != 8'd128)
+                fail("trk not mid-scale in calibration");
+            if (preset && cp_en)
+                fail("preset with the cells on");
+            // The release flops open the loop one cycle after the state does
+            if (cp_en && !(state >= 4'd5 && state <= 4'd8) && !closed_before)
+                fail("cells on with the loop open");
+            if (pfd_rst_n != cp_en)
+                fail("PFD release and cells apart");
+            if (swap && !lock_before)
+                fail("swap without lock");
+            if (trim_half && state != 4'd7)
+                fail("trim_half outside TRIM");
+            if (bias_en != (state != 4'd0) || osc_en != (state != 4'd0 && state != 4'd1))
+                fail("bias or oscillator enable");
+        end
+        if (state <= 4'd9)
+            visits[state]++;
+        lock_before   = lock;
+        closed_before = state >= 4'd5 && state <= 4'd8;
+    end
+
+    initial begin
+        failures    = 0;
+        seed        = 11;
+        window_odds = 100;
+        lock_before   = 1'b0;
+        closed_before = 1'b0;
+        rst_n         = 1'b0;
+        #10500 rst_n = 1'b1;
+        repeat (4) begin
+            repeat (10000) @(negedge ref_clk);
+            #700 rst_n = 1'b0;
+            #3000 rst_n = 1'b1;
+        end
+        // Every state must have been reached
+        visited = 0;
+        foreach (visits[code])
+            visited += int'(visits[code] > 0);
+        $display("cycles in states 0 to 9: %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", visits[0],
+                 visits[1], visits[2], visits[3], visits[4], visits[5], visits[6], visits[7],
+                 visits[8], visits[9]);
+        if (visited != 10)
+            fail("states not reached");
+        else
+            $display("check every state reached");
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
