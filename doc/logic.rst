@@ -103,7 +103,7 @@ The modules are listed below.
      - 21
    * - orpal_logic
      - rtl/orpal_logic.sv
-     - the top, vctrl monitor samples
+     - the top, vctrl monitor samples, preset gate
      - 2
    * - orpal_loop_cosim
      - rtl/orpal_loop_cosim.sv
@@ -444,14 +444,14 @@ edge after the release.
      - -
      - PRESET on APPLY
 
-In CLOSE, preset stays high until the release, except in a rerun after a
-false lock. When the sequencer leaves CLOSE, LOCK, TRIM or RUN for an open
-state, the PFDs and cells return to reset one cycle later, through the
-release flops of Section 5.1. preset is the sequencer's preset request gated
-by cp_en, so after a restart from a closed loop it is high for the last 49
-cycles of PRESET and never drives against the pump. From reset with the reset word, lock is declared 300 cycles
-(1.2 µs) after reset is released, plus the time the loop takes to bring the
-reference into the window.
+In CLOSE, preset stays high until the release, except in a rerun after a false
+lock. When the sequencer leaves CLOSE, LOCK, TRIM or RUN for an open state,
+the PFDs and cells return to reset one cycle later, through the release flops
+of Section 5.1. preset is the sequencer's preset request gated by cp_en, so
+after a restart from a closed loop it is high for the last 49 cycles of PRESET
+and never drives against the pump. From reset with the reset word, lock is
+declared 300 cycles (1.2 µs) after reset is released, plus the time the loop
+takes to bring the reference into the window.
 
 4.2 Events in every state
 -------------------------
@@ -518,15 +518,14 @@ passes 1/64.
 
 Lock is declared in LOCK when the reference has been inside [pa, pb] for 64
 rising edges in a row (Section 5.2), and it stays high in TRIM and RUN. Four
-misses in the last 16 cycles while lock is high are a loss of lock: lock goes
-low, the loss bit is set and the count of losses rises. With relock_en the
-sequencer returns to LOCK with the loop closed and vctrl kept, and declares
-lock again after 64 cycles in the window. It then goes on to RUN, since the
-trim search runs only once after each band search, unless a loss cut it
-short. Without relock_en the
-sequencer stays in RUN with lock low until a restart, or until relock_en is
-set. A loss in TRIM without relock_en lets the trim search finish, and RUN
-follows with lock low.
+misses among the last 16 edges while lock is high are a loss of lock, so lock
+goes low, the loss bit is set and the count of losses rises. With relock_en
+the sequencer returns to LOCK with the loop closed and vctrl kept, and
+declares lock again after 64 cycles in the window. It then goes on to RUN,
+since the trim search runs only once after each band search, unless a loss cut
+it short. Without relock_en the sequencer stays in RUN with lock low until a
+restart, or until relock_en is set. A loss in TRIM without relock_en lets the
+trim search finish, and RUN follows with lock low.
 
 5. Closing the loop
 ===================
