@@ -41,6 +41,28 @@ few lines each, grouped by block. A failure that is still open says so.
    -0.1 and 1 step. The case stays in the tests as a listed miss (an expected
    failure), and a case with a first difference was added beside it.
 
+2.7 Wide ports through vlnggen
+   The whole logic's wrapper first had a 64-bit output vector, and in ngspice
+   its upper half repeated the lower half. vlnggen's shim sets and reads port
+   bits through a 32-bit integer shift. The wrapper now has vectors of at most
+   32 bits, declared in vlnggen's order (ports of up to 16 bits first), and a
+   test reads the generated headers for that order. ``ref`` is a
+   SystemVerilog keyword, so the top's reference port is the escaped name
+   ``\ref``.
+
+2.8 VCO counter cleared at each gate
+   The VCO-cycle counter first reloaded at the start of each counting gate,
+   so its Gray code could change several bits in one VCO cycle and the
+   crossing to the reference domain was no longer safe. Its unit testbench
+   caught it. The counter now runs freely and the search takes the difference
+   of the counts sampled before and after the gate.
+
+2.9 Preset against the pump on a restart
+   On a restart from a closed loop, preset rose one cycle before the release
+   flops had put the PFDs and cells back in reset, so the preset driver drove
+   against the pump. The random testbench of the whole logic caught it.
+   preset is now gated by the pump enable.
+
 3. Behavioural loop
 ===================
 
