@@ -29,6 +29,8 @@ FREF = 250e6
 WORDS = ROOT / "tests" / "cases" / "spur_words.txt"
 TARGET_RATIOS = (9.6, 12.8, 15.6)
 JITTER_RATIO = 12.8
+PLANT_RATIO = 12.8
+PLANT_FILE = "model_plant.json"
 QN_RATIO = 12.8137
 LOCK_RATIOS = (9.6, 15.6)
 START_PHASES = 16
@@ -123,9 +125,7 @@ def spur_figures(choices, detector, cells, skew_s, filter_rc, words):
     return worst
 
 
-def lock_figures(choices, detector, cells, skew_s, filter_rc, mid):
-    curves = {choice.band: (choice.curve_v, choice.curve_hz) for choice in choices}
-    table = model.BandTable(mid, curves)
+def lock_figures(choices, detector, cells, skew_s, filter_rc, table):
     worst = None
     for ratio in LOCK_RATIOS:
         parameters = loop_parameters(nearest_choice(choices, ratio), detector, cells, skew_s,
@@ -216,11 +216,23 @@ def run(with_mismatch=True):
     ring = model_bench.ring_noise(runner, jitter_choice.band, jitter_choice.vctrl_v,
                                   JITTER_RATIO * FREF)
     buffer_v2 = model_bench.buffer_noise(runner)
+    plant_choice = nearest_choice(choices, PLANT_RATIO)
+    drift_record = model_bench.drift(runner, plant_choice.band, mid, temperature, log)
     spice_cpu = runner.cpu
+
+    # Plant for the logic bench
+    plant_parameters = loop_parameters(plant_choice, detector, cells, skew_s, filter_rc, PLANT_RATIO)
+    curves = {choice.band: (choice.curve_v, choice.curve_hz) for choice in choices}
+    plant = model_bench.write_plant(
+        corner.run_dir / PLANT_FILE,
+        model_bench.plant_record(corner.name, plant_parameters, mid, curves, drift=drift_record))
+    log(f"plant written to {plant}")
+    table = model.BandTable(mid, curves)
+    drift = model.Drift(drift_record["temperatures_c"], drift_record["frequency_hz"])
 
     # Model
     spur = spur_figures(choices, detector, cells, skew_s, filter_rc, words)
-    lock, lock_ratio, lock_phase = lock_figures(choices, detector, cells, skew_s, filter_rc, mid)
+    lock, lock_ratio, lock_phase = lock_figures(choices, detector, cells, skew_s, filter_rc, table)
     jitter_parameters = loop_parameters(jitter_choice, detector, cells, skew_s, filter_rc, JITTER_RATIO)
     budget, _, edge_sigma = jitter_figures(jitter_parameters, pump, ring, buffer_v2, temperature)
     noise.write_table(budget, corner.run_dir / "phase_noise.csv")
@@ -248,6 +260,7 @@ def run(with_mismatch=True):
     figure("bandwidth_mhz", bandwidth / 1e6)
     figure("phase_margin_deg", margin)
     figure("edge_jitter_fs", edge_sigma * 1e15)
+    figure("band_drift_pct", 100 * (drift.factor(model.SWEEP_HIGH_C, model.SWEEP_LOW_C) - 1))
 
     # Figures
     figure("spur_dbc", spur[0])
@@ -256,7 +269,7 @@ def run(with_mismatch=True):
     for name, value in budget.jitter_ps.items():
         figure(f"jitter_{name.split()[0]}_ps", value)
     figure("jitter_ps", budget.total_ps)
-    failed = (model.PRESET_CYCLES + model.FAIL_CYCLES) / FREF * 1e6
+    failed = model.FAILURE_CYCLE / FREF * 1e6
     figure("lock_us", lock.lock_us if math.isfinite(lock.lock_us) else failed)
     figure("lock_ratio", lock_ratio)
     figure("lock_band_steps", lock.band_steps)

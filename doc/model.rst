@@ -91,18 +91,80 @@ by nint + carry at each early edge, and the late edge is two cycles after it.
 2.4 Lock from reset
 -------------------
 
-The model holds its own sequencer until the logic's exists. The filter is
-preset to 0.35 V for 50 cycles. A binary search over six bits then keeps each
-bit while the count of oscillator cycles in 16 reference cycles, after 8
-settling cycles, is at most 16 N, so it ends on the fastest band that is not
-fast at mid-window. The count's start phase is taken from the divider start
-phase. The loop then closes with the divider released in step with a
-reference edge and the PFDs released at the next falling edge. The band steps
-by one while vctrl is outside 0.25 to 0.45 V for 16 cycles in a row, at most
-once in 64 cycles. Lock is declared after 64 cycles in a row with the
-reference between the early and the late edge, and a run that has not locked
-after 2,500 cycles is a calibration failure. The band table is exact for the
-bands that the bench measured and interpolated in log f between them.
+The model follows the logic's sequence, whose states and cycle counts are
+given below. Every count is in reference cycles and is held once, at the
+head of the sequence's section in python/orpal/model.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - State
+     - Action in the model
+   * - Bias, oscillator on
+     - 8 cycles each. The tracking code is at mid-scale (128) from reset.
+   * - Preset
+     - 50 cycles with vctrl at 0.35 V and the tracking DAC's RC bypassed.
+   * - Search
+     - Six binary steps from the top bit, each of 8 settling and 16
+       counting cycles, with the RC still bypassed. A bit stays set while
+       the count of oscillator cycles is at most 16 N, so the search ends on
+       the fastest band that is not fast at mid-window. The count's start
+       phase is taken from the divider start phase.
+   * - Close
+     - 2 cycles. The divider is released in step with a reference edge and
+       the PFDs at the next falling edge.
+   * - Lock
+     - The band steps by one once the monitor has seen vctrl outside 0.25
+       to 0.45 V on 16 checks in a row, and no sooner than 64 cycles after
+       the last step. Lock is declared after 64 cycles in a row with the
+       reference between the early and the late edge, and the band never
+       steps after that. A step past band 0 or 63, or no lock 2,500 cycles
+       after the search, is a calibration failure.
+
+The first lock therefore comes no sooner than 277 cycles (1.108 µs) after
+reset, because the first closed cycle's reference edge comes before the
+divider's first edge. The band table is exact for the bands that the bench
+measured and interpolated in log f between them.
+
+The tracking input acts in every state. vtrk follows the code through the
+DAC's RC, or through its bypass during preset and search, and the model
+reads vtrk as a fractional code on the measured tracking curve. A warm
+reset starts with vtrk where a previous run left it, 40 codes above
+mid-scale in the bench, so the first count shows whether the bypass has
+brought it back in time.
+
+2.5 Temperature sweep
+---------------------
+
+While the die sweeps from −40 to 105 °C and back in 1 ms (250,000 reference
+cycles), the oscillator's frequency is f(v) of its band times a drift
+factor g(T) times the tracking factor h(vtrk). g(T) is a polynomial in
+log f through the bench's five temperatures, normalised to the corner's own
+temperature, and every band is taken to drift as the measured one. The loop
+locks at −40 °C on the band that the search finds there, stepped into the
+inner window as before lock, with the code at mid-scale. From then on the
+tracking logic runs as in the circuit: 16 checks in a row outside the inner
+window step the code by one towards the monitor's side, at most once in 625
+cycles, and vtrk follows the code through an RC of τ.
+
+The sweep is too long for the event loop of Section 2.3 (about 0.5 ms a
+cycle in Python), so it runs a lean recursion of the same equations. In
+each cycle the filter and the oscillator phase advance by the closed forms
+of Section 2.3 with no current, the net charge of the cycle, −Icp e, lands
+on C2 at the reference edge, and e is the oscillator's phase beyond the
+divider's count there, over its frequency. A charge of a pulse a few
+picoseconds wide, placed at its edge, is exact to well within the filter's
+τ of about 10 ns. Outside the control window (0.20 to 0.50 V) the frequency
+is held at the window's edge, so a drift that the tracking cannot follow
+shows as phase error. A test holds the recursion against the event loop
+on a frequency ramp of 480 cycles, within 5 % of the peak error, and
+against the closed form of a linear drift, e = (C1 + C2) Tref f0 r / (s² K Icp)
+for a frequency that moves as s = 1 + r t, within 1 %.
+
+The early phase leads the reference by e + (1/2 + ε) Tvco, with ε the
+accumulator's residue, so a cycle is counted as a window miss when that lead
+is below zero or above 2 Tvco.
 
 3. Figures
 ==========
@@ -133,6 +195,16 @@ parameters from the block runs of its corner.
    * - lock_us
      - Time from reset to lock, Section 2.4, worst over N = 9.6 and 15.6 and
        16 divider start phases over one oscillator cycle.
+   * - lock_warm_us
+     - The same after a warm reset, with vtrk left at code 168.
+   * - drift_phase_ui
+     - Peak phase error in VCO periods over the temperature sweep of
+       Section 2.5, the worse of N = 9.6 and 15.6 (2.4 and 3.9 GHz).
+   * - drift_tracking_codes
+     - Number of tracking codes used over the sweep, the larger of the two.
+   * - drift_lock_misses
+     - Cycles of both sweeps with the reference outside the early and the
+       late phase.
    * - qn_reduction_db
      - Output phase density from 16 to 24 MHz with cancellation off, over
        that with cancellation on, at N = 12.8137 with 16,384 cycles, Welch

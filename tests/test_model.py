@@ -4,6 +4,7 @@
 
 import dataclasses
 import importlib.util
+import json
 import math
 import pathlib
 import shutil
@@ -244,10 +245,49 @@ def test_lock_from_reset_over_start_phases():
         assert 1.0 < run.lock_us < 3.0
 
 
-def test_lock_fails_where_no_band_reaches():
+def exact_table(parameters, band=40, step=1.025):
+    """Bands 2.5 % apart with the target at band 40 at mid-window."""
+    mid = {index: parameters.f_lock_hz * step ** (index - band) for index in (0, 16, 32, band, 48, 63)}
+    curve = {band: ((0.26, 0.35, 0.44), (mid[band] * 0.973, mid[band], mid[band] * 1.027))}
+    return model.BandTable(mid, curve)
+
+
+def test_sequence_counts_to_the_first_lock():
+    # Bias 8, oscillator on 8, preset 50, six steps of 8 + 16, close 2, the
+    # cycle whose reference edge comes before the divider's first edge, then
+    # 64 cycles in the window
+    parameters = model.LoopParameters(ratio=12.0)
+    run = model.lock_from_reset(parameters, exact_table(parameters), 0.0)
+    assert run.band == 40 and run.band_steps == 0
+    assert run.lock_us * FREF / 1e6 == pytest.approx(8 + 8 + 50 + 6 * (8 + 16) + 2 + 1 + 64)
+
+
+def test_lock_fails_after_2500_cycles_from_the_search():
     table = synthetic_table(top_hz=3.0e9)
     run = model.lock_from_reset(model.LoopParameters(ratio=15.6), table, 0.0)
     assert math.isinf(run.lock_us)
+    assert run.band == 63
+    assert model.FAILURE_CYCLE == 8 + 8 + 50 + 6 * 24 + 2500
+
+
+def tracking_curve(step=0.002, fast_tau_s=5e-9):
+    codes = np.array([0, 64, 128, 192, 255])
+    return model.TrackingCurve(tuple(codes), tuple(3.0e9 * (1 + step * (codes - 128))), 2e-6, fast_tau_s)
+
+
+def test_warm_reset_needs_the_bypass():
+    # vtrk left 40 codes (8 %) high: through the bypass it is at mid-scale
+    # before the first count, through the 2 us RC the search lands low
+    parameters = model.LoopParameters(ratio=12.0)
+    table = exact_table(parameters)
+    cold = model.lock_from_reset(parameters, table, 0.0, tracking_curve())
+    warm = model.lock_from_reset(parameters, table, 0.0, tracking_curve(), model.TRACK_MID + 40)
+    assert warm.band == cold.band == 40
+    assert warm.lock_us == pytest.approx(cold.lock_us)
+    slow = model.lock_from_reset(parameters, table, 0.0, tracking_curve(fast_tau_s=2e-6),
+                                 model.TRACK_MID + 40)
+    assert slow.band < 40
+    assert slow.band_steps > 0 or math.isinf(slow.lock_us) or slow.lock_us > cold.lock_us
 
 
 def test_band_table_rejects_a_falling_bank():
@@ -369,3 +409,182 @@ def test_pump_noise_from_one_and_two_cells():
         model_bench.pump_from_counts(one, two[:1])
     with pytest.raises(BenchError):
         model_bench.pump_from_counts(one, np.array([np.nan, 1.0]))
+
+
+# ----------------------------------------------------------------------------
+# Plant file
+# ----------------------------------------------------------------------------
+
+def test_plant_file_rebuilds_the_parameters_and_band_table(tmp_path):
+    parameters = model.LoopParameters(ratio=12.8, cell_up_error=tuple(np.linspace(-0.02, 0.02, 16)),
+                                      extra_spacing_s=(-7e-10, 7e-10), extra_charge_c=(-1e-16, -1.1e-16))
+    mid = {37: 3.2e9, 24: np.float64(2.9e9), 48: 3.5e9}
+    curves = {37: ((0.26, 0.35, 0.44), (3.11e9, 3.2e9, 3.29e9))}
+    path = model_bench.write_plant(tmp_path / "plant.json",
+                                   model_bench.plant_record("tt", parameters, mid, curves))
+    record = json.loads(path.read_text())
+    assert record["corner"] == "tt"
+    rebuilt = model.LoopParameters(**{name: tuple(value) if isinstance(value, list) else value
+                                      for name, value in record["parameters"].items()})
+    assert rebuilt == parameters
+    table = record["band_table"]
+    band_table = model.BandTable({int(band): hz for band, hz in table["mid_hz"].items()},
+                                 {int(band): curve for band, curve in table["curves"].items()})
+    assert band_table.mid(37) == pytest.approx(3.2e9)
+    assert "drift" not in record and "tracking" not in record
+
+
+def test_plant_file_refuses_a_value_that_is_not_finite(tmp_path):
+    parameters = model.LoopParameters(ratio=12.8)
+    with pytest.raises(BenchError):
+        model_bench.plant_record("tt", parameters, {24: math.nan, 48: 3.5e9},
+                                 {24: ((0.26, 0.35, 0.44), (1, 2, 3))})
+
+
+# ----------------------------------------------------------------------------
+# Tracking and the temperature sweep
+# ----------------------------------------------------------------------------
+
+def test_tracking_steps_after_sixteen_checks_at_most_once_in_625_cycles():
+    monitor = model.Monitor()
+    track = model.Tracking(tracking_curve())
+    codes = []
+    for cycle in range(2000):
+        vctrl = 0.46 if cycle < 1500 else 0.35
+        monitor.check(vctrl)
+        track.follow(monitor)
+        codes.append(track.code)
+    codes = np.array(codes)
+    # First step at the 16th check, then one every 625 cycles while outside
+    assert np.nonzero(np.diff(codes))[0].tolist() == [14, 639, 1264]
+    assert codes[-1] == model.TRACK_MID + 3
+
+    monitor, track = model.Monitor(), model.Tracking(tracking_curve())
+    for cycle in range(15):
+        monitor.check(0.24)
+        track.follow(monitor)
+    monitor.check(0.30)
+    track.follow(monitor)
+    assert track.code == model.TRACK_MID
+    for cycle in range(16):
+        monitor.check(0.24)
+        track.follow(monitor)
+    assert track.code == model.TRACK_MID - 1
+
+
+def test_tracking_code_stops_at_either_end():
+    monitor = model.Monitor()
+    track = model.Tracking(tracking_curve())
+    track.code = model.TRACK_TOP
+    for _ in range(700):
+        monitor.check(0.5)
+        track.follow(monitor)
+    assert track.code == model.TRACK_TOP
+
+
+def test_vtrk_follows_the_code_through_its_rc():
+    track = model.Tracking(tracking_curve(), level=model.TRACK_MID)
+    track.code = model.TRACK_MID + 10
+    track.settle(2e-6)
+    assert track.level == pytest.approx(model.TRACK_MID + 10 * (1 - math.exp(-1)))
+    assert track.factor == pytest.approx(1 + 0.002 * 10 * (1 - math.exp(-1)))
+    track.settle(100e-9, fast=True)
+    assert track.level == pytest.approx(model.TRACK_MID + 10, abs=1e-6)
+
+
+def test_lean_loop_agrees_with_the_loop():
+    # Below 500 cycles the modulator of N = 12 + 2^-20 holds four cells, so
+    # the Loop carries no quantization that the lean loop leaves out
+    parameters = model.LoopParameters(ratio=12.0, kvco_hz_per_v=0.9e9)
+    cycles = 480
+    scale = 1 + 2e-5 * np.maximum(np.arange(cycles) - 50, 0)
+    loop = model.Loop(parameters)
+    loop.start_in_lock()
+    tuning = parameters.tuning()
+    error = []
+    for k in range(cycles):
+        loop.analog.tuning = tuple(scale[k] * value for value in tuning)
+        error.append(loop.step().error)
+    error = np.array(error)
+    lean = model.drift_loop(parameters, tuning, scale).error_s
+    assert np.max(np.abs(error)) > 25e-12
+    assert np.max(np.abs(lean - error)) < 0.05 * np.max(np.abs(error))
+
+
+def test_linear_drift_without_tracking_gives_the_ramp_error():
+    # Holding s f(v) = f0 under s = 1 + r t needs dv/dt = -f0 r / (s^2 K),
+    # which the pump gives with -Icp e a cycle on C1 + C2
+    parameters = model.LoopParameters(ratio=15.6, kvco_hz_per_v=1.2e9)
+    cycles = 3000
+    rate = 2e3
+    time = np.arange(cycles) * parameters.tref
+    scale = 1 + rate * time
+    record = model.drift_loop(parameters, parameters.tuning(), scale)
+    c_total = parameters.c1_f + parameters.c2_f
+    expected = (c_total * parameters.tref * parameters.f_lock_hz * rate
+                / (scale ** 2 * parameters.kvco_hz_per_v * parameters.icp_a))
+    settled = slice(1500, None)
+    assert np.allclose(record.error_s[settled], expected[settled], rtol=0.01)
+    assert np.all(record.code == model.TRACK_MID)
+    falling = model.drift_loop(parameters, parameters.tuning(), 1 - rate * time)
+    assert np.all(falling.error_s[settled] < 0)
+
+
+def test_drift_interpolates_through_its_points():
+    drift = model.Drift((-40, 0, 25, 65, 105), (3.5e9, 3.3e9, 3.2e9, 3.08e9, 2.99e9))
+    assert drift.factor(25, 25) == pytest.approx(1.0)
+    assert drift.factor(-40, 25) == pytest.approx(3.5 / 3.2)
+    assert drift.factor(105, -40) == pytest.approx(2.99 / 3.5)
+    between = drift.factor(np.linspace(-40, 105, 30), 25)
+    assert np.all(np.diff(between) < 0)
+
+
+def test_triangle_sweeps_up_and_back():
+    temperature = model.triangle(1000)
+    assert temperature[0] == -40 and temperature[500] == 105
+    assert temperature[999] == pytest.approx(-40 + 145 * 2 / 1000)
+
+
+def test_window_misses_on_both_sides():
+    parameters = model.LoopParameters(ratio=12.5)
+    tvco = 1 / parameters.f_lock_hz
+    assert model.window_misses(parameters, np.zeros(100)) == 0
+    assert model.window_misses(parameters, np.full(100, 1.6 * tvco)) > 0
+    assert model.window_misses(parameters, np.full(100, -1.6 * tvco)) == 100
+    assert model.window_misses(parameters, np.full(100, 0.45 * tvco)) == 0
+
+
+def test_sweep_with_tracking_holds_lock():
+    parameters = model.LoopParameters(ratio=15.6, kvco_hz_per_v=0.3 * 3.9e9)
+    drift = model.Drift((-40, 0, 25, 65, 105), (3.3e9, 3.15e9, 3.05e9, 2.9e9, 2.75e9))
+    run = model.temperature_sweep(parameters, synthetic_table(), drift, tracking_curve(), 25.0)
+    assert run.misses == 0
+    assert run.phase_ui < 0.05
+    assert run.code_low == model.TRACK_MID and run.code_high - model.TRACK_MID > 80
+    assert run.vctrl_low > 0.2 and run.vctrl_high < 0.5
+    stuck = model.TrackingCurve((0, 255), (3.0e9, 3.0e9), 2e-6, 5e-9)
+    lost = model.temperature_sweep(parameters, synthetic_table(), drift, stuck, 25.0, cycles=50_000)
+    assert lost.phase_ui > 0.25
+
+
+@pytest.mark.parametrize("arguments", [
+    ((-40, 25), (3.5e9, 3.2e9)),
+    ((-40, 25, 25), (3.5e9, 3.2e9, 3.1e9)),
+    ((-40, 25, 105), (3.5e9, math.nan, 3.1e9)),
+    ((-40, 25, 105), (3.5e9, 3.2e9)),
+])
+def test_garbled_drift_fails(arguments):
+    with pytest.raises(model.ModelError):
+        model.Drift(*arguments)
+
+
+@pytest.mark.parametrize("arguments", [
+    ((0, 255), (3e9,), 2e-6, 5e-9),
+    ((255, 0), (3e9, 3e9), 2e-6, 5e-9),
+    ((0, 100), (3e9, 3e9), 2e-6, 5e-9),
+    ((0, 255), (3e9, -3e9), 2e-6, 5e-9),
+    ((0, 255), (3e9, 3e9), 0.0, 5e-9),
+])
+def test_garbled_tracking_curve_fails(arguments):
+    with pytest.raises(model.ModelError):
+        model.TrackingCurve(*arguments)

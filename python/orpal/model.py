@@ -742,21 +742,136 @@ def quantization_reduction_db(parameters, offset_hz=20e6, cycles=16384):
 
 
 # ----------------------------------------------------------------------------
-# Lock from reset
+# The logic's sequence
 # ----------------------------------------------------------------------------
 
-MID_WINDOW = 0.35
-INNER_WINDOW = (0.25, 0.45)
+# Reference cycles of each state
+BIAS_CYCLES = 8
+OSC_ON_CYCLES = 8
 PRESET_CYCLES = 50
 SEARCH_BITS = 6
 SEARCH_SETTLE = 8
 SEARCH_COUNT = 16
 CLOSE_CYCLES = 2
 LOCK_CYCLES = 64
-MONITOR_CHECKS = 16
-BAND_HOLDOFF = 64
 FAIL_CYCLES = 2500
 
+# Monitor, band steps and tracking
+MID_WINDOW = 0.35
+INNER_WINDOW = (0.25, 0.45)
+CONTROL_WINDOW = (0.20, 0.50)
+MONITOR_CHECKS = 16
+BAND_HOLDOFF = 64
+BAND_TOP = 63
+TRACK_MID = 128
+TRACK_TOP = 255
+TRACK_HOLDOFF = 625
+
+# Cycles from reset to the start of each phase, and to calibration failure
+SEARCH_START = BIAS_CYCLES + OSC_ON_CYCLES + PRESET_CYCLES
+CLOSE_START = SEARCH_START + SEARCH_BITS * (SEARCH_SETTLE + SEARCH_COUNT)
+LOOP_START = CLOSE_START + CLOSE_CYCLES
+FAILURE_CYCLE = CLOSE_START + FAIL_CYCLES
+
+
+class Monitor:
+    """The vctrl monitor's checks against the inner window, once a reference cycle."""
+
+    def __init__(self):
+        self.side = 0
+        self.outside = 0
+
+    def check(self, vctrl):
+        """True once vctrl has been outside for MONITOR_CHECKS checks in a row."""
+        if vctrl > INNER_WINDOW[1]:
+            self.side = 1
+        elif vctrl < INNER_WINDOW[0]:
+            self.side = -1
+        else:
+            self.side = 0
+        self.outside = self.outside + 1 if self.side else 0
+        return self.outside >= MONITOR_CHECKS
+
+    def clear(self):
+        self.outside = 0
+
+
+@dataclasses.dataclass
+class TrackingCurve:
+    """Oscillator frequency against tracking code, and the DAC's time constants.
+
+    The frequencies are measured at fixed band and vctrl with vtrk settled.
+    Between codes the frequency is interpolated linearly, which holds for a
+    DAC whose output is linear in its code, so a vtrk part way through the
+    RC reads as a fractional code.
+    """
+
+    codes: tuple
+    frequency_hz: tuple
+    tau_s: float
+    fast_tau_s: float
+
+    def __post_init__(self):
+        codes = np.asarray(self.codes, dtype=float)
+        hertz = np.asarray(self.frequency_hz, dtype=float)
+        if codes.size < 2 or codes.shape != hertz.shape:
+            raise ModelError("a tracking curve needs two codes or more, each with its frequency")
+        if np.any(np.diff(codes) <= 0) or codes[0] > TRACK_MID or codes[-1] < TRACK_MID:
+            raise ModelError("tracking codes must rise and span mid-scale")
+        if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+            raise ModelError("tracking frequencies must be positive")
+        for name in ("tau_s", "fast_tau_s"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{name} = {value!r} must be a positive time")
+        self._codes = codes
+        self._ratio = hertz / np.interp(TRACK_MID, codes, hertz)
+
+    def factor(self, level):
+        """Frequency at a vtrk level (in codes) over that at mid-scale."""
+        return float(np.interp(level, self._codes, self._ratio))
+
+    def step_pct(self, low=TRACK_MID, high=None):
+        high = self._codes[self._codes > low][0] if high is None else high
+        return 100 * (self.factor(high) / self.factor(low) - 1) / (high - low)
+
+
+def flat_tracking():
+    """A tracking input that does not move the oscillator."""
+    return TrackingCurve((0, TRACK_TOP), (1.0, 1.0), 2e-6, 2e-9)
+
+
+class Tracking:
+    """Tracking code stepped from the monitor, and vtrk behind the DAC's RC."""
+
+    def __init__(self, curve, level=TRACK_MID):
+        self.curve = curve
+        self.code = TRACK_MID
+        self.level = float(level)
+        self.since_step = TRACK_HOLDOFF
+
+    def follow(self, monitor):
+        """One step towards the monitor's side after MONITOR_CHECKS, at most one in TRACK_HOLDOFF."""
+        self.since_step += 1
+        if monitor.outside < MONITOR_CHECKS or self.since_step < TRACK_HOLDOFF:
+            return
+        code = min(max(self.code + monitor.side, 0), TRACK_TOP)
+        if code != self.code:
+            self.code = code
+            self.since_step = 0
+
+    def settle(self, duration, fast=False):
+        tau = self.curve.fast_tau_s if fast else self.curve.tau_s
+        self.level += (self.code - self.level) * (1 - math.exp(-duration / tau))
+
+    @property
+    def factor(self):
+        return self.curve.factor(self.level)
+
+
+# ----------------------------------------------------------------------------
+# Band table and search
+# ----------------------------------------------------------------------------
 
 class BandTable:
     """Oscillator frequency against band and vctrl, from measured bands.
@@ -781,27 +896,29 @@ class BandTable:
             self.shapes[band] = coefficients / np.polyval(coefficients, MID_WINDOW)
 
     def mid(self, band):
-        if not 0 <= band <= 63:
+        if not 0 <= band <= BAND_TOP:
             raise ModelError(f"band {band} does not exist")
         return float(np.exp(np.interp(band, self.bands, self.log_mid)))
 
-    def tuning(self, band):
-        """Coefficients of f(v) for one band, highest power first."""
+    def tuning(self, band, scale=1.0):
+        """Coefficients of f(v) for one band, highest power first, times scale."""
         nearest = min(self.shapes, key=lambda measured: abs(measured - band))
-        return tuple(self.mid(band) * self.shapes[nearest])
+        return tuple(scale * self.mid(band) * self.shapes[nearest])
 
 
-def band_search(table, ratio, fref_hz, count_phase=0.0):
+def band_search(table, ratio, fref_hz, count_phase=0.0, scale=(1.0,) * SEARCH_BITS):
     """Binary search from the top bit, counting oscillator cycles over 16 reference cycles.
 
     A bit stays set while the count is at most the target, so the search ends
-    on the fastest band that is not fast at mid-window.
+    on the fastest band that is not fast at mid-window. scale holds the
+    oscillator's frequency over the table's during each step's count, top
+    bit first.
     """
     target = SEARCH_COUNT * ratio
     band = 0
-    for bit in reversed(range(SEARCH_BITS)):
+    for step, bit in enumerate(reversed(range(SEARCH_BITS))):
         trial = band | (1 << bit)
-        cycles = table.mid(trial) * SEARCH_COUNT / fref_hz
+        cycles = scale[step] * table.mid(trial) * SEARCH_COUNT / fref_hz
         phase = (count_phase + 0.37 * bit) % 1.0
         count = math.floor(phase + cycles)
         if count <= target:
@@ -809,52 +926,255 @@ def band_search(table, ratio, fref_hz, count_phase=0.0):
     return band
 
 
+def lock_vctrl(tuning, frequency_hz):
+    """vctrl nearest mid-window at which f(v) = frequency_hz, or None."""
+    a, b, c = tuning
+    roots = np.roots([a, b, c - frequency_hz]) if a else np.array([(frequency_hz - c) / b])
+    roots = [root.real for root in roots if abs(root.imag) < 1e-9 and 0.0 < root.real < 0.7]
+    return min(roots, key=lambda root: abs(root - MID_WINDOW)) if roots else None
+
+
+# ----------------------------------------------------------------------------
+# Lock from reset
+# ----------------------------------------------------------------------------
+
 @dataclasses.dataclass
 class LockRun:
     lock_us: float
     band: int
     band_steps: int
     vctrl_v: float
+    track_code: int
 
 
-def lock_from_reset(parameters, table, start_phase):
-    """Time from reset to lock for one divider start phase, in the model's sequencer.
+def lock_from_reset(parameters, table, start_phase, tracking=None, vtrk_level=TRACK_MID):
+    """Time from reset to lock for one divider start phase, in the logic's sequence.
 
-    The sequence is preset, band search, close, then lock after 64 cycles in
-    a row with the reference between the early and the late phase. While
-    vctrl is outside the inner window for 16 checks in a row the band steps
-    by one, no sooner than 64 cycles after the last step. A run that has not
-    locked after FAIL_CYCLES is a calibration failure.
+    vtrk_level is where a previous run left vtrk, in codes. The logic sets the
+    tracking code to mid-scale from reset and bypasses the DAC's RC during
+    preset and search, so vtrk is there before the first count.
     """
     p = parameters
-    band = band_search(table, p.exact_ratio, p.fref_hz, start_phase)
-    loop = Loop(p)
-    loop.analog.tuning = table.tuning(band)
-    loop.start_released(MID_WINDOW, start_phase)
-    before = PRESET_CYCLES + SEARCH_BITS * (SEARCH_SETTLE + SEARCH_COUNT) + CLOSE_CYCLES
+    track = Tracking(tracking or flat_tracking(), vtrk_level)
 
-    inside = outside = steps = 0
-    last_step = 0
-    for cycle in range(FAIL_CYCLES):
+    # Bias, oscillator on, preset and search
+    track.settle((BIAS_CYCLES + OSC_ON_CYCLES) * p.tref)
+    track.settle(PRESET_CYCLES * p.tref, fast=True)
+    scale = []
+    for _ in range(SEARCH_BITS):
+        track.settle(SEARCH_SETTLE * p.tref, fast=True)
+        start = track.factor
+        track.settle(SEARCH_COUNT * p.tref, fast=True)
+        scale.append(0.5 * (start + track.factor))
+    band = band_search(table, p.exact_ratio, p.fref_hz, start_phase, scale)
+    track.settle(CLOSE_CYCLES * p.tref)
+
+    # Close, then band steps until lock
+    loop = Loop(p)
+    loop.analog.tuning = table.tuning(band, track.factor)
+    loop.start_released(MID_WINDOW, start_phase)
+    monitor = Monitor()
+    inside = steps = 0
+    last_step = None
+    for cycle in range(FAIL_CYCLES - CLOSE_CYCLES):
         record = loop.step()
-        vctrl = record.vctrl
-        if not INNER_WINDOW[0] <= vctrl <= INNER_WINDOW[1]:
-            outside += 1
-        else:
-            outside = 0
-        if outside >= MONITOR_CHECKS and cycle - last_step >= BAND_HOLDOFF:
-            band += 1 if vctrl > INNER_WINDOW[1] else -1
-            if not 0 <= band <= 63:
-                break
-            loop.analog.tuning = table.tuning(band)
+        track.settle(p.tref)
+        if monitor.check(record.vctrl) and (last_step is None or cycle - last_step >= BAND_HOLDOFF):
+            band += monitor.side
+            if not 0 <= band <= BAND_TOP:
+                return LockRun(math.inf, band - monitor.side, steps, record.vctrl, track.code)
             steps += 1
             last_step = cycle
-            outside = inside = 0
-            continue
-        if record.early <= record.reference <= record.late:
-            inside += 1
-        else:
-            inside = 0
+            monitor.clear()
+        track.follow(monitor)
+        loop.analog.tuning = table.tuning(band, track.factor)
+
+        inside = inside + 1 if record.early <= record.reference <= record.late else 0
         if inside >= LOCK_CYCLES:
-            return LockRun((before + cycle + 1) * p.tref * 1e6, band, steps, vctrl)
-    return LockRun(math.inf, band, steps, loop.analog.vctrl)
+            return LockRun((LOOP_START + cycle + 1) * p.tref * 1e6, band, steps, record.vctrl,
+                           track.code)
+    return LockRun(math.inf, band, steps, loop.analog.vctrl, track.code)
+
+
+# ----------------------------------------------------------------------------
+# Temperature sweep in lock
+# ----------------------------------------------------------------------------
+
+SWEEP_CYCLES = 250_000
+SWEEP_LOW_C = -40.0
+SWEEP_HIGH_C = 105.0
+
+
+@dataclasses.dataclass
+class Drift:
+    """Oscillator frequency against die temperature at fixed band, vctrl and tracking code.
+
+    A polynomial in log f through every point interpolates smoothly between
+    them.
+    """
+
+    temperatures_c: tuple
+    frequency_hz: tuple
+
+    def __post_init__(self):
+        temperatures = np.asarray(self.temperatures_c, dtype=float)
+        hertz = np.asarray(self.frequency_hz, dtype=float)
+        if temperatures.size < 3 or temperatures.shape != hertz.shape:
+            raise ModelError("a drift needs three temperatures or more, each with its frequency")
+        if not np.all(np.isfinite(temperatures)) or np.any(np.diff(temperatures) <= 0):
+            raise ModelError("drift temperatures must rise")
+        if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+            raise ModelError("drift frequencies must be positive")
+        self._centre = temperatures.mean()
+        self._coefficients = np.polyfit(temperatures - self._centre, np.log(hertz), temperatures.size - 1)
+
+    def factor(self, temperature_c, reference_c):
+        """Frequency at temperature_c over that at reference_c."""
+        log_f = np.polyval(self._coefficients, np.asarray(temperature_c, dtype=float) - self._centre)
+        return np.exp(log_f - np.polyval(self._coefficients, reference_c - self._centre))
+
+
+def triangle(cycles, low_c=SWEEP_LOW_C, high_c=SWEEP_HIGH_C):
+    """Die temperature at each reference cycle, from low_c to high_c and back."""
+    k = np.arange(cycles)
+    return low_c + (high_c - low_c) * (1 - np.abs(2 * k / cycles - 1))
+
+
+@dataclasses.dataclass
+class DriftRecord:
+    error_s: np.ndarray
+    vctrl_v: np.ndarray
+    code: np.ndarray
+
+
+def drift_loop(parameters, tuning, scale, tracking=None, vctrl=None):
+    """Phase error, vctrl and tracking code at each reference edge of a long run in lock.
+
+    The same filter and oscillator equations as Analog, advanced by the
+    cycle. A step runs from one falling edge of the reference to the next.
+    The net pump charge of a cycle, -Icp e, lands on C2 at the reference
+    edge, which holds while e is far below the filter's time constant
+    tau. The oscillator's frequency is scale[k] times the tracking factor
+    times f(v) of the band, and the phase error e is the oscillator's
+    phase beyond the divider's count at the reference edge, over its
+    frequency. With no tracking the code stays at mid-scale and vtrk with it.
+
+    Outside the control window the frequency is held at the window's edge,
+    so a drift that the tracking cannot follow shows as phase error rather
+    than as a tuning curve extrapolated past its measured range.
+    """
+    p = parameters
+    a, b, c = tuning
+    c_total = p.c1_f + p.c2_f
+    tau = p.r_ohm * p.c1_f * p.c2_f / c_total
+    share = p.c1_f / c_total
+    half = 0.5 * p.tref
+    decay = math.exp(-half / tau)
+    held = tau * (1 - decay) - half
+    ratio = p.exact_ratio
+    target = p.f_lock_hz
+
+    track = Tracking(tracking) if tracking else None
+    monitor = Monitor()
+    gain = scale[0] * (track.factor if track else 1.0)
+    if vctrl is None:
+        vctrl = lock_vctrl((gain * a, gain * b, gain * c), target)
+        if vctrl is None:
+            raise ModelError(f"the band does not reach {target / 1e9:.4f} GHz")
+    q = vctrl * c_total
+    d = 0.0
+    phase = -half * target
+
+    cycles = len(scale)
+    error = np.empty(cycles)
+    vctrl_v = np.empty(cycles)
+    code = np.full(cycles, TRACK_MID, dtype=int)
+    low, high = CONTROL_WINDOW
+    for k in range(cycles):
+        gain = scale[k] * (track.factor if track else 1.0)
+
+        # Falling edge to reference edge
+        v = q / c_total + share * d
+        slope = 2 * a * v + b if low < v < high else 0.0
+        v = min(max(v, low), high)
+        phase += gain * (((a * v + b) * v + c) * half + slope * share * d * held)
+        d *= decay
+
+        # Pump charge at the reference edge
+        v = min(max(q / c_total + share * d, low), high)
+        e = phase / (gain * ((a * v + b) * v + c))
+        charge = -p.icp_a * e
+        q += charge
+        d += charge / p.c2_f
+        phase -= ratio
+
+        # Reference edge to falling edge
+        v = q / c_total + share * d
+        slope = 2 * a * v + b if low < v < high else 0.0
+        v = min(max(v, low), high)
+        phase += gain * (((a * v + b) * v + c) * half + slope * share * d * held)
+        d *= decay
+
+        # Monitor and tracking
+        v = q / c_total + share * d
+        error[k] = e
+        vctrl_v[k] = v
+        if track:
+            monitor.check(v)
+            track.follow(monitor)
+            track.settle(p.tref)
+            code[k] = track.code
+    return DriftRecord(error, vctrl_v, code)
+
+
+def window_misses(parameters, error_s):
+    """Cycles with the reference outside the early and late phases.
+
+    The early phase leads the reference by e + (1/2 + residue) Tvco, and the
+    late phase trails it by 2 Tvco less that lead.
+    """
+    p = parameters
+    k = np.arange(1, len(error_s) + 1, dtype=np.int64)
+    residue = ((k * (p.frac_word | 1)) & FRAC_MASK) / (1 << FRAC_BITS)
+    tvco = 1.0 / p.f_lock_hz
+    lead = np.asarray(error_s) + (0.5 + residue) * tvco
+    return int(np.count_nonzero((lead < 0) | (lead > 2 * tvco)))
+
+
+@dataclasses.dataclass
+class DriftRun:
+    phase_ui: float
+    misses: int
+    codes: int
+    code_low: int
+    code_high: int
+    band: int
+    vctrl_low: float
+    vctrl_high: float
+
+
+def temperature_sweep(parameters, table, drift, tracking, reference_c, cycles=SWEEP_CYCLES):
+    """The loop in lock while the die sweeps the triangle, with the tracking code stepping.
+
+    The loop locks at the sweep's first temperature. Every band drifts as
+    the measured one, so the search and its band steps before lock run on
+    the table scaled by the drift there, with the tracking code at
+    mid-scale.
+    """
+    p = parameters
+    scale = drift.factor(triangle(cycles), reference_c)
+    band = band_search(table, p.exact_ratio, p.fref_hz, 0.0, (scale[0],) * SEARCH_BITS)
+    for _ in range(BAND_TOP + 1):
+        vctrl = lock_vctrl(table.tuning(band, scale[0]), p.f_lock_hz)
+        if vctrl is not None and INNER_WINDOW[0] <= vctrl <= INNER_WINDOW[1]:
+            break
+        side = 1 if vctrl is None or vctrl > INNER_WINDOW[1] else -1
+        if not 0 <= band + side <= BAND_TOP:
+            raise ModelError(f"no band locks N = {p.exact_ratio:.4f} inside the window at the "
+                             f"sweep's start")
+        band += side
+    record = drift_loop(p, table.tuning(band), scale, tracking, vctrl)
+    codes = np.unique(record.code)
+    return DriftRun(float(np.max(np.abs(record.error_s)) * p.f_lock_hz),
+                    window_misses(p, record.error_s), int(codes.size), int(codes[0]),
+                    int(codes[-1]), band, float(record.vctrl_v.min()), float(record.vctrl_v.max()))

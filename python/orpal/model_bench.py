@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import dataclasses
+import json
 import math
 import pathlib
 import re
@@ -13,6 +14,7 @@ import numpy as np
 
 from orpal import measure
 from orpal.loop_bench import BenchError, pump_parts, run_ngspice, write_spiceinit
+from orpal.model import TRACK_MID
 
 PARALLEL_RUNS = 2
 
@@ -95,9 +97,13 @@ INNER_WINDOW = (0.25, 0.45)
 OSC_SETTINGS = (("method=gear klu", 4), ("method=gear klu chgtol=1e-16", 3))
 
 
-def oscillator_deck(corner, band, vctrl, stop_ns, setting=0):
-    """Oscillator and clock buffer with the divider, delay cell and retimer on ck_div."""
-    lines = _title(corner, f"ORPAL oscillator, band {band}, vctrl {vctrl:.4f} V") + [
+def oscillator_deck(corner, band, vctrl, stop_ns, setting=0, temperature=None):
+    """Oscillator and clock buffer with the divider, delay cell and retimer on ck_div.
+
+    The run is at the corner's temperature unless temperature is given.
+    """
+    at = "" if temperature is None else f", {temperature:g} C"
+    lines = _title(corner, f"ORPAL oscillator, band {band}, vctrl {vctrl:.4f} V{at}") + [
         "Vdd      vdd       0 PWL(0 0 50p {vdd})",
         "Vbench   vdd_bench 0 PWL(0 0 50p {vdd})",
         f"Vctrl    vctrl_src 0 {vctrl:.5f}",
@@ -118,6 +124,7 @@ def oscillator_deck(corner, band, vctrl, stop_ns, setting=0):
         f".options {OSC_SETTINGS[setting][0]}",
         f".tran {OSC_SETTINGS[setting][1]}p {stop_ns:.3f}n 0 {OSC_SETTINGS[setting][1]}p",
         ".control",
+        *([] if temperature is None else [f"option temp={temperature:g}"]),
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -127,7 +134,7 @@ def oscillator_deck(corner, band, vctrl, stop_ns, setting=0):
     return "\n".join(lines)
 
 
-def oscillator_frequency(runner, band, vctrl, guess_hz=None):
+def oscillator_frequency(runner, band, vctrl, guess_hz=None, temperature=None):
     """Frequency of one band at one vctrl, with the clock buffer and its flop loads.
 
     The run is sized for four cycles after OSC_FROM_NS at a low guess of the
@@ -136,12 +143,15 @@ def oscillator_frequency(runner, band, vctrl, guess_hz=None):
     guess = 0.8 * guess_hz if guess_hz else 0.9e9 * 5.0 ** (band / 63)
     stop = max(OSC_STOP_NS, OSC_FROM_NS + 4.5e9 / guess)
     name = f"osc_b{band}_v{round(vctrl * 1000)}"
+    if temperature is not None:
+        name += f"_t{round(temperature)}".replace("-", "m")
     for attempt in range(2):
         while True:
             setting = runner.osc_setting
             try:
                 folder, _ = runner.run(f"{name}_{attempt}{setting}",
-                                       oscillator_deck(runner.corner, band, vctrl, stop, setting))
+                                       oscillator_deck(runner.corner, band, vctrl, stop, setting,
+                                                       temperature))
                 break
             except BenchError:
                 if setting + 1 >= len(OSC_SETTINGS):
@@ -264,6 +274,35 @@ def choose_bands(runner, targets, log):
             f"Kvco {best.kvco_hz_per_v / 1e9:.4f} GHz/V")
         choices.append(best)
     return mid, choices
+
+
+# ----------------------------------------------------------------------------
+# Drift with temperature
+# ----------------------------------------------------------------------------
+
+DRIFT_TEMPERATURES = (-40.0, 0.0, 25.0, 65.0, 105.0)
+
+
+def drift(runner, band, mid, corner_temperature, log):
+    """Frequency of one band at mid-window at each drift temperature.
+
+    The corner's own temperature is one of them, and its frequency is the
+    band's run at mid-window, which is not repeated.
+    """
+    if corner_temperature not in DRIFT_TEMPERATURES:
+        raise BenchError(f"the corner's {corner_temperature} C is not a drift temperature")
+    hot = [temperature for temperature in DRIFT_TEMPERATURES if temperature != corner_temperature]
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        jobs = {temperature: pool.submit(oscillator_frequency, runner, band, MID_WINDOW, mid[band],
+                                         temperature)
+                for temperature in hot}
+        hertz = {temperature: job.result() for temperature, job in jobs.items()}
+    hertz[corner_temperature] = mid[band]
+    for temperature in DRIFT_TEMPERATURES:
+        log(f"band {band} at {MID_WINDOW} V, {temperature:g} C: {hertz[temperature] / 1e9:.4f} GHz")
+    return {"band": band, "vctrl_v": MID_WINDOW, "trk": TRACK_MID,
+            "temperatures_c": DRIFT_TEMPERATURES,
+            "frequency_hz": tuple(hertz[temperature] for temperature in DRIFT_TEMPERATURES)}
 
 
 # ----------------------------------------------------------------------------
@@ -834,3 +873,52 @@ def filter_values(netlist_text, rfac, cfac):
             raise BenchError(f"loop_filter has no {name} of the form {{value*{factor_name}}}")
         values[name] = float(line.group(1)) * SUFFIX.get(line.group(2).lower(), 1.0) * factor
     return values["R1"], values["C1"], values["C2"]
+
+
+# ----------------------------------------------------------------------------
+# Plant file for the logic bench
+# ----------------------------------------------------------------------------
+
+def _plain(value):
+    """A JSON value of numbers, lists and flags from model types."""
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    if isinstance(value, (int, np.integer)):
+        return int(value)
+    if isinstance(value, (float, np.floating)):
+        if not math.isfinite(value):
+            raise BenchError(f"plant value {value} is not finite")
+        return float(value)
+    if isinstance(value, (tuple, list, np.ndarray)):
+        return [_plain(item) for item in value]
+    if isinstance(value, dict):
+        return {str(key): _plain(item) for key, item in value.items()}
+    raise BenchError(f"plant value {value!r} is not a number, flag or list")
+
+
+def plant_record(corner, parameters, mid, curves, drift=None, tracking=None):
+    """The loop at one corner as the logic bench reads it.
+
+    parameters is a LoopParameters, mid and curves are what BandTable takes,
+    and drift and tracking are added once their runs exist.
+    """
+    record = {
+        "corner": str(corner),
+        "parameters": _plain(dataclasses.asdict(parameters)),
+        "band_table": {
+            "mid_hz": _plain(dict(sorted(mid.items()))),
+            "curves": _plain({band: [list(volts), list(hertz)]
+                              for band, (volts, hertz) in sorted(curves.items())}),
+        },
+    }
+    if drift is not None:
+        record["drift"] = _plain(drift)
+    if tracking is not None:
+        record["tracking"] = _plain(tracking)
+    return record
+
+
+def write_plant(path, record):
+    path = pathlib.Path(path)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
