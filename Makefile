@@ -13,6 +13,7 @@ all: test
 
 # Block fragments
 -include rtl/rtl.mk
+-include tests/logic/logic.mk
 
 # Loop logic with the settling run's behavioural divider and delay cell
 SETTLE_DIR     := $(BUILD)/cosim_settle

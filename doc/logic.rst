@@ -1290,3 +1290,274 @@ python/orpal/logic_reset.py is the reset test's runner. It returns the count
 of unknown output bits and prints ``unknown_outputs = N`` when run as a
 script.
 
+14. Logic bench around the loop model
+=====================================
+
+The logic bench closes the loops of orpal_logic around the sampled loop model
+of python/orpal/model.py, so that the sequencer, band search, loop release,
+lock detection, tracking, word ramp and duty trim act on a loop that behaves
+as the circuit does. cocotb 2 drives the RTL in Icarus Verilog (iverilog
+-g2012) through the wrapper tests/logic/orpal_logic_bench.sv. The plant,
+python/orpal/logic_plant.py, takes one step a reference cycle from one falling
+reference edge to the next, as the model's loop does, and uses the model's
+Loop, Analog, PhaseDetector and BandTable unchanged.
+
+14.1 One reference cycle
+------------------------
+
+The wrapper makes the reference (4 ns, falling edges at 2 ns + k 4 ns) and
+the oscillator clock ck_vco. The bench acts 100 ps after each falling edge.
+It reads the logic's outputs, steps the plant through the coming cycle, and
+writes the plant's answer, which holds through the rising edge in the middle
+of the cycle and up to the next falling edge. The order is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Time
+     - Action
+   * - falling edge k + 100 ps
+     - outputs read (one 52-bit vector, status from reg_rdata at address 8)
+   * - same
+     - plant stepped to falling edge k+1 with those outputs held
+   * - same
+     - pa, pb, up_a, dn_a, up_b, dn_b, mon_hi, mon_lo and duty_hi written
+       (one 9-bit vector), ck_vco period set
+   * - rising edge k
+     - logic samples pa, pb and the PFD outputs
+   * - falling edge k+1
+     - logic samples mon_hi, mon_lo and a register write
+
+The ck_vco period is the plant's mean period over the step, and the clock
+stops while osc_en is low. Its phase is not tied to the plant's phase. The
+wrapper records the time at which div_rst_n rises, and the plant starts its
+divider on its own next oscillator edge after that time, so the first
+divider edge comes M = nint_q + carry cycles later. The PFDs leave reset at
+the start of the first step with pfd_rst_n high. A case fails if pfd_rst_n
+rises more than 100 ps after a falling reference edge, because the plant could
+not then free its PFDs at the time the circuit would.
+
+14.2 Plant
+----------
+
+The plant's rules are listed below. The values that do not come from the
+model bench were chosen for the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Quantity
+     - Rule
+   * - vctrl
+     - model's filter (R, C1, C2) charged by the cells of the released PFDs
+       while cp_en is high, held at 0.35 V while preset is high, 0.20 V at
+       power-up
+   * - oscillator frequency
+     - band's tuning curve at vctrl (BandTable) times the tracking curve at
+       vtrk times a temperature factor, zero while osc_en is low
+   * - tracking curve
+     - the model run's frequency against code (TrackingCurve), or 0.2 % a
+       code about 128 in a file without one
+   * - vtrk
+     - follows trk through the DAC's RC, or through its bypass while trk_fast
+       is high, with the run's time constants (2 us and 2 ns in a file
+       without them)
+   * - divider
+     - held while div_rst_n is low, early phase high for 2 oscillator
+       cycles from each divider edge, late phase for the 2 after
+   * - pa, pb
+     - early and late phase at the rising reference edge, (late, early) while
+       swap is high
+   * - up_a, dn_a, up_b, dn_b
+     - each PFD's outputs just before the rising reference edge, PFD a fed by
+       pa and PFD b by pb
+   * - mon_hi, mon_lo
+     - vctrl at the end of the step above 0.45 V, below 0.25 V
+   * - duty_hi
+     - duty = 50 % + offset + step (trim - 64 + trim_half / 2) above 50 %
+   * - in window
+     - early phase high and late phase low at the rising reference edge
+
+The duty detector's values are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Offset at trim 64 (%)
+     - Step (%)
+   * - tt
+     - -2.0
+     - 0.25
+   * - ss
+     - -2.5
+     - 0.35
+   * - ff
+     - +1.5
+     - 0.20
+
+Two faults can be injected. A lone reference edge reaches the PFD fed by the
+early phase at a falling edge, and a dropped reference pulse is missed by the
+PFD fed by the late phase. Either leaves one PFD a cycle apart from the other.
+
+14.3 Parameters
+---------------
+
+The plant's parameters at tt, ss and ff are in
+tests/cases/logic_plant_<corner>.json. ``make logic-plant`` runs the model
+bench at each corner and converts its model_plant.json with
+python/orpal/gen_logic_plant.py. Each file names the commit and corner of
+the run that made it. The committed files come from the model bench's runs at
+commit 388669b at tt, ss and ff (schematic). The model bench measures a few
+bands only, and the model's band table holds the end bands flat beyond the
+measured ones, so the generator adds band 0 and band 63 on the line in log f
+through the lowest and highest measured bands where they were not measured
+(bands 0 and 63 at tt, band 0 at ss, band 63 at ff). The runs at commit
+388669b came before the oscillator's tracking input, so the files hold no
+tracking record, and the plant takes 0.2 % a code and an RC of 2 us.
+
+14.4 Cases
+----------
+
+Every case starts from reset with a new plant. Lock time is counted from the
+release of reset for the reset word (N = 15.6), from the write that enables
+the sequencer when a case starts on another word, and from the first write of
+the new word in a case that changes it. The first error is the reference edge
+less the first divider edge after the release. A held lock means 256 cycles after
+lock with lock high, the reference inside the window on every cycle, and the
+mean oscillator frequency within 200 ppm of N times the reference. The cases,
+their expected outcomes and the figures of the run at commit 67cf51d are
+listed below. Every case passed in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Case
+     - Expected outcome
+     - Figure (commit 67cf51d)
+   * - lock_tt_n96, lock_tt_n156
+     - lock within 3 us at N = 9.6 and 15.6 at tt, held
+     - 1.272 us, 1.372 us
+   * - lock_ss_n96, lock_ss_n156
+     - the same at ss
+     - 1.292 us, 1.572 us
+   * - lock_ff_n96, lock_ff_n156
+     - the same at ff
+     - 1.240 us, 1.392 us
+   * - phase_n96_0 to _7, phase_n156_0 to _7
+     - no false lock and lock within 3 us from 8 divider start phases at tt
+     - 1.272 us at N = 9.6, 1.332 to 1.372 us at N = 15.6, first error
+       -717 to +55 ps
+   * - phase_ss_n96_0 to phase_ss_n156_7
+     - the same at ss
+     - 1.292 us at N = 9.6, 1.572 to 1.592 us at N = 15.6, first error
+       -641 to -29 ps
+   * - phase_ff_n96_0 to phase_ff_n156_7
+     - the same at ff
+     - 1.232 to 1.252 us at N = 9.6, 1.372 to 1.392 us at N = 15.6, first
+       error -743 to -21 ps
+   * - false_lock_lone_edge
+     - swap off, lone edge in run: false lock seen, closing rerun, lock within
+       3 us
+     - seen after 0.056 us, lock 0.520 us after the edge
+   * - false_lock_dropped_reference
+     - swap off, pulse dropped in run: the same
+     - seen after 0.056 us, lock 0.488 us after the pulse
+   * - lone_edge_at_close
+     - lone edge at the early-phase PFD one cycle after the PFDs' release:
+       lock within 3 us of reset, held
+     - 1.372 us, no false-lock signature
+   * - dropped_reference_swap
+     - swap on, pulse dropped in run: no signature, no rerun, lock held
+     - 4 window misses, no signature
+   * - pull_in
+     - N = 15.0 + 2^-20, oscillator 2.2 % slow from the close: no rerun, lock
+       within 3 us
+     - 1.700 us, no rerun
+   * - range_outside
+     - oscillator scaled so that band 63 at 0.45 V is 1 % below the target:
+       calibration failure, lock low, cp_en low
+     - failure 1.204 us after reset, band 63
+   * - nint_8, nint_16
+     - nint 8, and 16 (read back as 0 in the 4-bit register): calibration
+       failure, lock low, cp_en low
+     - failure at the APPLY
+   * - half_word
+     - FRAC written without APPLY: no effect, lock held
+     - +0.2 ppm against N = 15.6
+   * - step_large
+     - N from 15.6 to 12.8: new search, lock within 3 us
+     - 1.176 us
+   * - step_small_swap
+     - N from 15.6 to 15.381 (0.9 N/64) with swap on: lock held, no search
+     - new word in 7.372 us, lock never low
+   * - apply_in_failure
+     - N = 12.8 written and applied after the failure of nint 8: lock within
+       3 us
+     - 1.396 us
+   * - band_edge_low, band_edge_high
+     - target 0.1 % below and above band 40 at 0.35 V: lock within 3 us
+     - 1.456 us on band 39, 1.232 us on band 40
+   * - count_tie_keep, count_tie_drop
+     - N = 15.5 with band 32 running exactly 16 N and 16 N + 1 cycles in the
+       count window: lock within 3 us
+     - 1.248 us on band 32, 1.464 us on band 31
+   * - phase_jump
+     - reference 1 ns late in run: loss of lock seen and counted, lock again
+       by the relock enable
+     - lost after 0.028 us, lock again 0.476 us after the jump
+   * - phase_jump_no_relock
+     - the same jump with the relock enable clear: loss of lock seen and
+       counted, lock held low in run
+     - lost after 0.028 us, lock low for the next 4 us
+   * - duty_trim
+     - duty within one step of 50 % in run
+     - trim 72, worst error 0.25 %
+   * - drift_tracking
+     - 80 us of the 1 ms sweep where it slows the oscillator most, from the
+       corner's measured drift: tracking steps up, lock held, no window miss
+     - -40 to -16.8 C at tt, -3.6 %, trk 128 to 136
+
+The whole sweep takes 250,000 cycles, so the bench's own run holds its
+steepest 80 us and the long case drift_sweep holds all of it. That case
+starts the plant at -40 C from reset, so that the search sees the cold
+oscillator, and sweeps -40 to 105 C and back in 1 ms at tt with the corner's
+measured drift. In its run (the code of commit c8c737e) lock held with no
+window miss, trk moved between 128 and 212 and ended at 158 with vctrl at
+0.25 V, and the case took 3.7 CPU minutes. The case track_end
+drives the tracking code to 255 with the oscillator slowing by 0.06 % a
+microsecond and checks that trk_end is set, the loop stays closed and lock
+holds. It takes about 95,000 cycles and 1.7 to 2.5 CPU minutes, so it runs only
+when it is named. In its run at commit 981fdd8 trk reached 255 after 375.4 us
+and a drift of -22.5 %, and the case passed.
+
+14.5 Running
+------------
+
+``make logic-bench`` runs every case in build/logic_bench through
+python/orpal/logic_bench.py, which builds the bench with cocotb's Python
+runner and Icarus from PATH. Each case writes its outcome, figures and CPU
+seconds as a line of logic_results.jsonl in the run folder, and the runner
+reads that file. A build error, a crash or a case with no line counts as a
+failure. The runner prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - failures
+     - cases that failed or gave no outcome
+   * - cases
+     - cases run
+   * - cpu_minutes
+     - CPU time of the runner and the simulator together
+
+The run at commit 67cf51d took 1.38 CPU minutes for its 74 cases.
+``python3 python/orpal/logic_bench.py FOLDER CASE ...`` runs some cases by
+name, the long ones among them.
