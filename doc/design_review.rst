@@ -44,7 +44,10 @@ The table below lists the findings of the first review.
      - Count VCO cycles to better than 0.7 %, step the band in closed loop
        while vctrl is outside the inner window, and fail calibration only at
        an end band or with no lock 10 us after the search.
-     - Not built yet (band search, sequencer and logic bench).
+     - Band search counting VCO cycles (rtl/band_search.sv, rtl/vco_counter.sv)
+       and band steps before lock; logic bench cases band_edge_low,
+       band_edge_high, count_tie_keep, count_tie_drop and range_outside
+       (doc/logic.rst, Section 14).
    * - R3
      - Five band bits with a binary bank cover only 2.35:1, where 3.5:1 is
        needed.
@@ -60,15 +63,18 @@ The table below lists the findings of the first review.
      - Serious
      - The vctrl monitor and band tracking by one step in lock.
      - osc bench drift_pct (-15 to -18 % from -40 to 105 C, so tracking is
-       needed) and the vctrl_monitor bench. Band tracking in lock is not
-       built yet.
+       needed) and the vctrl_monitor bench. The band never steps in lock
+       (T2); the logic's tracking is in the logic bench's drift_tracking case,
+       and the oscillator's tracking input is not on the committed design
+       yet.
    * - R5
      - A fractional word changed alone is never checked against the band,
        and a 20-bit word can take effect half-written.
      - Serious
      - Shadow registers loaded by APPLY, and a band search after a change of
        more than N/64 or any APPLY in the failure state.
-     - Not built yet (register block and logic bench).
+     - Register block with APPLY (rtl/regs.sv); logic bench cases half_word,
+       step_large, step_small_swap and apply_in_failure.
    * - R6
      - The bias cannot preset 46 to 56 pF in the time budgeted.
      - Serious
@@ -144,8 +150,9 @@ design as built, and the last column gives its state.
      - The settling and ten-cycle benches close this way and check that no
        first PFD pulse is wider than 2 Tvco plus the starting error; the
        settling run's row lock_window fails a reference outside [pa, pb].
-       The model's lock time covers 16 divider start phases. The sequencer
-       in the logic is not built yet.
+       The model's lock time covers 16 divider start phases. The logic's
+       release (rtl/loop_release.sv) is in the logic bench's phase cases, 8
+       divider start phases at N = 9.6 and 15.6 at tt, ss and ff.
    * - S2
      - The range rows taken over the full control window pass on frequencies
        that the logic would reject as a calibration failure.
@@ -155,14 +162,16 @@ design as built, and the last column gives its state.
      - Fixed in the osc bench, which takes both range figures over the inner
        window less 10 mV for the monitor (0.26 to 0.44 V). The range rows are
        met at tt, ss and ff. The model's lock time at N = 9.6 and 15.6 is met
-       at every corner with a sequencer of its own; with the logic's
-       sequencer it is not built yet.
+       at every corner with the logic's sequence, and the logic bench's
+       cases lock_tt_n96 to lock_ff_n156 lock the real logic around the model
+       at N = 9.6 and 15.6 at every corner's parameters.
    * - S3
      - A band step of 2.5 % while locked peaks at about 0.7 ns of phase
        error, so lock is declared lost.
      - Serious
      - The band never steps in lock; a tracking input takes up the drift (T2).
-     - Not built yet (tracking input and logic).
+     - The logic steps the band only before lock is declared (rtl/band_search.sv);
+       the tracking input is not on the committed oscillator yet.
 
 4. Third review
 ===============
@@ -192,7 +201,10 @@ was built.
        window, and a band step in lock breaks the lock window.
      - Serious
      - A tracking input on the ring's starved ground stepped from the monitor.
-     - Not built yet; drift_lock stands in signoff/pending.
+     - The logic's tracking (rtl/track.sv) holds lock in the logic bench's
+       drift_tracking case with a modelled 0.2 % a code. The oscillator's
+       tracking input is not on the committed design yet, so drift_lock
+       stands in signoff/pending.
    * - T3
      - No row reads the block benches, so sign-off never runs them.
      - Serious
@@ -220,12 +232,16 @@ was built.
        vtrk.
      - Serious
      - Bypass the DAC's RC while preset and search.
-     - Not built yet (tracking DAC).
+     - The logic holds trk at mid-scale with trk_fast high in preset and
+       search, and the model's lock time brings vtrk to mid-scale through the
+       bypass. The tracking DAC is not on the committed design yet.
    * - T6
      - Tracking at 0.3 % per 8 us is slower than the 1 ms sweep.
      - Serious
      - Eight bits at 0.2 % a code, a step at most every 2.5 us.
-     - Not built yet (tracking DAC and logic).
+     - The logic's tracking steps at most once in 625 cycles (logic unit
+       testbench and the logic bench's drift_tracking case). The tracking DAC
+       is not on the committed design yet.
    * - T7
      - Pump cell and PFD are not loaded as in the loop, and up and down
        differ by up to 6.7 % at ss.
@@ -242,7 +258,8 @@ was built.
      - Serious
      - A ramp of at most 0.2 % of N a microsecond, swapping stopped at the
        first miss.
-     - Not built yet (logic).
+     - rtl/word_ramp.sv; logic bench case step_small_swap (lock held through
+       the ramp with swap on).
    * - T9
      - Retimer devices of one and two fins may miss the path-skew row.
      - Serious
@@ -279,7 +296,8 @@ was built.
      - Serious
      - Release the divider in step with a reference edge and both PFDs
        after it; check the first pulses; the row lock_window.
-     - settle and cycles benches (their start checks), divider bench.
+     - settle and cycles benches (their start checks), divider bench, and
+       the logic bench's phase cases and lone_edge_at_close.
    * - T14
      - The divider's release reaches its flops asynchronously.
      - Serious
@@ -290,7 +308,7 @@ was built.
      - A lost reference pulse reaches the false lock from lock.
      - Serious
      - The false-lock check in every closed-loop state.
-     - Not built yet (logic).
+     - rtl/lock_detect.sv; logic bench case false_lock_dropped_reference.
    * - T16
      - PFDs released on the divider's edge can split.
      - Serious
@@ -302,4 +320,5 @@ was built.
        on a good pull-in.
      - Serious
      - Recognize a false lock by its signature and keep vctrl on a rerun.
-     - Not built yet (logic).
+     - rtl/lock_detect.sv; logic bench cases pull_in (no rerun) and
+       false_lock_lone_edge (rerun, then lock within 3 us).

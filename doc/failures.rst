@@ -622,3 +622,39 @@ few lines each, grouped by block. A failure that is still open says so.
    6dee862 then took 6,765 s of wall time on 8 cores against 7,643 s, with
    the ff settling bench at 104 CPU minutes against 116. The CPU budget
    stays open in the pending list.
+
+8. Tracking input
+=================
+
+The tracking input was designed as far as the notes below and is not part of
+the committed oscillator. Its attempts are kept here for the next design
+round.
+
+8.1 A tracking leg near threshold raises the gain
+   A 2,750-fin leg on the ring's starved ground, with its gate at vdd/2 at
+   mid-code, worked as a current source on vs. It raised Kvco/f from 27 to
+   33 %/V to 30 to 39 %/V at tt and cut the drift from -40 to 105 C to
+   -6.4 %, so the settling run's fitted oscillator moved by about a third.
+   A 430-fin leg held in triode at 0.75 vdd at mid-code, with the fixed leg
+   cut to 100 fins, gave back the gain (26.6 to 33.5 %/V) and the drift
+   (-16.0 %) in the osc bench at tt.
+
+8.2 The ring bounds the range above mid-code
+   With vs tied to ground the ring runs only about 13 % faster than at
+   mid-code at tt, and the leg that keeps the gain reaches 13.2 % below and
+   3.6 % above mid-code, against the 25 % each way that the plan asks. A
+   ring starved more at mid-code, or a second tracking element, is needed,
+   and either moves the range and gain rows. Note also that 0.2 % a code,
+   compounded over 128 codes, reaches only -22.5 % below mid-code, so the
+   plan's step and range cannot both be met exactly.
+
+8.3 Operating points with the tracking DAC
+   The osc deck with the real clock loads at -40 C, and the DAC with the held
+   ring as its load, did not reach an operating point. The osc bench then
+   read the DAC's settled output from 150 ns runs with en low.
+
+8.4 Leaky bypass switches at 105 C
+   slvt switches across the DAC's 3 MOhm filter resistor leaked at 105 C and
+   cut the RC at ss to 0.84 us. rvt switches gave 2.76 us (2.39 to 2.76 us
+   over the corners in the DAC bench), but the bypass then settled in 108 ns
+   at ss against 100 ns.
