@@ -1411,13 +1411,14 @@ tests/cases/logic_plant_<corner>.json. ``make logic-plant`` runs the model
 bench at each corner and converts its model_plant.json with
 python/orpal/gen_logic_plant.py. Each file names the commit and corner of
 the run that made it. The committed files come from the model bench's runs at
-commit 388669b at tt, ss and ff (schematic). The model bench measures a few
+commit ed7335c at tt, ss and ff (schematic), made while the tree held
+uncommitted document edits, so the files name ed7335c-dirty. The model bench measures a few
 bands only, and the model's band table holds the end bands flat beyond the
 measured ones, so the generator adds band 0 and band 63 on the line in log f
 through the lowest and highest measured bands where they were not measured
-(bands 0 and 63 at tt, band 0 at ss, band 63 at ff). The runs at commit
-388669b came before the oscillator's tracking input, so the files hold no
-tracking record, and the plant takes 0.2 % a code and an RC of 2 us.
+(bands 0 and 63 at tt, band 0 at ss, band 63 at ff). The committed
+oscillator has no tracking input yet, so the files hold no tracking record,
+and the plant takes 0.2 % a code and an RC of 2 us.
 
 14.4 Cases
 ----------
@@ -1429,8 +1430,9 @@ the new word in a case that changes it. The first error is the reference edge
 less the first divider edge after the release. A held lock means 256 cycles after
 lock with lock high, the reference inside the window on every cycle, and the
 mean oscillator frequency within 200 ppm of N times the reference. The cases,
-their expected outcomes and the figures of the run at commit 67cf51d are
-listed below. Every case passed in that run.
+their expected outcomes and the figures of the run of
+``signoff sim signoff/orpal.toml logic`` at commit 4893aa7 are listed below.
+Every case passed in that run.
 
 .. list-table::
    :header-rows: 1
@@ -1438,7 +1440,7 @@ listed below. Every case passed in that run.
 
    * - Case
      - Expected outcome
-     - Figure (commit 67cf51d)
+     - Figure (commit 4893aa7)
    * - lock_tt_n96, lock_tt_n156
      - lock within 3 us at N = 9.6 and 15.6 at tt, held
      - 1.272 us, 1.372 us
@@ -1558,6 +1560,6 @@ failure. The runner prints the figures below.
    * - cpu_minutes
      - CPU time of the runner and the simulator together
 
-The run at commit 67cf51d took 1.38 CPU minutes for its 74 cases.
+The run at commit 4893aa7 took 1.14 CPU minutes for its 74 cases and the reset test.
 ``python3 python/orpal/logic_bench.py FOLDER CASE ...`` runs some cases by
 name, the long ones among them.

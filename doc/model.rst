@@ -195,16 +195,9 @@ parameters from the block runs of its corner.
    * - lock_us
      - Time from reset to lock, Section 2.4, worst over N = 9.6 and 15.6 and
        16 divider start phases over one oscillator cycle.
-   * - lock_warm_us
-     - The same after a warm reset, with vtrk left at code 168.
-   * - drift_phase_ui
-     - Peak phase error in VCO periods over the temperature sweep of
-       Section 2.5, the worse of N = 9.6 and 15.6 (2.4 and 3.9 GHz).
-   * - drift_tracking_codes
-     - Number of tracking codes used over the sweep, the larger of the two.
-   * - drift_lock_misses
-     - Cycles of both sweeps with the reference outside the early and the
-       late phase.
+   * - band_drift_pct
+     - Drift of the N = 12.8 band from -40 to 105 C at fixed vctrl, from the
+       bench's five temperature runs.
    * - qn_reduction_db
      - Output phase density from 16 to 24 MHz with cancellation off, over
        that with cancellation on, at N = 12.8137 with 16,384 cycles, Welch
@@ -394,10 +387,10 @@ included, and the Python time of the model is given beside it.
      - 1.52
      - 1.77
      - 1.33
-   * - lock_us (µs)
-     - 1.224
-     - 1.444
-     - 1.244
+   * - lock_us (µs), runs at commit ed7335c
+     - 1.288
+     - 1.508
+     - 1.44
    * - Slowest lock
      - N = 15.6
      - N = 15.6
@@ -428,9 +421,10 @@ smaller fin count, and the mismatch bench's unit-cell row is open in the
 pending list. The pump's noise sets
 most of the jitter, and its density with every cell on is about 40 times
 the cells' own thermal noise at 1 MHz, which points to the shared bias. The
-lock time is the model's own sequencer, preset 0.2 µs, band search 0.576 µs
-and 64 lock cycles included, and the slowest run needed no band step after
-the search.
+lock time follows the logic's sequence of Section 2.4 and comes from the runs
+at commit ed7335c, while the table's other figures come from commit
+9d0a310. The slowest run needed no band step after the search at tt
+and ss and one at ff.
 
 Figure 1 shows the phase noise of each source at tt, from the same run
 (python3 python/orpal/noise.py on its phase_noise.csv).
@@ -446,10 +440,15 @@ Figure 1 shows the phase noise of each source at tt, from the same run
 The model leaves out the following, and each is written here so that no
 figure is read for more than it is.
 
-- The sequencer and band search of Section 2.4 are the model's own, and the
-  real logic does not yet close its loop around the model.
-- The temperature sweep with the tracking input (drift_phase_ui) is not built,
-  so the bench prints no such figure and that row stays open.
+- The sequence of Section 2.4 follows the logic's states, but a search step
+  is 24 cycles where the logic takes 27 (three more for the Gray count to
+  cross into the reference domain) and the close is 2 cycles where the logic
+  takes 4, so the model's lock time reads about 0.08 us short. The logic
+  bench closes the real logic around this model (doc/logic.rst, Section 14).
+- The committed oscillator has no tracking input yet, so the bench runs no
+  tracking-DAC or tracking-step runs and prints neither the warm-reset lock
+  time nor drift_phase_ui, and that row stays open. The sweep of Section 2.5
+  and its tests are in python/orpal/model.py.
 - The noise sources are combined as independent, the ring's sensitivity is
   taken at 3.2 GHz only, and flicker is upconverted through the cycle mean of
   the sensitivity, so the jitter is an estimate and not a simulation of noise.

@@ -62,10 +62,12 @@ its latency, are given in doc/behavioural_loop.rst.
 | power: whole core in lock at 3.9 GHz | 35 mW | 3.21 mW | 2.05 mW | 5.25 mW | ten-cycle run |
 | frac_spur: worst of 28 words | -35 dBc | -50.3 dBc | -43.1 dBc | -48.6 dBc | model |
 | rms_jitter: 10 kHz to 100 MHz at 3.2 GHz, estimate from device noise | 5 ps | 1.52 ps | 1.77 ps | 1.33 ps | model |
-| lock_time: reset to lock, band search included | 3 us | 1.22 us | 1.44 us | 1.24 us | model, own sequencer |
+| lock_time: reset to lock, band search included | 3 us | 1.29 us | 1.51 us | 1.44 us | model, the logic's sequence |
 | qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.6 dB | 22.7 dB | 22.3 dB | model |
 
-The settling, ten-cycle and model figures come from the sign-off run of a
+The lock time comes from `signoff sim signoff/orpal.toml model` at commit
+ed7335c, where the model follows the logic's own sequence (doc/model.rst).
+The other settling, ten-cycle and model figures come from the sign-off run of a
 clean clone's `.ci/run` at commit 6dee862, where the sixteen cells share one
 pump node, enable switch and pair of level shifters, and the ff settling run
 stops 720 ns after the close. The power
@@ -74,7 +76,26 @@ which are not built yet. The jitter is an estimate from simulated
 sensitivities and device noise, since ngspice has no periodic noise analysis
 and its devices are silent in transient.
 
-### 2.2 Blocks
+### 2.2 Logic
+
+The loop's control logic (doc/logic.rst) is judged by two benches without
+corners. The logic bench closes the whole logic around the sampled model at the
+tt, ss and ff parameters of plant files made from the model bench's runs, and
+the reset test runs the logic in Icarus. The figures below come from
+`signoff sim signoff/orpal.toml logic` at commit 4893aa7.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| logic_bench: failed cases of the logic bench | 0 | 0 of 74 | cocotb around the model |
+| logic_reset: outputs unknown after reset | 0 | 0 | Icarus |
+
+Lock from reset with the real logic takes 1.24 to 1.59 us over N = 9.6 and
+15.6, eight divider start phases and the three corners' parameters, and a
+forced false lock is recognized and closed again within 0.52 us
+(doc/logic.rst, Section 14). The corner crossings of the block benches are
+given in doc/crossings.rst.
+
+### 2.3 Blocks
 
 The oscillator's tuning curves are drawn in doc/plots/tuning_curves.png. The
 cp_cell, pfd and mismatch figures come from `signoff sim` on the schematic at
@@ -120,14 +141,19 @@ The commands below cover the work. All need the tools of Section 4.
 | `make loop-whole` | Runs the whole transistor loop at tt until settled plus 100 cycles (about 80 minutes of CPU). |
 | `make loop-swap` | Runs the settling run at N = 9.6 with swapping. |
 | `make behavioural` | Runs the behavioural loop with the real logic. |
+| `make logic-test` | Runs the logic's known-answer, unit, reset and co-simulation tests. |
+| `make logic-bench` | Runs the cocotb logic bench around the model (about 2 CPU minutes). |
+| `make logic-plant` | Runs the model bench at tt, ss and ff and writes the logic bench's plant files in tests/cases/. |
+| `make cosim-logic` | Builds the whole logic's co-simulation library for ngspice. |
+| `make crossings` | Runs each block bench at the corner crossings and writes doc/crossings.rst (outside CI). |
 
 `.ci/run` installs the packages that the build uses and calls `make test`.
 
 ## 4. Tools
 
 The project needs ngspice 45 with OSDI and XSPICE d_cosim, Verilator (through
-ngspice's vlnggen), Icarus Verilog, Python 3 with NumPy, SciPy, matplotlib and
-pytest, the ASAP7 models under $PDK_ROOT, and the sign-off command `signoff`.
+ngspice's vlnggen), Icarus Verilog, Python 3 with NumPy, SciPy, matplotlib,
+pytest and cocotb 2.1, the ASAP7 models under $PDK_ROOT, and the sign-off command `signoff`.
 `signoff run signoff/orpal.toml` judges the project against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. While rows are
 open its last line is SIGNOFF OPEN, and signoff/pending lists every open row and
@@ -139,9 +165,9 @@ every part not built yet, with its reason.
 |---|---|
 | spice/ | one subcircuit a block, and the PFD/DAC, loop and core levels |
 | benches/ | one bench a block, the settling, ten-cycle, model and mismatch benches, and the settling run's behavioural dividers |
-| rtl/ | loop logic and its co-simulation wrapper |
+| rtl/ | loop logic, control logic and their co-simulation wrappers |
 | python/orpal/ | measurements, bench drivers, the loop model, generators and plots |
 | sim/behavioural/ | the behavioural closed loop |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
+| tests/ | pytest cases with their inputs in tests/cases/, the cocotb logic bench in tests/logic/ and the planted faults in tests/faults/ |
 | doc/ | bench notes, model, design review table, design failures, plots |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
