@@ -1528,14 +1528,14 @@ The whole sweep takes 250,000 cycles, so the bench's own run holds its
 steepest 80 us and the long case drift_sweep holds all of it. That case
 starts the plant at -40 C from reset, so that the search sees the cold
 oscillator, and sweeps -40 to 105 C and back in 1 ms at tt with the corner's
-measured drift. In its run (the code of commit c8c737e) lock held with no
-window miss, trk moved between 128 and 212 and ended at 158 with vctrl at
-0.25 V, and the case took 3.7 CPU minutes. The case track_end
-drives the tracking code to 255 with the oscillator slowing by 0.06 % a
-microsecond and checks that trk_end is set, the loop stays closed and lock
-holds. It takes about 95,000 cycles and 1.7 to 2.5 CPU minutes, so it runs only
-when it is named. In its run at commit 981fdd8 trk reached 255 after 375.4 us
-and a drift of -22.5 %, and the case passed.
+measured drift. In its run at commit 4893aa7 (python/orpal/logic_bench.py
+with the case named) lock held with no window miss, trk moved between 128
+and 212 and ended at 158 with vctrl at 0.25 V, and the case took 4.0 CPU
+minutes. The case track_end drives the tracking code to 255 with the
+oscillator slowing by 0.06 % a microsecond and checks that trk_end is set,
+the loop stays closed and lock holds. It takes about 95,000 cycles and 2.0
+CPU minutes, so it runs only when it is named. In the same run trk reached
+255 after 375.4 us and a drift of -22.5 %, and the case passed.
 
 14.5 Running
 ------------
