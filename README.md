@@ -89,7 +89,7 @@ the reset test runs the logic in Icarus. The figures below come from
 | logic_bench: failed cases of the logic bench | 0 | 0 of 74 | cocotb around the model |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus |
 
-Lock from reset with the real logic takes 1.24 to 1.59 us over N = 9.6 and
+Lock from reset with the real logic takes 1.23 to 1.59 us over N = 9.6 and
 15.6, eight divider start phases and the three corners' parameters, and a
 forced false lock is recognized and closed again within 0.52 us
 (doc/logic.rst, Section 14). The corner crossings of the block benches are
