@@ -39,14 +39,11 @@ def main():
 
     # Cases around the model
     result = logic_bench.run(folder / "bench")
-    for case in result.cases:
-        print(f"# {case.name:34s} {'pass' if case.passed else 'FAIL'}  {case.detail}", flush=True)
+    for line in logic_bench.report(result):
+        print(line, flush=True)
     if result.error:
         print(f"logic bench failed: {result.error}", file=sys.stderr)
         failed = True
-    else:
-        print(f"failures = {result.failures}")
-        print(f"cases = {len(result.cases)}")
 
     print(f"cpu_minutes = {cpu_seconds() / 60:.3f}")
     return 1 if failed else 0

@@ -26,6 +26,15 @@ def test_case_without_outcome_fails(tmp_path):
     assert not any(case.passed for case in logic_bench.read_results(tmp_path / "none", ["a"]))
 
 
+def test_report_prints_figures_only_for_a_bench_that_ran():
+    cases = [logic_bench.CaseOutcome("a", True, "lock 1.2 us"), logic_bench.CaseOutcome("b", False, "no lock")]
+    lines = logic_bench.report(logic_bench.BenchResult(1, cases, 1.0))
+    assert lines[-2:] == ["failures = 1", "cases = 2"]
+    assert lines[1].startswith("# b") and "FAIL" in lines[1]
+    broken = logic_bench.report(logic_bench.BenchResult(2, cases, 1.0, "build failed"))
+    assert not any(line.startswith(("failures", "cases")) for line in broken)
+
+
 def test_every_case_has_an_expected_outcome():
     names = logic_bench.case_names()
     assert len(names) == len(set(names)) >= 30

@@ -126,6 +126,15 @@ def run(folder, cases=None):
     return BenchResult(failures, outcomes, _cpu() - started, error)
 
 
+def report(result):
+    """Lines of the bench's case outcomes and, unless it failed to run, its figures."""
+    lines = [f"# {case.name:34s} {'pass' if case.passed else 'FAIL'}  {case.detail}"
+             for case in result.cases]
+    if not result.error:
+        lines += [f"failures = {result.failures}", f"cases = {len(result.cases)}"]
+    return lines
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     if not arguments:
@@ -133,12 +142,10 @@ def main(arguments=None):
         return 2
     wall = time.monotonic()
     result = run(arguments[0], arguments[1:] or None)
-    for case in result.cases:
-        print(f"# {case.name:30s} {'pass' if case.passed else 'FAIL'}  {case.detail}")
+    for line in report(result):
+        print(line)
     if result.error:
         print(f"# bench error: {result.error}")
-    print(f"failures = {result.failures}")
-    print(f"cases = {len(result.cases)}")
     print(f"cpu_minutes = {result.cpu_seconds / 60:.3f}")
     print(f"# wall {time.monotonic() - wall:.1f} s")
     return 0 if result.failures == 0 and not result.error else 1
