@@ -7,6 +7,7 @@ import importlib.util
 import json
 import math
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -253,13 +254,15 @@ def exact_table(parameters, band=40, step=1.025):
 
 
 def test_sequence_counts_to_the_first_lock():
-    # Bias 8, oscillator on 8, preset 50, six steps of 8 + 16, close 2, the
-    # cycle whose reference edge comes before the divider's first edge, then
-    # 64 cycles in the window
+    # Reset edge 1, bias 8, oscillator on 8, preset 50, search 1 + 6 steps of
+    # 8 + 16 + 3 + 1, close hold 2, the divider's release step 1, 64 cycles in
+    # the window and the window count's 2 flops, as tb_sequence counts
     parameters = model.LoopParameters(ratio=12.0)
     run = model.lock_from_reset(parameters, exact_table(parameters), 0.0)
     assert run.band == 40 and run.band_steps == 0
-    assert run.lock_us * FREF / 1e6 == pytest.approx(8 + 8 + 50 + 6 * (8 + 16) + 2 + 1 + 64)
+    expected = 1 + 8 + 8 + 50 + (1 + 6 * (8 + 16 + 3) + 1) + 2 + 1 + 64 + 2
+    assert expected == 300
+    assert run.lock_us * FREF / 1e6 == pytest.approx(expected)
 
 
 def test_lock_fails_after_2500_cycles_from_the_search():
@@ -267,7 +270,64 @@ def test_lock_fails_after_2500_cycles_from_the_search():
     run = model.lock_from_reset(model.LoopParameters(ratio=15.6), table, 0.0)
     assert math.isinf(run.lock_us)
     assert run.band == 63
-    assert model.FAILURE_CYCLE == 8 + 8 + 50 + 6 * 24 + 2500
+    assert model.FAILURE_CYCLE == 1 + 8 + 8 + 50 + (1 + 6 * 27 + 1) + 2500
+
+
+LOCALPARAM = re.compile(r"\s*localparam\s+(?:logic\s*(?:\[\d+:\d+\])?|int)\s+(\w+)\s*=\s*(?:\d+'d)?(\d+)\s*;")
+
+
+def rtl_localparams(name):
+    values = {}
+    for line in (ROOT / "rtl" / name).read_text().splitlines():
+        if "localparam" in line:
+            match = LOCALPARAM.fullmatch(line)
+            assert match, f"rtl/{name}: localparam not parsed: {line.strip()}"
+            values[match[1]] = int(match[2])
+    return values
+
+
+def test_sequence_constants_are_the_rtl_localparams():
+    sequencer = rtl_localparams("sequencer.sv")
+    search = rtl_localparams("band_search.sv")
+    detector = rtl_localparams("lock_detect.sv")
+    wanted = {"sequencer.sv": (sequencer, ("BIAS_CYCLES", "OSC_CYCLES", "PRESET_CYCLES", "CLOSE_HOLD",
+                                           "CLOSE_CYCLES", "LOCK_TIMEOUT")),
+              "band_search.sv": (search, ("SETTLE_CYCLES", "COUNT_CYCLES", "STEP_CYCLES",
+                                          "OUTSIDE_CHECKS", "STEP_HOLDOFF", "BAND_MID")),
+              "lock_detect.sv": (detector, ("LOCK_CYCLES",))}
+    for name, (values, names) in wanted.items():
+        missing = set(names) - set(values)
+        assert not missing, f"rtl/{name} lacks {sorted(missing)}"
+
+    # States
+    assert model.BIAS_CYCLES == sequencer["BIAS_CYCLES"]
+    assert model.OSC_ON_CYCLES == sequencer["OSC_CYCLES"]
+    assert model.PRESET_CYCLES == sequencer["PRESET_CYCLES"]
+    assert model.FAILURE_CYCLE - model.CLOSE_START == sequencer["LOCK_TIMEOUT"]
+
+    # Search length, one step a band bit from bit 5 down
+    assert model.SEARCH_BITS == search["BAND_MID"].bit_length()
+    assert model.SEARCH_SETTLE == search["SETTLE_CYCLES"]
+    assert model.SEARCH_COUNT == search["COUNT_CYCLES"]
+    assert model.SEARCH_STEP == search["STEP_CYCLES"]
+    assert model.SEARCH_CYCLES == 1 + model.SEARCH_BITS * search["STEP_CYCLES"] + 1
+
+    # Close to release: the loop stays open for CLOSE_HOLD, and loop_release
+    # takes one flop from the close request to pfd_rst_n
+    assert model.PFD_RELEASE - model.CLOSE_START == sequencer["CLOSE_HOLD"] + 1
+    assert model.LOCK_START - model.CLOSE_START == sequencer["CLOSE_CYCLES"]
+    loop = model.Loop(model.LoopParameters(ratio=12.0))
+    loop.start_released(model.MID_WINDOW, 0.0)
+    released = []
+    for _ in range(3):
+        loop.step()
+        released.append(loop.released)
+    assert released == [False, True, True]
+
+    # Band steps and lock
+    assert model.MONITOR_CHECKS == search["OUTSIDE_CHECKS"]
+    assert model.BAND_HOLDOFF == search["STEP_HOLDOFF"]
+    assert model.LOCK_CYCLES == detector["LOCK_CYCLES"]
 
 
 def tracking_curve(step=0.002, fast_tau_s=5e-9):

@@ -480,7 +480,7 @@ class Loop:
     def step(self):
         p = self.p
         self.logic.clock()
-        if self.cycle == 1:
+        if self.cycle == RELEASE_CYCLES:
             self.released = True
         paths = self.path_cells()
         currents = self.path_currents(paths)
@@ -745,33 +745,54 @@ def quantization_reduction_db(parameters, offset_hz=20e6, cycles=16384):
 # The logic's sequence
 # ----------------------------------------------------------------------------
 
-# Reference cycles of each state
-BIAS_CYCLES = 8
-OSC_ON_CYCLES = 8
-PRESET_CYCLES = 50
-SEARCH_BITS = 6
-SEARCH_SETTLE = 8
-SEARCH_COUNT = 16
-CLOSE_CYCLES = 2
-LOCK_CYCLES = 64
-FAIL_CYCLES = 2500
+# Sequencer states, rtl/sequencer.sv
+RESET_CYCLES    = 1       # RESET leaves on the first falling edge after reset
+BIAS_CYCLES     = 8
+OSC_ON_CYCLES   = 8
+PRESET_CYCLES   = 50
+CLOSE_HOLD      = 2       # CLOSE with the loop open and preset high
+CLOSE_CYCLES    = 4
+FAIL_CYCLES     = 2500
 
-# Monitor, band steps and tracking
-MID_WINDOW = 0.35
-INNER_WINDOW = (0.25, 0.45)
-CONTROL_WINDOW = (0.20, 0.50)
-MONITOR_CHECKS = 16
-BAND_HOLDOFF = 64
-BAND_TOP = 63
-TRACK_MID = 128
-TRACK_TOP = 255
-TRACK_HOLDOFF = 625
+# Search steps, rtl/band_search.sv and rtl/vco_counter.sv
+SEARCH_BITS     = 6
+SEARCH_ENTRY    = 1       # band_search starts on the edge after SEARCH is entered
+SEARCH_SETTLE   = 8
+SEARCH_COUNT    = 16
+SEARCH_HANDOVER = 3       # Gray count through two reference flops, band held
+SEARCH_STEP     = SEARCH_SETTLE + SEARCH_COUNT + SEARCH_HANDOVER
+SEARCH_EXIT     = 1       # the sequencer takes done on the next edge
 
-# Cycles from reset to the start of each phase, and to calibration failure
-SEARCH_START = BIAS_CYCLES + OSC_ON_CYCLES + PRESET_CYCLES
-CLOSE_START = SEARCH_START + SEARCH_BITS * (SEARCH_SETTLE + SEARCH_COUNT)
-LOOP_START = CLOSE_START + CLOSE_CYCLES
-FAILURE_CYCLE = CLOSE_START + FAIL_CYCLES
+# Close request to pfd_rst_n, rtl/loop_release.sv
+RELEASE_CYCLES  = 1
+
+# Window count, rtl/lock_detect.sv
+LOCK_CYCLES     = 64
+LOCK_LATENCY    = 2       # sample moved to the falling edge, then the count to lock
+
+# Monitor windows (V)
+MID_WINDOW      = 0.35
+INNER_WINDOW    = (0.25, 0.45)
+CONTROL_WINDOW  = (0.20, 0.50)
+
+# Band steps, rtl/band_search.sv
+MONITOR_CHECKS  = 16
+BAND_HOLDOFF    = 64
+BAND_TOP        = 63
+
+# Tracking, rtl/track.sv
+TRACK_MID       = 128
+TRACK_TOP       = 255
+TRACK_HOLDOFF   = 625
+
+# Cycles from the release of reset to the start of each phase
+SEARCH_START    = RESET_CYCLES + BIAS_CYCLES + OSC_ON_CYCLES + PRESET_CYCLES
+SEARCH_CYCLES   = SEARCH_ENTRY + SEARCH_BITS * SEARCH_STEP + SEARCH_EXIT
+CLOSE_START     = SEARCH_START + SEARCH_CYCLES
+LOOP_START      = CLOSE_START + CLOSE_HOLD
+PFD_RELEASE     = LOOP_START + RELEASE_CYCLES
+LOCK_START      = CLOSE_START + CLOSE_CYCLES
+FAILURE_CYCLE   = CLOSE_START + FAIL_CYCLES
 
 
 class Monitor:
@@ -957,41 +978,59 @@ def lock_from_reset(parameters, table, start_phase, tracking=None, vtrk_level=TR
     p = parameters
     track = Tracking(tracking or flat_tracking(), vtrk_level)
 
-    # Bias, oscillator on, preset and search
-    track.settle((BIAS_CYCLES + OSC_ON_CYCLES) * p.tref)
-    track.settle(PRESET_CYCLES * p.tref, fast=True)
+    # Reset, bias, oscillator on, preset and search
+    track.settle((RESET_CYCLES + BIAS_CYCLES + OSC_ON_CYCLES) * p.tref)
+    track.settle((PRESET_CYCLES + SEARCH_ENTRY) * p.tref, fast=True)
     scale = []
     for _ in range(SEARCH_BITS):
         track.settle(SEARCH_SETTLE * p.tref, fast=True)
         start = track.factor
         track.settle(SEARCH_COUNT * p.tref, fast=True)
         scale.append(0.5 * (start + track.factor))
+        track.settle(SEARCH_HANDOVER * p.tref, fast=True)
+    track.settle(SEARCH_EXIT * p.tref, fast=True)
     band = band_search(table, p.exact_ratio, p.fref_hz, start_phase, scale)
-    track.settle(CLOSE_CYCLES * p.tref)
+    track.settle(CLOSE_HOLD * p.tref)
 
-    # Close, then band steps until lock
+    # The first step releases the divider at its rising edge and the PFDs at its end
     loop = Loop(p)
     loop.analog.tuning = table.tuning(band, track.factor)
     loop.start_released(MID_WINDOW, start_phase)
     monitor = Monitor()
     inside = steps = 0
-    last_step = None
-    for cycle in range(FAIL_CYCLES - CLOSE_CYCLES):
+    last_step = LOCK_START + 1
+    held_vctrl = None
+
+    # The tracking hold-off runs from the end of calibration on entry to CLOSE
+    track.since_step = CLOSE_HOLD - 1
+
+    # Band steps and lock, each step from falling edge `cycle` to `edge`
+    for cycle in range(LOOP_START, FAILURE_CYCLE - LOCK_LATENCY):
+        edge = cycle + 1
         record = loop.step()
         track.settle(p.tref)
-        if monitor.check(record.vctrl) and (last_step is None or cycle - last_step >= BAND_HOLDOFF):
-            band += monitor.side
-            if not 0 <= band <= BAND_TOP:
-                return LockRun(math.inf, band - monitor.side, steps, record.vctrl, track.code)
-            steps += 1
-            last_step = cycle
-            monitor.clear()
+
+        # The count takes the comparator flop's vctrl of the cycle before, and
+        # a step is decided on the count before this edge.
+        if edge > LOCK_START:
+            if monitor.outside >= MONITOR_CHECKS and edge - last_step >= BAND_HOLDOFF:
+                band += monitor.side
+                if not 0 <= band <= BAND_TOP:
+                    return LockRun(math.inf, band - monitor.side, steps, record.vctrl, track.code)
+                steps += 1
+                last_step = edge
+                monitor.clear()
+            else:
+                monitor.check(held_vctrl)
+        held_vctrl = record.vctrl
         track.follow(monitor)
         loop.analog.tuning = table.tuning(band, track.factor)
 
-        inside = inside + 1 if record.early <= record.reference <= record.late else 0
+        # The window count starts with the sample of the cycle before LOCK
+        if cycle >= LOCK_START - 1:
+            inside = inside + 1 if record.early <= record.reference <= record.late else 0
         if inside >= LOCK_CYCLES:
-            return LockRun((LOOP_START + cycle + 1) * p.tref * 1e6, band, steps, record.vctrl,
+            return LockRun((edge + LOCK_LATENCY) * p.tref * 1e6, band, steps, record.vctrl,
                            track.code)
     return LockRun(math.inf, band, steps, loop.analog.vctrl, track.code)
 
