@@ -91,9 +91,10 @@ by nint + carry at each early edge, and the late edge is two cycles after it.
 2.4 Lock from reset
 -------------------
 
-The model follows the logic's sequence, whose states and cycle counts are
-given below. Every count is in reference cycles and is held once, at the
-head of the sequence's section in python/orpal/model.py.
+The model follows the logic's sequence with the cycle counts of the RTL,
+which are given below. Every count is in reference cycles, runs from falling
+edge to falling edge and is held once, at the head of the sequence's section
+in python/orpal/model.py, beside the name of the RTL module it mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -101,38 +102,50 @@ head of the sequence's section in python/orpal/model.py.
 
    * - State
      - Action in the model
-   * - Bias, oscillator on
-     - 8 cycles each. The tracking code is at mid-scale (128) from reset.
+   * - Reset, bias, oscillator on
+     - The sequencer leaves RESET on the first falling edge after the release
+       of reset, then spends 8 cycles in each state. The tracking code is at
+       mid-scale (128) from reset.
    * - Preset
      - 50 cycles with vctrl at 0.35 V and the tracking DAC's RC bypassed.
    * - Search
-     - Six binary steps from the top bit, each of 8 settling and 16
-       counting cycles, with the RC still bypassed. A bit stays set while
-       the count of oscillator cycles is at most 16 N, so the search ends on
-       the fastest band that is not fast at mid-window. The count's start
-       phase is taken from the divider start phase.
+     - 164 cycles with the RC still bypassed: one cycle for the search to
+       start, six binary steps from the top bit and one cycle for the
+       sequencer to take the result. A step holds its trial band for 27
+       cycles, which are 8 settling cycles, 16 counting cycles and 3 cycles
+       for the Gray count to pass the two reference flops. A bit stays set
+       while the count of oscillator cycles is at most 16 N, so the search
+       ends on the fastest band that is not fast at mid-window. The count's
+       start phase is taken from the divider start phase.
    * - Close
-     - 2 cycles. The divider is released in step with a reference edge and
-       the PFDs at the next falling edge.
+     - 4 cycles. The loop stays open with preset high for 2 cycles. The
+       divider is released at the rising edge of the third cycle and the
+       PFDs at its end, 3 cycles after CLOSE is entered.
    * - Lock
-     - The band steps by one once the monitor has seen vctrl outside 0.25
-       to 0.45 V on 16 checks in a row, and no sooner than 64 cycles after
-       the last step. Lock is declared after 64 cycles in a row with the
-       reference between the early and the late edge, and the band never
-       steps after that. A step past band 0 or 63, or no lock 2,500 cycles
-       after the search, is a calibration failure.
+     - The window count starts with the sample of the first cycle with the
+       PFDs released. Lock is declared 2 cycles after the cycle of the 64th
+       sample in a row with the reference between the early and the late
+       edge, because the sample and the count each pass a flop. The band steps by one once 16 checks
+       in a row have seen vctrl outside 0.25 to 0.45 V. The checks start with
+       LOCK and reach the count through the monitor's flop, and a step comes
+       no sooner than 65 cycles after LOCK is entered and 64 cycles after the
+       last step. The band never steps after lock. A step past band 0 or 63,
+       or no lock 2,500 cycles after CLOSE is entered, is a calibration
+       failure.
 
-The first lock therefore comes no sooner than 277 cycles (1.108 µs) after
-reset, because the first closed cycle's reference edge comes before the
-divider's first edge. The band table is exact for the bands that the bench
-measured and interpolated in log f between them.
+The first lock therefore comes no sooner than 300 cycles (1.200 µs) after
+the release of reset, which is the count that the sequencer's testbench
+(tb_sequence) measures in the RTL. The band table is exact for the bands
+that the bench measured and interpolated in log f between them.
 
 The tracking input acts in every state. vtrk follows the code through the
 DAC's RC, or through its bypass during preset and search, and the model
-reads vtrk as a fractional code on the measured tracking curve. A warm
-reset starts with vtrk where a previous run left it, 40 codes above
-mid-scale in the bench, so the first count shows whether the bypass has
-brought it back in time.
+reads vtrk as a fractional code on the measured tracking curve. The code's
+hold-off of 625 cycles runs from the entry to CLOSE, so its first step comes
+626 cycles after that at the earliest, and the pull-in is left to the band
+steps. A warm reset starts with vtrk where a previous run left it, 40 codes
+above mid-scale in the bench, so the first count shows whether the bypass
+has brought it back in time.
 
 2.5 Temperature sweep
 ---------------------
@@ -387,10 +400,10 @@ included, and the Python time of the model is given beside it.
      - 1.52
      - 1.77
      - 1.33
-   * - lock_us (µs), runs at commit ed7335c
-     - 1.288
-     - 1.508
-     - 1.44
+   * - lock_us (µs), runs at commit 42bc78f
+     - 1.380
+     - 1.600
+     - 1.400
    * - Slowest lock
      - N = 15.6
      - N = 15.6
@@ -421,10 +434,47 @@ smaller fin count, and the mismatch bench's unit-cell row is open in the
 pending list. The pump's noise sets
 most of the jitter, and its density with every cell on is about 40 times
 the cells' own thermal noise at 1 MHz, which points to the shared bias. The
-lock time follows the logic's sequence of Section 2.4 and comes from the runs
-at commit ed7335c, while the table's other figures come from commit
-9d0a310. The slowest run needed no band step after the search at tt
-and ss and one at ff.
+lock time follows the RTL's sequence of Section 2.4 and comes from the runs
+of signoff sim signoff/orpal.toml model at commit 42bc78f (schematic), while
+the table's other figures come from commit 9d0a310. These three runs took
+4.88, 4.87 and 5.90 CPU minutes at tt, ss and ff, ngspice and Python
+together. The slowest of the 16 start phases needed no band step after the
+search at any corner.
+
+The runs at commit ed7335c gave 1.288, 1.508 and 1.44 µs. The model then
+counted 23 cycles fewer than the RTL before the first lock, and at ff its
+slowest run took a band step while vctrl stood above 0.45 V during the
+pull-in, which the hold-off from the entry to LOCK now rules out. The table
+below compares the slowest lock of each word in the runs at commit 42bc78f,
+read from the bench's log, with the logic bench's phase cases, which close
+the RTL around this model (doc/logic.rst, Section 14.4, run at commit
+4893aa7). The two agree within 0.03 µs, and at N = 15.6 the model reads
+8 ns (2 cycles) above the logic bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Lock from reset (µs)
+     - tt
+     - ss
+     - ff
+   * - Model, N = 9.6, slowest of 16 start phases
+     - 1.260
+     - 1.320
+     - 1.228
+   * - Logic bench, N = 9.6, 8 start phases
+     - 1.272
+     - 1.292
+     - 1.232 to 1.252
+   * - Model, N = 15.6, slowest of 16 start phases
+     - 1.380
+     - 1.600
+     - 1.400
+   * - Logic bench, N = 15.6, 8 start phases
+     - 1.332 to 1.372
+     - 1.572 to 1.592
+     - 1.372 to 1.392
 
 Figure 1 shows the phase noise of each source at tt, from the same run
 (python3 python/orpal/noise.py on its phase_noise.csv).
@@ -440,11 +490,13 @@ Figure 1 shows the phase noise of each source at tt, from the same run
 The model leaves out the following, and each is written here so that no
 figure is read for more than it is.
 
-- The sequence of Section 2.4 follows the logic's states, but a search step
-  is 24 cycles where the logic takes 27 (three more for the Gray count to
-  cross into the reference domain) and the close is 2 cycles where the logic
-  takes 4, so the model's lock time reads about 0.08 us short. The logic
-  bench closes the real logic around this model (doc/logic.rst, Section 14).
+- The sequence of Section 2.4 has the RTL's cycle counts, which a test
+  reads from the localparams of rtl/sequencer.sv, rtl/band_search.sv and
+  rtl/lock_detect.sv. The band steps and the tracking code share one count
+  of monitor checks, where the logic keeps one for each, so a band step also
+  restarts the tracking's 16 checks. This matters only with a tracking
+  input. The logic bench closes the real logic around this model
+  (doc/logic.rst, Section 14).
 - The committed oscillator has no tracking input yet, so the bench runs no
   tracking-DAC or tracking-step runs and prints neither the warm-reset lock
   time nor drift_phase_ui, and that row stays open. The sweep of Section 2.5

@@ -998,10 +998,12 @@ def lock_from_reset(parameters, table, start_phase, tracking=None, vtrk_level=TR
     loop.start_released(MID_WINDOW, start_phase)
     monitor = Monitor()
     inside = steps = 0
-    last_step = LOCK_START + 1
     held_vctrl = None
 
-    # The tracking hold-off runs from the end of calibration on entry to CLOSE
+    # Both hold-offs are cleared as their state begins and count from the
+    # edge after it. The band's runs from the entry to LOCK, the tracking
+    # code's from the entry to CLOSE, where calibration ends.
+    last_step = LOCK_START + 1
     track.since_step = CLOSE_HOLD - 1
 
     # Band steps and lock, each step from falling edge `cycle` to `edge`
