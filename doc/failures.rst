@@ -63,6 +63,15 @@ few lines each, grouped by block. A failure that is still open says so.
    against the pump. The random testbench of the whole logic caught it.
    preset is now gated by the pump enable.
 
+2.10 Model's start-up sequence out of step with the logic
+   The model's lock from reset counted 24-cycle search steps and left out the
+   reset edge, the search's entry and exit edges and the lock detector's two
+   flops, so its first lock came 23 cycles (92 ns) before the logic's 300. It
+   also allowed a band step 16 checks after the release, where the logic's
+   hold-off runs from LOCK, so at ff it took a band step the logic never takes.
+   The model now carries the logic's counts, and a test reads them from the
+   RTL's localparams.
+
 3. Behavioural loop
 ===================
 

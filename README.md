@@ -62,11 +62,12 @@ its latency, are given in doc/behavioural_loop.rst.
 | power: whole core in lock at 3.9 GHz | 35 mW | 3.21 mW | 2.05 mW | 5.25 mW | ten-cycle run |
 | frac_spur: worst of 28 words | -35 dBc | -50.3 dBc | -43.1 dBc | -48.6 dBc | model |
 | rms_jitter: 10 kHz to 100 MHz at 3.2 GHz, estimate from device noise | 5 ps | 1.52 ps | 1.77 ps | 1.33 ps | model |
-| lock_time: reset to lock, band search included | 3 us | 1.29 us | 1.51 us | 1.44 us | model, the logic's sequence |
+| lock_time: reset to lock, band search included | 3 us | 1.38 us | 1.60 us | 1.40 us | model, the logic's sequence |
 | qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.6 dB | 22.7 dB | 22.3 dB | model |
 
 The lock time comes from `signoff sim signoff/orpal.toml model` at commit
-ed7335c, where the model follows the logic's own sequence (doc/model.rst).
+42bc78f, where the model counts the logic's own sequence cycle for cycle
+(doc/model.rst).
 The other settling, ten-cycle and model figures come from the sign-off run of a
 clean clone's `.ci/run` at commit 6dee862, where the sixteen cells share one
 pump node, enable switch and pair of level shifters, and the ff settling run
@@ -92,7 +93,8 @@ the reset test runs the logic in Icarus. The figures below come from
 Lock from reset with the real logic takes 1.23 to 1.59 us over N = 9.6 and
 15.6, eight divider start phases and the three corners' parameters, and a
 forced false lock is recognized and closed again within 0.52 us
-(doc/logic.rst, Section 14). The corner crossings of the block benches are
+(doc/logic.rst, Section 14). The model's lock time of Section 2.1 agrees with
+it within 0.03 us at each corner. The corner crossings of the block benches are
 given in doc/crossings.rst.
 
 ### 2.3 Blocks
