@@ -34,7 +34,12 @@ Vrp   rp  0 0.35
 
 * Gear, because trap rings on the large gate load and leaves a false 1 uA
 * in the replica current at the end of the start-up.
-.options abstol=1e-10 chgtol=1e-16 method=gear
+* At ss and -40 C the off devices leave many nodes with femtoamp
+* conductances near zero supply and in the disabled core, and Newton takes
+* up to several hundred iterations at some sweep points. The default limit
+* of 50 hands those points to gmin and source stepping, which fail there,
+* so the limit is raised. The tolerances are unchanged.
+.options abstol=1e-10 chgtol=1e-16 method=gear itl2=1000
 
 .control
 set noaskquit
@@ -50,7 +55,10 @@ let failures = 0
 * below, which is the path a slow supply ramp takes. The operating point is
 * read from this sweep rather than from op, whose gmin and source stepping
 * fail at ff and -40 C once the enable buffer is in the deck. A fold in the
-* bias's supply curve stops the sweep short of 0.735 V and fails the bench.
+* bias's supply curve either stops the sweep short of 0.735 V or, with the
+* raised iteration limit, lets it jump to another branch. A second sweep
+* runs down from 0.735 V, and the two must agree within 1 % of the nominal
+* currents at every point, so either case fails the bench.
 
 dc vdd 0 0.735 5m
 let points = length(v(vbn))
@@ -147,6 +155,40 @@ let level = vlo_3[2]
 echo "vlo_0735_v = $&level"
 let level = vhi_3[2]
 echo "vhi_0735_v = $&level"
+
+* down sweep against the rising one
+let rise_dn = -i(vrn)
+let rise_up = i(vrp)
+set rise = $curplot
+set rise_points = "$&points"
+set rise_failures = "$&failures"
+dc vdd 0.735 0 -5m
+let failures = $rise_failures
+let fall_points = length(v(vbn))
+if fall_points < 148
+  let failures = failures + 1
+  let bottom = 1e3*v(vdd)[fall_points - 1]
+  echo "falling sweep stopped at $&bottom mV"
+end
+if (fall_points > 147) & ($rise_points > 147)
+  let fall_dn = -i(vrn)
+  let fall_up = i(vrp)
+  let hysteresis_pct = 0
+  let k = 0
+  while k < 148
+    let gap_dn = abs({$rise}.rise_dn[147 - k] - fall_dn[k]) / $i_dn_dc
+    let gap_up = abs({$rise}.rise_up[147 - k] - fall_up[k]) / $i_up_dc
+    let gap = 1e8 * max(gap_dn, gap_up)
+    if gap > hysteresis_pct
+      let hysteresis_pct = gap
+    end
+    let k = k + 1
+  end
+  if hysteresis_pct > 1
+    let failures = failures + 1
+  end
+  echo "sweep_hysteresis_pct = $&hysteresis_pct"
+end
 destroy all
 
 * ----------------------------------------------------------------------------
