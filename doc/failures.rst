@@ -348,6 +348,17 @@ few lines each, grouped by block. A failure that is still open says so.
    0.1 %, and four times the follower current gave 0.9991 to 1.0004 at ss
    in a trial run of the same deck. The shifters now run 1.4 uA a cell.
 
+4.26 Bias bench sweeps at slow devices and -40 C
+   At ss and -40 C many nodes near zero supply and in the disabled core are
+   held only by leakage, and the bias bench's supply sweeps needed up to
+   several hundred Newton iterations a point (3,462 over 148 points, against
+   422 at tt). Past ngspice's default limit of 50 the points fell to gmin and
+   source stepping, which failed, so no row was measured. Supply ramps from
+   zero over 50 ps to 100 us all started the bias into the sweep's state, so
+   the circuit was kept. The bench raises the DC iteration limit to 1,000 and
+   runs a falling sweep that must retrace the rising one within 1 %, so a
+   fold cannot pass unseen.
+
 5. Divider and delay cell
 =========================
 
