@@ -25,11 +25,14 @@
 * survey's, and load_shift_pct gives the largest difference between a loaded
 * run and its survey run.
 *
-* The loaded runs step at most 4 ps, or 1/170 of the period of band 0 at
-* 0.26 V where that is shorter, so that the ceiling follows the edge rate
-* (2.5 ps at ff). A longer step can span a whole clock edge of the flops,
-* where Newton fails under the kit's gate-tunnelling model and the run stops
-* on a collapsed step.
+* The loaded runs step at most 4 ps, and less where the devices are fast. A
+* longer step can span a whole clock edge of the flops, where Newton fails
+* under the kit's gate-tunnelling model and the run stops on a collapsed
+* step. The ring period scales with cfac but the edges of the flops do not,
+* so the ceiling is the period of band 0 at 0.26 V divided by cfac and by
+* 212.5 (2.5 ps at ff, 3.7 ps at tt). Taken from the period alone, it was
+* 3.7 ps at ff with cfac at 1.2 and the loaded runs stopped. ngspice names
+* vctrl in that stop only because it is the first free node of the deck.
 *
 * Figures
 *   kvco_pct_per_v   (f(0.44) - f(0.26)) / (0.18 V * f(0.35)), lowest and
@@ -45,11 +48,13 @@
 *   vco_power_mw     ring supply at the survey point nearest 3.9 GHz
 *   load_shift_pct   largest |f(loaded) / f(survey) - 1| over the repeats
 *   loaded_runs      runs repeated on the real load
+*   loaded_step_ps   step ceiling of the loaded runs
 *   failed_runs      runs of either pass that gave no frequency
 *   cpu_minutes      ngspice's analysis time over both passes, from rusage
 
 * Clock load on ck_div: 0 for the stand-in, 1 for the real stages
 .param load = 0
+.csparam cfac_value = {cfac}
 
 * ----------------------------------------------------------------------------
 * Supplies and control
@@ -431,8 +436,8 @@ while task < ntask
     end
 
     if flo[0] > 0
-      if 1/(170*flo[0]) < ceiling
-        let ceiling = 1/(170*flo[0])
+      if 1/(212.5*cfac_value*flo[0]) < ceiling
+        let ceiling = 1/(212.5*cfac_value*flo[0])
       end
     end
 
@@ -455,6 +460,7 @@ rusage time >> osc_cost.txt
 compose cost values `cut -d "=" -f 2 osc_cost.txt`
 let cpu_minutes = mean(cost)*length(cost)/60
 let loaded_runs = ntask - 192
+let loaded_step_ps = ceiling*1e12
 
 if failures > 0
   echo "osc bench: $&failures runs gave no frequency"
@@ -520,6 +526,7 @@ end
 
 echo "load_shift_pct = $&shift_max"
 echo "loaded_runs = $&loaded_runs"
+echo "loaded_step_ps = $&loaded_step_ps"
 echo "failed_runs = $&failures"
 echo "cpu_minutes = $&cpu_minutes"
 
