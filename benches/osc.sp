@@ -30,9 +30,10 @@
 * under the kit's gate-tunnelling model and the run stops on a collapsed
 * step. The ring period scales with cfac but the edges of the flops do not,
 * so the ceiling is the period of band 0 at 0.26 V divided by cfac and by
-* 212.5 (2.5 ps at ff, 3.7 ps at tt). Taken from the period alone, it was
-* 3.7 ps at ff with cfac at 1.2 and the loaded runs stopped. ngspice names
-* vctrl in that stop only because it is the first free node of the deck.
+* 212.5 (2.5 ps at ff, 3.7 ps at tt, 4 ps at ss). The margin is small: at ff
+* with cfac at 1.2, one of 19 loaded runs still stopped at 2.7 ps. ngspice
+* reports such a stop on the first node of the deck that has not converged
+* (vctrl or a node of Xen), not on the flop that failed.
 *
 * Figures
 *   kvco_pct_per_v   (f(0.44) - f(0.26)) / (0.18 V * f(0.35)), lowest and
