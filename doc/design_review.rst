@@ -222,9 +222,10 @@ was built.
        collapse traced to the kit's gate-tunnelling model under fast edges,
        held off by a 4 ps ceiling at tt and ss and 2.5 ps at ff
        (doc/loop_bench.rst, Section 4). The osc and clkbuf benches drive
-       the real divider, delay cell and retimer from ck_div under the same
-       ceilings, and no run has stopped at any corner (doc/failures.rst,
-       3A.6 and 3A.7). The bias bench converges at every corner, but an
+       the real divider, delay cell and retimer from ck_div under ceilings
+       of the same kind (the osc bench's follows cfac, 3.7 ps at tt), and no
+       run has stopped at any corner or crossing (doc/failures.rst, 3A.6,
+       3A.7 and 3A.9). The bias bench converges at every corner, but an
        operating point with cells on the bias at ff still diverges, so the
        pump benches start from a transient (4.18).
    * - T5

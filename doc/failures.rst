@@ -151,7 +151,7 @@ few lines each, grouped by block. A failure that is still open says so.
    or in the flops fails Newton under the kit's gate-tunnelling model. The
    runs on the real load step at most 4 ps, or 1/170 of the period of band 0
    at 0.26 V where that is shorter (2.5 ps at ff), and none has stopped at
-   tt, ss or ff.
+   tt, ss or ff. The ceiling now also follows cfac (3A.9).
 
 3A.7 Real clock load over the CPU budget
    The real load makes a step about three times as costly (8.7 ms against
@@ -174,6 +174,16 @@ few lines each, grouped by block. A failure that is still open says so.
    0.1 % in one frequency moves an overlap by 2 to 3 points: the worst pair
    at tt (bands 59 and 60) reads 39.8 %, against 42.2 % from runs of 20
    cycles at 1.5 ps steps on the stand-in.
+
+3A.9 Step ceiling at fast devices with passives high
+   At ff with rfac and cfac at 1.2 the ring ran 1.47 times slower, but the
+   flops on ck_div kept the edges of fast devices. The ceiling of 3A.6, taken
+   from the ring's period, rose from 2.53 to 3.72 ps, and 9 of 19 runs on the
+   real load stopped on a collapsed step. ngspice named vctrl only because it
+   is the deck's first free node. The ceiling is now the period of band 0
+   divided by cfac and by 212.5: ff and ss keep theirs, tt goes from 4 to
+   3.73 ps and the crossing gets 2.48 ps, where every run completes (2.70 ps
+   still stopped one).
 
 4. Charge pump, bias and loop filter
 ====================================
