@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/orpal.toml
 LOOPDIR := $(BUILD)/loop
-.PHONY: all test pytest signoff loop loop-whole loop-swap behavioural crossings clean
+.PHONY: all test pytest signoff loop loop-whole loop-swap behavioural crossings cosim-cycles clean
 
 all: test
 
@@ -31,6 +31,23 @@ $(SETTLE_LIB): $(SETTLE_SOURCES) $(RTL_SOURCES) $(RTL_INCLUDES)
 	test -f $@ || { cat $(SETTLE_DIR)/vlnggen.log; exit 1; }
 
 cosim: $(SETTLE_LIB)
+
+# Whole logic with the ten-cycle run's pre-roll clock
+CYCLES_DIR := $(BUILD)/cosim_cycles
+CYCLES_LIB := $(CYCLES_DIR)/cycles_cosim.so
+
+$(CYCLES_LIB): benches/cycles/cycles_cosim.sv $(LOGIC_SOURCES) $(RTL_INCLUDES)
+	rm -rf $(CYCLES_DIR)
+	mkdir -p $(CYCLES_DIR)
+	ln -s $(CURDIR)/benches/cycles/cycles_cosim.sv $(CYCLES_DIR)/cycles_cosim.v
+	cd $(CYCLES_DIR) && ngspice vlnggen -- --top-module cycles_cosim --build-jobs 2 \
+	    -I$(CURDIR)/rtl cycles_cosim.v $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) \
+	    < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(CYCLES_DIR)/vlnggen.log; exit 1; }
+
+cosim: $(CYCLES_LIB)
+
+cosim-cycles: $(CYCLES_LIB)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
