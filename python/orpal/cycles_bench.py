@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from orpal import measure
+from orpal import measure, preroll
 from orpal.loop_bench import (
     CLOSE_EDGE,
     CLOSE_LEAD,
@@ -34,11 +34,17 @@ CHARGE_LEAD_NS = 1.5
 STOP_AFTER_NS = 0.1
 
 PFD_OUTPUTS = [f"v(xcore.xloop.xpfd_dac.{name})" for name in ("up_a", "dn_a", "up_b", "dn_b")]
+LOGIC_COLUMNS = ["v(lclose)", "v(lpreset)", "v(lpfd_rst_n)", "v(lcp_en)",
+                 *[f"v(lstate{bit})" for bit in range(3, -1, -1)]]
 COLUMNS = [
     "v(xcore.ck_div)", "v(ref)", "v(pa)", "v(pb)", "v(vctrl)", "v(xcore.xloop.xfilter.c1)",
     "v(mcode3)", "v(mcode2)", "v(mcode1)", "v(mcode0)", "v(lcarry)", "i(vdd)",
-    *PFD_OUTPUTS,
+    *PFD_OUTPUTS, *LOGIC_COLUMNS,
 ]
+
+# The logic's outputs follow their reference edge by the bridges' 1 ps,
+# d_cosim's 10 ps and half of the 20 ps ramp
+LOGIC_DELAY_LIMIT = 50e-12
 
 
 # ----------------------------------------------------------------------------
@@ -216,6 +222,50 @@ def comparison_lags(wave, vdd, rises_s):
     return ((16 - m) * early + m * late) / 16.0 - np.asarray(rises_s)
 
 
+def single_edge(wave, column, vdd, edge):
+    """The one crossing of a logic output in the run."""
+    if column not in wave:
+        raise BenchError(f"the run has no {column}")
+    found = measure.crossings(wave["time"], wave[column], vdd / 2, edge)
+    if found.size != 1:
+        raise BenchError(f"{column} has {found.size} {edge} edges, one expected")
+    return float(found[0])
+
+
+def state_at(wave, vdd, time):
+    return int(sum(levels_at(wave, f"v(lstate{bit})", [time], vdd)[0] << bit for bit in range(4)))
+
+
+def check_release(wave, vdd, rises_ns):
+    """The logic's close request, preset and release on the edges of the sequence.
+
+    The close request rises and preset falls on the falling edge before rise
+    CLOSE_EDGE, pfd_rst_n and cp_en rise on the falling edge after it, and
+    the sequencer is in LOCK from the falling edge after that. Returns the
+    delay of pfd_rst_n from its reference edge.
+    """
+    ref_falls = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
+    nominal = np.asarray(rises_ns[CLOSE_EDGE - 1:CLOSE_EDGE + 2]) * 1e-9 + TREF / 2
+    falls = [ref_falls[np.abs(ref_falls - time) < 0.2e-9] for time in nominal]
+    if any(found.size != 1 for found in falls):
+        raise BenchError("the reference falling edges of the release are not in the run")
+    close_fall, release_fall, lock_fall = (float(found[0]) for found in falls)
+    for column, edge, expected in (("v(lclose)", "rise", close_fall),
+                                   ("v(lpreset)", "fall", close_fall),
+                                   ("v(lpfd_rst_n)", "rise", release_fall),
+                                   ("v(lcp_en)", "rise", release_fall)):
+        delay = single_edge(wave, column, vdd, edge) - expected
+        if not 0 < delay < LOGIC_DELAY_LIMIT:
+            raise BenchError(f"{column} {edge}s {delay * 1e12:.0f} ps from its reference edge")
+    for time, expected, name in ((close_fall - TREF / 4, preroll.STATE_CLOSE, "CLOSE"),
+                                 (lock_fall - TREF / 4, preroll.STATE_CLOSE, "CLOSE"),
+                                 (lock_fall + TREF / 4, preroll.STATE_LOCK, "LOCK")):
+        state = state_at(wave, vdd, time)
+        if state != expected:
+            raise BenchError(f"the logic is in state {state}, not {name}, at {time * 1e9:.2f} ns")
+    return single_edge(wave, "v(lpfd_rst_n)", vdd, "rise") - release_fall
+
+
 @dataclasses.dataclass
 class CycleRun:
     lags: np.ndarray
@@ -224,6 +274,7 @@ class CycleRun:
     charge: float
     power: float
     widest_pulse: float
+    release_delay: float
 
 
 def measure_run(wave, vdd, nint, rises_ns, c1, c2):
@@ -247,7 +298,8 @@ def measure_run(wave, vdd, nint, rises_ns, c1, c2):
     period = TREF / (nint + 0.5)
     widest = widest_first_pulse(wave, vdd, start, compared[FIRST_COMPARISONS] - CHARGE_LEAD_NS * 1e-9,
                                 2 * period + START_LAG)
-    return CycleRun(lags, counts, expected, charge, power, widest)
+    release_delay = check_release(wave, vdd, rises_ns)
+    return CycleRun(lags, counts, expected, charge, power, widest, release_delay)
 
 
 # ----------------------------------------------------------------------------
@@ -267,7 +319,7 @@ def run_cycles(corner, cfac, folder, log=print):
     write_spiceinit(folder)
     c1, c2 = filter_capacitors(corner.netlist.read_text(), cfac)
     cost = Cost()
-    start = prepare_start(corner, setup, folder, log, cost)
+    start = prepare_start(corner, setup, folder, log, cost, whole_logic=True)
 
     runs = {}
     run_cost = Cost()
@@ -278,7 +330,7 @@ def run_cycles(corner, cfac, folder, log=print):
         deck = folder / f"cycles_{name}.sp"
         output = f"cycles_{name}.txt"
         deck.write_text(core_deck(corner, setup, start.band, start.vctrl, rises, close - CLOSE_LEAD,
-                                  stop, start.initial, COLUMNS, output))
+                                  stop, start.initial, COLUMNS, output, whole_logic=folder))
         text = run_ngspice(deck, folder)
         cost.add(text)
         seconds, points = run_cost.add(text)
@@ -301,6 +353,7 @@ def run_cycles(corner, cfac, folder, log=print):
         "first_lag_late_ps": late.lags[0] * 1e12,
         "first_lag_early_ps": early.lags[0] * 1e12,
         "widest_first_pulse_ps": max(late.widest_pulse, early.widest_pulse) * 1e12,
+        "release_delay_ps": max(late.release_delay, early.release_delay) * 1e12,
         "cell_current_ua": start.cell_current * 1e6,
         "band": start.band,
         "vctrl_v": start.vctrl,

@@ -10,7 +10,7 @@ import subprocess
 
 import numpy as np
 
-from orpal import measure
+from orpal import measure, preroll
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 COSIM = ROOT / "build" / "cosim" / "orpal_loop_cosim.so"
@@ -598,23 +598,92 @@ def bias_state(corner, vctrl, folder, cost):
     return (up + down) / 2, initial
 
 
+def _whole_logic_lines(setup, band, rises, folder, output):
+    """The whole logic, brought to its close request on the falling edge before rise CLOSE_EDGE.
+
+    The pre-roll rows go to a file of their own beside the deck's output.
+    """
+    if not preroll.CYCLES_COSIM.exists():
+        raise BenchError(f"{preroll.CYCLES_COSIM} is missing; run make cosim")
+    if (setup.nint, setup.frac_word) != preroll.RESET_WORD:
+        raise BenchError(f"the whole logic runs the reset word only, not N = {setup.ratio:.6f}")
+    close_fall = float(rises[CLOSE_EDGE]) - TREF * 1e9 / 2
+    try:
+        events = preroll.preroll(setup, band, close_fall, float(rises[CLOSE_EDGE - 1]) + 0.02)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    stimulus = pathlib.Path(output).stem + "_preroll.txt"
+    (pathlib.Path(folder) / stimulus).write_text(events.text)
+    sources = {
+        "d_ref": "ref", "d_ck": "xcore.ck_div", "d_pa": "pa", "d_pb": "pb",
+        "d_up_a": "xcore.xloop.xpfd_dac.up_a", "d_dn_a": "xcore.xloop.xpfd_dac.dn_a",
+        "d_up_b": "xcore.xloop.xpfd_dac.up_b", "d_dn_b": "xcore.xloop.xpfd_dac.dn_b",
+        "d_mon_hi": "hi", "d_mon_lo": "lo",
+    }
+    return [
+        "* Whole loop logic, pre-rolled to its close request",
+        *preroll.logic_lines(sources, stimulus),
+        "Rclose   lclose close 200",
+        "Rpreset  lpreset preset 200",
+    ]
+
+
 def core_deck(corner, setup, band, vctrl, rises, close_ns, stop_ns, initial, columns,
-              output="loop.txt"):
+              output="loop.txt", whole_logic=None):
     """The whole core with the loop logic co-simulated, closed at close_ns.
 
     rises are the reference's rising edges in ns. initial holds node
-    voltages for the operating point, the bias among them.
+    voltages for the operating point, the bias among them. whole_logic is
+    the run folder of a deck that carries the whole logic instead of the
+    loop core; its sequencer then closes the loop at rise CLOSE_EDGE and
+    close_ns is not used.
     """
+    if whole_logic is not None:
+        return _core_deck_lines(corner, setup, vctrl, rises, stop_ns, initial, columns, output,
+                                _whole_logic_lines(setup, band, rises, whole_logic, output))
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim")
-
-    step = step_ps(corner)
     constants = (
         bits(setup.frac_forced, 20)
         + bits(setup.nint, 4)
         + [int(setup.dwa), int(setup.lut), int(setup.swap), int(setup.cancel)]
     )
     din_constants = [f"d_din{index}" for index in range(29, 1, -1)]
+    logic = [
+        f"Vclose   close_src 0 PWL(0 0 {close_ns:.6f}n 0 {close_ns + 0.02:.6f}n {{vdd}})",
+        "Rclose   close_src close 200",
+        "Vpreset  preset_src 0 0",
+        "Rpreset  preset_src preset 200",
+        f"Vrstn    rstn_src 0 PWL(0 0 {T_LOGIC}n 0 {T_LOGIC + 0.02}n {{vdd}})",
+        "",
+        "* Loop logic",
+        "Aadc     [ref rstn_src] [d_din0 d_din1] adc_logic",
+        ".model   adc_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)",
+    ]
+    for name, level in zip(din_constants, constants):
+        logic.append(f"Atie_{name} {name} {'tie_high' if level else 'tie_low'}")
+    logic += [
+        ".model   tie_high d_pullup",
+        ".model   tie_low  d_pulldown",
+        "Alogic   [" + " ".join(f"d_din{index}" for index in range(29, -1, -1)) + "]",
+        "+        [" + " ".join(f"d_dout{index}" for index in range(25, -1, -1)) + "] logic",
+        f'.model   logic d_cosim(simulation="{COSIM}" delay=10p)',
+        "Adac     [" + " ".join(f"d_dout{index}" for index in range(25, -1, -1)) + "]",
+        "+        [" + " ".join(
+            [f"lnint{bit}" for bit in range(3, -1, -1)]
+            + [f"mcode{bit}" for bit in range(3, -1, -1)]
+            + ["lswap", "lcarry"]
+            + [f"lsel{bit}" for bit in range(15, -1, -1)]
+        ) + "] dac_logic",
+        ".model   dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+        *_band_sources(band),
+    ]
+    return _core_deck_lines(corner, setup, vctrl, rises, stop_ns, initial, columns, output, logic)
+
+
+def _core_deck_lines(corner, setup, vctrl, rises, stop_ns, initial, columns, output, logic):
+    """The core deck around the lines of its logic."""
+    step = step_ps(corner)
     lines = [
         f"* ORPAL core at {corner.name}, N = {setup.ratio:.6f}",
         f".include {corner.header}",
@@ -631,33 +700,7 @@ def core_deck(corner, setup, band, vctrl, rises, close_ns, stop_ns, initial, col
         "Rref     ref_src ref 200",
         "Ven      en_src 0 PWL(0 0 50p {vdd})",
         "Ren      en_src en 200",
-        f"Vclose   close_src 0 PWL(0 0 {close_ns:.6f}n 0 {close_ns + 0.02:.6f}n {{vdd}})",
-        "Rclose   close_src close 200",
-        "Vpreset  preset_src 0 0",
-        "Rpreset  preset_src preset 200",
-        f"Vrstn    rstn_src 0 PWL(0 0 {T_LOGIC}n 0 {T_LOGIC + 0.02}n {{vdd}})",
-        "",
-        "* Loop logic",
-        "Aadc     [ref rstn_src] [d_din0 d_din1] adc_logic",
-        ".model   adc_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)",
-    ]
-    for name, level in zip(din_constants, constants):
-        lines.append(f"Atie_{name} {name} {'tie_high' if level else 'tie_low'}")
-    lines += [
-        ".model   tie_high d_pullup",
-        ".model   tie_low  d_pulldown",
-        "Alogic   [" + " ".join(f"d_din{index}" for index in range(29, -1, -1)) + "]",
-        "+        [" + " ".join(f"d_dout{index}" for index in range(25, -1, -1)) + "] logic",
-        f'.model   logic d_cosim(simulation="{COSIM}" delay=10p)',
-        "Adac     [" + " ".join(f"d_dout{index}" for index in range(25, -1, -1)) + "]",
-        "+        [" + " ".join(
-            [f"lnint{bit}" for bit in range(3, -1, -1)]
-            + [f"mcode{bit}" for bit in range(3, -1, -1)]
-            + ["lswap", "lcarry"]
-            + [f"lsel{bit}" for bit in range(15, -1, -1)]
-        ) + "] dac_logic",
-        ".model   dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
-        *_band_sources(band),
+        *logic,
         "",
         "* Core",
         "Xcore vdd 0 ref en close preset",
@@ -857,7 +900,7 @@ def first_lag(wave, vdd, close_ns):
     return lag
 
 
-def prepare_start(corner, setup, folder, log, cost):
+def prepare_start(corner, setup, folder, log, cost, whole_logic=False):
     """Band, vctrl, bias and the first comparison's lag of a run closed at CLOSE_EDGE.
 
     The lag comes from a short core run up to the first comparison, which
@@ -873,9 +916,10 @@ def prepare_start(corner, setup, folder, log, cost):
     # much lower, and c1 at the calibrated level.
     close = close_time_ns()
     rises = reference_rises(CLOSE_EDGE + 3)
+    logic_folder = folder if whole_logic else None
     deck = folder / "ramp.sp"
     deck.write_text(core_deck(corner, setup, band, vctrl, rises, close - CLOSE_LEAD, RAMP_STOP_NS,
-                              initial, WAVE_COLUMNS))
+                              initial, WAVE_COLUMNS, whole_logic=logic_folder))
     cost.add(run_ngspice(deck, folder))
     wave = load_wave(folder / "loop.txt", WAVE_COLUMNS)
     after = wave["time"] >= (RAMP_STOP_NS - 0.05) * 1e-9
@@ -886,7 +930,7 @@ def prepare_start(corner, setup, folder, log, cost):
     stop = float(rises[CLOSE_EDGE + 1]) + ALIGN_TAIL_NS
     deck = folder / "align.sp"
     deck.write_text(core_deck(corner, setup, band, vctrl, rises, close - CLOSE_LEAD, stop,
-                              initial, WAVE_COLUMNS))
+                              initial, WAVE_COLUMNS, whole_logic=logic_folder))
     cost.add(run_ngspice(deck, folder))
     wave = load_wave(folder / "loop.txt", WAVE_COLUMNS)
     lag = first_lag(wave, corner.vdd, close)

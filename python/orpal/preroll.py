@@ -30,6 +30,9 @@ TRIM_EN     = 1 << 9
 # SEARCH under the band override and 3 in CLOSE.
 CLOSE_REQUEST_EDGE = 71
 
+# The logic's reset word, N = 15.6
+RESET_WORD = (15, 0x9999A)
+
 # CLOSE and LOCK, as the status vector gives the state
 STATE_CLOSE = 5
 STATE_LOCK = 6
