@@ -257,7 +257,7 @@ def check_release(wave, vdd, rises_ns):
         delay = single_edge(wave, column, vdd, edge) - expected
         if not 0 < delay < LOGIC_DELAY_LIMIT:
             raise BenchError(f"{column} {edge}s {delay * 1e12:.0f} ps from its reference edge")
-    for time, expected, name in ((close_fall - TREF / 4, preroll.STATE_CLOSE, "CLOSE"),
+    for time, expected, name in ((close_fall - LOGIC_DELAY_LIMIT, preroll.STATE_CLOSE, "CLOSE"),
                                  (lock_fall - TREF / 4, preroll.STATE_CLOSE, "CLOSE"),
                                  (lock_fall + TREF / 4, preroll.STATE_LOCK, "LOCK")):
         state = state_at(wave, vdd, time)

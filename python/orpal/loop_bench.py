@@ -620,11 +620,16 @@ def _whole_logic_lines(setup, band, rises, folder, output):
         "d_up_b": "xcore.xloop.xpfd_dac.up_b", "d_dn_b": "xcore.xloop.xpfd_dac.dn_b",
         "d_mon_hi": "hi", "d_mon_lo": "lo",
     }
+    # The filter's preset is held off. The pre-roll passes PRESET and SEARCH
+    # in about 1 ns, which pulls vctrl to vmid and leaves c1 part way there,
+    # a state that the circuit never reaches; the run starts from the
+    # calibrated vctrl and c1 instead. lpreset is recorded and checked.
     return [
         "* Whole loop logic, pre-rolled to its close request",
         *preroll.logic_lines(sources, stimulus),
         "Rclose   lclose close 200",
-        "Rpreset  lpreset preset 200",
+        "Vpreset  preset_src 0 0",
+        "Rpreset  preset_src preset 200",
     ]
 
 
