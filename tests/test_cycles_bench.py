@@ -8,6 +8,7 @@ import pytest
 from orpal.cycles_bench import (
     CELLS,
     PFD_OUTPUTS,
+    check_release,
     comparison_lags,
     correction_ratio,
     count_errors,
@@ -298,3 +299,43 @@ def test_reference_edges_are_the_measured_crossings():
     assert edges == pytest.approx([2.0105e-9, 6.0105e-9], abs=1e-12)
     with pytest.raises(BenchError):
         reference_edges(wave, VDD, [4e-9])
+
+
+# Release edges of the whole logic
+
+def release_wave(pfd_delay=25e-12, state_lock=True):
+    """Logic outputs around a close request at 2.21 ns for rises at 0.2 + k 4 ns."""
+    time = np.arange(0, 14e-9, 1e-12)
+    rises_ns = 0.2 + 4.0 * np.arange(4)
+    ref = np.zeros_like(time)
+    for rise in rises_ns * 1e-9:
+        ref[(time >= rise + 10e-12) & (time < rise + TREF / 2 + 10e-12)] = VDD
+    close_fall, release_fall, lock_fall = (rises_ns[:3] * 1e-9 + TREF / 2 + 10e-12)
+    wave = {"time": time, "v(ref)": ref}
+    wave["v(lclose)"] = np.where(time > close_fall + 21e-12, VDD, 0.0)
+    wave["v(lpreset)"] = np.where((time > 1.2e-9) & (time < close_fall + 21e-12), VDD, 0.0)
+    for name in ("v(lpfd_rst_n)", "v(lcp_en)"):
+        wave[name] = np.where(time > release_fall + pfd_delay, VDD, 0.0)
+    state = np.where(time > 2.1e-9, 5, 0)
+    if state_lock:
+        state = np.where(time > lock_fall + 21e-12, 6, state)
+    for bit in range(4):
+        wave[f"v(lstate{bit})"] = np.where((state >> bit) & 1, VDD, 0.0)
+    return wave, rises_ns
+
+
+def test_release_on_its_edges():
+    wave, rises_ns = release_wave()
+    assert check_release(wave, VDD, rises_ns) == pytest.approx(25e-12, abs=2e-12)
+
+
+def test_release_a_cycle_late_fails():
+    wave, rises_ns = release_wave(pfd_delay=TREF + 25e-12)
+    with pytest.raises(BenchError, match="pfd_rst_n"):
+        check_release(wave, VDD, rises_ns)
+
+
+def test_release_without_lock_state_fails():
+    wave, rises_ns = release_wave(state_lock=False)
+    with pytest.raises(BenchError, match="LOCK"):
+        check_release(wave, VDD, rises_ns)
