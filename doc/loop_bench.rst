@@ -16,7 +16,9 @@ The ten-cycle bench (benches/cycles.py with python/orpal/cycles_bench.py)
 starts the core in lock twice at N = 15.6, once with the feedback 50 ps late
 and once 50 ps early, and runs ten reference cycles each. It is the
 transistor half of the specification's two-run form of the lock rows, and it
-runs at every corner. The whole loop (benches/loop.py, ``make loop-whole``)
+runs at every corner. It carries the whole logic, orpal_logic, brought to its
+close request by a fast pre-roll, as the note "ORPAL whole logic in the
+ten-cycle run" describes. The whole loop carries the loop core alone. The whole loop (benches/loop.py, ``make loop-whole``)
 starts in the same way with a 50 ps error and runs until the loop has
 settled plus 100 reference cycles. It stays outside CI, and its runs are
 recorded below.
