@@ -37,7 +37,7 @@ RESET_WORD = (15, 0x9999A)
 STATE_CLOSE = 5
 STATE_LOCK = 6
 
-# Stimulus bits of din, MSB first as d_cosim lists them
+# Data bits of the register port that the model carries
 WDATA_BITS = 10
 
 # Times in ns. d_source queues each row 100 ps ahead of its time and sends
@@ -93,8 +93,6 @@ def preroll(setup, band, close_fall_ns, ref_high_ns):
     if handover <= ref_high_ns or enable_edge <= SETUP_START + (4 * RESET_CYCLES + 10) * HALF_PERIOD:
         raise ValueError(f"no room for the pre-roll before the close request at {close_fall_ns} ns")
 
-    # Set-up writes on two falling edges, CTRL first so that the state is
-    # RESET after the second. The band takes the override on a third edge.
     # Verilator starts every flop at zero and takes the asynchronous reset
     # only on an edge, so two clock cycles run under reset first.
     rows = [_row(0.0, 0, 0, 0, 0, 0, 0)]
@@ -103,6 +101,9 @@ def preroll(setup, band, close_fall_ns, ref_high_ns):
         rows.append(_row(time, 0, 1, 0, 0, 0, 0))
         rows.append(_row(time + HALF_PERIOD, 0, 0, 0, 0, 0, 0))
         time += 2 * HALF_PERIOD
+
+    # Set-up writes on two falling edges, CTRL first so that the state is
+    # RESET after the second. The band takes the override on a third edge.
     for write, address, data in ((1, CTRL, control), (1, BAND_OVR, band), (0, 0, 0)):
         rows.append(_row(time, 1, 0, 0, write, address, data))
         rows.append(_row(time + HALF_PERIOD, 1, 1, 0, write, address, data))
@@ -159,7 +160,8 @@ def logic_lines(sources, stimulus="preroll.txt", library=CYCLES_COSIM):
     missing = [name for name in ANALOG_NODES if name not in sources]
     if missing:
         raise ValueError(f"no deck node for {missing}")
-    digital = [f"d_s{index}" for index in range(15, -1, -1)] + [f"d_c{index}" for index in range(31, -1, -1)]
+    digital = ([f"d_s{index}" for index in range(15, -1, -1)]
+               + [f"d_c{index}" for index in range(31, -1, -1)])
     lines = [
         "Aadc     [" + " ".join(sources[name] for name in ANALOG_NODES) + "]",
         "+        [" + " ".join(ANALOG_NODES) + "] adc_logic",
