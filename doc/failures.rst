@@ -72,6 +72,27 @@ few lines each, grouped by block. A failure that is still open says so.
    The model now carries the logic's counts, and a test reads them from the
    RTL's localparams.
 
+2.11 Compressed preset in the pre-roll
+   In the ten-cycle run's first whole-logic run the logic's preset drove the
+   filter through a pre-roll of about 1 ns, which pulled vctrl from the
+   calibrated 0.296 V to 0.352 V at tt with c1 only part of the way. The run
+   started about 1.5 % off frequency, in a state the loop never reaches, and
+   the late run drifted by about -80 ps over its ten cycles. The deck now
+   holds the core's preset low and checks that the logic's preset falls on
+   the close-request edge.
+
+2.12 Verilator reset without a clock edge
+   Verilator starts every flop at zero and applies an asynchronous reset only
+   on an edge of the clock or the reset. With no clock during reset the
+   shadow word stayed zero, and the sequencer went from PRESET to FAIL for
+   nint below 9. The pre-roll runs two clock cycles under reset.
+
+2.13 d_source rows before 100 ps
+   ngspice's d_source queues each row 100 ps ahead of its time, so a row
+   earlier than 100 ps is never reached and silently holds back every row
+   after it. The pre-roll's first row is at 100 ps or later, and its test
+   fails on a missing output.
+
 3. Behavioural loop
 ===================
 

@@ -49,6 +49,8 @@ Rows still open stand in signoff/pending with their reason.
 
 The lock rows take the specification's two-run form (doc/settle_bench.rst,
 doc/loop_bench.rst), and the model is described in doc/model.rst. The
+ten-cycle run carries the whole loop logic, brought to its close request by a
+pre-roll (doc/cosim.rst); the settling run carries the loop core alone. The
 behavioural loop's runs with the real logic, which show the cancellation and
 its latency, are given in doc/behavioural_loop.rst.
 
@@ -147,6 +149,7 @@ The commands below cover the work. All need the tools of Section 4.
 | `make logic-bench` | Runs the cocotb logic bench around the model (about 2 CPU minutes). |
 | `make logic-plant` | Runs the model bench at tt, ss and ff and writes the logic bench's plant files in tests/cases/. |
 | `make cosim-logic` | Builds the whole logic's co-simulation library for ngspice. |
+| `make cosim-cycles` | Builds the ten-cycle run's library: the whole logic with its pre-roll clock (doc/cosim.rst). |
 | `make crossings` | Runs each block bench at the corner crossings and writes doc/crossings.rst (outside CI). |
 
 `.ci/run` installs the packages that the build uses and calls `make test`.
