@@ -709,3 +709,48 @@ round.
    cut the RC at ss to 0.84 us. rvt switches gave 2.76 us (2.39 to 2.76 us
    over the corners in the DAC bench), but the bypass then settled in 108 ns
    at ss against 100 ns.
+
+8.5 Stronger PMOS side alone
+   With the PMOS devices of the ring two and three times wider and nothing
+   else changed, the tracking range at tt became -16.8/+4.9 % and
+   -19.4/+6.1 %, and Kvco/f rose to 43 and 51 %/V. With the starving on the
+   NMOS side only, the legs on vs still set the top, so range and gain grow
+   together. Scaling every leg by 0.5 on the old ring gave -23/+8 % at
+   66 %/V, and by 0.3 it stopped the ring.
+
+8.6 One tracking leg on a wider ring
+   On a ring three times wider, an rvt leg gave a step that shrinks with the
+   code (0.58 % at code 0, 0.08 % at 255), so the rise could not reach 25 %
+   under the 0.2 % step. An sram leg gave a step that peaks near mid-code
+   (0.33 to 0.5 %). Both legs on vtrk together give 0.14 to 0.2 % a code in
+   runs with an ideal vtrk.
+
+8.7 A ring starved to half the supply stops
+   With the fixed leg under about 90 fins at tt, or with the ring 3.5 times
+   wider at ff and -40 C, vs settled near vdd/2 at code 0 and the ring
+   stopped. Starving on the NMOS side alone therefore bounds the fall below
+   mid-code at 13 to 17 %.
+
+8.8 Bands 50 to 55 stop on the starved ring
+   The fourth round (the ring three times wider, two tracking legs, the bank
+   scaled by 1.22, on a branch of its own) reached -14.6/+25.4 % at tt, -13.0/
+   +24.4 % at ss and -16.6/+25.1 % at ff in the osc bench, and cut the drift
+   at band 32 to -2.3, +0.9 and -6.3 %. The ring then stopped in bands 50 to
+   55 at vctrl 0.26 V (4, 13 and 18 failed runs at tt, ss and ff), with n1
+   held at vs near 0.31 V, and the tracking step read 0.348 % at tt. The
+   bank was scaled rather than refitted, so band steps ran 0.46 to 4.8 % and
+   one step at ff was negative. A PMOS header, so that both sides are
+   starved and the swing is not pushed against vs, is the next round.
+
+8.9 Tracking DAC's filter with the lighter legs
+   With the fourth round's legs as load, the 3 MOhm, 0.45 pF filter fell to
+   an RC of 1.91 us at tt. At 5 MOhm the operating point failed at one code.
+   4 MOhm with 0.15 pF and a 210-fin MOS capacitor settles in bypass in 59 to
+   61 ns and gives an RC of 1.92 to 2.31 us over the corners, at the cost of
+   a filtered offset of up to 13.5 mV (about ten codes) at ss.
+
+8.10 Step against range
+   Every step of at most 0.2 % of the local frequency limits the fall over
+   the 128 codes below mid-code to 1 - 0.998^128 = 22.6 %, so a fall of 25 %
+   and a 0.2 % step cannot both be met with eight bits. The rise over the
+   127 codes above can reach 28.9 %.
