@@ -152,7 +152,10 @@ design as built, and the last column gives its state.
        settling run's row lock_window fails a reference outside [pa, pb].
        The model's lock time covers 16 divider start phases. The logic's
        release (rtl/loop_release.sv) is in the logic bench's phase cases, 8
-       divider start phases at N = 9.6 and 15.6 at tt, ss and ff.
+       divider start phases at N = 9.6 and 15.6 at tt, ss and ff. The
+       ten-cycle run carries the whole logic, whose close request closes the
+       transistor core at tt, ss and ff, and checks the release edges
+       (doc/cosim.rst, Section 6).
    * - S2
      - The range rows taken over the full control window pass on frequencies
        that the logic would reject as a calibration failure.

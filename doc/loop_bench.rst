@@ -182,7 +182,9 @@ rejected, 22.9 ms a step). At ff the 4 ps ceiling collapsed at 0.40 ns.
 5. Runs so far
 ==============
 
-The ten-cycle bench gave the figures below on the schematic at commit
+The ten-cycle bench now carries the whole logic, and its figures with it are
+given in the note "ORPAL whole logic in the ten-cycle run", Section 6. With
+the loop core alone it gave the figures below on the schematic at commit
 6dee862, with the shared pump node (22 devices a cell) and the settling run's
 tolerances, its decks keeping only the vectors that the bench reads. They
 come from the sign-off run of a clean clone's ``.ci/run`` at that commit,

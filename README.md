@@ -60,8 +60,8 @@ its latency, are given in doc/behavioural_loop.rst.
 | lock_window: reference outside [pa, pb], last 100 cycles | 0 | 0 | 0 | 0 | settling run |
 | model_agreement: model against the run on its starting step | 20 % | 5.5 % | 7.6 % | 3.3 % | settling run and model |
 | lock_count: cycles with a wrong VCO count | 0 | 0 | 0 | 0 | ten-cycle run |
-| lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.984 | 0.978 | 1.002 | ten-cycle run |
-| power: whole core in lock at 3.9 GHz | 35 mW | 3.21 mW | 2.05 mW | 5.25 mW | ten-cycle run |
+| lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.993 | 0.995 | 0.971 | ten-cycle run, whole logic |
+| power: whole core in lock at 3.9 GHz | 35 mW | 3.21 mW | 2.04 mW | 5.24 mW | ten-cycle run, whole logic |
 | frac_spur: worst of 28 words | -35 dBc | -50.3 dBc | -43.1 dBc | -48.6 dBc | model |
 | rms_jitter: 10 kHz to 100 MHz at 3.2 GHz, estimate from device noise | 5 ps | 1.52 ps | 1.77 ps | 1.33 ps | model |
 | lock_time: reset to lock, band search included | 3 us | 1.38 us | 1.60 us | 1.40 us | model, the logic's sequence |
@@ -70,7 +70,9 @@ its latency, are given in doc/behavioural_loop.rst.
 The lock time comes from `signoff sim signoff/orpal.toml model` at commit
 42bc78f, where the model counts the logic's own sequence cycle for cycle
 (doc/model.rst).
-The other settling, ten-cycle and model figures come from the sign-off run of a
+The ten-cycle figures come from `signoff sim` of the cycles bench with the
+whole logic at commits 9fee050 (tt) and aaaa25f (ss, ff), given in
+doc/cosim.rst. The other settling and model figures come from the sign-off run of a
 clean clone's `.ci/run` at commit 6dee862, where the sixteen cells share one
 pump node, enable switch and pair of level shifters, and the ff settling run
 stops 720 ns after the close. The power
