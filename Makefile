@@ -36,12 +36,13 @@ cosim: $(SETTLE_LIB)
 CYCLES_DIR := $(BUILD)/cosim_cycles
 CYCLES_LIB := $(CYCLES_DIR)/cycles_cosim.so
 
-$(CYCLES_LIB): benches/cycles/cycles_cosim.sv $(LOGIC_SOURCES) $(RTL_INCLUDES)
+$(CYCLES_LIB): benches/cycles/cycles_cosim.sv rtl/orpal_logic_cosim.sv $(LOGIC_SOURCES) $(RTL_INCLUDES)
 	rm -rf $(CYCLES_DIR)
 	mkdir -p $(CYCLES_DIR)
 	ln -s $(CURDIR)/benches/cycles/cycles_cosim.sv $(CYCLES_DIR)/cycles_cosim.v
 	cd $(CYCLES_DIR) && ngspice vlnggen -- --top-module cycles_cosim --build-jobs 2 \
-	    -I$(CURDIR)/rtl cycles_cosim.v $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) \
+	    -I$(CURDIR)/rtl cycles_cosim.v $(CURDIR)/rtl/orpal_logic_cosim.sv \
+	    $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) \
 	    < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(CYCLES_DIR)/vlnggen.log; exit 1; }
 

@@ -56,7 +56,7 @@ logic-lint:
 	verilator --lint-only -Wall -Irtl --top-module orpal_logic_cosim $(LOGIC_SOURCES) \
 	    rtl/orpal_logic_cosim.sv
 	verilator --lint-only -Wall -Irtl --top-module cycles_cosim $(LOGIC_SOURCES) \
-	    benches/cycles/cycles_cosim.sv
+	    rtl/orpal_logic_cosim.sv benches/cycles/cycles_cosim.sv
 
 logic-test:
 	$(PYTHON) -m pytest -q tests/test_logic.py tests/test_logic_reset.py tests/test_logic_units.py \

@@ -20,69 +20,34 @@ module cycles_cosim (
 );
 
     logic        ref_logic;
-    logic        bias_en;
-    logic        osc_en;
-    logic        preset;
-    logic        cp_en;
-    logic [5:0]  band;
-    logic        trk_fast;
-    logic        div_rst_n;
-    logic        pfd_rst_n;
-    logic [3:0]  nint_q;
-    logic        carry;
-    logic [15:0] sel;
-    logic        swap;
-    logic        lock;
-    logic        cal_fail;
-
-    // Outputs that the core has no input for
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [7:0]  trk;
-    logic [6:0]  trim;
-    logic        trim_half;
     logic [15:0] reg_rdata;
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic [31:0] loop_side;
+    logic [20:0] codes;
 
     assign ref_logic = din[12] ? din[0] : din[11];
 
-    orpal_logic core (
-        .\ref      (ref_logic),
-        .ck_vco    (din[1]),
-        .rst_n     (din[10]),
-        .reg_we    (din[13]),
-        .reg_addr  (din[17:14]),
-        .reg_wdata ({6'd0, din[27:18]}),
-        .reg_rdata (reg_rdata),
-        .pa        (din[2]),
-        .pb        (din[3]),
-        .up_a      (din[4]),
-        .dn_a      (din[5]),
-        .up_b      (din[6]),
-        .dn_b      (din[7]),
-        .mon_hi    (din[8]),
-        .mon_lo    (din[9]),
-        .duty_hi   (1'b0),
-        .bias_en   (bias_en),
-        .osc_en    (osc_en),
-        .preset    (preset),
-        .cp_en     (cp_en),
-        .band      (band),
-        .trk       (trk),
-        .trk_fast  (trk_fast),
-        .div_rst_n (div_rst_n),
-        .pfd_rst_n (pfd_rst_n),
-        .nint_q    (nint_q),
-        .carry     (carry),
-        .sel       (sel),
-        .swap      (swap),
-        .trim      (trim),
-        .trim_half (trim_half),
-        .lock      (lock),
-        .cal_fail  (cal_fail)
+    // Whole logic
+    orpal_logic_cosim logic_side (
+        .din_analog ({1'b0, din[9:2], din[10], din[1], ref_logic}),
+        .din_port   ({6'd0, din[27:13]}),
+        .dout_read  (reg_rdata),
+        .dout_loop  (loop_side),
+        .dout_codes (codes)
     );
 
-    assign dout_status = {2'd0, cal_fail, lock, osc_en, bias_en, div_rst_n, trk_fast,
-                          core.state, core.loop_logic.mcode};
-    assign dout_core   = {pfd_rst_n, cp_en, core.close, preset, ~band, nint_q, swap, carry, sel};
+    // Unused: read data, tracking and trim codes, trim_half
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        unused;
+    assign unused = ^{reg_rdata, codes[20:6], loop_side[31]};
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    // {cal_fail, lock, osc_en, bias_en, div_rst_n, trk_fast, state, mcode}
+    assign dout_status = {2'd0, loop_side[30], loop_side[29], loop_side[27], loop_side[26],
+                          loop_side[22], loop_side[28], logic_side.core.state,
+                          logic_side.core.loop_logic.mcode};
+
+    // {pfd_rst_n, cp_en, close request, preset, band inverted, nint, swap, carry, sel}
+    assign dout_core   = {loop_side[23], loop_side[24], logic_side.core.close, loop_side[25],
+                          ~codes[5:0], loop_side[21:0]};
 
 endmodule
