@@ -106,9 +106,13 @@ behavioural: cosim
 # Corner crossings, outside CI
 # ----------------------------------------------------------------------------
 
-# Each block bench at the crossings; writes doc/crossings.rst
+JOBS ?= 2
+
+# Each block bench at the crossings, declared as corners of a configuration
+# under build/crossings; writes doc/crossings.rst
 crossings:
-	$(PYTHON) python/orpal/crossings.py --out $(BUILD)/crossings $(if $(BENCHES),$(addprefix --bench ,$(BENCHES)))
+	$(PYTHON) python/orpal/crossings.py --out $(BUILD)/crossings --jobs $(JOBS) \
+	    $(addprefix --bench ,$(BENCHES)) $(addprefix --crossing ,$(CROSSINGS))
 
 clean:
 	rm -rf $(BUILD)

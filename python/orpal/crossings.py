@@ -12,40 +12,39 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIG = "signoff/orpal.toml"
+CONFIG_NAME = "orpal_crossings.toml"
 REPORT = ROOT / "doc" / "crossings.rst"
 
-BENCHES = ("bias", "osc", "clkbuf", "divider", "delay_cell", "swap_mux", "retimer",
-           "pfd", "cp_cell", "loop_filter", "vctrl_monitor", "track_dac")
+CORNER_KEYS = ("process", "vdd", "temp")
+PARAMETER_KEYS = ("rfac", "cfac", "cwire")
 
 
 @dataclasses.dataclass(frozen=True)
 class Crossing:
     name: str
     corner: str
-    settings: tuple
-    about: str
+    other: str
+    moved: tuple
 
 
-# Transistors at one end, temperature, supply or passives at the other
+# One corner's transistors with another corner's temperature, supply or passives
 CROSSINGS = (
-    Crossing("slow_cold", "ss", (("temp", "-40"),),
-             "slow devices at -40 C, supply 0.665 V, passives 1.2"),
-    Crossing("fast_hot_low", "ff", (("temp", "105"), ("vdd", "0.665")),
-             "fast devices at 105 C and 0.665 V, passives 0.8"),
-    Crossing("slow_passives_low", "ss", (("rfac", "0.8"), ("cfac", "0.8")),
-             "slow devices at 105 C and 0.665 V, passives 0.8"),
-    Crossing("fast_passives_high", "ff", (("rfac", "1.2"), ("cfac", "1.2")),
-             "fast devices at -40 C and 0.735 V, passives 1.2"),
+    Crossing("slow_cold",          "ss", "ff", ("temp",)),
+    Crossing("fast_hot_low",       "ff", "ss", ("temp", "vdd")),
+    Crossing("slow_passives_low",  "ss", "ff", ("rfac", "cfac")),
+    Crossing("fast_passives_high", "ff", "ss", ("rfac", "cfac")),
 )
 
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
+CLOSING_LINE = "Not a sign-off."
 
 
 class CrossingError(Exception):
-    """A run whose output cannot be read."""
+    """A configuration or run that cannot be read."""
 
 
 @dataclasses.dataclass
@@ -62,25 +61,101 @@ class Result:
         return [row for row in self.rows if not row[1].startswith("met")]
 
 
-def deck_parameters(bench):
-    """Passive scales that a bench's deck names, as signoff allows --at only for those."""
-    deck = ROOT / "benches" / f"{bench}.sp"
-    if not deck.exists():
-        raise CrossingError(f"bench deck {deck} is missing")
-    text = deck.read_text()
-    return {name for name in ("rfac", "cfac") if re.search(r"\b" + name + r"\b", text)}
+# ----------------------------------------------------------------------------
+# Crossings configuration
+# ----------------------------------------------------------------------------
+
+def read_config(path, seen=()):
+    """Corners and benches of a configuration and of every file it includes."""
+    path = ROOT / path
+    if path in seen:
+        raise CrossingError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingError(f"cannot read {path}: {error}") from error
+    corners = list(data.get("corner", []))
+    benches = list(data.get("bench", []))
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_benches = read_config(name, seen + (path,))
+        corners += more_corners
+        benches += more_benches
+    return corners, benches
 
 
-def settings_for(bench, crossing):
-    """The crossing's settings, or None with the reason it cannot run."""
-    named = deck_parameters(bench)
-    wanted = [name for name, _ in crossing.settings if name in ("rfac", "cfac")]
-    refused = [name for name in wanted if name not in named]
-    if refused:
-        return None, ("signoff sim refuses --at " + " and ".join(refused)
-                      + " for a deck whose own text does not name it, though its blocks use it")
-    return list(crossing.settings), ""
+def block_benches(benches):
+    """Benches that run a deck, in the configuration's order."""
+    return [bench["name"] for bench in benches if "deck" in bench]
 
+
+def flatten(corner):
+    values = {key: corner[key] for key in CORNER_KEYS}
+    values.update(corner.get("params", {}))
+    missing = [key for key in CORNER_KEYS + PARAMETER_KEYS if key not in values]
+    if missing:
+        raise CrossingError(f"corner {corner['name']} gives no " + ", ".join(missing))
+    return values
+
+
+def crossing_corner(crossing, corners):
+    """The crossing's settings: its corner with the moved ones taken from the other corner."""
+    by_name = {corner["name"]: corner for corner in corners}
+    for name in (crossing.corner, crossing.other):
+        if name not in by_name:
+            raise CrossingError(f"crossing {crossing.name} names no corner {name}")
+    values = flatten(by_name[crossing.corner])
+    other = flatten(by_name[crossing.other])
+    for key in crossing.moved:
+        values[key] = other[key]
+    return values
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return json.dumps(value)
+    return repr(value)
+
+
+def config_text(crossings, corners):
+    lines = [
+        "# " + "-" * 76,
+        f"# {CONFIG_NAME}    block benches at the corner crossings",
+        "# " + "-" * 76,
+        "# Written by python/orpal/crossings.py (make crossings).",
+        "",
+        f'include = "{CONFIG}"',
+    ]
+    for crossing in crossings:
+        values = crossing_corner(crossing, corners)
+        params = ", ".join(f"{key} = {toml_value(values[key])}" for key in PARAMETER_KEYS)
+        lines += [
+            "",
+            "[[corner]]",
+            f'name    = "{crossing.name}"',
+            f"process = {toml_value(values['process'])}",
+            f"vdd     = {toml_value(values['vdd'])}",
+            f"temp    = {toml_value(values['temp'])}",
+            f"params  = {{{params}}}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def write_config(folder, corners):
+    """Write the crossings configuration and have signoff read it."""
+    path = folder / CONFIG_NAME
+    path.write_text(config_text(CROSSINGS, corners))
+    done = subprocess.run(["signoff", "validate", str(path)], cwd=ROOT, capture_output=True,
+                          text=True)
+    if done.returncode != 0:
+        raise CrossingError(f"signoff validate {path} exited {done.returncode}: "
+                            + (done.stdout + done.stderr).strip())
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
 
 def parse_rows(text):
     rows = []
@@ -94,36 +169,37 @@ def parse_rows(text):
     return rows
 
 
-def run_one(bench, crossing, folder):
-    settings, reason = settings_for(bench, crossing)
-    if settings is None:
-        return Result(bench, crossing, [], error="not run: tool: " + reason)
+def run_one(config, bench, crossing, folder):
     out = folder / f"{bench}_{crossing.name}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1",
+    command = ["signoff", "sim", str(config), bench, "--corner", crossing.name, "-j", "1",
                "--out", str(out)]
-    for name, value in settings:
-        command += ["--at", f"{name}={value}"]
     log = folder / f"{bench}_{crossing.name}.log"
     with open(log, "w") as handle:
         process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
                                    text=True)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    code = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    done = subprocess.CompletedProcess(command, process.returncode, log.read_text(), "")
-    last = (done.stdout.strip().splitlines() or [""])[-1]
-    if "SIGNOFF ERROR" in done.stdout:
-        return Result(bench, crossing, [], error=f"run failed (exit {done.returncode}): {last}",
-                      cpu_s=cpu)
+    text = log.read_text()
+    last = (text.strip().splitlines() or [""])[-1]
+
+    if "SIGNOFF ERROR" in text:
+        return Result(bench, crossing, [], error=f"run failed (exit {code}): {last}", cpu_s=cpu)
     try:
-        rows = parse_rows(done.stdout)
+        rows = parse_rows(text)
     except CrossingError as error:
         return Result(bench, crossing, [], error=str(error), cpu_s=cpu)
     if not rows:
-        return Result(bench, crossing, [], error=f"run printed no row (exit {done.returncode})",
+        return Result(bench, crossing, [], error=f"run printed no row (exit {code})", cpu_s=cpu)
+    if not last.startswith(CLOSING_LINE):
+        return Result(bench, crossing, rows, error=f"run did not finish (exit {code}): {last}",
                       cpu_s=cpu)
-    # A missed or unmeasured row makes signoff sim exit 1; the rows say which
-    return Result(bench, crossing, rows, cpu_s=cpu)
+
+    # signoff sim exits 1 on a missed or unmeasured row, which the rows then show
+    result = Result(bench, crossing, rows, cpu_s=cpu)
+    if code != 0 and not result.missed:
+        result.error = f"exit {code} with every row met: {last}"
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -131,7 +207,7 @@ def run_one(bench, crossing, folder):
 # ----------------------------------------------------------------------------
 
 def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
                           capture_output=True, text=True)
     return done.stdout.strip() or "unknown"
 
@@ -142,59 +218,92 @@ def save(result, folder):
     (folder / f"{result.bench}_{result.crossing.name}.json").write_text(json.dumps(record, indent=1))
 
 
-def load(folder):
+def load(folder, benches):
     """Every result in the folder, from this run or an earlier one, in bench order."""
     by_name = {crossing.name: crossing for crossing in CROSSINGS}
     results = []
     for path in folder.glob("*.json"):
         record = json.loads(path.read_text())
-        if record["crossing"] not in by_name or record["bench"] not in BENCHES:
+        if record["crossing"] not in by_name or record["bench"] not in benches:
             raise CrossingError(f"{path} names an unknown bench or crossing")
         record["crossing"] = by_name[record["crossing"]]
         record["rows"] = [tuple(row) for row in record["rows"]]
         results.append(Result(**record))
     order = {crossing.name: index for index, crossing in enumerate(CROSSINGS)}
-    results.sort(key=lambda result: (BENCHES.index(result.bench), order[result.crossing.name]))
+    results.sort(key=lambda result: (benches.index(result.bench), order[result.crossing.name]))
     return results
 
 
-def write_report(results, path, folder):
+def table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def outcome(result):
+    if result.error:
+        met = f"{len(result.rows) - len(result.missed)} of {len(result.rows)}" if result.rows else "none"
+        return met, result.error
+    met = f"{len(result.rows) - len(result.missed)} of {len(result.rows)}"
+    missed = "; ".join(f"{row} {status}: {rest}" for row, status, rest in result.missed)
+    return met, missed or "none"
+
+
+def write_report(results, corners, path, folder):
+    config = (folder / CONFIG_NAME).relative_to(ROOT)
+    runs = folder.relative_to(ROOT)
     lines = [
         ".. Generated by python/orpal/crossings.py (make crossings); do not edit by hand.",
         "",
         "Corner crossings",
         "================",
         "",
-        "Each block bench was run once at the crossings below by `make crossings`, on the "
-        f"schematic, with its runs in {folder.relative_to(ROOT)} (not committed), at the commits "
-        "that the results table names. A crossing takes one of the specification's corners and "
-        "moves one or two settings to the other end of their range.",
+        "1. Crossings",
+        "------------",
         "",
-        ".. list-table:: Crossings",
-        "   :header-rows: 1",
+        "A crossing keeps the transistors of one of the specification's corners and takes one "
+        "or two settings from the opposite corner. The settings below are written as corners "
+        f"into {config}, which includes {CONFIG} and so holds the same cells, benches and rows, "
+        "and adds nothing else. signoff validate reads it before any run.",
         "",
-        "   * - Crossing",
-        "     - Corner and moved settings",
-        "     - Conditions",
+        "The crossings are given in the table below.",
+        "",
     ]
+    header = ["Crossing", "Process", "Moved from", "Supply (V)", "Temperature (C)",
+              "rfac", "cfac", "cwire (F)"]
+    rows = []
     for crossing in CROSSINGS:
-        moved = ", ".join(f"{name} = {value}" for name, value in crossing.settings)
-        lines += [f"   * - {crossing.name}", f"     - {crossing.corner}, {moved}",
-                  f"     - {crossing.about}"]
-    lines += ["", "The table below gives, for each bench and crossing, its rows met and any row "
-              "missed with its figure.", "", ".. list-table:: Results", "   :header-rows: 1", "",
-              "   * - Bench", "     - Crossing", "     - Commit", "     - Rows met",
-              "     - Missed or not run"]
+        values = crossing_corner(crossing, corners)
+        rows.append([crossing.name, values["process"],
+                     f"{crossing.other}: " + ", ".join(crossing.moved),
+                     values["vdd"], values["temp"], values["rfac"], values["cfac"],
+                     values["cwire"]])
+    lines += table("Crossings", header, rows)
+
+    lines += [
+        "2. Results",
+        "----------",
+        "",
+        "Each block bench was run on the schematic with `signoff sim` on that configuration, "
+        f"one run per crossing, with its runs in {runs} (not committed). Each printed figure "
+        f"is judged against the rows of {CONFIG}. A commit marked dirty had changes that "
+        "were not committed when the run was made.",
+        "",
+        "The results for each bench and crossing are given in the table below, with every "
+        "row missed and its figure.",
+        "",
+    ]
+    header = ["Bench", "Crossing", "Commit", "CPU minutes", "Rows met", "Missed or not run"]
+    rows = []
     for result in results:
-        if result.error:
-            met, note = "none", result.error
-        else:
-            met = f"{len(result.rows) - len(result.missed)} of {len(result.rows)}"
-            note = "; ".join(f"{row} {status}: {rest}" for row, status, rest in result.missed) or "none"
-        lines += [f"   * - {result.bench}", f"     - {result.crossing.name}",
-                  f"     - {result.commit}", f"     - {met}", f"     - {note}"]
+        met, note = outcome(result)
+        rows.append([result.bench, result.crossing.name, result.commit,
+                     f"{result.cpu_s / 60:.1f}", met, note])
+    lines += table("Results", header, rows)
     total = sum(result.cpu_s for result in results) / 60
-    lines += ["", f"The runs took {total:.1f} CPU minutes in all.", ""]
+    lines += [f"The runs took {total:.1f} CPU minutes in all.", ""]
     path.write_text("\n".join(lines))
 
 
@@ -203,31 +312,48 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--crossing", action="append", help="only these crossings")
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)
 
     folder = pathlib.Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    benches = args.bench or [bench for bench in BENCHES if (ROOT / "benches" / f"{bench}.sp").exists()]
-    jobs = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
+    try:
+        corners, bench_entries = read_config(CONFIG)
+        benches = block_benches(bench_entries)
+        config = write_config(folder, corners)
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 2
+
+    chosen = args.bench or benches
+    names = args.crossing or [crossing.name for crossing in CROSSINGS]
+    unknown = ([bench for bench in chosen if bench not in benches]
+               + [name for name in names if name not in {c.name for c in CROSSINGS}])
+    if unknown:
+        print("crossings: no block bench or crossing named " + ", ".join(unknown), file=sys.stderr)
+        return 2
+    jobs = [(bench, crossing) for bench in chosen for crossing in CROSSINGS
+            if crossing.name in names]
     head = commit()
 
     def job_run(job):
-        result = run_one(job[0], job[1], folder)
+        result = run_one(config, job[0], job[1], folder)
         result.commit = head
         save(result, folder)
         return result
 
+    results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(job_run, jobs))
-    for result in results:
-        state = result.error or f"{len(result.rows) - len(result.missed)}/{len(result.rows)} rows met"
-        print(f"{result.bench:14s} {result.crossing.name:20s} {state}", flush=True)
-        for row, status, rest in result.missed:
-            print(f"    {row} {status}: {rest}")
-    write_report(load(folder), pathlib.Path(args.report), folder)
-    failed = [result for result in results
-              if result.missed or (result.error and not result.error.startswith("not run"))]
+        for result in pool.map(job_run, jobs):
+            results.append(result)
+            state = result.error or f"{len(result.rows) - len(result.missed)}/{len(result.rows)} rows met"
+            print(f"{result.bench:14s} {result.crossing.name:20s} {result.cpu_s / 60:5.1f} min  {state}",
+                  flush=True)
+            for row, status, rest in result.missed:
+                print(f"    {row} {status}: {rest}", flush=True)
+    write_report(load(folder, benches), corners, pathlib.Path(args.report), folder)
+    failed = [result for result in results if result.missed or result.error]
     return 1 if failed else 0
 
 
