@@ -19,6 +19,8 @@ CONFIG = "signoff/orpal.toml"
 CONFIG_NAME = "orpal_crossings.toml"
 REPORT = ROOT / "doc" / "crossings.rst"
 
+RUN_INPUTS = ("spice", "benches", "signoff", "python", "rtl", "sim")
+
 CORNER_KEYS = ("process", "vdd", "temp")
 PARAMETER_KEYS = ("rfac", "cfac", "cwire")
 
@@ -207,9 +209,12 @@ def run_one(config, bench, crossing, folder):
 # ----------------------------------------------------------------------------
 
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+    """HEAD, marked dirty when a file that the runs read differs from it."""
+    done = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    head = done.stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *RUN_INPUTS], cwd=ROOT)
+    return head if changed.returncode == 0 else head + "-dirty"
 
 
 def save(result, folder):
@@ -264,20 +269,25 @@ def write_report(results, corners, path, folder):
         "------------",
         "",
         "A crossing keeps the transistors of one of the specification's corners and takes one "
-        "or two settings from the opposite corner. The settings below are written as corners "
-        f"into {config}, which includes {CONFIG} and so holds the same cells, benches and rows, "
-        "and adds nothing else. signoff validate reads it before any run.",
+        "or two settings from the opposite corner. Each crossing is written as a corner of "
+        f"{config}, a configuration that includes {CONFIG} and adds nothing but these corners, "
+        "so it holds the same cells, benches and rows. signoff validate reads the file before "
+        "any run.",
+        "",
+        "The crossings are declared as corners because signoff sim refuses --at rfac and "
+        "--at cfac for a deck whose own text does not name them, although the cells that it "
+        "supplies use them.",
         "",
         "The crossings are given in the table below.",
         "",
     ]
-    header = ["Crossing", "Process", "Moved from", "Supply (V)", "Temperature (C)",
+    header = ["Crossing", "Corner", "Taken from", "Supply (V)", "Temperature (C)",
               "rfac", "cfac", "cwire (F)"]
     rows = []
     for crossing in CROSSINGS:
         values = crossing_corner(crossing, corners)
-        rows.append([crossing.name, values["process"],
-                     f"{crossing.other}: " + ", ".join(crossing.moved),
+        rows.append([crossing.name, crossing.corner,
+                     " and ".join(crossing.moved) + f" of {crossing.other}",
                      values["vdd"], values["temp"], values["rfac"], values["cfac"],
                      values["cwire"]])
     lines += table("Crossings", header, rows)
@@ -286,10 +296,11 @@ def write_report(results, corners, path, folder):
         "2. Results",
         "----------",
         "",
-        "Each block bench was run on the schematic with `signoff sim` on that configuration, "
-        f"one run per crossing, with its runs in {runs} (not committed). Each printed figure "
-        f"is judged against the rows of {CONFIG}. A commit marked dirty had changes that "
-        "were not committed when the run was made.",
+        "Each block bench was run once at each crossing, on the schematic, by signoff sim on "
+        f"that configuration. Every printed figure is judged against the rows of {CONFIG}, "
+        "which include the specification's limits. This page is written by make crossings "
+        f"from the runs kept in {runs}, which are not committed. A commit marked dirty had "
+        "uncommitted changes to the circuits, benches or scripts when the run was made.",
         "",
         "The results for each bench and crossing are given in the table below, with every "
         "row missed and its figure.",
@@ -314,6 +325,8 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--crossing", action="append", help="only these crossings")
     parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--report-only", action="store_true",
+                        help="rewrite the report from the runs already in --out")
     args = parser.parse_args(argv)
 
     folder = pathlib.Path(args.out).resolve()
@@ -335,6 +348,9 @@ def main(argv=None):
         return 2
     jobs = [(bench, crossing) for bench in chosen for crossing in CROSSINGS
             if crossing.name in names]
+    if args.report_only:
+        write_report(load(folder, benches), corners, pathlib.Path(args.report), folder)
+        return 0
     head = commit()
 
     def job_run(job):
