@@ -297,8 +297,8 @@ def write_report(results, corners, path, folder):
         "----------",
         "",
         "Each block bench was run once at each crossing, on the schematic, by signoff sim on "
-        f"that configuration. Every printed figure is judged against the rows of {CONFIG}, "
-        "which include the specification's limits. This page is written by make crossings "
+        f"that configuration, which judges each figure that a row of {CONFIG} reads, the "
+        "specification's limits included. This page is written by make crossings "
         f"from the runs kept in {runs}, which are not committed. A commit marked dirty had "
         "uncommitted changes to the circuits, benches or scripts when the run was made.",
         "",
