@@ -10,26 +10,30 @@ Vdd vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* ref rises at 7, 11, 15, 19 and 23 ns. Against each edge pa leads and pb
-* lags by the widths below, and each stays high two VCO cycles, as in the
-* loop. The sources are inverted because each drives a kit inverter.
+* ref rises at 7, 11, 15, 19, 23 and 27 ns. Against each edge pa leads and
+* pb lags by the widths below, and each stays high two VCO cycles, as in the
+* loop. The sources are inverted because each drives a kit inverter. A zero
+* width leaves only the reset pulse on both outputs of that detector.
 *
-*   cycle       1      2      3      4      5
-*   pa lead   0.10   0.60   1.10   1.60   2.20   Tvco
-*   pb lag    2.20   1.60   1.10   0.60   0.10   Tvco
+*   cycle       1      2      3      4      5      6
+*   pa lead   0      0.10   0.60   1.10   1.60   2.20   Tvco
+*   pb lag    2.20   1.60   1.10   0.60   0.10   0      Tvco
 
-Vref ref_n 0 PWL(0p {vdd} 6991p {vdd} 7009p 0 8991p 0 9009p {vdd}
-+ 10991p {vdd} 11009p 0 12991p 0 13009p {vdd} 14991p {vdd} 15009p 0 16991p 0
-+ 17009p {vdd} 18991p {vdd} 19009p 0 20991p 0 21009p {vdd} 22991p {vdd}
-+ 23009p 0 24991p 0 25009p {vdd})
-Vpa  pa_n  0 PWL(0p {vdd} 6965.4p {vdd} 6983.4p 0 7478.2p 0 7496.2p {vdd}
-+ 10837.2p {vdd} 10855.2p 0 11350p 0 11368p {vdd} 14708.9p {vdd} 14726.9p 0
-+ 15221.8p 0 15239.8p {vdd} 18580.7p {vdd} 18598.7p 0 19093.6p 0 19111.6p {vdd}
-+ 22426.9p {vdd} 22444.9p 0 22939.7p 0 22957.7p {vdd})
+Vref ref_n 0 PWL(0p {vdd} 6991.0p {vdd} 7009.0p 0 8991.0p 0 9009.0p {vdd}
++ 10991.0p {vdd} 11009.0p 0 12991.0p 0 13009.0p {vdd} 14991.0p {vdd}
++ 15009.0p 0 16991.0p 0 17009.0p {vdd} 18991.0p {vdd} 19009.0p 0 20991.0p 0
++ 21009.0p {vdd} 22991.0p {vdd} 23009.0p 0 24991.0p 0 25009.0p {vdd}
++ 26991.0p {vdd} 27009.0p 0 28991.0p 0 29009.0p {vdd})
+Vpa  pa_n  0 PWL(0p {vdd} 6991.0p {vdd} 7009.0p 0 7503.8p 0 7521.8p {vdd}
++ 10965.4p {vdd} 10983.4p 0 11478.2p 0 11496.2p {vdd} 14837.2p {vdd}
++ 14855.2p 0 15350.0p 0 15368.0p {vdd} 18708.9p {vdd} 18726.9p 0 19221.8p 0
++ 19239.8p {vdd} 22580.7p {vdd} 22598.7p 0 23093.6p 0 23111.6p {vdd}
++ 26426.9p {vdd} 26444.9p 0 26939.7p 0 26957.7p {vdd})
 Vpb  pb_n  0 PWL(0p {vdd} 7555.1p {vdd} 7573.1p 0 8067.9p 0 8085.9p {vdd}
 + 11401.3p {vdd} 11419.3p 0 11914.1p 0 11932.1p {vdd} 15273.1p {vdd}
 + 15291.1p 0 15785.9p 0 15803.9p {vdd} 19144.8p {vdd} 19162.8p 0 19657.7p 0
-+ 19675.7p {vdd} 23016.6p {vdd} 23034.6p 0 23529.5p 0 23547.5p {vdd})
++ 19675.7p {vdd} 23016.6p {vdd} 23034.6p 0 23529.5p 0 23547.5p {vdd}
++ 26991.0p {vdd} 27009.0p 0 27503.8p 0 27521.8p {vdd})
 Vrst rst_n 0 PWL(0p 0 491p 0 509p {vdd})
 
 Xdrive_ref 0 vdd ref_n ref INVx1_ASAP7_75t_R
@@ -91,22 +95,30 @@ NE45a  p45a  en   o45a  0   nmos_slvt l=20n  nfin=96
 NE45b  p45b  en   o45b  0   nmos_slvt l=20n  nfin=96
 NEload pload en   oload 0   nmos_slvt l=20n  nfin=960
 
-NG25   vdd   p25a  gu25   0   nmos_slvt l=20n  nfin=8
-NGB25  gu25  vbn   0      0   nmos_rvt  l=160n nfin=200
-NH25   0     p25a  gd25   vdd pmos_slvt l=20n  nfin=8
-NHB25  gd25  vbp   vdd    vdd pmos_rvt  l=160n nfin=200
-NG35   vdd   p35a  gu35   0   nmos_slvt l=20n  nfin=8
-NGB35  gu35  vbn   0      0   nmos_rvt  l=160n nfin=200
-NH35   0     p35a  gd35   vdd pmos_slvt l=20n  nfin=8
-NHB35  gd35  vbp   vdd    vdd pmos_rvt  l=160n nfin=200
-NG45   vdd   p45a  gu45   0   nmos_slvt l=20n  nfin=8
-NGB45  gu45  vbn   0      0   nmos_rvt  l=160n nfin=200
-NH45   0     p45a  gd45   vdd pmos_slvt l=20n  nfin=8
-NHB45  gd45  vbp   vdd    vdd pmos_rvt  l=160n nfin=200
-NGload vdd   pload guload 0   nmos_slvt l=20n  nfin=40
-NGBload guload vbn 0      0   nmos_rvt  l=160n nfin=1000
-NHload 0     pload gdload vdd pmos_slvt l=20n  nfin=40
-NHBload gdload vbp vdd    vdd pmos_rvt  l=160n nfin=1000
+NG25    vdd    p25a  gu25   0   nmos_slvt l=20n  nfin=8
+NGB25   gu25   vbn   gs25   0   nmos_rvt  l=160n nfin=200
+RGB25   gs25   0     {13.5k*rfac}
+NH25    0      p25a  gd25   vdd pmos_slvt l=20n  nfin=8
+NHB25   gd25   vbp   hs25   vdd pmos_rvt  l=160n nfin=200
+RHB25   vdd    hs25  {13.5k*rfac}
+NG35    vdd    p35a  gu35   0   nmos_slvt l=20n  nfin=8
+NGB35   gu35   vbn   gs35   0   nmos_rvt  l=160n nfin=200
+RGB35   gs35   0     {13.5k*rfac}
+NH35    0      p35a  gd35   vdd pmos_slvt l=20n  nfin=8
+NHB35   gd35   vbp   hs35   vdd pmos_rvt  l=160n nfin=200
+RHB35   vdd    hs35  {13.5k*rfac}
+NG45    vdd    p45a  gu45   0   nmos_slvt l=20n  nfin=8
+NGB45   gu45   vbn   gs45   0   nmos_rvt  l=160n nfin=200
+RGB45   gs45   0     {13.5k*rfac}
+NH45    0      p45a  gd45   vdd pmos_slvt l=20n  nfin=8
+NHB45   gd45   vbp   hs45   vdd pmos_rvt  l=160n nfin=200
+RHB45   vdd    hs45  {13.5k*rfac}
+NGload  vdd    pload guload 0   nmos_slvt l=20n  nfin=40
+NGBload guload vbn   gsload 0   nmos_rvt  l=160n nfin=1000
+RGBload gsload 0     {2.7k*rfac}
+NHload  0      pload gdload vdd pmos_slvt l=20n  nfin=40
+NHBload gdload vbp   hsload vdd pmos_rvt  l=160n nfin=1000
+RHBload vdd    hsload {2.7k*rfac}
 
 Vo25a o25a  0 0.25
 Vo25b o25b  0 0.25
@@ -130,28 +142,41 @@ let tvco = 256.41e-12
 * and source stepping all fail, which they do at ff and -40 C in the bias.
 
 optran 1 1 1 100p 300n 0
-tran 2p 25.5n 0 2p
+tran 2p 29.5n 0 2p
 let half = 0.5*v(vdd)[0]
 
-* Widths are taken at the PFD pins.
-let lead = vector(5)
-let lag = vector(5)
+* Widths are taken at the PFD pins. The reset pulses are up_a and dn_b,
+* which follow the later input of each detector in every cycle.
+let cycles = 6
+let lead = vector(cycles)
+let lag = vector(cycles)
+let reset = vector(2*cycles)
 let k = 0
-while k < 5
+while k < cycles
   let from = 6e-9 + 4e-9*k
   let t_ref = -1
   let t_pa = -1
   let t_pb = -1
+  let w_up = -1
+  let w_dn = -1
   meas tran t_ref WHEN v(ref)=$&half RISE=1 TD=$&from
   meas tran t_pa  WHEN v(pa)=$&half  RISE=1 TD=$&from
-  meas tran t_pb  WHEN v(pb)=$&half  RISE=1 TD=$&t_ref
-  if (t_ref < 0) | (t_pa < 0) | (t_pb < 0)
+  meas tran t_pb  WHEN v(pb)=$&half  RISE=1 TD=$&from
+  meas tran w_up TRIG v(up_a) VAL=$&half RISE=1 TD=$&from TARG v(up_a) VAL=$&half FALL=1 TD=$&from
+  meas tran w_dn TRIG v(dn_b) VAL=$&half RISE=1 TD=$&from TARG v(dn_b) VAL=$&half FALL=1 TD=$&from
+  if (t_ref < 0) | (t_pa < 0) | (t_pb < 0) | (w_up <= 0) | (w_dn <= 0)
     let failures = failures + 1
   end
   let lead[k] = t_ref - t_pa
   let lag[k] = t_pb - t_ref
+  let reset[2*k] = w_up
+  let reset[2*k + 1] = w_dn
   let k = k + 1
 end
+let reset_min_ps = 1e12*vecmin(reset)
+let reset_max_ps = 1e12*vecmax(reset)
+echo "reset_pulse_min_ps = $&reset_min_ps"
+echo "reset_pulse_max_ps = $&reset_max_ps"
 
 * Each cycle's charge is taken over 4 ns around its ref edge, less that of
 * an idle window before the first edge. A failed INTEG keeps its old value,
@@ -161,10 +186,10 @@ foreach level 25 35 45
   let q_idle_b = 1
   meas tran q_idle_a INTEG i(vo{$level}a) FROM=1.5n TO=5.5n
   meas tran q_idle_b INTEG i(vo{$level}b) FROM=1.5n TO=5.5n
-  let qa_$level = vector(5)
-  let qb_$level = vector(5)
+  let qa_$level = vector(cycles)
+  let qb_$level = vector(cycles)
   let k = 0
-  while k < 5
+  while k < cycles
     let from = 5.5e-9 + 4e-9*k
     let to = from + 4e-9
     let qa = 1
@@ -221,13 +246,13 @@ foreach level 25 35 45
     while step < 4
       let y = 2*tvco - x
       let seg = 0
-      while (seg < 3) & (x > lead[seg + 1])
+      while (seg < cycles - 2) & (x > lead[seg + 1])
         let seg = seg + 1
       end
       let slope_a = (qa[seg + 1] - qa[seg])/(lead[seg + 1] - lead[seg])
       let charge_a = qa[seg] + slope_a*(x - lead[seg])
       let seg = 0
-      while (seg < 3) & (y < lag[seg + 1])
+      while (seg < cycles - 2) & (y < lag[seg + 1])
         let seg = seg + 1
       end
       let slope_b = (qb[seg + 1] - qb[seg])/(lag[seg + 1] - lag[seg])
@@ -236,7 +261,7 @@ foreach level 25 35 45
       let x = x - residue/((16 - m)*slope_a - m*slope_b)
       let step = step + 1
     end
-    if (abs(residue) > 1e-21) | (x < lead[0]) | (x > lead[4])
+    if (abs(residue) > 1e-21) | (x < lead[0]) | (x > lead[cycles - 1])
       let failures = failures + 1
     end
     let balance[j] = x

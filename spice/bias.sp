@@ -32,7 +32,8 @@ NS3 c   s   vss vss nmos_rvt  l=40n  nfin=1    $ one fin, 11 to 24 uA of kick
 
 * vbn, a double copy of the cell's down source as a diode
 NO1 vbn c   vdd vdd pmos_lvt  l=100n nfin=16   $ twice NC3, charges the cell gates faster
-NR1 nr  vbn vss vss nmos_rvt  l=160n nfin=900  $ two copies of NN1
+RR1 ds  vss {3k*rfac}                          $ two copies of RN
+NR1 nr  vbn ds  vss nmos_rvt  l=160n nfin=900  $ two copies of NN1
 NR2 vbn vbn nr  vss nmos_slvt l=40n  nfin=80   $ two copies of NN2
 
 * vbp, an up copy as a diode loaded by a down copy, both doubled
@@ -41,11 +42,13 @@ NR2 vbn vbn nr  vss nmos_slvt l=40n  nfin=80   $ two copies of NN2
 * RZ keeps the down copy's drain at 0.18 to 0.25 V, saturated as well. A
 * follower loop that held both drains at mid-window took 400 ns to recover
 * from the supply ramp, because its compensation node was pegged at vdd.
-NQ1 qp  vbp vdd vdd pmos_rvt  l=160n nfin=900  $ two copies of NP1
+RQ1 vdd qs  {3k*rfac}                          $ two copies of RP
+NQ1 qp  vbp qs  vdd pmos_rvt  l=160n nfin=900  $ two copies of NP1
 NQ2 vbp vbp qp  vdd pmos_slvt l=40n  nfin=80   $ two copies of NP2
-RZ  vbp z   {20k*rfac}                          $ 20 k: down copy's drain near the up copy's Vsd
+RZ  vbp z   {6k*rfac}                           $ 6 k: down copy's drain near the cell's q at mid-window
 NK2 z   vbn kn  vss nmos_slvt l=40n  nfin=80   $ two copies of NN2
-NK1 kn  vbn vss vss nmos_rvt  l=160n nfin=900  $ two copies of NN1
+NK1 kn  vbn ks  vss nmos_rvt  l=160n nfin=900  $ two copies of NN1
+RK1 ks  vss {3k*rfac}                          $ two copies of RN
 
 * thresholds
 NO2 vhi c   vdd vdd pmos_lvt  l=100n nfin=8    $ matched to NC3
@@ -65,6 +68,9 @@ Cwc   c    vss {cwire}
 Cwr   r    vss {cwire}
 Cws   s    vss {cwire}
 Cwnr  nr   vss {cwire}
+Cwds  ds   vss {cwire}
+Cwqs  qs   vss {cwire}
+Cwks  ks   vss {cwire}
 Cwqp  qp   vss {cwire}
 Cwz   z    vss {cwire}
 Cwkn  kn   vss {cwire}

@@ -27,9 +27,13 @@ Xpfd_b  vdd vss ref pb rst up_b dn_b pfd
 
 NE  o    en   out  vss nmos_slvt l=20n  nfin=1536 $ static gate, wide for a 7 mV drop at 0.5 V with every cell on
 NG  vdd  o    gu   vss nmos_slvt l=20n  nfin=64   $ four fins a cell, near NUD's current density
-NGB gu   vbn  vss  vss nmos_rvt  l=160n nfin=1600 $ 1.4 uA a cell, a copy of NN1
+NGB gu   vbn  gs   vss nmos_rvt  l=160n nfin=1600 $ 1.4 uA a cell, a copy of NN1 and RN
+RGB gs   vss  {1.6875k*rfac}                    $ RN scaled by 450/1600 fins
 NH  vss  o    gd   vdd pmos_slvt l=20n  nfin=64   $ as NG
-NHB gd   vbp  vdd  vdd pmos_rvt  l=160n nfin=1600 $ as NGB
+NHB gd   vbp  hs   vdd pmos_rvt  l=160n nfin=1600 $ as NGB
+RHB vdd  hs   {1.6875k*rfac}                    $ as RGB
+Cwgs gs  vss  {cwire}
+Cwhs hs  vss  {cwire}
 
 * ----------------------------------------------------------------------------
 * Unit cells
