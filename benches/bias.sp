@@ -15,9 +15,11 @@ Xben  0 vdd en_in en HB1xp67_ASAP7_75t_R
 Xbias vdd 0 en vbn vbp vmid vlo vhi bias
 
 * gate load of sixteen cells
-NLN1  lnm vbn 0   0   nmos_rvt  l=160n nfin=7200 $ sixteen NN1
+RLN   lns 0   {375*rfac}                        $ sixteen RN
+NLN1  lnm vbn lns 0   nmos_rvt  l=160n nfin=7200 $ sixteen NN1
 NLN2  ln  vbn lnm 0   nmos_slvt l=40n  nfin=640  $ sixteen NN2
-NLP1  lpm vbp vdd vdd pmos_rvt  l=160n nfin=7200 $ sixteen NP1
+RLP   vdd lps {375*rfac}                        $ sixteen RP
+NLP1  lpm vbp lps vdd pmos_rvt  l=160n nfin=7200 $ sixteen NP1
 NLP2  lp  vbp lpm vdd pmos_slvt l=40n  nfin=640  $ sixteen NP2
 NLGN  0   vbn 0   0   nmos_rvt  l=160n nfin=1600 $ the pump's NGB, gate only
 NLGP  vdd vbp vdd vdd pmos_rvt  l=160n nfin=1600 $ the pump's NHB, gate only
@@ -25,9 +27,11 @@ Vln   ln  0 0.35
 Vlp   lp  0 0.35
 
 * replica currents at mid-window
-NRN1  rnm vbn 0   0   nmos_rvt  l=160n nfin=450  $ one NN1
+RRN   rns 0   {6k*rfac}                         $ one RN
+NRN1  rnm vbn rns 0   nmos_rvt  l=160n nfin=450  $ one NN1
 NRN2  rn  vbn rnm 0   nmos_slvt l=40n  nfin=40   $ one NN2
-NRP1  rpm vbp vdd vdd pmos_rvt  l=160n nfin=450  $ one NP1
+RRP   vdd rps {6k*rfac}                         $ one RP
+NRP1  rpm vbp rps vdd pmos_rvt  l=160n nfin=450  $ one NP1
 NRP2  rp  vbp rpm vdd pmos_slvt l=40n  nfin=40   $ one NP2
 Vrn   rn  0 0.35
 Vrp   rp  0 0.35

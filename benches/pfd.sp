@@ -72,9 +72,11 @@ Xcell15 vdd 0 vbn vbp sel1 sel0 gu gd up dn off off pump cp_cell
 
 NE  pump en   out  0   nmos_slvt l=20n  nfin=1536
 NG  vdd  pump gu   0   nmos_slvt l=20n  nfin=64
-NGB gu   vbn  0    0   nmos_rvt  l=160n nfin=1600
+NGB gu   vbn  gs   0   nmos_rvt  l=160n nfin=1600
+RGB gs   0    {1.6875k*rfac}
 NH  0    pump gd   vdd pmos_slvt l=20n  nfin=64
-NHB gd   vbp  vdd  vdd pmos_rvt  l=160n nfin=1600
+NHB gd   vbp  hs   vdd pmos_rvt  l=160n nfin=1600
+RHB vdd  hs   {1.6875k*rfac}
 
 * Branch currents of these models carry noise near the default abstol of
 * 1 pA, which stalls the time step at source edges, so abstol is 100 pA.

@@ -421,11 +421,14 @@ def pump_switch(name, cells, node, out, enable="en"):
 
 def pump_shifters(name, cells, node, gate_up, gate_down):
     """The pump's two level shifters, scaled to the cells whose dump followers they drive."""
+    degeneration = f"{{{27 / cells:.6g}k*rfac}}"
     return [
         f"NG{name}  vdd {node} {gate_up} 0 nmos_slvt l=20n nfin={4 * cells}",
-        f"NGB{name} {gate_up} vbn 0 0 nmos_rvt l=160n nfin={100 * cells}",
+        f"NGB{name} {gate_up} vbn gs{name} 0 nmos_rvt l=160n nfin={100 * cells}",
+        f"RGB{name} gs{name} 0 {degeneration}",
         f"NH{name}  0 {node} {gate_down} vdd pmos_slvt l=20n nfin={4 * cells}",
-        f"NHB{name} {gate_down} vbp vdd vdd pmos_rvt l=160n nfin={100 * cells}",
+        f"NHB{name} {gate_down} vbp hs{name} vdd pmos_rvt l=160n nfin={100 * cells}",
+        f"RHB{name} vdd hs{name} {degeneration}",
     ]
 
 
