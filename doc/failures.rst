@@ -390,6 +390,42 @@ few lines each, grouped by block. A failure that is still open says so.
    runs a falling sweep that must retrace the rising one within 1 %, so a
    fold cannot pass unseen.
 
+4.27 Bottom sources in weak inversion
+   NN1 and NP1 (450 fins at 160 nm) ran about 0.10 V under threshold, with a
+   gm/Id of 35 to 37 /V at tt and 44 to 47 /V at ff. The mismatch bench gave
+   a cell sigma of 3.47, 2.71 and 4.41 % at tt, ss and ff against the
+   specification's 3 %, because its fin-count rule gives the 160 nm gate no
+   credit. Each bottom device now sits on an ideal 6 kOhm*rfac resistor
+   (37 mV at every corner), and the bias copies and the pump's level-shifter
+   bias carry the same resistor scaled by their fins. The mismatch bench
+   gives 1.38, 1.27 and 1.46 % at tt, ss and ff with the path skew unchanged
+   (1.35, 1.93 and 0.98 ps), from ``signoff sim`` on the schematic at commit
+   6aadaec.
+
+4.28 Up steering switch without headroom when cold
+   At ss and -40 C with out at 0.45 V, NU, an 8-fin nmos_slvt with its gate
+   at vdd, had 0.214 V of Vgs against a 0.240 V threshold and dropped
+   0.176 V, so NP2 and NP1 left saturation. The cp_cell testbench gave up
+   28.3 % under down and a DAC gain of 0.972 there. All four steering
+   switches are now transmission gates with 4-fin PMOS halves. The NMOS
+   gates take mt from a 2-fin pass gate and the PMOS gates take mn from the
+   existing inverter, both on the mux output, so the halves switch within
+   1.5 ps of each other at ff. At ss and -40 C up against down is now -0.10
+   % and the gain 1.0028, and every corner at 25 C, -40 C and 105 C stays
+   within -0.10 to +1.32 % and a gain of 0.9963 to 1.0077 (cp_cell
+   testbench, schematic, commit 5c026b5).
+
+4.29 Down copy starved by the degenerated bias
+   With RZ left at 20 kOhm, the degenerated copies pulled vbp 37 mV lower
+   and lifted the down copy's source by 37 mV, so at ss and -40 C the down
+   copy's drain z sat at 85 mV and the copy left saturation. The up copy,
+   which carries what the down copy sinks, was set low, and a DC operating
+   point of one up and one down cell on the bias gave up 5.1 % under down
+   over the whole window (trial deck, not a testbench). RZ is now 6 kOhm,
+   which puts z near the cells' q at mid-window. The same trial deck gives
+   -0.19 to +0.03 % at ss and -40 C and -0.26 to +1.09 % over the other
+   corners and temperatures.
+
 5. Divider and delay cell
 =========================
 

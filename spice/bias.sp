@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 * The core is a threshold-referenced loop, I = Vgs(NC1) / R0, so Icp scales
 * as 1/rfac and Icp * R of the loop filter holds over corners. vbn is a diode
-* copy of the cell's self-cascoded down source at twice the current, and vbp
-* is set by an up copy that must carry what a down copy sinks, so up matches
-* down.
+* copy of the cell's degenerated, self-cascoded down source at twice the
+* current, and vbp is set by an up copy that must carry what a down copy
+* sinks, so up matches down.
 
 .subckt bias vdd vss en vbn vbp vmid vlo vhi
 
@@ -37,15 +37,16 @@ NR1 nr  vbn ds  vss nmos_rvt  l=160n nfin=900  $ two copies of NN1
 NR2 vbn vbn nr  vss nmos_slvt l=40n  nfin=80   $ two copies of NN2
 
 * vbp, an up copy as a diode loaded by a down copy, both doubled
-* The 160 nm bottom devices hold the up copy's Vsd = Vsg at 0.18 to 0.30 V
-* over corners, so it saturates as the cell's source does at mid-window, and
-* RZ keeps the down copy's drain at 0.18 to 0.25 V, saturated as well. A
-* follower loop that held both drains at mid-window took 400 ns to recover
-* from the supply ramp, because its compensation node was pegged at vdd.
+* The degenerated up copy runs at Vsd = Vsg, 0.22 to 0.34 V over corners
+* and temperatures, close to the cell's up source at mid-window. RZ holds
+* the down copy's drain z at 0.25 to 0.45 V, near the cell's q, and at
+* 20 kOhm it starved the down copy when cold. A follower loop that held both
+* drains at mid-window took 400 ns to recover from the supply ramp, because
+* its compensation node was pegged at vdd.
 RQ1 vdd qs  {3k*rfac}                          $ two copies of RP
 NQ1 qp  vbp qs  vdd pmos_rvt  l=160n nfin=900  $ two copies of NP1
 NQ2 vbp vbp qp  vdd pmos_slvt l=40n  nfin=80   $ two copies of NP2
-RZ  vbp z   {6k*rfac}                           $ 6 k: down copy's drain near the cell's q at mid-window
+RZ  vbp z   {6k*rfac}                          $ 6 k: z near the cell's q at mid-window
 NK2 z   vbn kn  vss nmos_slvt l=40n  nfin=80   $ two copies of NN2
 NK1 kn  vbn ks  vss nmos_rvt  l=160n nfin=900  $ two copies of NN1
 RK1 ks  vss {3k*rfac}                          $ two copies of RN
