@@ -247,10 +247,17 @@ def run_ngspice(deck, folder):
         raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     if "orpal run complete" not in text:
         raise BenchError(f"ngspice did not finish {deck}; see {log}")
-    for pattern in (r"^Error", r"timestep too small", r"simulation\(s\) aborted"):
+    check_log(text, deck, log)
+    return text
+
+
+LOG_FAULTS = (r"^Error", r"timestep too small", r"simulation\(s\) aborted")
+
+
+def check_log(text, deck, log):
+    for pattern in LOG_FAULTS:
         if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
             raise BenchError(f"ngspice reported '{pattern}' on {deck}; see {log}")
-    return text
 
 
 def transient_cost(log_text):

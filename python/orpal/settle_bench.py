@@ -5,6 +5,7 @@
 import concurrent.futures
 import dataclasses
 import os
+import subprocess
 
 import numpy as np
 
@@ -12,11 +13,13 @@ from orpal import measure, mismatch, model
 from orpal.loop_bench import (
     ROOT,
     TREF,
+    FINAL_CYCLES,
     BenchError,
     Cost,
     _pwl,
     bias_state,
     bits,
+    check_log,
     load_wave,
     find_band_and_vctrl,
     interpolated_phase_error,
@@ -59,6 +62,10 @@ class Behaviour:
 # points reach past the largest excursion of a settling run.
 TUNING_OFFSETS = (-0.06, -0.03, 0.0, 0.03, 0.06)
 
+# Side runs of the bench at once. signoff counts the bench as one core, so
+# more than two starve the benches that run beside it in CI.
+SIDE_RUNS = 2
+
 
 def fit_oscillator(corner, setup, folder, log, cost):
     band, vctrl, found = find_band_and_vctrl(corner, setup, folder, log, cost)
@@ -74,7 +81,7 @@ def fit_oscillator(corner, setup, folder, log, cost):
         hertz = oscillator_frequency(corner, band, vctrl + TUNING_OFFSETS[index], points, own)
         return hertz, own
 
-    with concurrent.futures.ThreadPoolExecutor(len(TUNING_OFFSETS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(SIDE_RUNS) as pool:
         results = list(pool.map(tune, range(len(TUNING_OFFSETS))))
     volts, hertz = [], []
     for offset, (value, own) in zip(TUNING_OFFSETS, results):
@@ -200,13 +207,14 @@ def _vector(name, high, low=0):
     return " ".join(f"{name}{index}" for index in range(high, low - 1, -1))
 
 
-def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
+def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0, piped=False):
     """The loop level around the behavioural blocks, from a supply ramp.
 
     initial holds the node levels set at the start (the bias, vctrl and the
     filter's inner node), and every other node starts from zero. The
     reference's edges after the one that takes the close request move by
-    shift_ns, which sets the error of the first comparison.
+    shift_ns, which sets the error of the first comparison. A piped deck
+    has no control block, because the stop rule drives it (StopSession).
     """
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim")
@@ -286,6 +294,10 @@ def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
     lines += [
         f".options {SPICE_OPTIONS}",
         f".tran {step}p {stop_ns:.3f}n 0 {step}p uic",
+    ]
+    if piped:
+        return "\n".join(lines + [".end"]) + "\n"
+    lines += [
         ".control",
         "run",
         "rusage all",
@@ -310,12 +322,155 @@ def settle_deck(corner, setup, behaviour, stop_ns, initial, shift_ns=0.0):
 REF_DELAY_NS = 0.5
 SETTLE_AVERAGE = 20
 
-# Closed run: the settling time, then the last 100 cycles (400 ns). In CI
-# at commit 6dee862 the loop settled after 372, 324 and 284 ns at tt, ss
-# and ff, so tt keeps 28 ns to spare and ff, whose steps are the shortest,
-# 36 ns. ss keeps the tt length, because its frequency error still drifts
-# (-6.4 ppm over the last 100 cycles at 700 ns, -2.3 ppm at 800 ns).
-CLOSED_NS = {"tt": 800.0, "ss": 800.0, "ff": 720.0}
+
+
+# ----------------------------------------------------------------------------
+# Stop rule
+# ----------------------------------------------------------------------------
+
+# The run pauses every CHECK_NS from CHECK_FROM_NS after the close and stops
+# once it has settled on phase and on frequency with the last 100 cycles in
+# lock. A phase test alone stopped ss while its frequency error still
+# drifted (-6.4 ppm over the last 100 cycles at 700 ns, -2.3 ppm at 800 ns),
+# so the frequency error over the last 100 cycles and over their later half
+# must both be within FREQUENCY_SETTLED_PPM. A run that has not settled by
+# CEILING_NS fails.
+CHECK_FROM_NS = 600.0
+CHECK_NS = 20.0
+CEILING_NS = 1000.0
+FREQUENCY_SETTLED_PPM = 2.5
+
+
+@dataclasses.dataclass
+class Verdict:
+    settled: bool
+    reason: str
+    frequency_ppm: float = float("nan")
+    later_half_ppm: float = float("nan")
+
+
+def _checked_edges(name, edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise BenchError(f"{name} edges are not a finite series")
+    if edges.size > 1 and np.any(np.diff(edges) <= 0):
+        raise BenchError(f"{name} edges do not rise in time")
+    return edges
+
+
+def settled_verdict(ref, error, vco, target_hz, stop):
+    """Whether a record ending at stop has settled with its last 100 cycles in lock.
+
+    A record that cannot be judged (edges out of order, a gap, a value that
+    is not finite, too short a record) raises BenchError, because a check
+    that cannot run must not let the run go on as if it were unsettled.
+    """
+    ref = _checked_edges("reference", ref)
+    vco = _checked_edges("oscillator", vco)
+    error = np.asarray(error, dtype=float)
+    if error.shape != ref.shape or not np.all(np.isfinite(error)):
+        raise BenchError("the phase error is not one finite value a reference edge")
+    if not np.isfinite(stop) or ref.size < FINAL_CYCLES + SETTLE_AVERAGE or ref[-1] > stop:
+        raise BenchError("the record is too short to judge or ends before its last edge")
+    window = stop - FINAL_CYCLES * TREF
+    gaps = np.diff(ref[ref >= window - TREF])
+    if np.any(np.abs(gaps - TREF) > 0.01 * TREF) or stop - ref[-1] > 2.5 * TREF:
+        raise BenchError("reference edges are missing from the last 100 cycles")
+    vco_gaps = np.diff(vco[vco >= window])
+    if vco_gaps.size < FINAL_CYCLES or np.max(vco_gaps) > 1.5 * np.median(vco_gaps):
+        raise BenchError("oscillator edges are missing from the last 100 cycles")
+
+    try:
+        settled, _, _ = settling(ref, error, stop, SETTLE_AVERAGE)
+    except BenchError as failure:
+        return Verdict(False, f"phase not settled: {failure}")
+    full = measure.frequency_error_ppm(vco, target_hz, window, stop)
+    later = measure.frequency_error_ppm(vco, target_hz, stop - FINAL_CYCLES / 2 * TREF, stop)
+    text = (f"phase settled at {settled * 1e9:.0f} ns, frequency {full:+.2f} ppm over the "
+            f"last 100 cycles and {later:+.2f} ppm over the last 50")
+    within = max(abs(full), abs(later)) <= FREQUENCY_SETTLED_PPM
+    return Verdict(within, text, full, later)
+
+
+class StopSession:
+    """One ngspice run driven through a pipe and paused at set times.
+
+    Every exchange ends with an echoed marker, so a crash or an exit of
+    ngspice shows as the end of its output before the marker.
+    """
+
+    def __init__(self, deck, folder):
+        self.deck = deck
+        self.log_path = folder / (deck.stem + ".log")
+        self.log = open(self.log_path, "w")
+        self.exchanges = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck.name], cwd=folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        )
+        self.send("set noaskquit", "set wr_singlescale", "set wr_vecnames")
+
+    def send(self, *commands):
+        self.exchanges += 1
+        marker = f"orpal exchange {self.exchanges} done"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as failure:
+            raise BenchError(f"ngspice closed its input on {self.deck}; see {self.log_path}") from failure
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            raise BenchError(f"ngspice ended during '{commands[-1]}' on {self.deck}; "
+                             f"see {self.log_path}")
+        self.log.flush()
+        text = "".join(lines)
+        check_log(text, self.deck, self.log_path)
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+def run_until_settled(session, closed_at, judge, log):
+    """Advance the run check by check until judge(stop) settles, up to CEILING_NS.
+
+    session.send runs ngspice commands, and judge reads the record at the
+    pause and returns its end time and a Verdict. Returns the end time and
+    the log text of the last exchange.
+    """
+    target = CHECK_FROM_NS
+    session.send(f"stop when time > {closed_at * 1e9 + target:.4f}n", "run")
+    while True:
+        stop, verdict = judge()
+        reached = (stop - closed_at) * 1e9
+        if reached < target - 0.01:
+            raise BenchError(f"the run ended {reached:.1f} ns after the close, before "
+                             f"the pause at {target:.0f} ns")
+        log(f"stop rule at {reached:.1f} ns: {verdict.reason}")
+        if verdict.settled:
+            return stop
+        if target >= CEILING_NS:
+            raise BenchError(f"not settled at the ceiling, {CEILING_NS:.0f} ns after the "
+                             f"close: {verdict.reason}")
+        target = min(target + CHECK_NS, CEILING_NS)
+        if target < CEILING_NS:
+            session.send("delete all", f"stop when time > {closed_at * 1e9 + target:.4f}n",
+                         "resume")
+        else:
+            session.send("delete all", "resume")
 
 
 def _first_error(wave, vdd, closed_at):
@@ -490,7 +645,7 @@ def run_settle(corner, setup, folder, log=print):
     # The divider fit, the bias runs and the 16 cells' current (for the lock
     # point and the model) need only the oscillator's fit, so they run side
     # by side. Their decks and records have names of their own.
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(SIDE_RUNS) as pool:
         divider_job = pool.submit(_dividers, corner, setup, behaviour, folder)
         bias_job = pool.submit(_bias_levels, corner, behaviour.vctrl, folder)
         pump_job = pool.submit(pump_current, corner, folder)
@@ -519,12 +674,28 @@ def run_settle(corner, setup, folder, log=print):
     target = min((lock + setup.phase_error, lock - setup.phase_error),
                  key=lambda value: abs(value - error))
     close = close_time()
-    stop = (close + CLOSED_NS[corner.name] * 1e-9) * 1e9
+    ceiling = (close + CEILING_NS * 1e-9) * 1e9
     deck = folder / "settle.sp"
-    deck.write_text(settle_deck(corner, setup, behaviour, stop, initial,
-                                (target - error) * 1e9))
-    seconds, points = cost.add(run_ngspice(deck, folder))
-    wave = load_wave(folder / "settle.txt", WAVE_COLUMNS)
+    deck.write_text(settle_deck(corner, setup, behaviour, ceiling, initial,
+                                (target - error) * 1e9, piped=True))
+    record = folder / "settle.txt"
+    held = {}
+
+    def judge():
+        session.send("wrdata settle.txt " + " ".join(WAVE_COLUMNS))
+        held["wave"] = wave = load_wave(record, WAVE_COLUMNS)
+        end = float(wave["time"][-1])
+        ref, phase = interpolated_phase_error(wave, corner.vdd, close)
+        vco = measure.crossings(wave["time"], wave["v(ck)"], corner.vdd / 2, "rise")
+        return end, settled_verdict(ref, phase, vco, setup.target_hz, end)
+
+    session = StopSession(deck, folder)
+    try:
+        stop = run_until_settled(session, close, judge, log)
+        seconds, points = cost.add(session.send("rusage all"))
+    finally:
+        session.close()
+    wave = held["wave"]
     first_ref, first = _first_error(wave, corner.vdd, close)
     log(f"settling run: first phase error {first * 1e12:.1f} ps at {first_ref * 1e9:.2f} ns")
     if abs(first - target) > 5e-12:
@@ -537,7 +708,8 @@ def run_settle(corner, setup, folder, log=print):
     if widest > 2 * period + abs(first) + 5e-12:
         raise BenchError(f"a first PFD pulse lasts {widest * 1e12:.0f} ps, over "
                          f"2 Tvco plus the starting error")
-    figures = settle_figures(corner, setup, wave, close, stop * 1e-9)
+    figures = settle_figures(corner, setup, wave, close, stop)
+    figures["closed_ns"] = (stop - close) * 1e9
 
     # The model on the same step, with this corner's pump and oscillator
     _, error = interpolated_phase_error(wave, corner.vdd, close)
