@@ -70,13 +70,66 @@ The run then checks that its first error is within 5 ps of the one asked
 for, and that no PFD pulse of the first comparisons is wider than 2 Tvco
 plus the starting error, which a false start would exceed.
 
-3. Figures
-==========
+3. Stop rule
+============
 
 The phase error of each cycle is the reference edge less the charge-weighted
-feedback edge, ((16 - m) early + m late)/16. The run has settled when a
-20-cycle running mean of it stays within 2 ps of its mean over the last 100
-cycles. The figures are listed below.
+feedback edge, ((16 - m) early + m late)/16. The settling run is paused at
+set times after the close, and at each pause the record so far is read and
+judged. The run stops at the first pause at which both of the following
+hold:
+
+* Phase. A 20-cycle running mean of the phase error stays within 2 ps of
+  its mean over the last 100 cycles, from before those cycles begin. The
+  band widens to the running mean's own wander inside the last 100 cycles
+  plus 1 ps, up to 4 ps, because the code pattern is not exactly periodic.
+* Frequency. The oscillator's frequency error against N times the
+  reference is within 2.5 ppm both over the last 100 cycles and over their
+  later 50. The later half catches a frequency that still moves, or one
+  that passes through zero while the loop rings.
+
+A phase test alone is not enough. At ss a run judged on phase alone would
+have stopped while its frequency error over the last 100 cycles was still
+-6.4 ppm at 700 ns after the close, which had fallen to -2.3 ppm at 800 ns.
+
+The pauses and the ceiling are given in the table below, in ns after the
+close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Setting
+     - Value
+     - Note
+   * - First pause
+     - 600
+     - The fastest settling so far (284 ns at ff) puts the earliest stop at 684 ns
+   * - Interval between pauses
+     - 20
+     - Five reference cycles, one period of the code pattern at 0.6
+   * - Ceiling
+     - 1000
+     - The bench fails with the last verdict, and prints no figure
+
+A record that cannot be judged fails the bench at once. This covers a
+phase error that is not finite, reference edges out of order or missing
+from the last 100 cycles, oscillator edges missing, or a run that ended
+before its pause. Such a record is never treated as one that has not yet
+settled.
+
+The pauses are set with ngspice's ``stop when time > t`` and the run goes
+on with ``resume``, so the transient is one analysis from the close to the
+stop. The bench drives ngspice through a pipe (``ngspice -p``), writes the
+saved vectors with ``wrdata`` at each pause, and ends every exchange with an
+echoed marker, so a crash of ngspice shows as output that ends before its
+marker. The log of the exchanges is settle.log in the run folder, and every
+pause's verdict is printed in the bench's output.
+
+4. Figures
+==========
+
+The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +148,8 @@ cycles. The figures are listed below.
        The model (python/orpal/model.py) takes the fitted Kvco, the 16 cells'
        up and down current from an undrawn pump on its bias, and the corner's
        filter
+   * - closed_ns
+     - Time from the close to the stop
    * - settle_ns, phase_offset_ps, lock_point_ps
      - Settling time after the close, final mean phase error, and the lock
        point found by the alignment run
@@ -102,7 +157,7 @@ cycles. The figures are listed below.
      - CPU time of a step of the settling run, and ngspice's CPU time of
        every run of the bench
 
-4. Step and run time
+5. Step and run time
 ====================
 
 The run integrates with trap, a relative tolerance of 3e-3 and a current
@@ -117,15 +172,16 @@ shorter by its step. The retimer's clock path costs about a fifth of the run, be
 kit buffer and the two flops switch in every oscillator cycle, and the
 retimer must run on transistors.
 
-The closed run lasts 800 ns at tt and ss and 720 ns at ff, the settling
-time and the last 100 cycles with 28 ns (tt) and 36 ns (ff) to spare. Its
+The closed run ends at the stop rule of Section 3, so its length follows
+the settling time at each corner. Its
 decks keep only the vectors that the bench reads, where ngspice would keep
 every node at every step (about 7 GB in the ff run), and the tt alignment
 deck ran 5 % faster with an unchanged waveform (two runs of the deck of CI
 at commit a617ab0 on an idle machine). The bench runs its tuning points,
-divider fit, bias runs and cell currents side by side, which shortens its
-wall time but not its CPU time, and takes the tuning point at vctrl from
-the search's last run.
+divider fit, bias runs and cell currents side by side, two at a time, which
+shortens its wall time but not its CPU time, and takes the tuning point at
+vctrl from the search's last run. signoff counts the bench as one core, so
+more side runs would starve the benches that share the machine in CI.
 
 The pump's shared node and level shifters took 107 devices out of the run,
 and with the current tolerance the run takes 5 % fewer Newton iterations a
@@ -133,10 +189,10 @@ step. The settling run at tt took 4,726 s for
 167,040 steps at commit e42e5dd on a machine running 3 to 9 other jobs, against
 6,143 s for 167,825 steps at commit 017c9a0 with every core busy. The
 budget of 25 CPU minutes a corner is still missed, by three to five
-times in CI on a busy machine (Section 5), and it stands open in
+times in CI on a busy machine (Section 6), and it stands open in
 signoff/pending.
 
-5. Runs
+6. Runs
 =======
 
 The settling run gave the figures below on the schematic, from the sign-off

@@ -89,3 +89,140 @@ def test_settling_fails_on_a_drift():
     error = np.linspace(0, 40e-12, 200)
     with pytest.raises(BenchError):
         settling(ref, error, ref[-1] + TREF / 2, 1)
+
+
+# ----------------------------------------------------------------------------
+# Stop rule
+# ----------------------------------------------------------------------------
+
+from orpal import settle_bench  # noqa: E402
+from orpal.settle_bench import Verdict, run_until_settled, settled_verdict  # noqa: E402
+
+TARGET_HZ = 15.6 * 250e6
+
+
+def record(cycles=200, ppm=0.0, step=50e-12, tau=15, ramp_ppm=0.0):
+    """Reference edges, a decaying phase error and oscillator edges at ppm from the target.
+
+    ramp_ppm makes the frequency error fall linearly to zero over the record,
+    as a loop does while its frequency still drifts.
+    """
+    ref = np.arange(cycles) * TREF
+    error = step * np.exp(-np.arange(cycles) / tau)
+    stop = ref[-1] + TREF / 2
+    count = int(stop * TARGET_HZ)
+    nominal = np.arange(count) / TARGET_HZ
+    drift = ramp_ppm * 1e-6 * (1 - nominal / stop)
+    vco = np.cumsum(np.full(count, 1 / TARGET_HZ) / (1 + ppm * 1e-6 + drift))
+    return ref, error, vco, stop
+
+
+def test_a_settled_record_stops():
+    ref, error, vco, stop = record(ppm=0.2)
+    verdict = settled_verdict(ref, error, vco, TARGET_HZ, stop)
+    assert verdict.settled
+    assert verdict.frequency_ppm == pytest.approx(0.2, abs=0.01)
+
+
+def test_the_ss_drift_at_700_ns_goes_on():
+    ref, error, vco, stop = record(ppm=-6.4)
+    verdict = settled_verdict(ref, error, vco, TARGET_HZ, stop)
+    assert not verdict.settled
+    assert verdict.frequency_ppm == pytest.approx(-6.4, abs=0.01)
+
+
+def test_the_ss_drift_at_800_ns_stops():
+    ref, error, vco, stop = record(ppm=-2.3)
+    assert settled_verdict(ref, error, vco, TARGET_HZ, stop).settled
+
+
+def test_a_drift_in_the_later_half_goes_on():
+    # about 1 ppm over the last 100 cycles, but 3.5 ppm over the last 50
+    ref, error, vco, stop = record(ppm=-1.0)
+    later = vco > stop - 50 * TREF
+    vco[later] = vco[later][0] + np.cumsum(np.diff(vco[later], prepend=vco[later][0])
+                                           * (1 - 4.5e-6))
+    verdict = settled_verdict(ref, error, vco, TARGET_HZ, stop)
+    assert abs(verdict.frequency_ppm) < settle_bench.FREQUENCY_SETTLED_PPM
+    assert abs(verdict.later_half_ppm) > settle_bench.FREQUENCY_SETTLED_PPM
+    assert not verdict.settled
+
+
+def test_a_phase_still_settling_goes_on():
+    ref, error, vco, stop = record(tau=60)
+    verdict = settled_verdict(ref, error, vco, TARGET_HZ, stop)
+    assert not verdict.settled
+    assert verdict.reason.startswith("phase not settled")
+
+
+@pytest.mark.parametrize("garble", ["nan", "order", "ref_gap", "vco_gap", "short", "length"])
+def test_a_garbled_record_fails(garble):
+    ref, error, vco, stop = record()
+    if garble == "nan":
+        error[150] = np.nan
+    elif garble == "order":
+        ref[[120, 121]] = ref[[121, 120]]
+    elif garble == "ref_gap":
+        ref, error = np.delete(ref, 150), np.delete(error, 150)
+    elif garble == "vco_gap":
+        vco = np.delete(vco, np.arange(2000, 2010))
+    elif garble == "short":
+        ref, error = ref[:80], error[:80]
+        stop = ref[-1] + TREF / 2
+    elif garble == "length":
+        error = error[:-1]
+    with pytest.raises(BenchError):
+        settled_verdict(ref, error, vco, TARGET_HZ, stop)
+
+
+class FakeSession:
+    def __init__(self):
+        self.commands = []
+
+    def send(self, *commands):
+        self.commands.append(commands)
+        return ""
+
+
+def pauses(session):
+    found = []
+    for commands in session.commands:
+        for command in commands:
+            if command.startswith("stop when time > "):
+                found.append(float(command.split("> ")[1].rstrip("n")))
+    return found
+
+
+def judge_settling_at(settled_ns, closed_at=10e-9, reach=None):
+    """A judge whose record ends at each pause and settles from settled_ns."""
+    state = {"pause": settle_bench.CHECK_FROM_NS}
+
+    def judge():
+        end_ns = state["pause"] if reach is None else reach
+        state["pause"] = min(state["pause"] + settle_bench.CHECK_NS, settle_bench.CEILING_NS)
+        return closed_at + end_ns * 1e-9, Verdict(end_ns >= settled_ns, "synthetic")
+    return judge
+
+
+def test_the_run_stops_at_the_first_settled_check():
+    session = FakeSession()
+    stop = run_until_settled(session, 10e-9, judge_settling_at(650.0), lambda text: None)
+    assert stop == pytest.approx(10e-9 + 660e-9)
+    assert pauses(session) == pytest.approx([610.0, 630.0, 650.0, 670.0])
+    assert session.commands[0][-1] == "run"
+    assert all(commands[-1] == "resume" for commands in session.commands[1:])
+
+
+def test_a_run_that_never_settles_fails_at_the_ceiling():
+    session = FakeSession()
+    with pytest.raises(BenchError, match="ceiling"):
+        run_until_settled(session, 10e-9, judge_settling_at(np.inf), lambda text: None)
+    checks = int((settle_bench.CEILING_NS - settle_bench.CHECK_FROM_NS) / settle_bench.CHECK_NS)
+    assert len(session.commands) == checks + 1
+    assert session.commands[-1] == ("delete all", "resume")
+
+
+def test_a_run_that_ends_before_its_pause_fails():
+    session = FakeSession()
+    with pytest.raises(BenchError, match="before the pause"):
+        run_until_settled(session, 10e-9, judge_settling_at(0.0, reach=420.0), lambda text: None)

@@ -323,7 +323,6 @@ REF_DELAY_NS = 0.5
 SETTLE_AVERAGE = 20
 
 
-
 # ----------------------------------------------------------------------------
 # Stop rule
 # ----------------------------------------------------------------------------
@@ -375,7 +374,7 @@ def settled_verdict(ref, error, vco, target_hz, stop):
     window = stop - FINAL_CYCLES * TREF
     gaps = np.diff(ref[ref >= window - TREF])
     if np.any(np.abs(gaps - TREF) > 0.01 * TREF) or stop - ref[-1] > 2.5 * TREF:
-        raise BenchError("reference edges are missing from the last 100 cycles")
+        raise BenchError("reference edges are missing or repeated in the last 100 cycles")
     vco_gaps = np.diff(vco[vco >= window])
     if vco_gaps.size < FINAL_CYCLES or np.max(vco_gaps) > 1.5 * np.median(vco_gaps):
         raise BenchError("oscillator edges are missing from the last 100 cycles")
