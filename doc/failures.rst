@@ -674,6 +674,32 @@ few lines each, grouped by block. A failure that is still open says so.
    the ff settling bench at 104 CPU minutes against 116. The CPU budget
    stays open in the pending list.
 
+7.19 Settled on phase while the frequency still moved
+   The settling run had a fixed length a corner, and its settled test read
+   the phase error alone. At ss the run of 700 ns after the close passed
+   that test with -6.4 ppm over the last 100 cycles, where 800 ns gave
+   -2.3 ppm, so the length had to carry a margin for a drift that the test
+   could not see. The run now pauses every 20 ns from 600 ns and stops once
+   the phase has settled and the frequency error over the last 100 cycles
+   and over their later 50 is within 2.5 ppm. In the ss run at commit
+   49f1e16 the phase test alone passed at the first pause with -12.4 ppm,
+   and the frequency test held the run until 800 ns (-2.24 ppm, no window
+   miss, 7.6 %). The tt run stopped at 780 ns with -0.43 ppm, no window miss
+   and 5.5 %. The slow tail at ss is likely the lower loop gain there
+   (1.06 GHz/V and 77 uA against 1.22 GHz/V and 99 uA at tt), which was not
+   checked in a run of its own.
+
+7.20 Block bench time-out on a full machine
+   A clean clone in CI at commit d474f59 failed after 117 minutes, because
+   the osc bench at ff (5.4 CPU minutes on an idle machine) did not finish
+   within its 10-minute time-out. The machine was oversubscribed, in part by
+   the settling bench's side runs, up to four ngspice processes at once
+   while signoff counted that bench as one core. Every bench's time-out is
+   now at least three times its slowest corner's CPU minutes, each figure is
+   written above its bench, and the settling bench runs at most two side
+   runs at once. The ten-cycle and model benches already ran at most one and
+   two. No CI run of a clean clone has been made with these settings.
+
 8. Tracking input
 =================
 

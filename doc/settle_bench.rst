@@ -268,6 +268,45 @@ took 10 minutes of wall time before the alignment run against 13. With the
 cell of 29 devices the runs at tt and ss gave -0.18 and -2.01 ppm, 5.7 and
 7.6 %, at 113 and 111 CPU minutes (commit 017c9a0).
 
+The runs with the stop rule of Section 3 gave the figures below on the
+schematic, from ``signoff sim`` at commit 49f1e16 on a machine shared with
+other jobs. Only the closed run's length differs from the runs above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24
+
+   * - Figure
+     - tt
+     - ss
+   * - closed_ns
+     - 780
+     - 800
+   * - freq_error_ppm
+     - -0.43
+     - -2.24
+   * - window_misses
+     - 0
+     - 0
+   * - step_error_pct
+     - 5.5
+     - 7.6
+   * - settle_ns
+     - 368
+     - 324
+   * - ms_per_step
+     - 11.4
+     - 10.6
+   * - cpu_minutes
+     - 33.8
+     - 32.6
+
+At tt the run stopped 20 ns before the fixed length, with -0.43 ppm
+against -0.17 ppm. At ss it stopped at the fixed length, with the same
+figures. Both runs took about 11 ms a step against 27 ms in CI at commit
+6dee862, where every core was busy, so the CPU minutes of the two tables
+cannot be compared.
+
 Figure 1 shows vctrl and the phase error of each cycle in the tt run at
 commit a617ab0, whose figures are those of the table, drawn by
 python/orpal/plot_loop.py from its settle.txt.
