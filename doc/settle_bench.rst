@@ -270,7 +270,8 @@ cell of 29 devices the runs at tt and ss gave -0.18 and -2.01 ppm, 5.7 and
 
 The runs with the stop rule of Section 3 gave the figures below on the
 schematic, from ``signoff sim`` at commit 49f1e16 on a machine shared with
-other jobs. Only the closed run's length differs from the runs above.
+other jobs. They started from the same errors and lock points as the runs
+above (-76.9 and -77.0 ps, -26.2 and -26.6 ps).
 
 .. list-table::
    :header-rows: 1
