@@ -444,11 +444,10 @@ class StopSession:
 
 
 def run_until_settled(session, closed_at, judge, log):
-    """Advance the run check by check until judge(stop) settles, up to CEILING_NS.
+    """Advance the run pause by pause until judge() finds it settled, and return the end time.
 
     session.send runs ngspice commands, and judge reads the record at the
-    pause and returns its end time and a Verdict. Returns the end time and
-    the log text of the last exchange.
+    pause and returns its end time and a Verdict.
     """
     target = CHECK_FROM_NS
     session.send(f"stop when time > {closed_at * 1e9 + target:.4f}n", "run")
