@@ -700,6 +700,18 @@ few lines each, grouped by block. A failure that is still open says so.
    runs at once. The ten-cycle and model benches already ran at most one and
    two. No CI run of a clean clone has been made with these settings.
 
+7.21 Frequency wander in lock at ff
+   The ff settling run with the stop rule of 7.19 (commit 44bd6ea) settled
+   on phase at about 290 ns, but its frequency error over the later 50 of
+   the last 100 cycles wandered between -2.0 and +6.7 ppm from 700 to
+   940 ns, and over all 100 between -1.9 and +3.3 ppm. The run stopped at
+   940 ns with +2.50 ppm, no window miss and 3.7 %, at 52.7 CPU minutes, and
+   the fixed run of 720 ns had read -0.88 ppm from the same wander. The
+   cause of the wander was not traced. The 2.5 ppm bound on the later half
+   sits below it, so an ff run can reach the 1000 ns ceiling and fail while
+   in lock. The bound is left as run, and a wider one for the later half
+   has not been run.
+
 8. Tracking input
 =================
 

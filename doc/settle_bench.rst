@@ -269,44 +269,59 @@ cell of 29 devices the runs at tt and ss gave -0.18 and -2.01 ppm, 5.7 and
 7.6 %, at 113 and 111 CPU minutes (commit 017c9a0).
 
 The runs with the stop rule of Section 3 gave the figures below on the
-schematic, from ``signoff sim`` at commit 49f1e16 on a machine shared with
+schematic, from ``signoff sim`` at commit 49f1e16 (ff at commit 44bd6ea) on a machine shared with
 other jobs. They started from the same errors and lock points as the runs
-above (-76.9 and -77.0 ps, -26.2 and -26.6 ps).
+above (-76.9, -77.0 and -65.4 ps, -26.2, -26.6 and -15.3 ps).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24
+   :widths: 28 24 24 24
 
    * - Figure
      - tt
      - ss
+     - ff
    * - closed_ns
      - 780
      - 800
+     - 940
    * - freq_error_ppm
      - -0.43
      - -2.24
+     - +2.50
    * - window_misses
+     - 0
      - 0
      - 0
    * - step_error_pct
      - 5.5
      - 7.6
+     - 3.7
    * - settle_ns
      - 368
      - 324
+     - 272
    * - ms_per_step
      - 11.4
      - 10.6
+     - 10.4
    * - cpu_minutes
      - 33.8
      - 32.6
+     - 52.7
 
 At tt the run stopped 20 ns before the fixed length, with -0.43 ppm
 against -0.17 ppm. At ss it stopped at the fixed length, with the same
 figures. Both runs took about 11 ms a step against 27 ms in CI at commit
 6dee862, where every core was busy, so the CPU minutes of the two tables
 cannot be compared.
+
+At ff the frequency error over the last 100 cycles wandered between -1.9
+and +3.3 ppm in lock (pauses from 700 to 940 ns), and over the later 50
+cycles between -2.0 and +6.7 ppm, so the later half held the run until
+940 ns, 220 ns past the fixed length, and the figure of +2.50 ppm is one
+sample of that wander, met just inside the 2.5 ppm bound. A run at ff can
+therefore reach the ceiling with the loop in lock.
 
 Figure 1 shows vctrl and the phase error of each cycle in the tt run at
 commit a617ab0, whose figures are those of the table, drawn by
