@@ -411,9 +411,10 @@ few lines each, grouped by block. A failure that is still open says so.
    gates take mt from a 2-fin pass gate and the PMOS gates take mn from the
    existing inverter, both on the mux output, so the halves switch within
    1.5 ps of each other at ff. At ss and -40 C up against down is now -0.10
-   % and the gain 1.0028, and every corner at 25 C, -40 C and 105 C stays
-   within -0.10 to +1.32 % and a gain of 0.9963 to 1.0077 (cp_cell
-   testbench, schematic, commit 5c026b5).
+   % and the gain 1.0028. Over every corner at 25 C, -40 C and 105 C each
+   run's worst level lies between -0.10 and +1.31 %, single levels reach
+   -0.33 %, and the gain stays within 0.9963 to 1.0077 (cp_cell testbench,
+   schematic, commit 5c026b5).
 
 4.29 Down copy starved by the degenerated bias
    With RZ left at 20 kOhm, the degenerated copies pulled vbp 37 mV lower
