@@ -33,12 +33,18 @@ PLANT_RATIO = 12.8
 PLANT_FILE = "model_plant.json"
 QN_RATIO = 12.8137
 LOCK_RATIOS = (9.6, 15.6)
+DRIFT_RATIOS = (9.6, 15.6)
 START_PHASES = 16
 CELL_SEEDS = (1,)
 SKEW_SEEDS = (1, 2)
 JITTER_OFFSETS = np.logspace(4, 8, 401)
 JITTER_CYCLES = 16384
 CELLS = 16
+
+# The committed oscillator has no vtrk input, so the sweep runs with the
+# code held at mid-scale. The TrackingCurve of a measured step (frequency
+# against code at fixed band and vctrl) goes here once it has one.
+TRACKING = None
 
 
 def log(text):
@@ -138,6 +144,21 @@ def lock_figures(choices, detector, cells, skew_s, filter_rc, table):
     return worst
 
 
+def drift_figures(sweeps, mid, curves, temperature, vdd):
+    """The temperature sweep at each drift ratio, filter held between ground and the supply."""
+    table = model.BandTable(mid, curves)
+    runs = {}
+    for ratio, (parameters, oscillator) in sweeps.items():
+        drift = model.Drift(oscillator.drift["temperatures_c"], oscillator.drift["frequency_hz"])
+        run = model.temperature_sweep(parameters, table, drift, TRACKING, temperature,
+                                      {oscillator.band: oscillator.curve}, rails=(0.0, vdd))
+        log(f"drift N = {ratio}: band {run.band}, {run.phase_ui:.4g} UI, {run.misses} window "
+            f"misses, {run.slips} slips, {run.rail_cycles} cycles at a rail, vctrl "
+            f"{run.vctrl_low:.3f} to {run.vctrl_high:.3f} V, code {run.code_low} to {run.code_high}")
+        runs[ratio] = run
+    return runs
+
+
 def pump_cycle_psd(frequency, up_psd, down_psd, parameters):
     """Pump current noise averaged over a cycle in lock at m = 8.
 
@@ -218,14 +239,28 @@ def run(with_mismatch=True):
     buffer_v2 = model_bench.buffer_noise(runner)
     plant_choice = nearest_choice(choices, PLANT_RATIO)
     drift_record = model_bench.drift(runner, plant_choice.band, mid, temperature, log)
+    curves = {choice.band: (choice.curve_v, choice.curve_hz) for choice in choices}
+
+    # Sweep bands, their drift and their curves from rail to rail. The bands
+    # that these runs add stay out of the lock and plant tables, so that the
+    # other figures keep the runs that they had.
+    drift_mid = dict(mid)
+    sweeps = {}
+    for ratio in DRIFT_RATIOS:
+        parameters = loop_parameters(nearest_choice(choices, ratio), detector, cells, skew_s,
+                                     filter_rc, ratio, swap=False)
+        sweeps[ratio] = (parameters, model_bench.sweep_oscillator(
+            runner, parameters, drift_mid, curves, drift_record, temperature, log))
     spice_cpu = runner.cpu
 
     # Plant for the logic bench
     plant_parameters = loop_parameters(plant_choice, detector, cells, skew_s, filter_rc, PLANT_RATIO)
-    curves = {choice.band: (choice.curve_v, choice.curve_hz) for choice in choices}
     plant = model_bench.write_plant(
         corner.run_dir / PLANT_FILE,
-        model_bench.plant_record(corner.name, plant_parameters, mid, curves, drift=drift_record))
+        model_bench.plant_record(corner.name, plant_parameters, mid, curves, drift=drift_record,
+                                 tracking=None if TRACKING is None else model_bench.tracking_record(
+                                     TRACKING.codes, TRACKING.frequency_hz, TRACKING.tau_s,
+                                     TRACKING.fast_tau_s)))
     log(f"plant written to {plant}")
     table = model.BandTable(mid, curves)
     drift = model.Drift(drift_record["temperatures_c"], drift_record["frequency_hz"])
@@ -240,6 +275,7 @@ def run(with_mismatch=True):
                                     filter_rc, QN_RATIO)
     reduction, _ = model.quantization_reduction_db(qn_parameters)
     bandwidth, margin = noise.unity_gain(jitter_parameters)
+    drift_runs = drift_figures(sweeps, drift_mid, curves, temperature, runner.corner.vdd)
     model_cpu = time.process_time() - started
 
     # Parameters
@@ -274,6 +310,16 @@ def run(with_mismatch=True):
     figure("lock_ratio", lock_ratio)
     figure("lock_band_steps", lock.band_steps)
     figure("qn_reduction_db", reduction)
+    worst_ratio = max(drift_runs, key=lambda ratio: drift_runs[ratio].phase_ui)
+    worst = drift_runs[worst_ratio]
+    figure("drift_phase_ui", worst.phase_ui)
+    figure("drift_ratio", worst_ratio)
+    figure("drift_band", worst.band)
+    figure("drift_window_misses", worst.misses)
+    figure("drift_slips", worst.slips)
+    figure("drift_rail_cycles", worst.rail_cycles)
+    figure("drift_vctrl_high_v", worst.vctrl_high)
+    figure("tracking_included", int(TRACKING is not None))
     figure("mismatch_included", int(with_mismatch))
     figure("cpu_minutes", spice_cpu / 60)
     figure("model_cpu_minutes", model_cpu / 60)

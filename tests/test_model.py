@@ -14,7 +14,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from orpal import model, model_bench, noise
+from orpal import logic_plant, model, model_bench, noise
 from orpal.logic_checks import read_trace
 from orpal.loop_bench import BenchError
 
@@ -355,6 +355,30 @@ def test_band_table_rejects_a_falling_bank():
         model.BandTable({0: 3e9, 63: 2e9}, {0: ((0.26, 0.35, 0.44), (2.9e9, 3e9, 3.1e9))})
 
 
+def partial_table():
+    """Bands 24 to 48 measured, as at tt before the sweep's own runs."""
+    mid = {band: 2.0e9 * (4.6e9 / 2.0e9) ** (band / 63) for band in (24, 32, 40, 48)}
+    curve = {32: ((0.26, 0.35, 0.44), (mid[32] * 0.973, mid[32], mid[32] * 1.027))}
+    return model.BandTable(mid, curve)
+
+
+def test_band_table_refuses_bands_it_did_not_measure():
+    table = partial_table()
+    assert table.mid(30) == pytest.approx(2.0e9 * 2.3 ** (30 / 63))
+    for band in (16, 49):
+        with pytest.raises(model.ModelError, match="outside the measured bands"):
+            table.mid(band)
+
+
+def test_search_beyond_the_measured_bands_only_where_the_bank_decides():
+    # Band 24 at 2.68 GHz is slow for 3.2 GHz, so trial 16 below it is too,
+    # while for 2.4 GHz only band 16 itself could tell
+    table = partial_table()
+    assert model.band_search(table, 12.8, FREF) >= 24
+    with pytest.raises(model.ModelError, match="tries band 16"):
+        model.band_search(table, 9.6, FREF)
+
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
@@ -494,6 +518,42 @@ def test_plant_file_rebuilds_the_parameters_and_band_table(tmp_path):
     assert "drift" not in record and "tracking" not in record
 
 
+def test_plant_file_carries_a_measured_tracking_step(tmp_path):
+    parameters = model.LoopParameters(ratio=12.8)
+    mid = {24: 2.9e9, 48: 3.5e9}
+    curves = {24: ((0.26, 0.35, 0.44), (2.8e9, 2.9e9, 3.0e9))}
+    step = model_bench.tracking_record((0, 128, 255), (2.6e9, 3.0e9, 3.4e9), 2e-6, 5e-9)
+    path = model_bench.write_plant(tmp_path / "plant.json",
+                                   model_bench.plant_record("tt", parameters, mid, curves,
+                                                            tracking=step))
+    record = json.loads(path.read_text())
+    record["run"] = {"commit": "0" * 40}
+    path.write_text(json.dumps(record))
+    corner = logic_plant.read_corner(path)
+    assert corner.tracking.factor(255) == pytest.approx(3.4 / 3.0)
+    assert corner.tracking.step_pct() == pytest.approx(100 * 0.4 / 3.0 / 127)
+    with pytest.raises(model.ModelError):
+        model_bench.tracking_record((0, 255), (3.0e9,), 2e-6, 5e-9)
+
+
+def test_bands_are_run_until_each_target_is_bracketed(monkeypatch):
+    bank = {band: 2.0e9 * 1.015 ** band for band in range(64)}
+    runs = []
+
+    def frequencies(runner, points, mid=None):
+        runs.extend(band for band, _ in points)
+        return [bank[band] for band, _ in points]
+
+    monkeypatch.setattr(model_bench, "frequencies", frequencies)
+    mid = {24: bank[24], 48: bank[48]}
+    model_bench.bracket_bands(None, mid, [bank[9] * 1.005, bank[60] * 1.005], lambda text: None)
+    assert {9, 10, 60, 61} <= set(mid)
+    assert all(mid[band] == bank[band] for band in mid)
+    assert len(runs) == len(set(runs)) < 12
+    model_bench.bracket_bands(None, mid, [bank[0] * 0.9, bank[63] * 1.1], lambda text: None)
+    assert 0 in mid and 63 in mid
+
+
 def test_plant_file_refuses_a_value_that_is_not_finite(tmp_path):
     parameters = model.LoopParameters(ratio=12.8)
     with pytest.raises(BenchError):
@@ -552,6 +612,23 @@ def test_vtrk_follows_the_code_through_its_rc():
     assert track.level == pytest.approx(model.TRACK_MID + 10, abs=1e-6)
 
 
+def quadratic_curve(coefficients, rails=(0.0, 0.7), points=15):
+    """A rail-to-rail curve sampled from a quadratic f(v)."""
+    volts = np.linspace(*rails, points)
+    return model.TuningCurve(volts, np.polyval(coefficients, volts))
+
+
+def test_monotone_curve_passes_its_points_and_a_quadratic():
+    coefficients = (0.4e9, 0.9e9, 2.6e9)
+    curve = quadratic_curve(coefficients)
+    for vctrl in (0.0, 0.1, 0.2375, 0.35, 0.61, 0.7):
+        frequency, gain = curve.evaluate(vctrl)
+        assert frequency == pytest.approx(np.polyval(coefficients, vctrl), rel=1e-5)
+        assert gain == pytest.approx(0.8e9 * vctrl + 0.9e9, rel=2e-3)
+    assert curve.vctrl_at(curve.evaluate(0.41)[0]) == pytest.approx(0.41, abs=1e-9)
+    assert curve.vctrl_at(np.polyval(coefficients, 0.41)) == pytest.approx(0.41, abs=1e-5)
+
+
 def test_lean_loop_agrees_with_the_loop():
     # Below 500 cycles the modulator of N = 12 + 2^-20 holds four cells, so
     # the Loop carries no quantization that the lean loop leaves out
@@ -566,9 +643,11 @@ def test_lean_loop_agrees_with_the_loop():
         loop.analog.tuning = tuple(scale[k] * value for value in tuning)
         error.append(loop.step().error)
     error = np.array(error)
-    lean = model.drift_loop(parameters, tuning, scale).error_s
+    lean = model.drift_loop(parameters, quadratic_curve(tuning), scale)
     assert np.max(np.abs(error)) > 25e-12
-    assert np.max(np.abs(lean - error)) < 0.05 * np.max(np.abs(error))
+    assert np.max(np.abs(lean.error_s - error)) < 0.05 * np.max(np.abs(error))
+    assert lean.excess_ui == pytest.approx(lean.error_s * parameters.f_lock_hz, rel=0.02, abs=1e-6)
+    assert lean.rail_cycles == 0 and lean.slips == 0
 
 
 def test_linear_drift_without_tracking_gives_the_ramp_error():
@@ -579,15 +658,69 @@ def test_linear_drift_without_tracking_gives_the_ramp_error():
     rate = 2e3
     time = np.arange(cycles) * parameters.tref
     scale = 1 + rate * time
-    record = model.drift_loop(parameters, parameters.tuning(), scale)
+    curve = quadratic_curve(parameters.tuning())
+    record = model.drift_loop(parameters, curve, scale)
     c_total = parameters.c1_f + parameters.c2_f
     expected = (c_total * parameters.tref * parameters.f_lock_hz * rate
                 / (scale ** 2 * parameters.kvco_hz_per_v * parameters.icp_a))
     settled = slice(1500, None)
     assert np.allclose(record.error_s[settled], expected[settled], rtol=0.01)
     assert np.all(record.code == model.TRACK_MID)
-    falling = model.drift_loop(parameters, parameters.tuning(), 1 - rate * time)
+    falling = model.drift_loop(parameters, curve, 1 - rate * time)
     assert np.all(falling.error_s[settled] < 0)
+
+
+def test_filter_is_held_at_the_rails():
+    # The oscillator slows by 30 % in 40 us, far past what 0.35 V to the
+    # supply can make up at 35 %/V, so vctrl stops at 0.7 V and the
+    # detectors slip cycles
+    parameters = model.LoopParameters(ratio=12.0, kvco_hz_per_v=1.05e9)
+    cycles = 10_000
+    scale = 1 - 0.3 * np.minimum(np.arange(cycles) / cycles, 1)
+    record = model.drift_loop(parameters, quadratic_curve(parameters.tuning()), scale)
+    assert record.vctrl_v.max() == pytest.approx(0.7, abs=1e-3)
+    assert record.vctrl_v.max() <= 0.7 + 1e-12
+    assert record.rail_cycles > 1000 and record.slips > 10
+    assert np.max(np.abs(record.detector_s)) < parameters.tref
+
+    # A lower rail than the curve's end holds there
+    lower = model.drift_loop(parameters, quadratic_curve(parameters.tuning()), scale,
+                             rails=(0.0, 0.6))
+    assert lower.vctrl_v.max() <= 0.6 + 1e-12
+    assert lower.rail_cycles > record.rail_cycles
+
+
+def test_queries_past_the_measured_ranges_fail():
+    parameters = model.LoopParameters(ratio=12.0)
+    curve = quadratic_curve(parameters.tuning(), rails=(0.1, 0.6))
+    with pytest.raises(model.ModelError, match="outside the measured curve"):
+        curve.evaluate(0.65)
+    with pytest.raises(model.ModelError, match="reach past the measured curve"):
+        model.drift_loop(parameters, curve, np.ones(10), rails=(0.0, 0.7))
+    with pytest.raises(model.ModelError, match="outside the curve"):
+        curve.vctrl_at(10e9)
+
+    drift = model.Drift((-40, 25, 105), (3.5e9, 3.2e9, 3.0e9))
+    assert drift.factor(105, 25) == pytest.approx(3.0 / 3.2)
+    for temperature, reference in ((-41, 25), (25, 106), (np.array([0, 110]), 25)):
+        with pytest.raises(model.ModelError, match="outside the measured drift"):
+            drift.factor(temperature, reference)
+
+    narrow = model.TrackingCurve((96, 128, 160), (2.9e9, 3.0e9, 3.1e9), 2e-6, 5e-9)
+    assert narrow.factor(160) == pytest.approx(3.1 / 3.0)
+    with pytest.raises(model.ModelError, match="outside the measured codes"):
+        narrow.factor(161)
+
+
+def test_sweep_needs_the_curve_of_its_band():
+    parameters = model.LoopParameters(ratio=15.6, kvco_hz_per_v=0.3 * 3.9e9)
+    drift = model.Drift((-40, 0, 25, 65, 105), (3.3e9, 3.15e9, 3.05e9, 2.9e9, 2.75e9))
+    table = synthetic_table()
+    band, _ = model.sweep_band(parameters, table, float(drift.factor(-40, 25)))
+    curve = quadratic_curve(table.tuning(band), points=8)
+    with pytest.raises(model.ModelError, match=f"band {band}, which has no curve"):
+        model.temperature_sweep(parameters, table, drift, None, 25.0, {band + 1: curve},
+                                cycles=1000)
 
 
 def test_drift_interpolates_through_its_points():
@@ -614,17 +747,50 @@ def test_window_misses_on_both_sides():
     assert model.window_misses(parameters, np.full(100, 0.45 * tvco)) == 0
 
 
-def test_sweep_with_tracking_holds_lock():
+def sweep_case():
+    """The plan's loop at 3.9 GHz on the synthetic bank, drifting -17 % over the sweep."""
     parameters = model.LoopParameters(ratio=15.6, kvco_hz_per_v=0.3 * 3.9e9)
     drift = model.Drift((-40, 0, 25, 65, 105), (3.3e9, 3.15e9, 3.05e9, 2.9e9, 2.75e9))
-    run = model.temperature_sweep(parameters, synthetic_table(), drift, tracking_curve(), 25.0)
-    assert run.misses == 0
+    table = synthetic_table()
+    band, _ = model.sweep_band(parameters, table, float(drift.factor(-40, 25)))
+    return parameters, table, drift, {band: quadratic_curve(table.tuning(band), points=8)}
+
+
+def linear_step(step, low=0, high=255):
+    """A synthetic tracking step: frequency against code, linear through mid-scale."""
+    codes = np.array([low, 128, high])
+    return model.TrackingCurve(tuple(codes), tuple(3.0e9 * (1 + step * (codes - 128))), 2e-6, 5e-9)
+
+
+def test_sweep_with_a_fine_tracking_step_holds_lock():
+    parameters, table, drift, curves = sweep_case()
+    run = model.temperature_sweep(parameters, table, drift, linear_step(0.002), 25.0, curves,
+                                  rails=(0.0, 0.7))
+    assert run.misses == 0 and run.slips == 0 and run.rail_cycles == 0
     assert run.phase_ui < 0.05
     assert run.code_low == model.TRACK_MID and run.code_high - model.TRACK_MID > 80
     assert run.vctrl_low > 0.2 and run.vctrl_high < 0.5
+
+
+def test_sweep_with_a_coarse_tracking_step_loses_the_phase():
+    # Each 5 % step comes through the DAC's 2 us RC faster than the loop
+    # follows, so the phase error passes 0.25 UI at every step
+    parameters, table, drift, curves = sweep_case()
+    coarse = linear_step(0.05, 112, 144)
+    run = model.temperature_sweep(parameters, table, drift, coarse, 25.0, curves, rails=(0.0, 0.7))
+    assert run.phase_ui > 0.25
+    assert run.code_high - run.code_low < 10
+
+
+def test_sweep_without_tracking_runs_to_the_rail():
+    parameters, table, drift, curves = sweep_case()
     stuck = model.TrackingCurve((0, 255), (3.0e9, 3.0e9), 2e-6, 5e-9)
-    lost = model.temperature_sweep(parameters, synthetic_table(), drift, stuck, 25.0, cycles=50_000)
-    assert lost.phase_ui > 0.25
+    for tracking in (None, stuck):
+        lost = model.temperature_sweep(parameters, table, drift, tracking, 25.0, curves,
+                                       rails=(0.0, 0.7), cycles=50_000)
+        assert lost.phase_ui > 100 and lost.misses > 1000
+        assert lost.vctrl_high == pytest.approx(0.7, abs=1e-3) and lost.rail_cycles > 1000
+        assert lost.slips > 0
 
 
 @pytest.mark.parametrize("arguments", [

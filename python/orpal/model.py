@@ -2,6 +2,7 @@
 # model.py    sampled loop model of the ORPAL synthesizer
 # ----------------------------------------------------------------------------
 
+import bisect
 import dataclasses
 import math
 
@@ -850,6 +851,9 @@ class TrackingCurve:
 
     def factor(self, level):
         """Frequency at a vtrk level (in codes) over that at mid-scale."""
+        if not self._codes[0] <= level <= self._codes[-1]:
+            raise ModelError(f"tracking level {level:.2f} lies outside the measured codes "
+                             f"{self._codes[0]:g} to {self._codes[-1]:g}")
         return float(np.interp(level, self._codes, self._ratio))
 
     def step_pct(self, low=TRACK_MID, high=None):
@@ -898,8 +902,9 @@ class BandTable:
     """Oscillator frequency against band and vctrl, from measured bands.
 
     Bands measured at mid-window are exact, the others are interpolated in
-    log f between their measured neighbours. Each band's shape against vctrl
-    is that of the nearest band with a measured curve.
+    log f between their measured neighbours, and a band outside the measured
+    ones is an error. Each band's shape against vctrl is that of the nearest
+    band with a measured curve.
     """
 
     def __init__(self, mid_hz, curves):
@@ -919,7 +924,14 @@ class BandTable:
     def mid(self, band):
         if not 0 <= band <= BAND_TOP:
             raise ModelError(f"band {band} does not exist")
+        if not self.bands[0] <= band <= self.bands[-1]:
+            raise ModelError(f"band {band} lies outside the measured bands "
+                             f"{self.bands[0]} to {self.bands[-1]}")
         return float(np.exp(np.interp(band, self.bands, self.log_mid)))
+
+    def nearest(self, band):
+        """The measured band range's nearest band to `band`."""
+        return int(min(max(band, self.bands[0]), self.bands[-1]))
 
     def tuning(self, band, scale=1.0):
         """Coefficients of f(v) for one band, highest power first, times scale."""
@@ -939,10 +951,17 @@ def band_search(table, ratio, fref_hz, count_phase=0.0, scale=(1.0,) * SEARCH_BI
     band = 0
     for step, bit in enumerate(reversed(range(SEARCH_BITS))):
         trial = band | (1 << bit)
-        cycles = scale[step] * table.mid(trial) * SEARCH_COUNT / fref_hz
+        nearest = table.nearest(trial)
+        cycles = scale[step] * table.mid(nearest) * SEARCH_COUNT / fref_hz
         phase = (count_phase + 0.37 * bit) % 1.0
-        count = math.floor(phase + cycles)
-        if count <= target:
+        slow = math.floor(phase + cycles) <= target
+
+        # Beyond the measured bands the rising bank settles only a slow trial
+        # below them or a fast one above them
+        if trial != nearest and slow != (trial < nearest):
+            raise ModelError(f"the search tries band {trial}, outside the measured bands "
+                             f"{table.bands[0]} to {table.bands[-1]}")
+        if slow:
             band = trial
     return band
 
@@ -1045,13 +1064,19 @@ SWEEP_CYCLES = 250_000
 SWEEP_LOW_C = -40.0
 SWEEP_HIGH_C = 105.0
 
+# Slack on the ends of a measured range, for rounding only
+RANGE_SLACK = 1e-9
+
+# Scatter of a frequency from the oscillator runs' mean period
+CURVE_SCATTER = 1e-3
+
 
 @dataclasses.dataclass
 class Drift:
     """Oscillator frequency against die temperature at fixed band, vctrl and tracking code.
 
     A polynomial in log f through every point interpolates smoothly between
-    them.
+    them. A temperature outside the measured ones is an error.
     """
 
     temperatures_c: tuple
@@ -1066,13 +1091,109 @@ class Drift:
             raise ModelError("drift temperatures must rise")
         if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
             raise ModelError("drift frequencies must be positive")
+        self._low, self._high = float(temperatures[0]), float(temperatures[-1])
         self._centre = temperatures.mean()
         self._coefficients = np.polyfit(temperatures - self._centre, np.log(hertz), temperatures.size - 1)
 
     def factor(self, temperature_c, reference_c):
         """Frequency at temperature_c over that at reference_c."""
-        log_f = np.polyval(self._coefficients, np.asarray(temperature_c, dtype=float) - self._centre)
+        asked = np.asarray(temperature_c, dtype=float)
+        for value in (np.min(asked), np.max(asked), reference_c):
+            if not self._low - RANGE_SLACK <= value <= self._high + RANGE_SLACK:
+                raise ModelError(f"{value:g} C lies outside the measured drift, "
+                                 f"{self._low:g} to {self._high:g} C")
+        log_f = np.polyval(self._coefficients, asked - self._centre)
         return np.exp(log_f - np.polyval(self._coefficients, reference_c - self._centre))
+
+
+def monotone_cubic(x, y):
+    """Fritsch-Carlson pieces through three points or more.
+
+    Each piece is (a, b, c, d) in powers of x - x[i], highest first.
+    """
+    width = np.diff(x)
+    secant = np.diff(y) / width
+    slope = np.zeros(x.size)
+    for index in range(1, x.size - 1):
+        before, after = secant[index - 1], secant[index]
+        if before * after > 0:
+            w1 = 2 * width[index] + width[index - 1]
+            w2 = width[index] + 2 * width[index - 1]
+            slope[index] = (w1 + w2) / (w1 / before + w2 / after)
+
+    # Ends by the three-point formula, kept to the secant's sign and within
+    # three times its size
+    for end, h0, h1, s0, s1 in ((0, width[0], width[1], secant[0], secant[1]),
+                                (-1, width[-1], width[-2], secant[-1], secant[-2])):
+        value = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1)
+        if value * s0 <= 0:
+            value = 0.0
+        elif s0 * s1 <= 0 and abs(value) > abs(3 * s0):
+            value = 3 * s0
+        slope[end] = value
+
+    pieces = []
+    for index in range(x.size - 1):
+        h, s = width[index], secant[index]
+        m0, m1 = slope[index], slope[index + 1]
+        pieces.append((float((m0 + m1 - 2 * s) / h ** 2), float((3 * s - 2 * m0 - m1) / h),
+                       float(m0), float(y[index])))
+    return pieces
+
+
+class TuningCurve:
+    """One band's frequency against vctrl, measured from rail to rail.
+
+    A monotone cubic passes through the points, so the gain has no
+    overshoot between them. A vctrl outside the measured points is an error.
+    """
+
+    def __init__(self, volts, hertz):
+        volts = np.asarray(volts, dtype=float)
+        hertz = np.asarray(hertz, dtype=float)
+        if volts.size < 3 or volts.shape != hertz.shape:
+            raise ModelError("a tuning curve needs three points or more, each with its frequency")
+        if not np.all(np.isfinite(volts)) or np.any(np.diff(volts) <= 0):
+            raise ModelError("tuning curve voltages must rise")
+        if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0) or hertz[-1] <= hertz[0]:
+            raise ModelError("tuning curve frequencies must be positive and rise with vctrl")
+
+        # Below the tuning legs' threshold the curve is flat, so a step down
+        # within the period measurement's scatter is allowed there
+        if np.any(np.diff(hertz) < -CURVE_SCATTER * hertz[:-1]):
+            raise ModelError("a tuning curve falls with vctrl by more than its scatter")
+        self.volts = tuple(float(value) for value in volts)
+        self.hertz = tuple(float(value) for value in hertz)
+        self._pieces = monotone_cubic(volts, hertz)
+
+    @property
+    def span(self):
+        return self.volts[0], self.volts[-1]
+
+    def evaluate(self, vctrl):
+        """Frequency and gain at vctrl."""
+        volts = self.volts
+        if not volts[0] - RANGE_SLACK <= vctrl <= volts[-1] + RANGE_SLACK:
+            raise ModelError(f"vctrl {vctrl:.4f} V lies outside the measured curve, "
+                             f"{volts[0]:g} to {volts[-1]:g} V")
+        index = min(max(bisect.bisect_right(volts, vctrl) - 1, 0), len(self._pieces) - 1)
+        a, b, c, d = self._pieces[index]
+        x = vctrl - volts[index]
+        return ((a * x + b) * x + c) * x + d, (3 * a * x + 2 * b) * x + c
+
+    def vctrl_at(self, frequency_hz):
+        """vctrl at which the curve gives frequency_hz."""
+        if not self.hertz[0] <= frequency_hz <= self.hertz[-1]:
+            raise ModelError(f"{frequency_hz / 1e9:.4f} GHz lies outside the curve's "
+                             f"{self.hertz[0] / 1e9:.4f} to {self.hertz[-1] / 1e9:.4f} GHz")
+        low, high = self.span
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.evaluate(middle)[0] < frequency_hz:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
 
 def triangle(cycles, low_c=SWEEP_LOW_C, high_c=SWEEP_HIGH_C):
@@ -1084,88 +1205,120 @@ def triangle(cycles, low_c=SWEEP_LOW_C, high_c=SWEEP_HIGH_C):
 @dataclasses.dataclass
 class DriftRecord:
     error_s: np.ndarray
+    excess_ui: np.ndarray
+    detector_s: np.ndarray
     vctrl_v: np.ndarray
     code: np.ndarray
+    rail_cycles: int
+    slips: int
 
 
-def drift_loop(parameters, tuning, scale, tracking=None, vctrl=None):
+def drift_loop(parameters, curve, scale, tracking=None, vctrl=None, rails=None):
     """Phase error, vctrl and tracking code at each reference edge of a long run in lock.
 
     The same filter and oscillator equations as Analog, advanced by the
     cycle. A step runs from one falling edge of the reference to the next.
     The net pump charge of a cycle, -Icp e, lands on C2 at the reference
-    edge, which holds while e is far below the filter's time constant
-    tau. The oscillator's frequency is scale[k] times the tracking factor
-    times f(v) of the band, and the phase error e is the oscillator's
-    phase beyond the divider's count at the reference edge, over its
-    frequency. With no tracking the code stays at mid-scale and vtrk with it.
+    edge, which holds while e is far below the filter's time constant tau.
+    The oscillator's frequency is scale[k] times the tracking factor times
+    the band's measured curve at vctrl, and the phase error e is the
+    oscillator's phase beyond the divider's count at the reference edge,
+    over its frequency. With no tracking the code stays at mid-scale and
+    vtrk with it.
 
-    Outside the control window the frequency is held at the window's edge,
-    so a drift that the tracking cannot follow shows as phase error rather
-    than as a tuning curve extrapolated past its measured range.
+    The detectors see e less the reference cycles slipped. Once that
+    reaches a whole reference period a reference edge finds its output
+    already on and is lost, so the pump never gives more than Icp Tref in
+    a cycle, while e itself, the output's phase against the reference
+    times N, keeps every slip.
+
+    Both filter nodes are held between the rails, which default to the
+    curve's ends. A rail beyond the curve is an error, so the loop never
+    reads the oscillator where it was not measured.
     """
     p = parameters
-    a, b, c = tuning
-    c_total = p.c1_f + p.c2_f
-    tau = p.r_ohm * p.c1_f * p.c2_f / c_total
-    share = p.c1_f / c_total
+    low, high = curve.span if rails is None else rails
+    if low < curve.span[0] - RANGE_SLACK or high > curve.span[1] + RANGE_SLACK or low >= high:
+        raise ModelError(f"rails {low:g} to {high:g} V reach past the measured curve, "
+                         f"{curve.span[0]:g} to {curve.span[1]:g} V")
+    c1, c2 = p.c1_f, p.c2_f
+    c_total = c1 + c2
+    tau = p.r_ohm * c1 * c2 / c_total
+    share = c1 / c_total
     half = 0.5 * p.tref
     decay = math.exp(-half / tau)
     held = tau * (1 - decay) - half
     ratio = p.exact_ratio
     target = p.f_lock_hz
+    evaluate = curve.evaluate
 
     track = Tracking(tracking) if tracking else None
     monitor = Monitor()
     gain = scale[0] * (track.factor if track else 1.0)
     if vctrl is None:
-        vctrl = lock_vctrl((gain * a, gain * b, gain * c), target)
-        if vctrl is None:
-            raise ModelError(f"the band does not reach {target / 1e9:.4f} GHz")
+        vctrl = curve.vctrl_at(target / gain)
+    if not low <= vctrl <= high:
+        raise ModelError(f"the sweep starts at {vctrl:.4f} V, outside the rails")
     q = vctrl * c_total
     d = 0.0
     phase = -half * target
 
     cycles = len(scale)
     error = np.empty(cycles)
+    excess = np.empty(cycles)
+    seen = np.empty(cycles)
     vctrl_v = np.empty(cycles)
     code = np.full(cycles, TRACK_MID, dtype=int)
-    low, high = CONTROL_WINDOW
+    rail_cycles = slipped = slips = 0
     for k in range(cycles):
         gain = scale[k] * (track.factor if track else 1.0)
 
         # Falling edge to reference edge
-        v = q / c_total + share * d
-        slope = 2 * a * v + b if low < v < high else 0.0
-        v = min(max(v, low), high)
-        phase += gain * (((a * v + b) * v + c) * half + slope * share * d * held)
+        frequency, slope = evaluate(q / c_total + share * d)
+        phase += gain * (frequency * half + slope * share * d * held)
         d *= decay
 
         # Pump charge at the reference edge
-        v = min(max(q / c_total + share * d, low), high)
-        e = phase / (gain * ((a * v + b) * v + c))
-        charge = -p.icp_a * e
+        frequency, _ = evaluate(q / c_total + share * d)
+        e = phase / (gain * frequency)
+        detected = (phase - slipped * ratio) / (gain * frequency)
+        if abs(detected) >= p.tref:
+            side = 1 if detected > 0 else -1
+            slipped += side
+            detected = (phase - slipped * ratio) / (gain * frequency)
+            slips += 1
+        charge = -p.icp_a * detected
         q += charge
-        d += charge / p.c2_f
+        d += charge / c2
+        excess[k] = phase
         phase -= ratio
 
+        # Filter nodes at the rails
+        v2 = q / c_total + share * d
+        v1 = v2 - d
+        if not (low <= v1 <= high and low <= v2 <= high):
+            v1 = min(max(v1, low), high)
+            v2 = min(max(v2, low), high)
+            q = c1 * v1 + c2 * v2
+            d = v2 - v1
+            rail_cycles += 1
+
         # Reference edge to falling edge
-        v = q / c_total + share * d
-        slope = 2 * a * v + b if low < v < high else 0.0
-        v = min(max(v, low), high)
-        phase += gain * (((a * v + b) * v + c) * half + slope * share * d * held)
+        frequency, slope = evaluate(q / c_total + share * d)
+        phase += gain * (frequency * half + slope * share * d * held)
         d *= decay
 
         # Monitor and tracking
         v = q / c_total + share * d
         error[k] = e
+        seen[k] = detected
         vctrl_v[k] = v
         if track:
             monitor.check(v)
             track.follow(monitor)
             track.settle(p.tref)
             code[k] = track.code
-    return DriftRecord(error, vctrl_v, code)
+    return DriftRecord(error, excess, seen, vctrl_v, code, rail_cycles, slips)
 
 
 def window_misses(parameters, error_s):
@@ -1192,30 +1345,49 @@ class DriftRun:
     band: int
     vctrl_low: float
     vctrl_high: float
+    rail_cycles: int
+    slips: int
 
 
-def temperature_sweep(parameters, table, drift, tracking, reference_c, cycles=SWEEP_CYCLES):
+def sweep_band(parameters, table, factor):
+    """Band on which the loop locks with the oscillator at factor times the table.
+
+    The search, then band steps until vctrl lies in the inner window, as
+    before lock. Returns the band and its vctrl.
+    """
+    p = parameters
+    band = band_search(table, p.exact_ratio, p.fref_hz, 0.0, (factor,) * SEARCH_BITS)
+    for _ in range(BAND_TOP + 1):
+        vctrl = lock_vctrl(table.tuning(band, factor), p.f_lock_hz)
+        if vctrl is not None and INNER_WINDOW[0] <= vctrl <= INNER_WINDOW[1]:
+            return band, vctrl
+        side = 1 if vctrl is None or vctrl > INNER_WINDOW[1] else -1
+        if not 0 <= band + side <= BAND_TOP:
+            break
+        band += side
+    raise ModelError(f"no band locks N = {p.exact_ratio:.4f} inside the window at the "
+                     f"sweep's start")
+
+
+def temperature_sweep(parameters, table, drift, tracking, reference_c, curves, rails=None,
+                      cycles=SWEEP_CYCLES):
     """The loop in lock while the die sweeps the triangle, with the tracking code stepping.
 
     The loop locks at the sweep's first temperature. Every band drifts as
     the measured one, so the search and its band steps before lock run on
     the table scaled by the drift there, with the tracking code at
-    mid-scale.
+    mid-scale. curves holds the measured curve, at reference_c, of each
+    band that the sweep may lock on.
     """
     p = parameters
     scale = drift.factor(triangle(cycles), reference_c)
-    band = band_search(table, p.exact_ratio, p.fref_hz, 0.0, (scale[0],) * SEARCH_BITS)
-    for _ in range(BAND_TOP + 1):
-        vctrl = lock_vctrl(table.tuning(band, scale[0]), p.f_lock_hz)
-        if vctrl is not None and INNER_WINDOW[0] <= vctrl <= INNER_WINDOW[1]:
-            break
-        side = 1 if vctrl is None or vctrl > INNER_WINDOW[1] else -1
-        if not 0 <= band + side <= BAND_TOP:
-            raise ModelError(f"no band locks N = {p.exact_ratio:.4f} inside the window at the "
-                             f"sweep's start")
-        band += side
-    record = drift_loop(p, table.tuning(band), scale, tracking, vctrl)
+    band, _ = sweep_band(p, table, float(scale[0]))
+    if band not in curves:
+        raise ModelError(f"the sweep locks on band {band}, which has no curve measured "
+                         f"from rail to rail")
+    record = drift_loop(p, curves[band], scale, tracking, None, rails)
     codes = np.unique(record.code)
-    return DriftRun(float(np.max(np.abs(record.error_s)) * p.f_lock_hz),
-                    window_misses(p, record.error_s), int(codes.size), int(codes[0]),
-                    int(codes[-1]), band, float(record.vctrl_v.min()), float(record.vctrl_v.max()))
+    return DriftRun(float(np.max(np.abs(record.excess_ui))),
+                    window_misses(p, record.detector_s), int(codes.size), int(codes[0]),
+                    int(codes[-1]), band, float(record.vctrl_v.min()), float(record.vctrl_v.max()),
+                    record.rail_cycles, record.slips)

@@ -14,6 +14,7 @@ import numpy as np
 
 from orpal import measure
 from orpal.loop_bench import BenchError, pump_parts, run_ngspice, write_spiceinit
+from orpal import model
 from orpal.model import TRACK_MID
 
 PARALLEL_RUNS = 2
@@ -303,6 +304,99 @@ def drift(runner, band, mid, corner_temperature, log):
     return {"band": band, "vctrl_v": MID_WINDOW, "trk": TRACK_MID,
             "temperatures_c": DRIFT_TEMPERATURES,
             "frequency_hz": tuple(hertz[temperature] for temperature in DRIFT_TEMPERATURES)}
+
+
+# ----------------------------------------------------------------------------
+# Oscillator over the temperature sweep
+# ----------------------------------------------------------------------------
+
+RAIL_POINTS = 8
+SWEEP_TRIES = 3
+
+
+def bracket(mid, target):
+    """Measured bands just below and above the target at mid-window, -1 or 64 past the ends."""
+    below = [band for band in mid if mid[band] <= target]
+    above = [band for band in mid if mid[band] > target]
+    return (max(below) if below else -1), (min(above) if above else 64)
+
+
+def bracket_bands(runner, mid, targets, log):
+    """Mid-window runs until each target lies between adjacent measured bands, or past an end."""
+    for _ in range(16):
+        wanted = set()
+        for target in targets:
+            below, above = bracket(mid, target)
+            if below == -1 and min(mid) > 0:
+                wanted.add(max(min(mid) - 16, 0))
+            elif above == 64 and max(mid) < 63:
+                wanted.add(min(max(mid) + 16, 63))
+            elif 0 <= below and above <= 63 and above - below > 1:
+                share = math.log(target / mid[below]) / math.log(mid[above] / mid[below])
+                guess = int(round(below + share * (above - below)))
+                wanted.add(min(max(guess, below + 1), above - 1))
+        wanted -= set(mid)
+        if not wanted:
+            return
+        wanted = sorted(wanted)
+        hertz = frequencies(runner, [(band, MID_WINDOW) for band in wanted], mid)
+        for band, frequency in zip(wanted, hertz):
+            mid[band] = frequency
+            log(f"band {band}: {frequency / 1e9:.4f} GHz at {MID_WINDOW} V")
+    raise BenchError("the bands did not bracket every sweep target")
+
+
+def rail_curve(runner, band, mid, log):
+    """One band's frequency at RAIL_POINTS from ground to the supply, at the corner's temperature."""
+    vdd = runner.corner.vdd
+    volts = [vdd * index / (RAIL_POINTS - 1) for index in range(RAIL_POINTS)]
+
+    # The run length comes from a guess at each point, about 30 %/V about mid-window
+    guesses = [mid[band] * max(0.5, 1 + 0.3 * (volt - MID_WINDOW)) for volt in volts]
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        jobs = [pool.submit(oscillator_frequency, runner, band, volt, guess)
+                for volt, guess in zip(volts, guesses)]
+        hertz = [job.result() for job in jobs]
+    log(f"band {band} from 0 to {vdd:g} V: "
+        + ", ".join(f"{frequency / 1e9:.4f}" for frequency in hertz) + " GHz")
+    return model.TuningCurve(volts, hertz)
+
+
+@dataclasses.dataclass
+class SweepOscillator:
+    band: int
+    drift: dict
+    curve: model.TuningCurve
+
+
+def sweep_oscillator(runner, parameters, mid, curves, first_drift, corner_temperature, log):
+    """The band that the sweep locks on, its drift and its curve from rail to rail.
+
+    The loop locks at the sweep's cold end, so the search runs there on the
+    bands at mid-window scaled by the drift. The first drift is another
+    band's, so the search is repeated with the drift of the band it finds
+    until the band stays. mid gains every band measured here.
+    """
+    record = first_drift
+    for _ in range(SWEEP_TRIES):
+        drift_curve = model.Drift(record["temperatures_c"], record["frequency_hz"])
+        factor = float(drift_curve.factor(model.SWEEP_LOW_C, corner_temperature))
+        bracket_bands(runner, mid, [parameters.f_lock_hz / factor], log)
+        band, _ = model.sweep_band(parameters, model.BandTable(mid, curves), factor)
+        if band == record["band"]:
+            return SweepOscillator(band, record, rail_curve(runner, band, mid, log))
+        if band not in mid:
+            mid[band] = frequencies(runner, [(band, MID_WINDOW)], mid)[0]
+        record = drift(runner, band, mid, corner_temperature, log)
+    raise BenchError(f"N = {parameters.exact_ratio:.4f}: the sweep's band changed with each "
+                     f"band's drift in {SWEEP_TRIES} tries")
+
+
+def tracking_record(codes, hertz, tau_s, fast_tau_s):
+    """A measured tracking step for the plant file: frequency against code at fixed band and vctrl."""
+    curve = model.TrackingCurve(tuple(codes), tuple(hertz), tau_s, fast_tau_s)
+    return {"codes": list(curve.codes), "frequency_hz": list(curve.frequency_hz),
+            "tau_s": curve.tau_s, "fast_tau_s": curve.fast_tau_s}
 
 
 # ----------------------------------------------------------------------------
