@@ -155,6 +155,9 @@ def drift_figures(sweeps, mid, curves, temperature, vdd):
         log(f"drift N = {ratio}: band {run.band}, {run.phase_ui:.4g} UI, {run.misses} window "
             f"misses, {run.slips} slips, {run.rail_cycles} cycles at a rail, vctrl "
             f"{run.vctrl_low:.3f} to {run.vctrl_high:.3f} V, code {run.code_low} to {run.code_high}")
+        if run.slips:
+            log(f"drift N = {ratio}: first slip at cycle {run.slip_cycles[0]} ({run.slip_c[0]:.1f} C), "
+                f"last at cycle {run.slip_cycles[-1]} ({run.slip_c[-1]:.1f} C)")
         runs[ratio] = run
     return runs
 

@@ -766,7 +766,7 @@ def test_sweep_with_a_fine_tracking_step_holds_lock():
     parameters, table, drift, curves = sweep_case()
     run = model.temperature_sweep(parameters, table, drift, linear_step(0.002), 25.0, curves,
                                   rails=(0.0, 0.7))
-    assert run.misses == 0 and run.slips == 0 and run.rail_cycles == 0
+    assert run.misses == 0 and run.slips == 0 and run.rail_cycles == 0 and run.slip_c == ()
     assert run.phase_ui < 0.05
     assert run.code_low == model.TRACK_MID and run.code_high - model.TRACK_MID > 80
     assert run.vctrl_low > 0.2 and run.vctrl_high < 0.5
@@ -790,7 +790,7 @@ def test_sweep_without_tracking_runs_to_the_rail():
                                        rails=(0.0, 0.7), cycles=50_000)
         assert lost.phase_ui > 100 and lost.misses > 1000
         assert lost.vctrl_high == pytest.approx(0.7, abs=1e-3) and lost.rail_cycles > 1000
-        assert lost.slips > 0
+        assert lost.slips > 0 and -40 < lost.slip_c[0] < 105 and lost.slip_c[-1] < 105
 
 
 @pytest.mark.parametrize("arguments", [

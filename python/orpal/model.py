@@ -1211,6 +1211,7 @@ class DriftRecord:
     code: np.ndarray
     rail_cycles: int
     slips: int
+    slip_cycles: tuple
 
 
 def drift_loop(parameters, curve, scale, tracking=None, vctrl=None, rails=None):
@@ -1270,6 +1271,7 @@ def drift_loop(parameters, curve, scale, tracking=None, vctrl=None, rails=None):
     vctrl_v = np.empty(cycles)
     code = np.full(cycles, TRACK_MID, dtype=int)
     rail_cycles = slipped = slips = 0
+    slip_cycles = []
     for k in range(cycles):
         gain = scale[k] * (track.factor if track else 1.0)
 
@@ -1287,6 +1289,7 @@ def drift_loop(parameters, curve, scale, tracking=None, vctrl=None, rails=None):
             slipped += side
             detected = (phase - slipped * ratio) / (gain * frequency)
             slips += 1
+            slip_cycles.append(k)
         charge = -p.icp_a * detected
         q += charge
         d += charge / c2
@@ -1318,7 +1321,8 @@ def drift_loop(parameters, curve, scale, tracking=None, vctrl=None, rails=None):
             track.follow(monitor)
             track.settle(p.tref)
             code[k] = track.code
-    return DriftRecord(error, excess, seen, vctrl_v, code, rail_cycles, slips)
+    return DriftRecord(error, excess, seen, vctrl_v, code, rail_cycles, slips,
+                       tuple(slip_cycles[:1] + slip_cycles[-1:]))
 
 
 def window_misses(parameters, error_s):
@@ -1347,6 +1351,8 @@ class DriftRun:
     vctrl_high: float
     rail_cycles: int
     slips: int
+    slip_cycles: tuple
+    slip_c: tuple
 
 
 def sweep_band(parameters, table, factor):
@@ -1387,7 +1393,9 @@ def temperature_sweep(parameters, table, drift, tracking, reference_c, curves, r
                          f"from rail to rail")
     record = drift_loop(p, curves[band], scale, tracking, None, rails)
     codes = np.unique(record.code)
+    temperatures = triangle(cycles)
     return DriftRun(float(np.max(np.abs(record.excess_ui))),
                     window_misses(p, record.detector_s), int(codes.size), int(codes[0]),
                     int(codes[-1]), band, float(record.vctrl_v.min()), float(record.vctrl_v.max()),
-                    record.rail_cycles, record.slips)
+                    record.rail_cycles, record.slips, record.slip_cycles,
+                    tuple(float(temperatures[cycle]) for cycle in record.slip_cycles))
