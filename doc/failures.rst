@@ -828,3 +828,17 @@ round.
    the 128 codes below mid-code to 1 - 0.998^128 = 22.6 %, so a fall of 25 %
    and a 0.2 % step cannot both be met with eight bits. The rise over the
    127 codes above can reach 28.9 %.
+
+8.11 Lock lost in the temperature sweep without tracking
+   With the tracking code held at mid-scale, the model's sweep from -40 to
+   105 C and back (doc/model.rst, Section 6.1) gave drift_phase_ui of
+   1.125e5, 1.435e5 and 1.948e5 UI at tt, ss and ff against 0.25 UI, worst
+   at N = 15.6 everywhere, in the model bench's runs at commit d62a58a on
+   the schematics. The sweep's band drifts by 13.6 to 15.7 % at 0.35 V,
+   while its whole range from ground to the supply is 12 to 13 % of its
+   frequency, and the loop locks at -40 C with 5 to 8 % left above. vctrl
+   reaches the supply between -8 and 13 C on the way up, and the detectors
+   slip 7,208, 9,197 and 12,490 reference cycles in the worse sweep before
+   the loop takes hold again on the way down. Still open: the tracking
+   input of 8.1 to 8.10 must take up the drift, and the sweep is to be run
+   again with its measured step.

@@ -152,14 +152,18 @@ has brought it back in time.
 
 While the die sweeps from −40 to 105 °C and back in 1 ms (250,000 reference
 cycles), the oscillator's frequency is f(v) of its band times a drift
-factor g(T) times the tracking factor h(vtrk). g(T) is a polynomial in
-log f through the bench's five temperatures, normalised to the corner's own
-temperature, and every band is taken to drift as the measured one. The loop
-locks at −40 °C on the band that the search finds there, stepped into the
-inner window as before lock, with the code at mid-scale. From then on the
-tracking logic runs as in the circuit: 16 checks in a row outside the inner
-window step the code by one towards the monitor's side, at most once in 625
-cycles, and vtrk follows the code through an RC of τ.
+factor g(T) times the tracking factor h(vtrk). f(v) is the band's curve
+measured from ground to the supply at the corner's temperature, through
+which a monotone cubic (Fritsch–Carlson) is passed. g(T) is a polynomial in
+log f through the band's five temperatures at 0.35 V, normalised to the
+corner's own temperature, and h is read from the measured tracking step as
+in Section 2.4. The loop locks at −40 °C on the band that the search finds
+there, stepped into the inner window as before lock, with the code at
+mid-scale. For that search every band is taken to drift as the sweep's own
+band. From then on the tracking logic runs as in the circuit: 16 checks
+in a row outside the inner window step the code by one towards the
+monitor's side, at most once in 625 cycles, and vtrk follows the code
+through an RC of τ.
 
 The sweep is too long for the event loop of Section 2.3 (about 0.5 ms a
 cycle in Python), so it runs a lean recursion of the same equations. In
@@ -168,16 +172,30 @@ of Section 2.3 with no current, the net charge of the cycle, −Icp e, lands
 on C2 at the reference edge, and e is the oscillator's phase beyond the
 divider's count there, over its frequency. A charge of a pulse a few
 picoseconds wide, placed at its edge, is exact to well within the filter's
-τ of about 10 ns. Outside the control window (0.20 to 0.50 V) the frequency
-is held at the window's edge, so a drift that the tracking cannot follow
-shows as phase error. A test holds the recursion against the event loop
-on a frequency ramp of 480 cycles, within 5 % of the peak error, and
-against the closed form of a linear drift, e = (C1 + C2) Tref f0 r / (s² K Icp)
-for a frequency that moves as s = 1 + r t, within 1 %.
+τ of about 10 ns. A test holds the recursion against the event loop on a
+frequency ramp of 480 cycles, within 5 % of the peak error, and against the
+closed form of a linear drift, e = (C1 + C2) Tref f0 r / (s² K Icp) for a
+frequency that moves as s = 1 + r t, within 1 %.
+
+Both filter nodes are held between ground and the supply, because the pump
+cannot drive its output past either rail. The detectors see e less the
+reference cycles already slipped. When that reaches a whole reference
+period, a reference edge finds its detector's output already on and is
+lost, so the pump gives at most Icp Tref in a cycle. The output's phase
+against the reference times N keeps every slip, and its peak in oscillator
+cycles is drift_phase_ui.
+
+No table is read outside its measured range. A band outside the measured
+ones, a vctrl outside a curve measured from rail to rail, a temperature
+outside the drift's and a tracking level outside the measured codes each
+raise an error. The search may try a band beyond the measured ones only where the
+rising bank settles the outcome, that is a band below a measured band that
+counts slow or above one that counts fast. A sweep that locks on a band
+without a curve from rail to rail is an error as well.
 
 The early phase leads the reference by e + (1/2 + ε) Tvco, with ε the
-accumulator's residue, so a cycle is counted as a window miss when that lead
-is below zero or above 2 Tvco.
+accumulator's residue and e as the detectors see it, so a cycle is counted
+as a window miss when that lead is below zero or above 2 Tvco.
 
 3. Figures
 ==========
@@ -215,6 +233,15 @@ parameters from the block runs of its corner.
      - Output phase density from 16 to 24 MHz with cancellation off, over
        that with cancellation on, at N = 12.8137 with 16,384 cycles, Welch
        averaged over Hann-windowed segments of 1,024 cycles.
+   * - drift_phase_ui
+     - Peak of the output's phase against the reference times N, in
+       oscillator cycles, over the sweep of Section 2.5, worse of N = 9.6 and
+       15.6. drift_ratio and drift_band give that sweep's N and band, and
+       drift_window_misses, drift_slips, drift_rail_cycles and
+       drift_vctrl_high_v its window misses, reference cycles slipped,
+       cycles with a filter node at a rail and highest vctrl.
+       tracking_included is 1 only when the sweep has a measured tracking
+       step.
 
 4. Noise sources
 ================
@@ -277,6 +304,16 @@ the narrower output pulse gives the reset pulse, and what remains is the
 extra charge. The cell currents of mismatch seed 1 and the path skews of
 seeds 1 and 2 come from python/orpal/mismatch.py, and R, C1 and C2 from the
 loop filter subcircuit with the corner's rfac and cfac.
+
+For the temperature sweep at N = 9.6 and 15.6 the bench takes the drift of
+the N = 12.8 band at 0.35 V and its five temperatures, finds the band that
+the search gives at −40 °C with it, and measures that band at the five
+temperatures. The search is repeated with the new band's drift until the
+band stays, at most three times, and every band that a search needs near
+its target is measured at 0.35 V first. The sweep's band is then measured
+at eight points from ground to the supply. These runs are kept out of the
+other figures' band table and out of the plant file, so that those figures
+come from the same runs as before.
 
 The parameters below were printed by signoff sim signoff/orpal.toml model
 --corner tt, ss and ff at commit 9d0a310, on the schematics.
@@ -421,8 +458,8 @@ included, and the Python time of the model is given beside it.
      - 1.84
      - 1.81
 
-Every row of the model is met at every corner, with 7.9 dB to the spur
-limit at ss. The runs were made under the machine's load from other runs, so
+Every row of the model except drift_lock (Section 6.1) is met at every
+corner, with 7.9 dB to the spur limit at ss. The runs were made under the machine's load from other runs, so
 their CPU minutes read high. Since the pump cell's dumps follow out
 (design failures 4.19 to 4.24), up and down agree within 0.5 % and the extra
 charge a pulse is about -0.11 fC at every corner. The near-integer word
@@ -483,6 +520,92 @@ Figure 1 shows the phase noise of each source at tt, from the same run
 
    Figure 1. Output phase noise L(f) at 3.2 GHz by source, model estimate at tt.
 
+6.1 Temperature sweep
+---------------------
+
+The sweep of Section 2.5 was run by signoff sim signoff/orpal.toml model
+--corner tt, ss and ff at commit d62a58a, on the schematics, with the
+tracking code held at mid-scale because the committed oscillator has no
+tracking input. The figures come from the model. The bands, drifts and
+curves were measured by that run's oscillator runs, and the table below
+gives them for each sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Sweep
+     - tt
+     - ss
+     - ff
+   * - Band at N = 9.6 and 15.6
+     - 22, 41
+     - 40, 57
+     - 0, 21
+   * - Band's drift from −40 to 105 °C at 0.35 V (%)
+     - −14.4, −14.7
+     - −13.6, −14.1
+     - −15.7, −15.4
+   * - Band's range from ground to the supply, over its frequency at 0.35 V (%)
+     - 12.1, 12.7
+     - 13.0, 12.0
+     - 12.0, 11.9
+   * - vctrl in lock at −40 °C (V)
+     - 0.416, 0.343
+     - 0.356, 0.362
+     - 0.351, 0.435
+   * - First slip, rising (°C)
+     - −5.2, 12.7
+     - 8.9, 1.7
+     - 10.8, −7.5
+   * - Peak phase error (UI)
+     - 1.07e5, 1.13e5
+     - 7.03e4, 1.44e5
+     - 8.09e4, 1.95e5
+   * - drift_phase_ui (UI)
+     - 1.125e5
+     - 1.435e5
+     - 1.948e5
+   * - drift_window_misses, worse sweep
+     - 145,831
+     - 161,733
+     - 175,933
+   * - drift_slips, worse sweep
+     - 7,208
+     - 9,197
+     - 12,490
+   * - drift_rail_cycles, worse sweep
+     - 151,962
+     - 167,463
+     - 179,405
+   * - tracking_included
+     - 0
+     - 0
+     - 0
+   * - CPU of the bench, ngspice and Python (minutes)
+     - 3.91 + 0.84
+     - 3.59 + 0.81
+     - 4.55 + 0.74
+
+drift_lock fails at every corner by more than five orders of magnitude, as
+expected without tracking (design failure 8.11). Each band drifts by 13.6 to
+15.7 % over the sweep, while its whole range from ground to the supply is
+12 to 13 %, and at −40 °C the loop locks with 5.0 to 8.0 % of it left
+above. vctrl reaches the supply between −8 and 13 °C on the way up, the
+detectors then slip a reference cycle once in 14 to 22 cycles on average,
+and the loop takes hold again near the same temperature on the way down. The output keeps every
+cycle that it lost, so the peak is the phase gathered while the oscillator
+ran slow, and it is largest at N = 15.6 at ss and ff. The ff sweep at
+N = 15.6 locks on band 21 at 0.435 V, where the search puts it, one band
+below the band that the parameter table of Section 5 uses, which leaves it
+the least headroom.
+
+Every other figure that the bench prints at tt is the same as in a run of
+commit 52a3ebb at tt, which has no sweep, except the CPU time: the sweep's
+oscillator runs raise cpu_minutes from 1.50 to 3.91 and the sweep itself
+model_cpu_minutes from 0.61 to 0.84. The ss and ff figures of the other
+rows were not compared with a run without the sweep.
+
 
 7. Limits
 =========
@@ -498,9 +621,19 @@ figure is read for more than it is.
   input. The logic bench closes the real logic around this model
   (doc/logic.rst, Section 14).
 - The committed oscillator has no tracking input yet, so the bench runs no
-  tracking-DAC or tracking-step runs and prints neither the warm-reset lock
-  time nor drift_phase_ui, and that row stays open. The sweep of Section 2.5
-  and its tests are in python/orpal/model.py.
+  tracking-DAC or tracking-step runs, prints no warm-reset lock time, and
+  runs the sweep of Section 2.5 with the code held at mid-scale
+  (tracking_included = 0). The sweep takes a measured step, a table of
+  frequency against code at fixed band and vctrl, through TRACKING in
+  benches/model.py, which also writes it to the plant file for the logic
+  bench. Only synthetic steps in tests/test_model.py have run through it.
+- The sweep scales the band's curve at the corner's temperature by the
+  drift measured at 0.35 V, so the curve's shape is taken not to change with
+  temperature, and the search before lock takes every band to drift as the
+  sweep's band.
+- Lock from reset and the spurs read each band's tuning as a quadratic
+  through 0.26, 0.35 and 0.44 V, in the shape of the nearest band with such
+  a curve, and they do not check vctrl against that range.
 - The noise sources are combined as independent, the ring's sensitivity is
   taken at 3.2 GHz only, and flicker is upconverted through the cycle mean of
   the sensitivity, so the jitter is an estimate and not a simulation of noise.
