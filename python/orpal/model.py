@@ -930,7 +930,7 @@ class BandTable:
         return float(np.exp(np.interp(band, self.bands, self.log_mid)))
 
     def nearest(self, band):
-        """The measured band range's nearest band to `band`."""
+        """`band` held within the measured range."""
         return int(min(max(band, self.bands[0]), self.bands[-1]))
 
     def tuning(self, band, scale=1.0):
