@@ -452,7 +452,12 @@ the design had not been tuned on. Findings that are not mended yet say so.
      - Serious
      - Clamp vctrl at the rails, measure the bands across the drift range,
        and raise an error on extrapolation.
-     - Not mended yet. drift_lock stands in the pending list.
+     - The model bench prints drift_phase_ui at every corner from each
+       band's curve measured from ground to the supply, with both filter
+       nodes clamped and a model error on any query outside the measured
+       data (tests/test_model.py). Without tracking it reads 1.125e5,
+       1.435e5 and 1.948e5 UI at tt, ss and ff (model, commit d62a58a), and
+       drift_lock stands in the pending list (design failure 8.11).
    * - U16
      - The pump's noise counts all sixteen cells as conducting together.
      - Minor

@@ -65,6 +65,7 @@ its latency, are given in doc/behavioural_loop.rst.
 | frac_spur: worst of 28 words | -35 dBc | -50.3 dBc | -43.1 dBc | -48.6 dBc | model |
 | rms_jitter: 10 kHz to 100 MHz at 3.2 GHz, estimate from device noise | 5 ps | 1.52 ps | 1.77 ps | 1.33 ps | model |
 | lock_time: reset to lock, band search included | 3 us | 1.38 us | 1.60 us | 1.40 us | model, the logic's sequence |
+| drift_lock: peak phase error over the -40 to 105 C sweep, tracking code held (open) | 0.25 UI | 1.13e5 UI | 1.44e5 UI | 1.95e5 UI | model, commit d62a58a |
 | qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.6 dB | 22.7 dB | 22.3 dB | model |
 
 The lock time comes from `signoff sim signoff/orpal.toml model` at commit
