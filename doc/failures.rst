@@ -747,7 +747,11 @@ few lines each, grouped by block. A failure that is still open says so.
    cause of the wander was not traced. The 2.5 ppm bound on the later half
    sits below it, so an ff run can reach the 1000 ns ceiling and fail while
    in lock. The bound is left as run, and a wider one for the later half
-   has not been run.
+   has not been run. On the reworked pump cell (settling bench at ff,
+   commit b60eb7c) the later half read +4.6 to +5.9 ppm from 700 to 760 ns,
+   and the run stopped at 820 ns with +2.39 ppm over the last 100 cycles,
+   no window miss and a model agreement of 3.9 %, in 60.2 CPU minutes on a
+   machine shared with other runs.
 
 8. Tracking input
 =================
