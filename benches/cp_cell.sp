@@ -142,7 +142,7 @@ let tvco = 256.41e-12
 * and source stepping all fail, which they do at ff and -40 C in the bias.
 
 optran 1 1 1 100p 300n 0
-tran 2p 29.5n 0 2p
+tran 2p 29.6n 0 2p
 let half = 0.5*v(vdd)[0]
 
 * Widths are taken at the PFD pins. The reset pulses are up_a and dn_b,
@@ -179,28 +179,40 @@ echo "reset_pulse_min_ps = $&reset_min_ps"
 echo "reset_pulse_max_ps = $&reset_max_ps"
 
 * Each cycle's charge is taken over 4 ns around its ref edge, less that of
-* an idle window before the first edge. A failed INTEG keeps its old value,
-* so each starts at 1 C and is tested.
+* an idle window before the first edge. The charge is read off the running
+* trapezoid integral of the source current, which is the charge that the
+* trapezoidal integrator conserves. INTEG applies Simpson's rule over runs of
+* equal steps, which errs by up to 0.02 fC at each pulse edge and moved the
+* DAC gain by up to 1.1 %. A failed FIND keeps its old value, so each sample
+* starts at 1 C and is tested.
+let bounds = cycles + 2
 foreach level 25 35 45
-  let q_idle_a = 1
-  let q_idle_b = 1
-  meas tran q_idle_a INTEG i(vo{$level}a) FROM=1.5n TO=5.5n
-  meas tran q_idle_b INTEG i(vo{$level}b) FROM=1.5n TO=5.5n
+  let charge_a = integ(i(vo{$level}a))
+  let charge_b = integ(i(vo{$level}b))
+  let edge_a = vector(bounds)
+  let edge_b = vector(bounds)
+  let k = 0
+  while k < bounds
+    let at = 1.5e-9 + 4e-9*k
+    let sample_a = 1
+    let sample_b = 1
+    meas tran sample_a FIND charge_a AT=$&at
+    meas tran sample_b FIND charge_b AT=$&at
+    if (abs(sample_a) > 1e-12) | (abs(sample_b) > 1e-12)
+      let failures = failures + 1
+    end
+    let edge_a[k] = sample_a
+    let edge_b[k] = sample_b
+    let k = k + 1
+  end
+  let q_idle_a = edge_a[1] - edge_a[0]
+  let q_idle_b = edge_b[1] - edge_b[0]
   let qa_$level = vector(cycles)
   let qb_$level = vector(cycles)
   let k = 0
   while k < cycles
-    let from = 5.5e-9 + 4e-9*k
-    let to = from + 4e-9
-    let qa = 1
-    let qb = 1
-    meas tran qa INTEG i(vo{$level}a) FROM=$&from TO=$&to
-    meas tran qb INTEG i(vo{$level}b) FROM=$&from TO=$&to
-    if (abs(qa) > 1e-12) | (abs(qb) > 1e-12) | (abs(q_idle_a) > 1e-12) | (abs(q_idle_b) > 1e-12)
-      let failures = failures + 1
-    end
-    let qa_{$level}[k] = qa - q_idle_a
-    let qb_{$level}[k] = qb - q_idle_b
+    let qa_{$level}[k] = edge_a[k + 2] - edge_a[k + 1] - q_idle_a
+    let qb_{$level}[k] = edge_b[k + 2] - edge_b[k + 1] - q_idle_b
     let k = k + 1
   end
 end
