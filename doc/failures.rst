@@ -427,6 +427,63 @@ few lines each, grouped by block. A failure that is still open says so.
    -0.19 to +0.03 % at ss and -40 C and -0.26 to +1.09 % over the other
    corners and temperatures.
 
+4.30 DAC gain bent by the testbench's charge integral
+   The crossing fast_passives_high (ff devices, rfac and cfac 1.2, 0.735 V)
+   missed pump_dac_gain with 1.0124 at -40 C and 1.0071 at 105 C, and the
+   gain read 1.0021, 0.9981 and 1.0077 at tt, ss and ff (cp_cell testbench,
+   schematic, commits 52a3ebb and 5c026b5). The testbench took each cycle's
+   charge with INTEG, which applies Simpson's rule over runs of equal time
+   steps. Under the trapezoidal integrator the source current rings from
+   step to step after each pulse edge, and the charge that the integrator
+   moves is the trapezoid sum of that current. A trial deck with the
+   testbench's own text at the crossing and -40 C (schematic, cell as at
+   commit 52a3ebb) gave window charges on the down path at 0.35 V that
+   differed from the trapezoid sum over the same time points by up to
+   0.018 fC, by a different amount in each cycle. The gain at 0.35 V was
+   1.0124 from INTEG and 1.0011 from the trapezoid. With 0.5 ps steps the
+   two gave 1.0022 and 1.0023, and with Gear integration at 2 ps they gave
+   1.0091 and 1.0018.
+
+   The cell itself bends the charge little. In the same deck the current
+   from 60 ps into a pulse holds within 0.1 % over widths of 185 to 603 ps
+   (5.191 to 5.196 uA down, 5.246 to 5.250 uA up), and the charge at a
+   pulse's start is the same for every width within 0.002 fC. NDD carries
+   no current while q is on out, so qd climbs from 0.36 V to 0.47 V 300 ps
+   into a down pulse and 0.48 V at 560 ps, and the down pulse's end charge
+   grows by 0.006 fC from 191 to 603 ps, about 0.1 % of gain over codes 4
+   to 12. pd falls to 0.26 V within 20 ps of an up pulse's start and then
+   holds, so the up pulse's end charge does not change with width. Holding
+   vbn and vbp, gu and gd, or ps and ns on 1 nF each moved the trapezoid
+   gain by -0.15, +0.04 and +0.04 points of a percent, so no slow node
+   dominates.
+
+   The testbench now reads each window's charge off the running trapezoid
+   integral and runs 0.1 ns longer, so that the last window's end can be
+   sampled. The cell is unchanged. At 2 ps steps the trapezoid still reads
+   about 0.1 % under the 0.5 ps run. The table below gives each run's worst
+   level (cp_cell testbench, schematic, commit 8dbc036, the crossings from
+   ``make crossings`` at the same commit).
+
+   ====================  ======  ===============  ========
+   Corner                Temp    Up against down  DAC gain
+   ====================  ======  ===============  ========
+   tt                    25 C    0.34 %           1.0023
+   tt                    -40 C   0.61 %           1.0017
+   tt                    105 C   0.78 %           1.0024
+   ss                    105 C   -0.39 %          1.0015
+   ss                    -40 C   -0.09 %          1.0017
+   ff                    -40 C   1.01 %           1.0021
+   ff                    105 C   1.03 %           1.0027
+   slow_cold             -40 C   -0.09 %          1.0017
+   slow_cold             105 C   -0.39 %          1.0015
+   fast_hot_low          105 C   0.77 %           1.0026
+   fast_hot_low          -40 C   0.70 %           1.0021
+   slow_passives_low     105 C   0.66 %           1.0022
+   slow_passives_low     -40 C   -0.13 %          1.0015
+   fast_passives_high    -40 C   1.17 %           1.0032
+   fast_passives_high    105 C   0.86 %           1.0013
+   ====================  ======  ===============  ========
+
 5. Divider and delay cell
 =========================
 
