@@ -182,10 +182,10 @@ echo "reset_pulse_max_ps = $&reset_max_ps"
 * an idle window before the first edge. The charge is read off the running
 * trapezoid integral of the source current, which is the charge that the
 * trapezoidal integrator conserves. INTEG applies Simpson's rule over runs of
-* equal steps, which errs by up to 0.018 fC in a cycle's window and moved
-* the DAC gain by up to 1.1 %. The run ends 0.1 ns past the last window,
-* because FIND fails on the final time point. A failed FIND keeps its old
-* value, so each sample starts at 1 C and is tested.
+* equal steps, which erred by up to 0.018 fC in a cycle's window and moved
+* the DAC gain by 1.1 % (ORPAL design failures, 4.30). The run ends 0.1 ns
+* past the last window, because FIND fails on the final time point. A failed
+* FIND keeps its old value, so each sample starts at 1 C and is tested.
 let bounds = cycles + 2
 foreach level 25 35 45
   let charge_a = integ(i(vo{$level}a))
