@@ -286,8 +286,8 @@ was built.
      - Measure the charge at several widths and bring the DAC's gain within
        1 % of one.
      - The cp_cell bench measures the charge at several widths and prints
-       the DAC's gain and bow; the gain is 1.003, 1.003 and 0.995 at tt, ss
-       and ff (row pump_dac_gain), and the model takes the detector's extra
+       the DAC's gain and bow; the gain is 1.0023, 1.0015 and 1.0021 at tt,
+       ss and ff (row pump_dac_gain, commit 8dbc036), and the model takes the detector's extra
        charge against spacing at each corner.
    * - T12
      - The committed core steps at 1.5 ps, not 5 ps.
@@ -371,9 +371,10 @@ the design had not been tuned on. Findings that are not mended yet say so.
      - Rows pump_up_down_temps and pump_dac_gain_temps hold the cp_cell
        bench at -40 and 105 C at every corner, beside pump_up_down and
        pump_dac_gain at each corner's own temperature. Each run's worst up
-       against down lies between -0.10 and +1.31 % and the gain within
-       0.9963 to 1.0077 (schematic, commit 5c026b5). The slow_cold crossing
-       is given in doc/crossings.rst.
+       against down lies between -0.39 and +1.03 % and the DAC gain within
+       1.0015 to 1.0027 (schematic, commit 8dbc036, with the charge read off
+       the trapezoid integral, design failure 4.30). Every crossing is given
+       in doc/crossings.rst.
    * - U4
      - The loop bandwidth's definition is not stated, and the closed loop
        is wider than 4 MHz.
