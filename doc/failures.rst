@@ -828,3 +828,28 @@ round.
    the 128 codes below mid-code to 1 - 0.998^128 = 22.6 %, so a fall of 25 %
    and a 0.2 % step cannot both be met with eight bits. The rise over the
    127 codes above can reach 28.9 %.
+
+8.11 PMOS header on vtrk
+   The PMOS sources of the three stages were moved onto a header node with
+   its own 2 pF, fed by a fixed 100-fin pmos_rvt leg with its gate at vss and
+   a 400-fin pmos_slvt leg with its gate on vtrk. The ring's PMOS devices
+   were doubled to 520 fins, so that the header sets the rise. The frequency
+   falls as vtrk rises, so the DAC would run from 0.55 V at code 0 to 0 V at
+   code 255. Quick deck, band 32, tt, ideal vtrk swept in 25 mV steps and
+   read at codes by log interpolation, on the oscillator of commit 52a3ebb
+   with these changes: the range met -40.5 % below mid-code but reached only
+   +13.1 % above, the step ran from 0.042 to 0.58 % a code, and Kvco/f fell
+   from 31.7 %/V at code 255 to 21.6 %/V at mid-code and 6.2 %/V at code 0.
+   Other windows and a 100-fin pmos_sram fixed leg (0 to 0.45 V, 0.1 to
+   0.45 V) gave steps of 0.034 to 0.50 % and Kvco/f down to 4.5 %/V.
+
+   The gain is the bound. With the tracking current added beside the vctrl
+   legs, or set on the other side of the ring, the vctrl legs' share of the
+   delay falls as the tracking speeds the ring up or slows it down, so
+   Kvco/f changes at least in proportion to the frequency over the code.
+   The least step of 0.15 % spans 1.0015^255 = 1.47 times over the 255
+   steps, and the range about mid-code (-20.4 %, +24.1 %) spans 1.56 times,
+   while Kvco/f may vary only 35/25 = 1.4 times. A tracking input that adds
+   or removes current cannot meet both. The next round should scale the
+   ring's current as a whole (a tracking input that multiplies the vctrl
+   current) or its swing, so that Kvco/f does not depend on the code.
