@@ -853,3 +853,20 @@ round.
    or removes current cannot meet both. The next round should scale the
    ring's current as a whole (a tracking input that multiplies the vctrl
    current) or its swing, so that Kvco/f does not depend on the code.
+
+8.12 Tracking device under the whole footer
+   A tracking device in series under the fixed and vctrl legs, on a node of
+   its own with 2 pF, was to act as a degeneration resistor that scales the
+   footer current without changing Kvco/f, as it would for legs whose
+   current is linear in their overdrive. Quick deck, band 32, tt, ideal
+   vtrk, on the oscillator of commit 52a3ebb with a 1,600-fin nmos_slvt
+   device on vtrk: from 0.7 V down to 0.3 V the frequency fell from 2.702 to
+   2.504 GHz with Kvco/f at 31.2 to 27.6 %/V, and below 0.28 V the device
+   left triode and took over the current, so Kvco/f fell to 12.6 %/V at
+   0.25 V and 0.5 %/V at 0.2 V (2.129 and 1.051 GHz). Inside the gain window
+   the input spans 1.13 times against the 1.56 needed. Doubling the vctrl
+   legs and halving the fixed leg raised Kvco/f to 82 to 92 %/V over the same
+   vtrk. At 0.7 V the legs' overdrive is about 0.1 V, so the degeneration
+   has too little headroom to act as a resistor over a wide span. 400 and
+   800 fins (slvt) and 1,600 fins (rvt) gave 1.11 times or less. The next
+   round should change the ring's swing or load rather than its current.
