@@ -870,3 +870,23 @@ round.
    has too little headroom to act as a resistor over a wide span. 400 and
    800 fins (slvt) and 1,600 fins (rvt) gave 1.11 times or less. The next
    round should change the ring's swing or load rather than its current.
+
+8.13 Ring swing set by a follower
+   The frequency of a ring starved on its NMOS side goes as the footer
+   current over the swing, so a tracking input that sets the swing would
+   scale the frequency and keep Kvco/f. The PMOS sources of the three stages
+   were moved onto a rail held by an NMOS follower (nmos_slvt, drain at vdd,
+   gate on vtrk) with 2 pF. Quick deck, band 32, vctrl 0.35 V, tt, ideal
+   vtrk, on the oscillator of commit 52a3ebb with these changes. With a
+   3,000-fin follower and the ring's PMOS devices doubled, the rail sat at
+   0.489, 0.408 and 0.369 V for vtrk at 0.7, 0.6 and 0.55 V, and the
+   frequency fell with the swing (2.203, 1.576 and 1.268 GHz) instead of
+   rising, with Kvco/f at 27.9, 22.6 and 19.7 %/V. A 1,200-fin follower on
+   the ring as built gave 1.541 GHz at 0.7 V and no oscillation read at
+   0.55 V and below. The follower loses a threshold from a gate that cannot
+   rise above vdd, so the swing is at most about 0.45 V, where the ring's
+   own overdrive rather than the footer current sets the delay, and the
+   clock buffer would need a level restorer besides. A supply of 0.7 V
+   leaves no room for this. The next round should keep the full swing and
+   make the tracking current follow vctrl, for example a scaled copy of the
+   whole footer (fixed and vctrl legs) switched in through a device on vtrk.
