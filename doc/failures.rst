@@ -890,3 +890,47 @@ round.
    leaves no room for this. The next round should keep the full swing and
    make the tracking current follow vctrl, for example a scaled copy of the
    whole footer (fixed and vctrl legs) switched in through a device on vtrk.
+
+8.14 Switched copies of the whole footer
+   A tracking current that is a scaled copy of the whole footer (fixed leg
+   and both vctrl legs) follows vctrl as the footer does, so on a ring whose
+   frequency goes as the footer current it scales the frequency and keeps
+   Kvco/f. Four copies, each under a 1,000-fin switch on vtrk of its own
+   threshold flavour (slvt, lvt, rvt, sram, 0.5 pF on each copy's node),
+   turn on one after another, so that the frequency rises smoothly with
+   vtrk. Each copy's fixed leg is 0.65 of its share, because a copy that is
+   only partly on carries current that does not follow vctrl. The ring's
+   devices were 6.5 times as wide (1,690 fins), so that the footer sets the
+   delay, with a footer of 320 (rvt, fixed), 44 (slvt) and 72 (sram) fins
+   and copies of 0.6, 0.5, 0.75 and 1.5 times it. The band bank was left as
+   built.
+
+   Quick deck, band 32, vctrl 0.35 V, ideal vtrk from 0.26 vdd at code 0 to
+   0.70 vdd at code 255, read at codes by log interpolation over a 21-point
+   sweep, on the oscillator of commit 52a3ebb with these changes. The table
+   below gives the figures at each corner at its own temperature, and the
+   drift at mid-code from -40 to 105 C.
+
+   ====== =========== =========== ============ ================= ========
+   Corner Range below Range above Step, %      Kvco/f, %/V,      Drift
+          mid-code    mid-code    per code     codes 0/128/255
+   ====== =========== =========== ============ ================= ========
+   tt     -26.6 %     +24.9 %     0.127-0.306  29.6/28.3/26.1    -1.8 %
+   ss     -26.4 %     +24.8 %     0.139-0.284  33.8/34.4/32.3    +4.8 %
+   ff     -26.3 %     +23.7 %     0.089-0.329  26.0/23.6/20.2    -7.9 %
+   ====== =========== =========== ============ ================= ========
+
+   The footer now sets the drift as well, so the range needed falls to the
+   drift plus 3 %, which every corner meets. The least step misses at every
+   corner, at the ends of the code where a copy's switch is only starting
+   to conduct, and Kvco/f misses at ff. The wide ring is what fails the
+   round. Its own capacitance is about 1.4 times the top band load, so at
+   mid-code and tt the bank spans only 3.08:1 (band 63 at 0.44 V, 14.73 GHz,
+   over band 0 at 0.26 V, 4.79 GHz) against 5.21:1 for the ring as built,
+   and band 63 at ss over band 0 at ff reads 1.24 against the 1.63 that the
+   range rows need. The ring then draws 8.4 to 14.5 mW at tt in bands 0 to
+   63, and a bank refitted to the wide ring's capacitance would need about
+   twice today's current at the top band. The next round should find the
+   narrowest ring on which the copies still keep Kvco/f, and refit the bank
+   on it, with the switches on vtrk sized so that the first and last codes
+   still move the frequency by 0.15 %.
