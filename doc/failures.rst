@@ -934,3 +934,55 @@ round.
    narrowest ring on which the copies still keep Kvco/f, and refit the bank
    on it, with the switches on vtrk sized so that the first and last codes
    still move the frequency by 0.15 %.
+
+8.15 Switched footer copies on a ring three times as wide
+   The copies of 8.14 were moved to a ring three times as wide as built
+   (780 fins), with a footer of 132 (rvt, fixed), 20 (slvt) and 33 (sram)
+   fins. Under 700-fin switches on vtrk (slvt, lvt, rvt, sram) the copies
+   are 0.65, 0.5, 1.35 and 3.5 times the footer, and their fixed legs 0.6,
+   0.6, 0.5 and 0.4 of their share, lowest in the copies that turn on last,
+   which held Kvco/f level over the code at band 32. The frequency rises
+   with vtrk, from 0.27 vdd at code 0 to 0.67 vdd at code 255. The band bank
+   was left as built. Nine earlier settings of the same circuit were tried
+   at band 32, and this one came closest.
+
+   Quick deck, vctrl 0.35 V, ideal vtrk over a 21-point sweep from 0.22 to
+   0.74 vdd read at codes by log interpolation, each corner at its own
+   temperature and supply, on the oscillator of commit 52a3ebb with these
+   changes. The table below gives the range and step, Kvco/f at codes 0,
+   128 and 255, and the drift at mid-code from -40 to 105 C. No run failed
+   to oscillate.
+
+   ====== ==== =========== =========== ============ ================= ========
+   Corner Band Range below Range above Step, %      Kvco/f, %/V,      Drift
+               mid-code    mid-code    per code     codes 0/128/255
+   ====== ==== =========== =========== ============ ================= ========
+   tt     0    -24.5 %     +25.4 %     0.149-0.296  29.2/30.1/27.0    -1.6 %
+   tt     32   -24.8 %     +26.4 %     0.152-0.299  29.3/30.7/28.1    -1.6 %
+   tt     63   -21.5 %     +20.1 %     0.121-0.259  25.5/25.1/21.0    -6.7 %
+   ss     0    -21.3 %     +22.0 %     0.135-0.242  29.9/31.9/29.4    +0.3 %
+   ss     32   -22.1 %     +23.7 %     0.147-0.249  30.7/33.6/31.8    +0.9 %
+   ss     63   -18.9 %     +17.9 %     0.107-0.214  26.5/27.0/23.5    -4.7 %
+   ff     0    -26.8 %     +28.6 %     0.136-0.339  28.2/28.4/24.9    -3.9 %
+   ff     32   -26.5 %     +28.4 %     0.134-0.335  27.7/28.1/24.8    -4.8 %
+   ff     63   -22.9 %     +21.4 %     0.114-0.282  24.2/22.8/18.3    -8.8 %
+   ====== ==== =========== =========== ============ ================= ========
+
+   The drift falls to -8.8 to +0.9 %, so the range needed (drift plus 3 %)
+   is met everywhere, and only band 32 at tt meets the step. The step
+   misses by up to 0.043 % at the ends of the code and where one copy's
+   switch is fully on before the next conducts. At band 63 the ring is no
+   longer starved deeply enough for the frequency to follow the footer
+   current, so the copies add less than their share and Kvco/f falls to
+   18.3 %/V at ff. With the bank as built, band 63 at ss and 0.44 V over
+   band 0 at ff and 0.26 V reads 6.075/3.785 = 1.61 at mid-code against the
+   1.63 that the range rows need, so the bank would have to be refitted as
+   well. The ring draws 3.7 to 3.9 mW at tt and mid-code in every band,
+   against the budget of about 3 mW, and up to 5.6 mW at code 255.
+
+   Four switched copies leave steps that ripple by about two to one, which
+   fills the allowed 0.15 to 0.4 % with no margin for the corners. The next
+   round should split the copies further (more switches, or switches of two
+   lengths per flavour) and size the ring for band 63 at ff, where starving
+   is lightest, before the bank is refitted on it. The osc bench was not run
+   on this ring.
