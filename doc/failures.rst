@@ -986,3 +986,11 @@ round.
    lengths per flavour) and size the ring for band 63 at ff, where starving
    is lightest, before the bank is refitted on it. The osc bench was not run
    on this ring.
+
+   The same quick deck ran 108 points at -40 and 105 C at each corner's
+   models and supply (bands 0, 32 and 63, codes 0, 128 and 255, vctrl 0.26
+   and 0.44 V). 106 oscillated at 4 ps steps. The other two (ss, -40 C,
+   band 0, codes 0 and 128) stopped on a collapsed step in the first 35 ps
+   and ran at 2 ps steps, at 0.942 and 1.353 GHz. In the first of them osc
+   swung only from 0.26 to 0.66 V, so at ss and -40 C the ring sits near
+   the starving at which 8.7 saw a ring stop.
