@@ -840,8 +840,9 @@ round.
    with these changes: the range met -40.5 % below mid-code but reached only
    +13.1 % above, the step ran from 0.042 to 0.58 % a code, and Kvco/f fell
    from 31.7 %/V at code 255 to 21.6 %/V at mid-code and 6.2 %/V at code 0.
-   Other windows and a 100-fin pmos_sram fixed leg (0 to 0.45 V, 0.1 to
-   0.45 V) gave steps of 0.034 to 0.50 % and Kvco/f down to 4.5 %/V.
+   Other windows (0 to 0.45 V, 0.1 to 0.45 V), and a ring with PMOS devices
+   three times as wide on a 100-fin pmos_sram fixed leg and a 300-fin
+   tracking leg, gave steps of 0.034 to 0.50 % and Kvco/f down to 4.5 %/V.
 
    The gain is the bound. With the tracking current added beside the vctrl
    legs, or set on the other side of the ring, the vctrl legs' share of the
@@ -864,12 +865,14 @@ round.
    2.504 GHz with Kvco/f at 31.2 to 27.6 %/V, and below 0.28 V the device
    left triode and took over the current, so Kvco/f fell to 12.6 %/V at
    0.25 V and 0.5 %/V at 0.2 V (2.129 and 1.051 GHz). Inside the gain window
-   the input spans 1.13 times against the 1.56 needed. Doubling the vctrl
-   legs and halving the fixed leg raised Kvco/f to 82 to 92 %/V over the same
-   vtrk. At 0.7 V the legs' overdrive is about 0.1 V, so the degeneration
-   has too little headroom to act as a resistor over a wide span. 400 and
-   800 fins (slvt) and 1,600 fins (rvt) gave 1.11 times or less. The next
-   round should change the ring's swing or load rather than its current.
+   the input spans 1.08 times against the 1.56 needed. Doubling the vctrl
+   legs and halving the fixed leg raised Kvco/f to 82 to 92 %/V from 0.275
+   to 0.7 V. The device acts as a resistor only while its drop is small
+   beside the legs' own overdrive, and with vctrl in a 0.2 to 0.5 V window
+   that leaves too little headroom for a wide span. 400 and 800 fins (slvt)
+   and 1,600 fins (rvt) gave 1.05 times or less inside the gain window. The
+   next round should change the ring's swing or load rather than its
+   current.
 
 8.13 Ring swing set by a follower
    The frequency of a ring starved on its NMOS side goes as the footer
