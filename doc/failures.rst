@@ -931,8 +931,8 @@ round.
    mid-code and tt the bank spans only 3.08:1 (band 63 at 0.44 V, 14.73 GHz,
    over band 0 at 0.26 V, 4.79 GHz) against 5.21:1 for the ring as built,
    and band 63 at ss over band 0 at ff reads 1.24 against the 1.63 that the
-   range rows need. The ring then draws 8.4 to 14.5 mW at tt in bands 0 to
-   63, and a bank refitted to the wide ring's capacitance would need about
+   range rows need. The ring then draws 8.3 to 9.0 mW at tt and mid-code in
+   bands 0 and 63, and a bank refitted to the wide ring's capacitance would need about
    twice today's current at the top band. The next round should find the
    narrowest ring on which the copies still keep Kvco/f, and refit the bank
    on it, with the switches on vtrk sized so that the first and last codes
