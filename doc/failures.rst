@@ -927,13 +927,13 @@ round.
    drift plus 3 %, which every corner meets. The least step misses at every
    corner, at the ends of the code where a copy's switch is only starting
    to conduct, and Kvco/f misses at ff. The wide ring is what fails the
-   round. Its own capacitance is about 1.4 times the top band load, so at
-   mid-code and tt the bank spans only 3.08:1 (band 63 at 0.44 V, 14.73 GHz,
-   over band 0 at 0.26 V, 4.79 GHz) against 5.21:1 for the ring as built,
-   and band 63 at ss over band 0 at ff reads 1.24 against the 1.63 that the
-   range rows need. The ring then draws 8.3 to 9.0 mW at tt and mid-code in
-   bands 0 and 63, and a bank refitted to the wide ring's capacitance would need about
-   twice today's current at the top band. The next round should find the
+   round. At mid-code and tt the bank spans only 3.08:1 (band 63 at 0.44 V,
+   14.73 GHz, over band 0 at 0.26 V, 4.79 GHz) against 5.21:1 for the ring
+   as built, and band 63 at ss over band 0 at ff reads 1.24 against the
+   1.63 that the range rows need. Estimated from the two spans, the ring's
+   own capacitance is about 1.4 times the top band load, so a bank refitted
+   to it would need about twice today's current at the top band. The ring
+   draws 8.3 to 9.0 mW at tt and mid-code in bands 0 and 63. The next round should find the
    narrowest ring on which the copies still keep Kvco/f, and refit the bank
    on it, with the switches on vtrk sized so that the first and last codes
    still move the frequency by 0.15 %.
