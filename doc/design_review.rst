@@ -458,7 +458,7 @@ the design had not been tuned on. Findings that are not mended yet say so.
        nodes clamped and a model error on any query outside the measured
        data (tests/test_model.py). Without tracking it reads 1.125e5,
        1.435e5 and 1.948e5 UI at tt, ss and ff (model, commit d62a58a), and
-       drift_lock stands in the pending list (design failure 8.11).
+       drift_lock stands in the pending list (design failure 8.16).
    * - U16
      - The pump's noise counts all sixteen cells as conducting together.
      - Minor

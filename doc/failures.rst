@@ -891,7 +891,176 @@ round.
    and a 0.2 % step cannot both be met with eight bits. The rise over the
    127 codes above can reach 28.9 %.
 
-8.11 Lock lost in the temperature sweep without tracking
+8.11 PMOS header on vtrk
+   The PMOS sources of the three stages were moved onto a header node with
+   its own 2 pF, fed by a fixed 100-fin pmos_rvt leg with its gate at vss and
+   a 400-fin pmos_slvt leg with its gate on vtrk. The ring's PMOS devices
+   were doubled to 520 fins, so that the header sets the rise. The frequency
+   falls as vtrk rises, so the DAC would run from 0.55 V at code 0 to 0 V at
+   code 255. Quick deck, band 32, tt, ideal vtrk swept in 25 mV steps and
+   read at codes by log interpolation, on the oscillator of commit 52a3ebb
+   with these changes: the range met -40.5 % below mid-code but reached only
+   +13.1 % above, the step ran from 0.042 to 0.58 % a code, and Kvco/f fell
+   from 31.7 %/V at code 255 to 21.6 %/V at mid-code and 6.2 %/V at code 0.
+   Other windows (0 to 0.45 V, 0.1 to 0.45 V), and a ring with PMOS devices
+   three times as wide on a 100-fin pmos_sram fixed leg and a 300-fin
+   tracking leg, gave steps of 0.034 to 0.50 % and Kvco/f down to 4.5 %/V.
+
+   The gain is the bound. With the tracking current added beside the vctrl
+   legs, or set on the other side of the ring, the vctrl legs' share of the
+   delay falls as the tracking speeds the ring up or slows it down, so
+   Kvco/f changes at least in proportion to the frequency over the code.
+   The least step of 0.15 % spans 1.0015^255 = 1.47 times over the 255
+   steps, and the range about mid-code (-20.4 %, +24.1 %) spans 1.56 times,
+   while Kvco/f may vary only 35/25 = 1.4 times. A tracking input that adds
+   or removes current cannot meet both. The next round should scale the
+   ring's current as a whole (a tracking input that multiplies the vctrl
+   current) or its swing, so that Kvco/f does not depend on the code.
+
+8.12 Tracking device under the whole footer
+   A tracking device in series under the fixed and vctrl legs, on a node of
+   its own with 2 pF, was to act as a degeneration resistor that scales the
+   footer current without changing Kvco/f, as it would for legs whose
+   current is linear in their overdrive. Quick deck, band 32, tt, ideal
+   vtrk, on the oscillator of commit 52a3ebb with a 1,600-fin nmos_slvt
+   device on vtrk: from 0.7 V down to 0.3 V the frequency fell from 2.702 to
+   2.504 GHz with Kvco/f at 31.2 to 27.6 %/V, and below 0.28 V the device
+   left triode and took over the current, so Kvco/f fell to 12.6 %/V at
+   0.25 V and 0.5 %/V at 0.2 V (2.129 and 1.051 GHz). Inside the gain window
+   the input spans 1.08 times against the 1.56 needed. Doubling the vctrl
+   legs and halving the fixed leg raised Kvco/f to 82 to 92 %/V from 0.275
+   to 0.7 V. The device acts as a resistor only while its drop is small
+   beside the legs' own overdrive, and with vctrl in a 0.2 to 0.5 V window
+   that leaves too little headroom for a wide span. 400 and 800 fins (slvt)
+   and 1,600 fins (rvt) gave 1.05 times or less inside the gain window. The
+   next round should change the ring's swing or load rather than its
+   current.
+
+8.13 Ring swing set by a follower
+   The frequency of a ring starved on its NMOS side goes as the footer
+   current over the swing, so a tracking input that sets the swing would
+   scale the frequency and keep Kvco/f. The PMOS sources of the three stages
+   were moved onto a rail held by an NMOS follower (nmos_slvt, drain at vdd,
+   gate on vtrk) with 2 pF. Quick deck, band 32, vctrl 0.35 V, tt, ideal
+   vtrk, on the oscillator of commit 52a3ebb with these changes. With a
+   3,000-fin follower and the ring's PMOS devices doubled, the rail sat at
+   0.489, 0.408 and 0.369 V for vtrk at 0.7, 0.6 and 0.55 V, and the
+   frequency fell with the swing (2.203, 1.576 and 1.268 GHz) instead of
+   rising, with Kvco/f at 27.9, 22.6 and 19.7 %/V. A 1,200-fin follower on
+   the ring as built gave 1.541 GHz at 0.7 V and no oscillation read at
+   0.55 V and below. The follower loses a threshold from a gate that cannot
+   rise above vdd, so the swing is at most about 0.45 V, where the ring's
+   own overdrive rather than the footer current sets the delay, and the
+   clock buffer would need a level restorer besides. A supply of 0.7 V
+   leaves no room for this. The next round should keep the full swing and
+   make the tracking current follow vctrl, for example a scaled copy of the
+   whole footer (fixed and vctrl legs) switched in through a device on vtrk.
+
+8.14 Switched copies of the whole footer
+   A tracking current that is a scaled copy of the whole footer (fixed leg
+   and both vctrl legs) follows vctrl as the footer does, so on a ring whose
+   frequency goes as the footer current it scales the frequency and keeps
+   Kvco/f. Four copies, each under a 1,000-fin switch on vtrk of its own
+   threshold flavour (slvt, lvt, rvt, sram, 0.5 pF on each copy's node),
+   turn on one after another, so that the frequency rises smoothly with
+   vtrk. Each copy's fixed leg is 0.65 of its share, because a copy that is
+   only partly on carries current that does not follow vctrl. The ring's
+   devices were 6.5 times as wide (1,690 fins), so that the footer sets the
+   delay, with a footer of 320 (rvt, fixed), 44 (slvt) and 72 (sram) fins
+   and copies of 0.6, 0.5, 0.75 and 1.5 times it. The band bank was left as
+   built.
+
+   Quick deck, band 32, vctrl 0.35 V, ideal vtrk from 0.26 vdd at code 0 to
+   0.70 vdd at code 255, read at codes by log interpolation over a 21-point
+   sweep, on the oscillator of commit 52a3ebb with these changes. The table
+   below gives the figures at each corner at its own temperature, and the
+   drift at mid-code from -40 to 105 C.
+
+   ====== =========== =========== ============ ================= ========
+   Corner Range below Range above Step, %      Kvco/f, %/V,      Drift
+          mid-code    mid-code    per code     codes 0/128/255
+   ====== =========== =========== ============ ================= ========
+   tt     -26.6 %     +24.9 %     0.127-0.306  29.6/28.3/26.1    -1.8 %
+   ss     -26.4 %     +24.8 %     0.139-0.284  33.8/34.4/32.3    +4.8 %
+   ff     -26.3 %     +23.7 %     0.089-0.329  26.0/23.6/20.2    -7.9 %
+   ====== =========== =========== ============ ================= ========
+
+   The footer now sets the drift as well, so the range needed falls to the
+   drift plus 3 %, which every corner meets. The least step misses at every
+   corner, at the ends of the code where a copy's switch is only starting
+   to conduct, and Kvco/f misses at ff. The wide ring is what fails the
+   round. At mid-code and tt the bank spans only 3.08:1 (band 63 at 0.44 V,
+   14.73 GHz, over band 0 at 0.26 V, 4.79 GHz) against 5.21:1 for the ring
+   as built, and band 63 at ss over band 0 at ff reads 1.24 against the
+   1.63 that the range rows need. Estimated from the two spans, the ring's
+   own capacitance is about 1.4 times the top band load, so a bank refitted
+   to it would need about twice today's current at the top band. The ring
+   draws 8.3 to 9.0 mW at tt and mid-code in bands 0 and 63. The next round should find the
+   narrowest ring on which the copies still keep Kvco/f, and refit the bank
+   on it, with the switches on vtrk sized so that the first and last codes
+   still move the frequency by 0.15 %.
+
+8.15 Switched footer copies on a ring three times as wide
+   The copies of 8.14 were moved to a ring three times as wide as built
+   (780 fins), with a footer of 132 (rvt, fixed), 20 (slvt) and 33 (sram)
+   fins. Under 700-fin switches on vtrk (slvt, lvt, rvt, sram) the copies
+   are 0.65, 0.5, 1.35 and 3.5 times the footer, and their fixed legs 0.6,
+   0.6, 0.5 and 0.4 of their share, lowest in the copies that turn on last,
+   which held Kvco/f level over the code at band 32. The frequency rises
+   with vtrk, from 0.27 vdd at code 0 to 0.67 vdd at code 255. The band bank
+   was left as built. Nine earlier settings of the same circuit were tried
+   at band 32, and this one came closest.
+
+   Quick deck, vctrl 0.35 V, ideal vtrk over a 21-point sweep from 0.22 to
+   0.74 vdd read at codes by log interpolation, each corner at its own
+   temperature and supply, on the oscillator of commit 52a3ebb with these
+   changes. The table below gives the range and step, Kvco/f at codes 0,
+   128 and 255, and the drift at mid-code from -40 to 105 C. No run failed
+   to oscillate.
+
+   ====== ==== =========== =========== ============ ================= ========
+   Corner Band Range below Range above Step, %      Kvco/f, %/V,      Drift
+               mid-code    mid-code    per code     codes 0/128/255
+   ====== ==== =========== =========== ============ ================= ========
+   tt     0    -24.5 %     +25.4 %     0.149-0.296  29.2/30.1/27.0    -1.6 %
+   tt     32   -24.8 %     +26.4 %     0.152-0.299  29.3/30.7/28.1    -1.6 %
+   tt     63   -21.5 %     +20.1 %     0.121-0.259  25.5/25.1/21.0    -6.7 %
+   ss     0    -21.3 %     +22.0 %     0.135-0.242  29.9/31.9/29.4    +0.3 %
+   ss     32   -22.1 %     +23.7 %     0.147-0.249  30.7/33.6/31.8    +0.9 %
+   ss     63   -18.9 %     +17.9 %     0.107-0.214  26.5/27.0/23.5    -4.7 %
+   ff     0    -26.8 %     +28.6 %     0.136-0.339  28.2/28.4/24.9    -3.9 %
+   ff     32   -26.5 %     +28.4 %     0.134-0.335  27.7/28.1/24.8    -4.8 %
+   ff     63   -22.9 %     +21.4 %     0.114-0.282  24.2/22.8/18.3    -8.8 %
+   ====== ==== =========== =========== ============ ================= ========
+
+   The drift falls to -8.8 to +0.9 %, so the range needed (drift plus 3 %)
+   is met everywhere, and only band 32 at tt meets the step. The step
+   misses by up to 0.043 % at the ends of the code and where one copy's
+   switch is fully on before the next conducts. At band 63 the ring is no
+   longer starved deeply enough for the frequency to follow the footer
+   current, so the copies add less than their share and Kvco/f falls to
+   18.3 %/V at ff. With the bank as built, band 63 at ss and 0.44 V over
+   band 0 at ff and 0.26 V reads 6.075/3.785 = 1.61 at mid-code against the
+   1.63 that the range rows need, so the bank would have to be refitted as
+   well. The ring draws 3.7 to 3.9 mW at tt and mid-code in every band,
+   against the budget of about 3 mW, and up to 5.6 mW at code 255.
+
+   Four switched copies leave steps that ripple by about two to one, which
+   fills the allowed 0.15 to 0.4 % with no margin for the corners. The next
+   round should split the copies further (more switches, or switches of two
+   lengths per flavour) and size the ring for band 63 at ff, where starving
+   is lightest, before the bank is refitted on it. The osc bench was not run
+   on this ring.
+
+   The same quick deck ran 108 points at -40 and 105 C at each corner's
+   models and supply (bands 0, 32 and 63, codes 0, 128 and 255, vctrl 0.26
+   and 0.44 V). 106 oscillated at 4 ps steps. The other two (ss, -40 C,
+   band 0, codes 0 and 128) stopped on a collapsed step in the first 35 ps
+   and ran at 2 ps steps, at 0.942 and 1.353 GHz. In the first of them osc
+   swung only from 0.26 to 0.66 V, so at ss and -40 C the ring sits near
+   the starving at which 8.7 saw a ring stop.
+
+8.16 Lock lost in the temperature sweep without tracking
    With the tracking code held at mid-scale, the model's sweep from -40 to
    105 C and back (doc/model.rst, Section 6.1) gave drift_phase_ui of
    1.125e5, 1.435e5 and 1.948e5 UI at tt, ss and ff against 0.25 UI, worst
@@ -902,5 +1071,5 @@ round.
    reaches the supply between -8 and 13 C on the way up, and the detectors
    slip 7,208, 9,197 and 12,490 reference cycles in the worse sweep before
    the loop takes hold again on the way down. Still open: the tracking
-   input of 8.1 to 8.10 must take up the drift, and the sweep is to be run
+   input of 8.1 to 8.15 must take up the drift, and the sweep is to be run
    again with its measured step.

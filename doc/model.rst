@@ -588,7 +588,7 @@ gives them for each sweep.
      - 4.55 + 0.74
 
 drift_lock fails at every corner by more than five orders of magnitude, as
-expected without tracking (design failure 8.11). Each band drifts by 13.6 to
+expected without tracking (design failure 8.16). Each band drifts by 13.6 to
 15.7 % over the sweep, while its whole range from ground to the supply is
 12 to 13 %, and at −40 °C the loop locks with 5.0 to 8.0 % of it left
 above. vctrl reaches the supply between −8 and 13 °C on the way up, the
