@@ -351,8 +351,11 @@ the design had not been tuned on. Findings that are not mended yet say so.
      - The range follows the drift that the osc bench measures, plus 3 %
        either way (-20.4 and +24.1 % with the present ring), with each code
        moving the frequency by 0.15 to 0.4 %.
-     - The tracking input is not on the committed design yet, and the row
-       tracking_input stands in the pending list.
+     - Not mended. Five design rounds against the revised targets
+       (doc/failures.rst, 8.11 to 8.15, quick decks on the schematic) missed
+       them. The best met the range at every corner but the least step only
+       at tt in band 32, and Kvco/f fell to 18.3 %/V at band 63 and ff. The
+       row tracking_input stands in the pending list.
    * - U2
      - The unit cell's bottom sources sit in weak inversion, and the cell
        mismatch is 3.47, 2.71 and 4.41 % at tt, ss and ff against 3 %.

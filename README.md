@@ -112,7 +112,11 @@ whose testbench takes each pulse charge from a trapezoid integral (ORPAL design
 failures, 4.30), the mismatch figures at commit 6aadaec, and the pfd figures at
 commit b60eb7c.
 The other block figures come from the runs given in the bench notes, which the
-pump's rework did not touch.
+pump's rework did not touch. The oscillator has no tracking input yet. Five
+design rounds of it against the plan's targets (0.15 to 0.4 % a code over the
+ring's drift plus 3 % either way) are given in doc/failures.rst, 8.11 to 8.15.
+The closest met the range at every corner but the least step only at tt in
+band 32 (quick decks on the schematic).
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
