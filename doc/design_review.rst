@@ -393,10 +393,11 @@ the design had not been tuned on. Findings that are not mended yet say so.
        stops once settled on phase and frequency plus 100 cycles, every
        time-out at least three times its bench's idle CPU minutes, and at
        most two side runs in one bench (design failures 7.19 to 7.21).
-     - CI at commit 52a3ebb ran signoff's spec check in 2,904 s and the
-       whole of .ci/run in 3,103 s on 8 cores. The settling run stopped at
-       780, 800 and 940 ns after the close at tt, ss and ff in 33.8, 32.6
-       and 52.7 CPU minutes (commits 49f1e16 and 44bd6ea).
+     - A clean clone's .ci/run at commit b3ac51d took 59 minutes of wall
+       time on 8 cores. Its longest bench, the ff settling run, started 1
+       minute in and ended 55.5 minutes in, and the settling run stopped
+       760, 780 and 820 ns after the close at tt, ss and ff in 38.5, 38.6
+       and 54.1 CPU minutes.
    * - U6
      - signoff sim --at rfac refuses a deck that does not name rfac, so the
        passives crossings ran for three benches only.

@@ -56,31 +56,29 @@ its latency, are given in doc/behavioural_loop.rst.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.17 ppm | -2.27 ppm | -0.88 ppm | settling run |
+| lock_typical, lock_corners: frequency error, last 100 cycles | 20 ppm | -0.68 ppm | -2.47 ppm | +2.39 ppm | settling run |
 | lock_window: reference outside [pa, pb], last 100 cycles | 0 | 0 | 0 | 0 | settling run |
-| model_agreement: model against the run on its starting step | 20 % | 5.5 % | 7.6 % | 3.3 % | settling run and model |
+| model_agreement: model against the run on its starting step | 20 % | 5.0 % | 8.1 % | 3.9 % | settling run and model |
 | lock_count: cycles with a wrong VCO count | 0 | 0 | 0 | 0 | ten-cycle run |
-| lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.993 | 0.995 | 0.971 | ten-cycle run, whole logic |
-| power: whole core in lock at 3.9 GHz | 35 mW | 3.21 mW | 2.04 mW | 5.24 mW | ten-cycle run, whole logic |
-| frac_spur: worst of 28 words | -35 dBc | -50.3 dBc | -43.1 dBc | -48.6 dBc | model |
-| rms_jitter: 10 kHz to 100 MHz at 3.2 GHz, estimate from device noise | 5 ps | 1.52 ps | 1.77 ps | 1.33 ps | model |
-| lock_time: reset to lock, band search included | 3 us | 1.38 us | 1.60 us | 1.40 us | model, the logic's sequence |
-| drift_lock: peak phase error over the -40 to 105 C sweep, tracking code held (open) | 0.25 UI | 1.13e5 UI | 1.44e5 UI | 1.95e5 UI | model, commit d62a58a |
-| qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.6 dB | 22.7 dB | 22.3 dB | model |
+| lock_correction: charge over cells' current times phase error | 0.5 to 2 | 0.987 | 0.991 | 0.969 | ten-cycle run, whole logic |
+| power: whole core in lock at 3.9 GHz | 35 mW | 3.21 mW | 2.04 mW | 5.25 mW | ten-cycle run, whole logic |
+| frac_spur: worst of 28 words | -35 dBc | -50.4 dBc | -41.3 dBc | -48.8 dBc | model |
+| rms_jitter: 10 kHz to 100 MHz at 3.2 GHz, estimate from device noise | 5 ps | 1.43 ps | 1.69 ps | 1.22 ps | model |
+| lock_time: reset to lock, band search included | 3 us | 1.38 us | 1.62 us | 1.40 us | model, the logic's sequence |
+| drift_lock: peak phase error over the -40 to 105 C sweep, tracking code held (open) | 0.25 UI | 1.13e5 UI | 1.44e5 UI | 1.95e5 UI | model |
+| qn_reduction (stretch): at 20 MHz, cancellation off against on | 15 dB | 22.7 dB | 22.8 dB | 22.4 dB | model |
 
-The lock time comes from `signoff sim signoff/orpal.toml model` at commit
-42bc78f, where the model counts the logic's own sequence cycle for cycle
-(doc/model.rst).
-The ten-cycle figures come from `signoff sim` of the cycles bench with the
-whole logic at commits 9fee050 (tt) and aaaa25f (ss, ff), given in
-doc/cosim.rst. The other settling and model figures come from the sign-off run of a
-clean clone's `.ci/run` at commit 6dee862, where the sixteen cells share one
-pump node, enable switch and pair of level shifters, and the ff settling run
-stops 720 ns after the close. The power
+Every figure in the table comes from the sign-off run of a clean clone's
+`.ci/run` at commit b3ac51d, on the reworked pump cell. The settling run
+stopped by its rule 760, 780 and 820 ns after the close at tt, ss and ff
+(doc/settle_bench.rst, Section 3), and the model counts the logic's own
+sequence cycle for cycle for the lock time (doc/model.rst). The power
 figure holds the core alone, without the duty corrector and spine driver,
 which are not built yet. The jitter is an estimate from simulated
 sensitivities and device noise, since ngspice has no periodic noise analysis
-and its devices are silent in transient.
+and its devices are silent in transient. The model's spur figure, agreement
+measure and pump noise are still as the fourth review found them (findings
+U13, U14 and U16 in doc/design_review.rst).
 
 ### 2.2 Logic
 
@@ -150,8 +148,8 @@ The commands below cover the work. All need the tools of Section 4.
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds the logic libraries, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (about 450 CPU minutes, 113 minutes of wall time on 8 cores at commit 6dee862). |
-| `make loop` | Runs the settling run and the ten-cycle run at tt and draws doc/plots/lock_transient.png from the settling run (about 110 CPU minutes). |
+| `make test` | Builds the logic libraries, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (about 236 CPU minutes and 59 minutes of wall time on 8 cores at commit b3ac51d, most of it the ff settling run). |
+| `make loop` | Runs the settling run and the ten-cycle run at tt and draws doc/plots/lock_transient.png from the settling run (about 50 CPU minutes at commit b3ac51d). |
 | `make loop-whole` | Runs the whole transistor loop at tt until settled plus 100 cycles (about 80 minutes of CPU). |
 | `make loop-swap` | Runs the settling run at N = 9.6 with swapping. |
 | `make behavioural` | Runs the behavioural loop with the real logic. |
