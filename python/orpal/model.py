@@ -7,6 +7,7 @@ import dataclasses
 import math
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from orpal.gen_gain_lut import table as gain_table
 
@@ -1106,41 +1107,6 @@ class Drift:
         return np.exp(log_f - np.polyval(self._coefficients, reference_c - self._centre))
 
 
-def monotone_cubic(x, y):
-    """Fritsch-Carlson pieces through three points or more.
-
-    Each piece is (a, b, c, d) in powers of x - x[i], highest first.
-    """
-    width = np.diff(x)
-    secant = np.diff(y) / width
-    slope = np.zeros(x.size)
-    for index in range(1, x.size - 1):
-        before, after = secant[index - 1], secant[index]
-        if before * after > 0:
-            w1 = 2 * width[index] + width[index - 1]
-            w2 = width[index] + 2 * width[index - 1]
-            slope[index] = (w1 + w2) / (w1 / before + w2 / after)
-
-    # Ends by the three-point formula, kept to the secant's sign and within
-    # three times its size
-    for end, h0, h1, s0, s1 in ((0, width[0], width[1], secant[0], secant[1]),
-                                (-1, width[-1], width[-2], secant[-1], secant[-2])):
-        value = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1)
-        if value * s0 <= 0:
-            value = 0.0
-        elif s0 * s1 <= 0 and abs(value) > abs(3 * s0):
-            value = 3 * s0
-        slope[end] = value
-
-    pieces = []
-    for index in range(x.size - 1):
-        h, s = width[index], secant[index]
-        m0, m1 = slope[index], slope[index + 1]
-        pieces.append((float((m0 + m1 - 2 * s) / h ** 2), float((3 * s - 2 * m0 - m1) / h),
-                       float(m0), float(y[index])))
-    return pieces
-
-
 class TuningCurve:
     """One band's frequency against vctrl, measured from rail to rail.
 
@@ -1164,7 +1130,8 @@ class TuningCurve:
             raise ModelError("a tuning curve falls with vctrl by more than its scatter")
         self.volts = tuple(float(value) for value in volts)
         self.hertz = tuple(float(value) for value in hertz)
-        self._pieces = monotone_cubic(volts, hertz)
+        self._pieces = [tuple(float(value) for value in piece)
+                        for piece in PchipInterpolator(volts, hertz).c.T]
 
     @property
     def span(self):
