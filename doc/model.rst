@@ -595,7 +595,8 @@ above. vctrl reaches the supply between −8 and 13 °C on the way up, the
 detectors then slip a reference cycle once in 14 to 22 cycles on average,
 and the loop takes hold again near the same temperature on the way down. The output keeps every
 cycle that it lost, so the peak is the phase gathered while the oscillator
-ran slow, and it is largest at N = 15.6 at ss and ff. The ff sweep at
+ran slow. It is largest at N = 15.6 at every corner, by about twice at ss
+and ff. The ff sweep at
 N = 15.6 locks on band 21 at 0.435 V, where the search puts it, one band
 below the band that the parameter table of Section 5 uses, which leaves it
 the least headroom.
